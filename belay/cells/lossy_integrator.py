@@ -1,0 +1,95 @@
+"""Schematic of the lossy gm-C integrator, the central cell of the BELAY oscillator.
+
+    C * dx/dt = gm_in * (VINP - VINN) - gm_fb * x,     x = V(OUT) - V(VREF)
+
+OTA_in (IN_UNITS units) drives OUT from the inputs; OTA_fb (FB_UNITS units) has
+INP=VREF and INN=OUT, so it sinks gm_fb * x: a = gm_fb/gm_in = FB_UNITS/IN_UNITS.
+The tail sinks of both OTAs mirror the diode MB, fed by IBIAS (the bench or the
+bias block sources I_BIAS into it). One cap_mim_m3_1 (top plate OUT, bottom VSS)
+integrates: tau = C/gm_in.
+
+Pins: VDD VSS IBIAS VINP VINN VREF OUT. Sizes in um, currents in A.
+"""
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from ..errors import BelayError
+from ..fileio import write_text
+from .ota import OtaUnit, ota
+
+CELL = "belay_lossy_integrator"
+PINS = ("VDD", "VSS", "IBIAS", "VINP", "VINN", "VREF", "OUT")
+MIM_MIN = 1.0  # capm.1 minimum width, um
+MIM_MAX = 30.0  # largest plate side the kit's own generator draws, um
+
+
+@dataclass(frozen=True)
+class IntegratorSizing:
+    in_units: int = 10
+    fb_units: int = 7
+    unit: OtaUnit = field(default_factory=OtaUnit)
+    c_w: float = 23.0  # one MiM plate, um (C ~ 2 fF/um2 * (w+0.15)*(l+0.15))
+    c_l: float = 23.0
+    c_array: tuple = (2, 2)  # plates in parallel (the kit allows at most 30 um a side)
+    i_bias: float = 2e-6  # nominal IBIAS, A (equals the unit tail current)
+    vref: float = 0.975  # V, the common level of inputs and output (driven by the user)
+
+    @property
+    def a(self) -> float:
+        return self.fb_units / self.in_units
+
+    def check(self):
+        for what, n in (("in_units", self.in_units), ("fb_units", self.fb_units)):
+            if not isinstance(n, int) or n < 1:
+                raise BelayError(f"{what}={n!r} must be a positive integer")
+        for what, v in (("c_w", self.c_w), ("c_l", self.c_l)):
+            if v < MIM_MIN:
+                raise BelayError(f"MiM {what}={v} um is below the rule minimum {MIM_MIN} um (capm.1)")
+            if v > MIM_MAX:
+                raise BelayError(f"MiM {what}={v} um is above {MIM_MAX} um: use c_array")
+        self.unit.check()
+        return self
+
+
+def lossy_integrator(sz: IntegratorSizing = IntegratorSizing()) -> h.Module:
+    """Hdl21 module of the lossy integrator."""
+    sz.check()
+    u = sz.unit
+    ota_in, ota_fb = ota(sz.in_units, u), ota(sz.fb_units, u)
+    nbias = sky.primitives.NMOS_1p8V_STD(sky.Sky130MosParams(w=u.w_tail, l=u.l_tail, nf=u.nf_tail, mult=1, m=1))
+    mim = sky.primitives.MIM_M3(sky.Sky130MimParams(w=sz.c_w, l=sz.c_l))
+
+    @h.module
+    class LossyIntegrator:
+        VDD, VSS, IBIAS, VINP, VINN, VREF, OUT = h.Ports(7)
+        mb = nbias(d=IBIAS, g=IBIAS, s=VSS, b=VSS)
+        xin = ota_in(VDD=VDD, VSS=VSS, NBIAS=IBIAS, INP=VINP, INN=VINN, OUT=OUT)
+        xfb = ota_fb(VDD=VDD, VSS=VSS, NBIAS=IBIAS, INP=VREF, INN=OUT, OUT=OUT)
+
+    for i in range(sz.c_array[0] * sz.c_array[1]):
+        LossyIntegrator.add(mim(p=LossyIntegrator.OUT, n=LossyIntegrator.VSS), name=f"cint{i}")
+    LossyIntegrator.name = CELL
+    return LossyIntegrator
+
+
+def write_netlist(path, sz: IntegratorSizing = IntegratorSizing()) -> Path:
+    """Write the schematic SPICE netlist (subckts of both OTAs and the cell) to `path`."""
+    import io
+
+    buf = io.StringIO()
+    h.netlist(lossy_integrator(sz), buf, fmt="spice")
+    return write_text(path, clean_spice(buf.getvalue()))
+
+
+def clean_spice(text: str) -> str:
+    """Drop Hdl21's default junction expressions (ad, as, pd, ps, nrd, nrs, sa, sb, sd):
+    the kit computes its own and netgen would compare them as properties; drop the
+    MiM's `mf`, which the kit model ignores."""
+    import re
+
+    text = re.sub(r"\s(ad|As|pd|ps|nrd|nrs)='[^']*'", "", text)
+    text = re.sub(r"\s(sa|sb|sd|mf)='[^']*'", "", text)
+    return text

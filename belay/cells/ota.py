@@ -1,0 +1,96 @@
+"""The BELAY transconductor: a source-degenerated nMOS pair with a pMOS mirror load.
+
+One *unit* is: two nMOS tail sinks (IT each), the nMOS pair M1/M2 with their
+sources s1/s2 joined by a res_xhigh_po degeneration resistor, and the pMOS mirror
+M3 (diode) / M4. An OTA of N units is N such units in parallel, so its
+transconductance, tail current and every device scale with N; coefficient ratios
+of the oscillator are therefore ratios of unit counts.
+
+    Iout (into OUT) = Gm * (V(INP) - V(INN)),   Gm ~ 1 / (R_deg + 2/gm1)
+
+Pins: VDD VSS NBIAS (gate of the tail sinks) INP INN OUT.
+Sizes are in um (the kit's `.option scale=1u`).
+"""
+from dataclasses import dataclass
+
+import hdl21 as h
+import sky130_hdl21 as sky
+
+from ..errors import BelayError
+
+# Kit minimums for the devices the OTA uses (um)
+MIN_W = {"nfet": 0.42, "pfet": 0.42}
+MIN_L = {"nfet": 0.15, "pfet": 0.15}
+RES_MIN_L = 0.50  # res_xhigh_po: shortest body the rule deck accepts is far below our use
+MAX_L = 20.0  # the combined models have no bins above L=20 for these devices
+
+
+@dataclass(frozen=True)
+class OtaUnit:
+    """Device sizes of one OTA unit (um; tail current in A)."""
+
+    w_pair: float = 8.0  # total width over nf_pair fingers
+    l_pair: float = 1.0
+    nf_pair: int = 2
+    w_load: float = 64.0  # long, wide pMOS: low output conductance, Vsd(sat) small
+    l_load: float = 2.0
+    nf_load: int = 4
+    w_tail: float = 32.0  # wide tail: stays saturated with ~0.1 V across it
+    l_tail: float = 2.0
+    nf_tail: int = 4
+    r_deg_l: float = 50.0  # res_xhigh_po_0p35 body length, ~2 kOhm/sq -> ~285 kOhm
+    i_tail: float = 2e-6  # per tail sink; a unit draws 2 * i_tail
+
+    def check(self):
+        for dev, w, l, nf in (("nfet", self.w_pair, self.l_pair, self.nf_pair),
+                              ("pfet", self.w_load, self.l_load, self.nf_load),
+                              ("nfet", self.w_tail, self.l_tail, self.nf_tail)):
+            if not isinstance(nf, int) or nf < 1:
+                raise BelayError(f"{dev} finger count nf={nf!r} must be a positive integer")
+            w = w / nf  # the rule applies to each finger
+            if w < MIN_W[dev]:
+                raise BelayError(f"{dev} width w={w} um is below the rule minimum {MIN_W[dev]} um")
+            if l < MIN_L[dev]:
+                raise BelayError(f"{dev} length l={l} um is below the rule minimum {MIN_L[dev]} um")
+            if l > MAX_L:
+                raise BelayError(f"{dev} length l={l} um is above the model limit {MAX_L} um")
+        if self.r_deg_l < RES_MIN_L:
+            raise BelayError(f"degeneration resistor length r_deg_l={self.r_deg_l} um is below {RES_MIN_L} um")
+        return self
+
+
+def _mos(kind: str, w: float, l: float, nf: int, m: int):
+    params = sky.Sky130MosParams(w=w, l=l, nf=nf, mult=m, m=m)
+    return (sky.primitives.NMOS_1p8V_STD if kind == "n" else sky.primitives.PMOS_1p8V_STD)(params)
+
+
+@h.paramclass
+class OtaParams:
+    units = h.Param(dtype=int, desc="number of parallel OTA units", default=1)
+
+
+def ota(units: int, unit: OtaUnit = OtaUnit()) -> h.Module:
+    """Hdl21 module of an OTA made of `units` parallel units of size `unit`."""
+    if not isinstance(units, int) or units < 1:
+        raise BelayError(f"OTA units={units!r} must be a positive integer")
+    unit.check()
+    m = units
+
+    @h.module
+    class Ota:
+        VDD, VSS, NBIAS, INP, INN, OUT = h.Ports(6)
+        s1, s2, d1 = h.Signals(3)
+        mt1 = _mos("n", unit.w_tail, unit.l_tail, unit.nf_tail, m)(d=s1, g=NBIAS, s=VSS, b=VSS)
+        mt2 = _mos("n", unit.w_tail, unit.l_tail, unit.nf_tail, m)(d=s2, g=NBIAS, s=VSS, b=VSS)
+        m1 = _mos("n", unit.w_pair, unit.l_pair, unit.nf_pair, m)(d=d1, g=INP, s=s1, b=VSS)
+        m2 = _mos("n", unit.w_pair, unit.l_pair, unit.nf_pair, m)(d=OUT, g=INN, s=s2, b=VSS)
+        m3 = _mos("p", unit.w_load, unit.l_load, unit.nf_load, m)(d=d1, g=d1, s=VDD, b=VDD)
+        m4 = _mos("p", unit.w_load, unit.l_load, unit.nf_load, m)(d=OUT, g=d1, s=VDD, b=VDD)
+
+    # ngspice's instance multiplier m does not scale the kit's resistor subcircuit:
+    # one resistor instance per unit.
+    res = sky.primitives.PM_PREC_0p35(sky.Sky130PrecResParams(l=unit.r_deg_l, mult=1, m=1))
+    for i in range(units):
+        Ota.add(res(p=Ota.s1, n=Ota.s2, b=Ota.VSS), name=f"rdeg{i}")
+    Ota.name = f"belay_ota_u{units}"
+    return Ota

@@ -1,0 +1,92 @@
+"""Guard ring: a tap ring contacted all around with licon / li / mcon / met1.
+
+kind 'p': p+ tap (psdm) ring in the p-substrate (body of nfets).
+kind 'n': n+ tap (nsdm) ring in an nwell that covers the ring and everything inside it
+(body of pfets). The ring's inner edge is the given inner box; it is RING_W um wide.
+The caller keeps diff 0.27 um and poly 0.075 um away from the inner box edge and its own
+implant inside the box shrunk by 0.125 um (where this ring's implant begins).
+"""
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from ..errors import BelayError
+from . import tech
+from .common import Drawn, add_pin, at_least, on_grid
+from .via_stack import fill_cuts
+
+RING_W = 0.29  # tap / li / met1 ring width: licon 0.17 + 2 x 0.06
+INNER_MIN = 0.63  # smallest inner box side: implant hole >= nsd/psd.1 0.38 + 2 x 0.125
+
+
+@dataclass
+class Ring:
+    inner: kdb.DBox  # um
+    outer: kdb.DBox  # tap outer edge, um
+    pin_box: kdb.DBox  # bottom met1 segment, um (where draw_guard_ring puts port b)
+    extent: kdb.DBox  # outermost drawn shape (implant or nwell), um
+
+
+def _ring(outer: kdb.DBox, inner: kdb.DBox) -> kdb.Region:
+    to = lambda b: kdb.Box(tech.um(b.left), tech.um(b.bottom), tech.um(b.right), tech.um(b.top))
+    return kdb.Region(to(outer)) - kdb.Region(to(inner))
+
+
+def _check(inner_box: kdb.DBox, kind: str):
+    if kind not in ("p", "n"):
+        raise BelayError(f"kind={kind!r} is not 'p' or 'n'")
+    for what, v in (("inner_box.left", inner_box.left), ("inner_box.bottom", inner_box.bottom),
+                    ("inner_box.right", inner_box.right), ("inner_box.top", inner_box.top)):
+        on_grid(what, v)
+    at_least("inner_box width", inner_box.width(), INNER_MIN)
+    at_least("inner_box height", inner_box.height(), INNER_MIN)
+
+
+def add_guard_ring(ly: kdb.Layout, cell: kdb.Cell, inner_box: kdb.DBox, kind: str = "p") -> Ring:
+    """Draw a `kind` guard ring whose inner edge is `inner_box` (um) into `cell`."""
+    _check(inner_box, kind)
+    if abs(ly.dbu - tech.DBU) > 1e-12:
+        raise BelayError(f"layout dbu={ly.dbu} must be {tech.DBU}")
+    w = RING_W
+    x0, y0, x1, y1 = inner_box.left, inner_box.bottom, inner_box.right, inner_box.top
+    outer = inner_box.enlarged(w, w)
+    ring = _ring(outer, inner_box)
+    for ld in (tech.TAP, tech.LI, tech.MET1):
+        cell.shapes(tech.layer(ly, ld)).insert(ring)
+    e = tech.IMPLANT_ENC
+    imp = tech.PSDM if kind == "p" else tech.NSDM
+    cell.shapes(tech.layer(ly, imp)).insert(_ring(outer.enlarged(e, e), inner_box.enlarged(-e, -e)))
+    extent = outer.enlarged(e, e)
+    if kind == "n":
+        nw = outer.enlarged(tech.NWELL_ENC_DIFF, tech.NWELL_ENC_DIFF)
+        cell.shapes(tech.layer(ly, tech.NWELL)).insert(nw)
+        extent = nw
+    c, d = tech.LICON_DIFF_ENC_DIR, tech.LICON_TAP_ENC_DIR  # 0.06 across the ring, 0.12 at ends
+    # licons: horizontal segments run the full width, vertical ones stop a licon space short
+    gap = tech.LICON_SPACE - c
+    for yb in (y0 - w, y1):
+        fill_cuts(ly, cell, tech.LICON, kdb.DBox(x0 - w + d, yb + c, x1 + w - d, yb + w - c), tech.LICON_SIZE, tech.LICON_SPACE)
+    for xb in (x0 - w, x1):
+        fill_cuts(ly, cell, tech.LICON, kdb.DBox(xb + c, y0 + gap, xb + w - c, y1 - gap), tech.LICON_SIZE, tech.LICON_SPACE)
+    m, mg = tech.M1_MCON_ENC_DIR, tech.MCON_SPACE - tech.M1_MCON_ENC_DIR
+    for yb in (y0 - w, y1):
+        fill_cuts(ly, cell, tech.MCON, kdb.DBox(x0 - w + m, yb + c, x1 + w - m, yb + w - c), tech.MCON_SIZE, tech.MCON_SPACE)
+    for xb in (x0 - w, x1):
+        fill_cuts(ly, cell, tech.MCON, kdb.DBox(xb + c, y0 + mg, xb + w - c, y1 - mg), tech.MCON_SIZE, tech.MCON_SPACE)
+    return Ring(inner_box, outer, kdb.DBox(x0 - w, y0 - w, x1 + w, y0), extent)
+
+
+def draw_guard_ring(ly: kdb.Layout, name: str, inner_box: kdb.DBox, kind: str = "p") -> Drawn:
+    """New cell `name` holding a guard ring around `inner_box` (um); port 'b' on met1."""
+    _check(inner_box, kind)
+    if ly.has_cell(name):
+        raise BelayError(f"name={name!r}: the layout already has a cell of that name")
+    d = Drawn(ly.create_cell(name))
+    r = add_guard_ring(ly, d.cell, inner_box, kind)
+    add_pin(ly, d, "b", tech.MET1, r.pin_box)
+    return d
+
+
+def guard_ring_spice(name: str) -> str:
+    """Schematic of a lone ring: no devices, one port b."""
+    return f".subckt {name} b\n.ends {name}\n"

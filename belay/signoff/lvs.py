@@ -1,0 +1,87 @@
+"""Netgen LVS (kit setup file) with a strict pass rule.
+
+ok only if: "Circuits match uniquely", no "Property errors", no "do not match" or
+"mismatch" lines, equal device and net counts, empty bad nets / bad elements /
+property errors in the JSON for the top pair, and equal pin sets of the two top
+subckts (read from the netlists themselves).
+"""
+import json
+import re
+from pathlib import Path
+
+from ..errors import BelayError
+from ..kit import kit
+from ..spice import subckt_pins
+from . import LvsResult, run
+
+
+def _top_entry(data: list, lcell: str, scell: str) -> dict:
+    for e in data:
+        if e.get("name") == [lcell, scell]:
+            return e
+    named = [e for e in data if "name" in e]
+    if not named:
+        raise BelayError("netgen JSON has no circuit comparison")
+    return named[-1]
+
+
+def _count_devices(entry: dict, side: int) -> int:
+    return sum(n for _cls, n in entry.get("devices", [[], []])[side])
+
+
+def lvs(layout_spice, layout_cell: str, schematic_spice, schematic_cell: str, run_dir) -> LvsResult:
+    """Compare `layout_cell` of the extracted netlist with `schematic_cell` of the schematic."""
+    k = kit()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    lay, sch = Path(layout_spice).resolve(), Path(schematic_spice).resolve()
+    for p in (lay, sch):
+        if not p.is_file():
+            raise BelayError(f"netlist {p} not found")
+    pins_l, pins_s = subckt_pins(lay, layout_cell), subckt_pins(sch, schematic_cell)
+    report, js = run_dir / f"lvs_{layout_cell}.txt", run_dir / f"lvs_{layout_cell}.json"
+    report.unlink(missing_ok=True)
+    js.unlink(missing_ok=True)
+    run(["netgen", "-batch", "lvs", f"{lay} {layout_cell}", f"{sch} {schematic_cell}",
+         str(k.netgen_setup), str(report), "-json"], run_dir, run_dir / "netgen.log", "netgen lvs")
+    if not report.is_file() or not js.is_file():
+        raise BelayError(f"netgen wrote no report/JSON in {run_dir}; see {run_dir / 'netgen.log'}")
+    text = report.read_text()
+    try:
+        data = json.loads(js.read_text())
+    except json.JSONDecodeError as e:
+        raise BelayError(f"netgen JSON {js} unreadable: {e}") from e
+    if not any("name" in e for e in data) and "has no elements" in text:
+        # A cell without devices (guard ring, via stack): netgen compares the pin lists only.
+        reasons = [] if "Cell pin lists are equivalent." in text else ["pin lists differ (netgen)"]
+        if sorted(pins_l) != sorted(pins_s):
+            reasons.append(f"pins differ: layout {sorted(pins_l)} vs schematic {sorted(pins_s)}")
+        return LvsResult(not reasons, reasons, (0, 0), (len(pins_l), len(pins_s)), pins_l, pins_s, report)
+    entry = _top_entry(data, layout_cell, schematic_cell)
+
+    reasons = []
+    if "Circuits match uniquely." not in text:
+        reasons.append("circuits do not match uniquely")
+    if "Property errors were found" in text:
+        reasons.append("property errors")
+    bad = [ln.strip() for ln in text.splitlines() if re.search(r"do not match|mismatch", ln, re.I)]
+    if bad:
+        reasons.append(f"report says: {bad[0]}")
+    devices = (_count_devices(entry, 0), _count_devices(entry, 1))
+    nets = tuple(entry.get("nets", [-1, -1]))
+    m = re.findall(r"Number of devices:\s*(\d+).*?\|Number of devices:\s*(\d+)", text)
+    if m:
+        devices = tuple(int(x) for x in m[-1])
+    m = re.findall(r"Number of nets:\s*(\d+).*?\|Number of nets:\s*(\d+)", text)
+    if m:
+        nets = tuple(int(x) for x in m[-1])
+    if devices[0] != devices[1]:
+        reasons.append(f"device counts differ {devices[0]} vs {devices[1]}")
+    if nets[0] != nets[1]:
+        reasons.append(f"net counts differ {nets[0]} vs {nets[1]}")
+    for key in ("badnets", "badelements", "properties"):
+        if any(entry.get(key, [])):
+            reasons.append(f"JSON {key} not empty")
+    if sorted(pins_l) != sorted(pins_s):
+        reasons.append(f"pins differ: layout {sorted(pins_l)} vs schematic {sorted(pins_s)}")
+    return LvsResult(not reasons, reasons, devices, nets, pins_l, pins_s, report)

@@ -1,0 +1,97 @@
+"""Magic DRC (drc(full)) and extraction to a SPICE netlist, on a flattened copy of the top cell.
+
+Magic gets a klayout-flattened copy of `top` (same name) in the run folder: a
+subcell holding only a resistor can come out empty from a hierarchical
+extraction, and DRC counts are then for the whole cell. Each call is its own
+Magic session (extraction and DRC never share one).
+"""
+import re
+from pathlib import Path
+
+from ..errors import BelayError
+from ..fileio import write_text
+from ..kit import kit
+from . import DrcResult, check_gds, flat_copy, run
+from ..spice import subckt_pins
+
+
+def _magic(k, run_dir: Path, name: str, body: str) -> str:
+    """Run a Magic batch script `body` (Tcl) in run_dir; return its output."""
+    script = run_dir / f"{name}.tcl"
+    script.write_text(body + '\nputs "BELAY_DONE"\nquit -noprompt\n')
+    out = run(["magic", "-dnull", "-noconsole", "-rcfile", str(k.magicrc), script.name],
+              run_dir, run_dir / f"{name}.log", f"magic {name}")
+    if "BELAY_DONE" not in out:
+        raise BelayError(f"magic {name}: script did not finish; see {run_dir / (name + '.log')}")
+    return out
+
+
+def _prepare(gds, top: str, run_dir) -> tuple:
+    k = kit()
+    gds = check_gds(gds, top)
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    flat = flat_copy(gds, top, run_dir / f"{top}_flat.gds")
+    return k, flat, run_dir
+
+
+def magic_drc(gds, top: str, run_dir) -> DrcResult:
+    """Magic `drc(full)` of cell `top` in `gds`; categories are Magic's why-strings -> error tiles."""
+    k, flat, run_dir = _prepare(gds, top, run_dir)
+    out = _magic(k, run_dir, "magic_drc", f"""
+gds read {{{flat}}}
+load {{{top}}}
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "BELAY_COUNT [drc list count total]"
+foreach {{why boxes}} [drc listall why] {{ puts "BELAY_WHY [llength $boxes] $why" }}
+""")
+    m = re.search(r"^BELAY_COUNT (\d+)", out, re.M)
+    if not m:
+        raise BelayError(f"magic drc: no error count in {run_dir / 'magic_drc.log'}")
+    cats = {}
+    for n, why in re.findall(r"^BELAY_WHY (\d+) (.*)$", out, re.M):
+        cats[why] = cats.get(why, 0) + int(n)
+    report = run_dir / "magic_drc.txt"
+    report.write_text("".join(f"{v}\t{w}\n" for w, v in sorted(cats.items())) or "clean\n")
+    return DrcResult("magic", top, int(m.group(1)), cats, report)
+
+
+def magic_extract(gds, top: str, run_dir, parasitics: bool = False) -> Path:
+    """Extract `top` to SPICE (kit device names, W/L in um, scale off); return the netlist path.
+
+    parasitics=False: devices only, for LVS (<top>.spice).
+    parasitics=True: devices plus each net's capacitance to substrate (area and
+    perimeter/fringe), lumped per net, kept when >= 0.01 fF (<top>_pex.spice).
+    Coupling (net-to-net) caps are NOT extracted (`extract no coupling`): on
+    this kit they came out implausibly large. No parasitic resistance.
+    Caps go to the substrate net (the tap net when the cell has a substrate tap);
+    if the substrate is Magic's bare VSUBS and not a port, it is renamed to
+    ground `0` so the netlist simulates without a floating node.
+    """
+    k, flat, run_dir = _prepare(gds, top, run_dir)
+    out = run_dir / (f"{top}_pex.spice" if parasitics else f"{top}.spice")
+    if parasitics:
+        opts = "extract do capacitance\nextract no coupling\nextract no resistance"
+        post = "ext2spice cthresh 0.01\next2spice rthresh infinite"
+    else:
+        opts = "extract no capacitance\nextract no coupling\nextract no resistance"
+        post = ""
+    out.unlink(missing_ok=True)
+    _magic(k, run_dir, "magic_extract_pex" if parasitics else "magic_extract", f"""
+gds read {{{flat}}}
+load {{{top}}}
+select top cell
+{opts}
+extract all
+ext2spice lvs
+{post}
+ext2spice -o {{{out}}}
+""")
+    if not out.is_file() or f".subckt {top}" not in out.read_text():
+        raise BelayError(f"magic extract: no subckt {top!r} in {out}")
+    if parasitics and "VSUBS" not in subckt_pins(out, top):
+        write_text(out, re.sub(r"(?<=\s)VSUBS(?=\s)", "0", out.read_text()))
+    return out

@@ -1,0 +1,65 @@
+"""Run ngspice decks: one thread each, several side by side, fixed seeds, progress lines."""
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from ..errors import BelayError
+from ..fileio import write_text
+from ..kit import kit
+from .corners import Corner
+
+DONE = "BELAY_DECK_DONE"
+
+
+def header(corner: Corner, title: str) -> str:
+    """First lines of a deck: title, the kit's models at `corner`, temperature."""
+    return (f"* {title}\n.lib {kit().spice_lib} {corner.process}\n"
+            f".temp {corner.temp}\n.param vdd={corner.vdd}\n")
+
+
+def control(body: str, seed: int | None = None) -> str:
+    """A .control block: one thread, `body`, then a completion marker."""
+    seed_line = f"setseed {seed}\n" if seed is not None else ""
+    return f".control\nset num_threads=1\n{seed_line}{body}\necho \"{DONE}\"\n.endc\n.end\n"
+
+
+def run(deck: str, run_dir, name: str) -> str:
+    """Run `deck` in `run_dir` (its own folder); return ngspice's output. Raise BelayError on failure."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    sp = write_text(run_dir / f"{name}.sp", deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    p = subprocess.run(["ngspice", "-b", sp.name], cwd=run_dir, capture_output=True, text=True, env=env)
+    out = p.stdout + p.stderr
+    (run_dir / f"{name}.log").write_text(out)
+    if p.returncode != 0 or DONE not in out:
+        errs = [l for l in out.splitlines() if re.search(r"error|could not|cannot", l, re.I)][:5]
+        raise BelayError(f"ngspice failed on {run_dir / sp.name} (exit {p.returncode}): " + " | ".join(errs))
+    return out
+
+
+def parallel(jobs, workers: int | None = None, label: str = "job"):
+    """Run callables side by side on `workers` cores (default: nproc); print a line per finished job.
+
+    Returns results in job order; re-raises the first failure after all jobs end."""
+    workers = workers or os.cpu_count() or 1
+    results, errors = [None] * len(jobs), []
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(fn): i for i, (tag, fn) in enumerate(jobs)}
+        for k, f in enumerate(as_completed(futs), 1):
+            i = futs[f]
+            try:
+                results[i] = f.result()
+                state = "ok"
+            except Exception as e:  # reported below, after the others finish
+                errors.append(e)
+                state = f"FAILED: {e}"
+            print(f"[{label} {k}/{len(jobs)}] {jobs[i][0]} {state} ({time.monotonic() - t0:.0f} s)", flush=True)
+    if errors:
+        raise errors[0]
+    return results

@@ -1,0 +1,11 @@
+# The one list of figures not yet met. CI prints it; no release is cut while it holds a row.
+# A row listed here that passes fails CI until it is taken off.
+unmet:
+  - {id: B1a, reason: "the oscillator (three integrators, PWL series, decoder) is not built yet"}
+  - {id: B1b, reason: "the oscillator is not built yet"}
+  - {id: B2, reason: "the PWL series is not built yet"}
+  - {id: B3, reason: "only the integrator's a = 0.70 exists (row LI1); b, c, d1 need the oscillator"}
+  - {id: B4, reason: "the oscillator and bias block are not built yet (the integrator alone: row LI3)"}
+  - {id: B5a, reason: "the beta-multiplier bias block is not built yet"}
+  - {id: B5b, reason: "the bias mirror tree is not built yet"}
+  - {id: B6, reason: "the bias start-up leg is not built yet"}

@@ -1,0 +1,67 @@
+"""Bad input to the integrator's generators and flow stops with a clear error and writes nothing."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from belay.cells.lossy_integrator import IntegratorSizing, write_netlist
+from belay.cells.ota import OtaUnit
+from belay.errors import BelayError, KitError
+from belay.kit import kit
+from belay.sim import corners
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_netlist_writes_both_otas(tmp_path):
+    text = write_netlist(tmp_path / "s.spice").read_text()
+    assert ".SUBCKT belay_lossy_integrator" in text
+    assert "mult='10' m='10'" in text and "mult='7' m='7'" in text
+    assert text.count("sky130_fd_pr__res_xhigh_po_0p35") == 17
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 4
+
+
+@pytest.mark.parametrize("unit, value", [
+    (OtaUnit(w_pair=0.2, nf_pair=1), "w=0.2"),
+    (OtaUnit(l_load=0.1), "l=0.1"),
+    (OtaUnit(l_tail=25.0), "l=25.0"),
+    (OtaUnit(r_deg_l=0.2), "r_deg_l=0.2"),
+])
+def test_netlist_rejects_sizes_below_rule(tmp_path, unit, value):
+    out = tmp_path / "s.spice"
+    with pytest.raises(BelayError, match=value.replace(".", r"\.")):
+        write_netlist(out, IntegratorSizing(unit=unit))
+    assert not out.exists() and not list(tmp_path.iterdir())
+
+
+def test_netlist_rejects_bad_cap_and_units(tmp_path):
+    for sz, value in ((IntegratorSizing(c_w=0.5), "c_w=0.5"), (IntegratorSizing(fb_units=0), "fb_units=0")):
+        with pytest.raises(BelayError, match=value):
+            write_netlist(tmp_path / "s.spice", sz)
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("text", ["xx,27,1.8", "tt,27", "tt,hot,1.8", "tt,27,3.3"])
+def test_unknown_corner(text):
+    with pytest.raises(BelayError, match="corner"):
+        corners.parse(text)
+
+
+def test_nokit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="nokit"):
+        kit()
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    with pytest.raises(KitError, match="nokit"):
+        kit("gf180mcuD")
+
+
+def test_flow_stops_with_nokit(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path), PYTHONPATH=str(ROOT))
+    p = subprocess.run([sys.executable, "-m", "belay.flow", "short", "--out", str(tmp_path / "b")],
+                       env=env, capture_output=True, text=True)
+    assert p.returncode != 0
+    assert "nokit" in p.stderr
+    assert not (tmp_path / "b").exists()

@@ -1,0 +1,56 @@
+"""MiM cap: Magic DRC, KLayout DRC and LVS clean at three sizes; planted spacing fault; bad input."""
+import klayout.db as kdb
+import pytest
+
+from belay.errors import BelayError
+from belay.fileio import atomic_path
+from belay.layout import tech
+from belay.layout.mim_cap import draw_mim_cap, mim_cap_spice
+from belay.signoff.klayout_drc import klayout_drc
+from belay.signoff.lvs import lvs
+from belay.signoff.magic import magic_drc, magic_extract
+
+SIZES = [(1.0, 1.0, (1, 1)), (5.0, 3.0, (1, 1)), (4.0, 4.0, (2, 2))]
+
+
+def _gds(path, w, l, array=(1, 1), **kw):
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU
+    draw_mim_cap(ly, "cap", w, l, array, **kw)
+    ly.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("w,l,array", SIZES)
+def test_signoff_clean(tools, tmp_path, w, l, array):
+    gds = _gds(tmp_path / "cap.gds", w, l, array)
+    for drc in (magic_drc, klayout_drc):
+        r = drc(gds, "cap", tmp_path / drc.__name__)
+        assert r.clean, r.summary()
+    net = magic_extract(gds, "cap", tmp_path / "ext")
+    lines = [x for x in net.read_text().splitlines() if x.startswith("X")]
+    assert len(lines) == array[0] * array[1]
+    assert all(f"l={l:g} w={w:g}" in x and "sky130_fd_pr__cap_mim_m3_1" in x for x in lines)
+    (tmp_path / "sch.spice").write_text(mim_cap_spice("cap", w, l, array))
+    r = lvs(net, "cap", tmp_path / "sch.spice", "cap", tmp_path / "lvs")
+    assert r.ok, r.summary()
+
+
+def test_cut_spacing_fails_both_decks(tools, tmp_path):
+    gds = _gds(tmp_path / "cap.gds", 2.0, 2.0, (2, 1), cut_spacing=True)
+    m = magic_drc(gds, "cap", tmp_path / "m")
+    k = klayout_drc(gds, "cap", tmp_path / "k")
+    assert any("capm.2a" in c for c in m.categories), m.summary()
+    assert any("capm.2a" in c for c in k.categories), k.summary()
+
+
+@pytest.mark.parametrize("w,l,array,what", [(0.9, 2.0, (1, 1), "w=0.9"), (2.0, 31.0, (1, 1), "l=31.0"),
+                                            (2.0, 2.0, (0, 1), "array=(0, 1)")])
+def test_bad_size(tmp_path, w, l, array, what):
+    out = tmp_path / "bad.gds"
+    with pytest.raises(BelayError, match=rf"{what.replace('(', '[(]').replace(')', '[)]')}"):
+        with atomic_path(out) as p:
+            _gds(p, w, l, array)
+    assert list(tmp_path.iterdir()) == []
+    with pytest.raises(BelayError, match="w=0.9"):
+        mim_cap_spice("cap", 0.9, 2.0)

@@ -1,0 +1,93 @@
+"""Sign-off wrappers on tiny cells: clean, a planted met1 spacing fault, LVS pass/fail, missing kit."""
+import klayout.db as kdb
+import pytest
+
+from belay.errors import BelayError, KitError
+from belay.layout import tech
+from belay.layout.common import Drawn, add_pin, box
+from belay.layout.mim_cap import draw_mim_cap, mim_cap_spice
+from belay.signoff import run
+from belay.signoff.klayout_drc import klayout_drc
+from belay.signoff.lvs import lvs
+from belay.signoff.magic import magic_drc, magic_extract
+
+
+def strip_gds(path, gap=None) -> str:
+    """A 5 x 0.5 um met1 strip with pin `a`; with `gap`, a second strip `gap` um above it."""
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU
+    d = Drawn(ly.create_cell("strip"))
+    s = kdb.DBox(0, 0, 5, 0.5)
+    box(ly, d.cell, tech.MET1, s)
+    add_pin(ly, d, "a", tech.MET1, kdb.DBox(0, 0, 1, 0.5))
+    if gap is not None:
+        box(ly, d.cell, tech.MET1, s.moved(0, 0.5 + gap))
+    ly.write(str(path))
+    return "strip"
+
+
+@pytest.fixture
+def cap_netlist(tools, tmp_path):
+    """Extracted LVS netlist of a 3 x 2 um MiM cap cell `cap`."""
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU
+    draw_mim_cap(ly, "cap", 3, 2)
+    ly.write(str(tmp_path / "cap.gds"))
+    return magic_extract(tmp_path / "cap.gds", "cap", tmp_path / "ext")
+
+
+def test_clean_strip(tools, tmp_path):
+    top = strip_gds(tmp_path / "s.gds")
+    for drc in (magic_drc, klayout_drc):
+        r = drc(tmp_path / "s.gds", top, tmp_path / drc.__name__)
+        assert r.clean, r.summary()
+        assert "clean" in r.summary()
+
+
+def test_met1_spacing_fault(tools, tmp_path):
+    top = strip_gds(tmp_path / "s.gds", gap=0.1)
+    m = magic_drc(tmp_path / "s.gds", top, tmp_path / "m")
+    k = klayout_drc(tmp_path / "s.gds", top, tmp_path / "k")
+    assert not m.clean and any("met1.2" in c for c in m.categories), m.summary()
+    assert not k.clean and any("m1.2" in c for c in k.categories), k.summary()
+
+
+def test_lvs_pass(cap_netlist, tmp_path):
+    (tmp_path / "sch.spice").write_text(mim_cap_spice("cap", 3, 2))
+    r = lvs(cap_netlist, "cap", tmp_path / "sch.spice", "cap", tmp_path / "lvs")
+    assert r.ok, r.summary()
+    assert r.devices == (1, 1) and r.pins_layout == ["c0", "c1"]
+
+
+def test_lvs_property_error(cap_netlist, tmp_path):
+    (tmp_path / "sch.spice").write_text(mim_cap_spice("cap", 3.5, 2))
+    r = lvs(cap_netlist, "cap", tmp_path / "sch.spice", "cap", tmp_path / "lvs")
+    assert not r.ok and "property errors" in r.reasons
+
+
+def test_lvs_pin_error(cap_netlist, tmp_path):
+    sch = mim_cap_spice("cap", 3, 2).replace(".subckt cap c0 c1", ".subckt cap c0 c1 sub")
+    (tmp_path / "sch.spice").write_text(sch)
+    r = lvs(cap_netlist, "cap", tmp_path / "sch.spice", "cap", tmp_path / "lvs")
+    assert not r.ok and any("pins differ" in x for x in r.reasons), r.reasons
+
+
+def test_bad_inputs(tools, tmp_path):
+    with pytest.raises(BelayError, match="not found"):
+        magic_drc(tmp_path / "none.gds", "x", tmp_path)
+    strip_gds(tmp_path / "s.gds")
+    with pytest.raises(BelayError, match="'nosuch'"):
+        klayout_drc(tmp_path / "s.gds", "nosuch", tmp_path)
+    with pytest.raises(BelayError, match="exit 1"):
+        run(["false"], tmp_path, tmp_path / "false.log", "false")
+
+
+def test_nokit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    (tmp_path / "empty").mkdir()
+    g = tmp_path / "s.gds"
+    calls = [lambda: magic_drc(g, "strip", tmp_path), lambda: magic_extract(g, "strip", tmp_path),
+             lambda: klayout_drc(g, "strip", tmp_path), lambda: lvs(g, "strip", g, "strip", tmp_path)]
+    for call in calls:
+        with pytest.raises(KitError, match="^nokit"):
+            call()
