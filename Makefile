@@ -14,8 +14,8 @@ all: venv
 	$(PYTHON) -m belay.flow full --jobs $(JOBS)
 
 test: venv
-	$(PYTHON) -m belay.flow short --jobs $(JOBS)
-	$(PYTHON) -m pytest -q tests --durations=12 -p no:cacheprovider
+	@echo "== stage: flow short"; time $(PYTHON) -m belay.flow short --jobs $(JOBS)
+	@echo "== stage: pytest"; time $(PYTHON) -m pytest -q tests --durations=15 -p no:cacheprovider
 
 corners: venv
 	$(PYTHON) -m belay.flow corners --jobs $(JOBS)

@@ -31,13 +31,13 @@ class OtaUnit:
 
     w_pair: float = 8.0  # total width over nf_pair fingers
     l_pair: float = 1.0
-    nf_pair: int = 2
+    nf_pair: int = 1
     w_load: float = 64.0  # long, wide pMOS: low output conductance, Vsd(sat) small
     l_load: float = 2.0
     nf_load: int = 4
     w_tail: float = 32.0  # wide tail: stays saturated with ~0.1 V across it
     l_tail: float = 2.0
-    nf_tail: int = 4
+    nf_tail: int = 2
     r_deg_l: float = 50.0  # res_xhigh_po_0p35 body length, ~2 kOhm/sq -> ~285 kOhm
     i_tail: float = 2e-6  # per tail sink; a unit draws 2 * i_tail
 

@@ -1,0 +1,90 @@
+"""Layout of the lossy integrator: clean sign-off (both DRC decks, strict LVS, parasitic
+extraction), each planted fault caught by its check, bad input refused with nothing written."""
+import re
+
+import klayout.db as kdb
+import pytest
+
+from belay.cells import lossy_integrator as li
+from belay.cells import lossy_integrator_layout as lil
+from belay.errors import BelayError
+from belay.layout import tech
+from belay.signoff.klayout_drc import klayout_drc
+from belay.signoff.lvs import lvs
+from belay.signoff.magic import magic_drc, magic_extract
+
+TOP = li.CELL
+C_HAND = 4 * 2e-15 * 23.15 ** 2  # F: 4 plates, 2 fF/um2, (w + 0.15) x (l + 0.15) um
+
+
+def _gds_and_schematic(tmp_path, fault=None):
+    return lil.write_gds(tmp_path / "li.gds", fault=fault), li.write_netlist(tmp_path / "sch.spice")
+
+
+def _devices(netlist) -> list:
+    return [x for x in netlist.read_text().splitlines() if x.startswith("X")]
+
+
+def test_clean_signoff(tools, tmp_path):
+    gds, sch = _gds_and_schematic(tmp_path)
+    assert lil.area_um2(gds) < 30000
+    for drc in (magic_drc, klayout_drc):
+        r = drc(gds, TOP, tmp_path / drc.__name__)
+        assert r.clean, r.summary()
+    ext = magic_extract(gds, TOP, tmp_path / "ext")
+    r = lvs(ext, TOP, sch, TOP, tmp_path / "lvs")
+    assert r.ok, r.summary()
+    assert sorted(r.pins_layout) == sorted(li.PINS)
+    # parasitic extraction runs; the MiM is 4 x 23 x 23 um on OUT/VSS; OUT's ground cap is small
+    pex = magic_extract(gds, TOP, tmp_path / "pex", parasitics=True)
+    mims = [x for x in _devices(pex) if "cap_mim_m3_1" in x]
+    assert len(mims) == 4 and all(x.split()[1:3] == ["OUT", "VSS"] and "l=23 w=23" in x for x in mims), mims
+    vals = re.findall(r"^C\d+ (?:OUT VSS|VSS OUT) ([\d.]+)([fp])", pex.read_text(), re.M)
+    c_out = sum(float(v) * {"f": 1e-15, "p": 1e-12}[u] for v, u in vals)
+    assert 0 < c_out < 0.06 * C_HAND, vals  # measured 0.198 pF, 4.6 % of 4.29 pF
+
+
+def test_fb_units_fault_fails_lvs(tools, tmp_path):
+    gds, sch = _gds_and_schematic(tmp_path, "fb_units")
+    ext = magic_extract(gds, TOP, tmp_path / "ext")
+    r = lvs(ext, TOP, sch, TOP, tmp_path / "lvs")
+    assert not r.ok, r.summary()
+    clean = magic_extract(lil.write_gds(tmp_path / "ok.gds"), TOP, tmp_path / "ext_ok")
+    assert len(_devices(ext)) < len(_devices(clean))  # two units' devices are really gone
+
+
+def test_met1_spacing_fault_fails_both_drc(tools, tmp_path):
+    gds, _ = _gds_and_schematic(tmp_path, "met1_spacing")
+    m = magic_drc(gds, TOP, tmp_path / "m")
+    k = klayout_drc(gds, TOP, tmp_path / "k")
+    assert not m.clean and all("met1.2" in c for c in m.categories), m.summary()
+    assert not k.clean and all("m1.2" in c for c in k.categories), k.summary()
+
+
+def test_out_short_fault_fails_lvs(tools, tmp_path):
+    gds, sch = _gds_and_schematic(tmp_path, "out_short")
+    r = lvs(magic_extract(gds, TOP, tmp_path / "ext"), TOP, sch, TOP, tmp_path / "lvs")
+    assert not r.ok, r.summary()
+
+
+@pytest.mark.parametrize("kw, word", [
+    (dict(sz=li.IntegratorSizing(c_w=0.5)), "c_w=0.5"),
+    (dict(sz=li.IntegratorSizing(fb_units=0)), "fb_units=0"),
+    (dict(fault="bogus"), "fault='bogus'"),
+    (dict(sz=li.IntegratorSizing(fb_units=2), fault="fb_units"), "fb_units=2"),
+])
+def test_bad_input(tmp_path, kw, word):
+    out = tmp_path / "li.gds"
+    with pytest.raises(BelayError, match=re.escape(word)):
+        lil.write_gds(out, **kw)
+    assert list(tmp_path.iterdir()) == []
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU
+    with pytest.raises(BelayError, match=re.escape(word)):
+        lil.draw_lossy_integrator(ly, **kw)
+    assert ly.cells() == 0
+
+
+def test_area_of_missing_gds(tmp_path):
+    with pytest.raises(BelayError, match="nothere.gds"):
+        lil.area_um2(tmp_path / "nothere.gds")
