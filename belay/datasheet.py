@@ -59,17 +59,9 @@ def _mc_table(res):
 def _spec_table(rr):
     lines = ["| row | status | limit | worst value (where) | margin | brief |", "|---|---|---|---|---|---|"]
     for r in rr:
-        if r.row.get("block") != "lossy_integrator":
-            continue
-        row, unit = r.row, r.row.get("unit", "")
-        lim = " ".join(x for x in (f">= {spec._fmt(row['min'], unit)}" if row.get("min") is not None else "",
-                                   f"<= {spec._fmt(row['max'], unit)}" if row.get("max") is not None else "") if x)
-        if r.values:
-            w, v, m = min(r.values, key=lambda t: t[2])
-            worst, marg = f"{spec._fmt(v, unit)} ({w})", f"{100 * m:+.1f} %"
-        else:
-            worst, marg = "-", "-"
-        lines.append(f"| {row['id']} {row['text']} | {r.status} | {lim} | {worst} | {marg} | {row.get('brief', '')} |")
+        if r.row.get("block") == "lossy_integrator":
+            lim, worst, marg = spec.summary(r)
+            lines.append(f"| {r.row['id']} {r.row['text']} | {r.status} | {lim} | {worst} | {marg} | {r.row.get('brief', '')} |")
     return "\n".join(lines)
 
 

@@ -20,6 +20,7 @@ from pathlib import Path
 from .cells import lossy_integrator as li
 from .cells import lossy_integrator_layout as lil
 from .errors import BelayError
+from . import spice
 from .fileio import write_text
 from .kit import kit
 from .signoff.klayout_drc import klayout_drc
@@ -50,7 +51,7 @@ def stage(name: str):
     print(f"== {name}: {dt:.1f} s", flush=True)
 
 
-def signoff(gds: Path, schematic: Path, run_dir: Path, workers: int) -> dict:
+def signoff(gds: Path, schematic: Path, sz, run_dir: Path, workers: int) -> dict:
     """DRC with both decks (side by side), extraction, LVS; returns figures and result objects."""
     top = li.CELL
     drcs = parallel([("magic drc", lambda: magic_drc(gds, top, run_dir / "magic_drc")),
@@ -62,8 +63,25 @@ def signoff(gds: Path, schematic: Path, run_dir: Path, workers: int) -> dict:
     lv = lvs(ext, top, schematic, top, run_dir / "lvs")
     for r in drcs + [lv]:
         print("  " + r.summary())
-    return dict(drc=drcs, lvs=lv, pex=pex,
-                figures=dict(drc_magic=drcs[0].count, drc_klayout=drcs[1].count, lvs_ok=int(lv.ok)))
+    figures = dict(drc_magic=drcs[0].count, drc_klayout=drcs[1].count, lvs_ok=int(lv.ok), **pex_figures(pex, sz))
+    return dict(drc=drcs, lvs=lv, pex=pex, figures=figures)
+
+
+MIM_CA, MIM_DW = 2e-15, 0.15  # cap_mim_m3_1 nominal: F/um2 and plate growth, um (kit model)
+
+
+def pex_figures(pex: Path, sz) -> dict:
+    """Hand check of the extraction: MiM capacitance on OUT from the extracted plates against the
+    sizing's hand number, and OUT's parasitic ground capacitance as a fraction of it."""
+    mims = [m for m in spice.instances(pex, "sky130_fd_pr__cap_mim_m3_1") if "OUT" in m["nets"]]
+    c_ext = sum(MIM_CA * (m["w"] + MIM_DW) * (m["l"] + MIM_DW) for m in mims)
+    n = sz.c_array[0] * sz.c_array[1]
+    c_hand = n * MIM_CA * (sz.c_w + MIM_DW) * (sz.c_l + MIM_DW)
+    caps = spice.ground_caps(pex)
+    c_par = sum(v for k, v in caps.items() if "OUT" in k and k & {"VSS", "0"})
+    print(f"  extracted MiM on OUT {c_ext * 1e12:.4g} pF (hand {c_hand * 1e12:.4g} pF); "
+          f"OUT parasitic to ground {c_par * 1e15:.4g} fF = {100 * c_par / c_hand:.2f} % of C")
+    return dict(c_int_rel=c_ext / c_hand, c_par_frac=c_par / c_hand)
 
 
 def simulate(views: dict, corners, seeds: int, sz, run_dir: Path, workers: int) -> dict:
@@ -106,7 +124,7 @@ def run(mode: str, out: Path, workers: int) -> int:
     with stage("layout (klayout.db)"):
         gds = lil.write_gds(d / "layout.gds", sz)
     with stage("sign-off: DRC x2, extraction, LVS"):
-        so = signoff(gds, sch, d / "signoff", workers)
+        so = signoff(gds, sch, sz, d / "signoff", workers)
     with stage(f"simulation: {len(cfg['corners'])} corners x pre/post, {cfg['seeds']} MC seeds x pre/post"):
         res = simulate({"pre": sch, "post": so["pex"]}, cfg["corners"], cfg["seeds"], sz, d / "sim", workers)
     res.update(block="lossy_integrator", typical=cn.TYPICAL.name, signoff=so["figures"],

@@ -51,3 +51,9 @@ rows:
   - {id: LI6, kind: binding, block: lossy_integrator, figure: lvs_ok, min: 1, unit: "",
      scope: {signoff: true}, text: "Netgen LVS: unique match, no property errors, equal counts and pins",
      brief: "matches its schematic with pins and device sizes"}
+  - {id: LI7, kind: binding, block: lossy_integrator, figure: c_int_rel, min: 0.98, max: 1.02, unit: "",
+     scope: {signoff: true}, text: "extracted MiM capacitance on OUT / hand number (4 x 2 fF/um2 x 23.15^2 um2 = 4.29 pF)",
+     brief: "extracted caps checked against hand numbers (issue)"}
+  - {id: LI8, kind: binding, block: lossy_integrator, figure: c_par_frac, max: 0.10, unit: "",
+     scope: {signoff: true}, text: "OUT parasitic ground capacitance / integrating C",
+     brief: "extracted caps checked against hand numbers (issue)"}

@@ -5,9 +5,13 @@ import shutil
 import klayout.db as kdb
 import pytest
 
+from belay.fileio import atomic_path, write_text
 from belay.layout import tech
 from belay.layout.common import Drawn, add_pin, box
 from belay.layout.guard_ring import RING_W, add_guard_ring
+from belay.signoff.klayout_drc import klayout_drc
+from belay.signoff.lvs import lvs
+from belay.signoff.magic import magic_drc, magic_extract
 
 
 def _need_tools():
@@ -41,3 +45,27 @@ def ring_top(ly: kdb.Layout, drawn: Drawn, top: str, gap: float = 1.0, sub: str 
     for p in drawn.ports.get(sub, []):
         box(ly, cell, tech.LI, kdb.DBox(p.box.left, inner.bottom - RING_W, p.box.left + 0.5, p.box.bottom))
     return cell
+
+
+def new_layout() -> kdb.Layout:
+    """An empty layout on the kit's 1 nm database unit."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    return ly
+
+
+def signoff(tmp_path, ly: kdb.Layout, top: str, schematic: str):
+    """Write `top` to GDS; assert Magic and KLayout DRC clean; extract (to tmp_path/extract/<top>.spice);
+    assert strict LVS against the `schematic` text ok; return the LvsResult."""
+    gds = tmp_path / f"{top}.gds"
+    with atomic_path(gds) as tmp:
+        ly.write(str(tmp))
+    m = magic_drc(gds, top, tmp_path / "magic")
+    assert m.clean, m.summary()
+    k = klayout_drc(gds, top, tmp_path / "klayout")
+    assert k.clean, k.summary()
+    ext = magic_extract(gds, top, tmp_path / "extract")
+    sch = write_text(tmp_path / f"{top}_sch.spice", schematic)
+    r = lvs(ext, top, sch, top, tmp_path / "lvs")
+    assert r.ok, r.summary()
+    return r

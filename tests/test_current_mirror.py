@@ -1,6 +1,6 @@
 """draw_current_mirror: Magic DRC, KLayout DRC and Netgen LVS at three sizes; bad input."""
 import pytest
-from test_mosfet import new_layout, signoff
+from conftest import new_layout, signoff
 
 from belay.errors import BelayError
 from belay.layout.current_mirror import current_mirror_spice, draw_current_mirror

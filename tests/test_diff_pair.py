@@ -1,6 +1,6 @@
 """draw_diff_pair: Magic DRC, KLayout DRC and Netgen LVS at three sizes; bad input."""
 import pytest
-from test_mosfet import new_layout, signoff
+from conftest import new_layout, signoff
 
 from belay.errors import BelayError
 from belay.layout.diff_pair import _units, diff_pair_spice, draw_diff_pair

@@ -1,7 +1,7 @@
 """draw_guard_ring: Magic and KLayout DRC clean at three sizes, LVS (port b, no devices); bad input."""
 import klayout.db as kdb
 import pytest
-from test_mosfet import new_layout, signoff
+from conftest import new_layout, signoff
 
 from belay.errors import BelayError
 from belay.layout.guard_ring import draw_guard_ring, guard_ring_spice

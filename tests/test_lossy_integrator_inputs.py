@@ -19,8 +19,24 @@ def test_netlist_writes_both_otas(tmp_path):
     text = write_netlist(tmp_path / "s.spice").read_text()
     assert ".SUBCKT belay_lossy_integrator" in text
     assert "mult='10' m='10'" in text and "mult='7' m='7'" in text
-    assert text.count("sky130_fd_pr__res_xhigh_po_0p35") == 17
+    assert text.count("sky130_fd_pr__res_xhigh_po_0p35") == 17 + 2  # 10 + 7 units, 2 end dummies
     assert text.count("sky130_fd_pr__cap_mim_m3_1") == 4
+    # dummy fingers (one per row end): tail 2 rows, each load 2 rows, each pair 1 row;
+    # all on a rail but the pair dummies' diffusion (the end strip: s1 / s2)
+    assert text.count("sky130_fd_pr__nfet_01v8") == 1 + 2 * 4 + 1 + 2 + 1
+    assert text.count("sky130_fd_pr__pfet_01v8") == 2 * 2 + 2
+    assert "xmdtail\n+ VSS VSS VSS VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='64' l='2' nf='4' mult='1' m='1'" in text
+    assert text.count("xmdload\n+ VDD VDD VDD VDD \n+ sky130_fd_pr__pfet_01v8\n+ w='64' l='2' nf='4'") == 2
+    assert "xmdpair_s1\n+ s1 VSS s1 VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='16' l='1' nf='2'" in text  # in: both ends s1
+    assert "xmdpair_s2\n+ s2 VSS s2 VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='8' l='1' nf='1'" in text  # fb: s1 and s2
+    assert text.count("xrdummy") == 2 and "xrdummy0\n+ VSS VSS VSS" in text
+
+
+def test_netlist_without_dummies(tmp_path):
+    text = write_netlist(tmp_path / "s.spice", IntegratorSizing(dummies=0)).read_text()
+    assert text.count("sky130_fd_pr__res_xhigh_po_0p35") == 17
+    assert text.count("sky130_fd_pr__nfet_01v8") + text.count("sky130_fd_pr__pfet_01v8") == 1 + 2 * 6
+    assert "xmd" not in text and "xrdummy" not in text
 
 
 @pytest.mark.parametrize("unit, value", [
@@ -37,7 +53,8 @@ def test_netlist_rejects_sizes_below_rule(tmp_path, unit, value):
 
 
 def test_netlist_rejects_bad_cap_and_units(tmp_path):
-    for sz, value in ((IntegratorSizing(c_w=0.5), "c_w=0.5"), (IntegratorSizing(fb_units=0), "fb_units=0")):
+    for sz, value in ((IntegratorSizing(c_w=0.5), "c_w=0.5"), (IntegratorSizing(fb_units=0), "fb_units=0"),
+                      (IntegratorSizing(dummies=2), "dummies=2"), (IntegratorSizing(dummies=True), "dummies=True")):
         with pytest.raises(BelayError, match=value):
             write_netlist(tmp_path / "s.spice", sz)
     assert not list(tmp_path.iterdir())

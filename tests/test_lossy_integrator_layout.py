@@ -1,5 +1,6 @@
-"""Layout of the lossy integrator: clean sign-off (both DRC decks, strict LVS, parasitic
-extraction), each planted fault caught by its check, bad input refused with nothing written."""
+"""Layout of the lossy integrator: clean sign-off (both DRC decks, strict LVS with the dummies
+on both sides, parasitic extraction without floating nodes, an op of it without a singular
+matrix), each planted fault caught by its check, bad input refused with nothing written."""
 import re
 
 import klayout.db as kdb
@@ -12,6 +13,8 @@ from belay.layout import tech
 from belay.signoff.klayout_drc import klayout_drc
 from belay.signoff.lvs import lvs
 from belay.signoff.magic import magic_drc, magic_extract
+from belay.sim import corners, ngspice
+from belay.spice import subckt_pins
 
 TOP = li.CELL
 C_HAND = 4 * 2e-15 * 23.15 ** 2  # F: 4 plates, 2 fF/um2, (w + 0.15) x (l + 0.15) um
@@ -42,6 +45,24 @@ def test_clean_signoff(tools, tmp_path):
     vals = re.findall(r"^C\d+ (?:OUT VSS|VSS OUT) ([\d.]+)([fp])", pex.read_text(), re.M)
     c_out = sum(float(v) * {"f": 1e-15, "p": 1e-12}[u] for v, u in vals)
     assert 0 < c_out < 0.06 * C_HAND, vals  # measured 0.198 pF, 4.6 % of 4.29 pF
+    # dummies: 4 tail nfets and 2 x 4 load pfets with every terminal on a rail, 2 resistor
+    # strips with both heads on VSS, 2 + 2 pair nfets gated off by VSS
+    devs = [x.split() for x in _devices(ext)]
+    assert sum(d[1:5] == ["VSS"] * 4 for d in devs) == 4
+    assert sum(d[1:5] == ["VDD"] * 4 for d in devs) == 8
+    assert sum(d[1:4] == ["VSS"] * 3 and "res_xhigh" in d[4] for d in devs) == 2
+    assert sum(d[2] == "VSS" and d[1] == d[3] != "VSS" for d in devs) == 4
+    # no floating node in the parasitic netlist; its operating point needs no gmin stepping
+    assert "FLOATING" not in pex.read_text()
+    nets = dict(VDD="vdd", VSS="0", IBIAS="ib", VINP="vref", VINN="vref", VREF="vref", OUT="out")
+    deck = (ngspice.header(corners.TYPICAL, "extracted integrator op") + f".include {pex}\n"
+            + "Vdd vdd 0 {vdd}\nVref vref 0 0.975\nIb vdd ib 2e-6\n"
+            + f"X1 {' '.join(nets[p] for p in subckt_pins(pex, TOP))} {TOP}\n"
+            + ngspice.control('op\necho "RESULT isup=$&i(vdd)"'))
+    out = ngspice.run(deck, tmp_path / "op", "op")
+    assert not re.search(r"singular|gmin stepping|source stepping", out, re.I), out
+    isup = -float(re.search(r"RESULT isup=(\S+)", out).group(1))
+    assert 6.5e-5 < isup < 7.0e-5, isup  # 17 units x 2 tails x 2 uA + the bias diode: 67.7 uA
 
 
 def test_fb_units_fault_fails_lvs(tools, tmp_path):
@@ -72,6 +93,7 @@ def test_out_short_fault_fails_lvs(tools, tmp_path):
     (dict(sz=li.IntegratorSizing(fb_units=0)), "fb_units=0"),
     (dict(fault="bogus"), "fault='bogus'"),
     (dict(sz=li.IntegratorSizing(fb_units=2), fault="fb_units"), "fb_units=2"),
+    (dict(sz=li.IntegratorSizing(dummies=2)), "dummies=2"),
 ])
 def test_bad_input(tmp_path, kw, word):
     out = tmp_path / "li.gds"

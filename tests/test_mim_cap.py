@@ -1,14 +1,14 @@
 """MiM cap: Magic DRC, KLayout DRC and LVS clean at three sizes; planted spacing fault; bad input."""
 import klayout.db as kdb
 import pytest
+from conftest import new_layout, signoff
 
 from belay.errors import BelayError
 from belay.fileio import atomic_path
 from belay.layout import tech
 from belay.layout.mim_cap import draw_mim_cap, mim_cap_spice
 from belay.signoff.klayout_drc import klayout_drc
-from belay.signoff.lvs import lvs
-from belay.signoff.magic import magic_drc, magic_extract
+from belay.signoff.magic import magic_drc
 
 SIZES = [(1.0, 1.0, (1, 1)), (5.0, 3.0, (1, 1)), (4.0, 4.0, (2, 2))]
 
@@ -23,17 +23,12 @@ def _gds(path, w, l, array=(1, 1), **kw):
 
 @pytest.mark.parametrize("w,l,array", SIZES)
 def test_signoff_clean(tools, tmp_path, w, l, array):
-    gds = _gds(tmp_path / "cap.gds", w, l, array)
-    for drc in (magic_drc, klayout_drc):
-        r = drc(gds, "cap", tmp_path / drc.__name__)
-        assert r.clean, r.summary()
-    net = magic_extract(gds, "cap", tmp_path / "ext")
-    lines = [x for x in net.read_text().splitlines() if x.startswith("X")]
+    ly = new_layout()
+    draw_mim_cap(ly, "cap", w, l, array)
+    signoff(tmp_path, ly, "cap", mim_cap_spice("cap", w, l, array))
+    lines = [x for x in (tmp_path / "extract" / "cap.spice").read_text().splitlines() if x.startswith("X")]
     assert len(lines) == array[0] * array[1]
     assert all(f"l={l:g} w={w:g}" in x and "sky130_fd_pr__cap_mim_m3_1" in x for x in lines)
-    (tmp_path / "sch.spice").write_text(mim_cap_spice("cap", w, l, array))
-    r = lvs(net, "cap", tmp_path / "sch.spice", "cap", tmp_path / "lvs")
-    assert r.ok, r.summary()
 
 
 def test_cut_spacing_fails_both_decks(tools, tmp_path):

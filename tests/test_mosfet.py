@@ -1,41 +1,9 @@
-"""draw_mosfet: Magic DRC, KLayout DRC and Netgen LVS at three sizes; bad input.
-
-Also holds `signoff()`, the shared check the other layout-primitive tests import.
-"""
-import klayout.db as kdb
+"""draw_mosfet: Magic DRC, KLayout DRC and Netgen LVS at three sizes; bad input."""
 import pytest
+from conftest import new_layout, signoff
 
 from belay.errors import BelayError
-from belay.fileio import atomic_path, write_text
 from belay.layout.mosfet import draw_mosfet, mosfet_spice
-from belay.signoff.klayout_drc import klayout_drc
-from belay.signoff.lvs import lvs
-from belay.signoff.magic import magic_drc, magic_extract
-
-
-def new_layout() -> kdb.Layout:
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    return ly
-
-
-def signoff(tmp_path, ly: kdb.Layout, top: str, schematic: str | None):
-    """Write `top` to GDS; assert Magic and KLayout DRC clean; extract; given a schematic,
-    assert LVS ok and return the LvsResult, else return the extracted netlist path."""
-    gds = tmp_path / f"{top}.gds"
-    with atomic_path(gds) as tmp:
-        ly.write(str(tmp))
-    m = magic_drc(gds, top, tmp_path / "magic")
-    assert m.clean, m.summary()
-    k = klayout_drc(gds, top, tmp_path / "klayout")
-    assert k.clean, k.summary()
-    ext = magic_extract(gds, top, tmp_path / "extract")
-    if schematic is None:
-        return ext
-    sch = write_text(tmp_path / f"{top}_sch.spice", schematic)
-    r = lvs(ext, top, sch, top, tmp_path / "lvs")
-    assert r.ok, r.summary()
-    return r
 
 
 CASES = {

@@ -3,15 +3,14 @@ import re
 
 import klayout.db as kdb
 import pytest
-from conftest import ring_top
+from conftest import new_layout, ring_top, signoff
 
 from belay.errors import BelayError
 from belay.fileio import atomic_path
 from belay.layout import tech
 from belay.layout.poly_resistor import draw_poly_resistor, poly_resistor_spice
-from belay.signoff.klayout_drc import klayout_drc
 from belay.signoff.lvs import lvs
-from belay.signoff.magic import magic_drc, magic_extract
+from belay.signoff.magic import magic_extract
 
 # (total L um, strips in series, resistors side by side); the last is the target degeneration array
 SIZES = [(5.0, 1, 1), (50.0, 2, 1), (50.0, 2, 17)]
@@ -29,23 +28,18 @@ def _gds(path, l, n_series=1, n_units=1):
 
 @pytest.mark.parametrize("l,n_series,n_units", SIZES)
 def test_signoff_clean(tools, tmp_path, l, n_series, n_units):
-    gds = _gds(tmp_path / "res.gds", l, n_series, n_units)
-    for drc in (magic_drc, klayout_drc):
-        r = drc(gds, "top", tmp_path / drc.__name__)
-        assert r.clean, r.summary()
-    net = magic_extract(gds, "top", tmp_path / "ext")
+    ly = new_layout()
+    ring_top(ly, draw_poly_resistor(ly, "res", l, n_series, n_units), "top")
+    signoff(tmp_path, ly, "top", poly_resistor_spice("top", l, n_series, n_units))
     ls = l / n_series
-    devs = [x for x in net.read_text().splitlines() if x.startswith("X")]
+    devs = [x for x in (tmp_path / "extract" / "top.spice").read_text().splitlines() if x.startswith("X")]
     assert len(devs) == n_units * n_series + 2
     assert all("sky130_fd_pr__res_xhigh_po_0p35" in x and f"l={ls:g}" in x for x in devs)
     # Magic's body resistance (node R in the .ext, ohms): 2 kOhm/sq over (marker length - 0.16) / 0.35
-    ext = (tmp_path / "ext" / "top.ext").read_text()
+    ext = (tmp_path / "extract" / "top.ext").read_text()
     bodies = [float(r) for r in re.findall(r'^node "\S+" (\d+) \S+ \S+ \S+ xres ', ext, re.M)]
     assert len(bodies) == len(devs)
     assert all(abs(r / ((ls - 0.16) / 0.35) - 2000) < 20 for r in bodies), bodies
-    (tmp_path / "sch.spice").write_text(poly_resistor_spice("top", l, n_series, n_units))
-    r = lvs(net, "top", tmp_path / "sch.spice", "top", tmp_path / "lvs")
-    assert r.ok, r.summary()
 
 
 def test_lvs_catches_wrong_length(tools, tmp_path):

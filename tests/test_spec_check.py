@@ -14,7 +14,7 @@ def good_results(**over):
         "block": "lossy_integrator", "typical": TYP,
         "corners": {"pre": {TYP: dict(fig), "ss_100C_1.62V": dict(fig)}, "post": {TYP: dict(fig)}},
         "mc": {"pre": [dict(fig, seed=1), dict(fig, seed=2)], "post": [dict(fig, seed=1)]},
-        "signoff": {"drc_magic": 0, "drc_klayout": 0, "lvs_ok": 1}}}
+        "signoff": {"drc_magic": 0, "drc_klayout": 0, "lvs_ok": 1, "c_int_rel": 1.0, "c_par_frac": 0.05}}}
 
 
 def status(rr, rid):

@@ -2,7 +2,7 @@
 (port a, no devices); bad input."""
 import klayout.db as kdb
 import pytest
-from test_mosfet import new_layout, signoff
+from conftest import new_layout, signoff
 
 from belay.errors import BelayError
 from belay.layout import tech

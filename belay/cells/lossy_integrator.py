@@ -8,6 +8,12 @@ The tail sinks of both OTAs mirror the diode MB, fed by IBIAS (the bench or the
 bias block sources I_BIAS into it). One cap_mim_m3_1 (top plate OUT, bottom VSS)
 integrates: tau = C/gm_in.
 
+Dummies: `IntegratorSizing.dummies` (0 or 1) dummy fingers at each end of every matched
+row, the one number both this schematic and the layout use: tail mirror rows (nMOS, all
+terminals VSS), each OTA's pMOS load rows (all VDD), each OTA's pair row (gate and body
+VSS, diffusion on the end strip's s1/s2) and the degeneration resistor row (a strip of
+the same size at each end, both heads and body on VSS). None carries current.
+
 Pins: VDD VSS IBIAS VINP VINN VREF OUT. Sizes in um, currents in A.
 """
 from dataclasses import dataclass, field
@@ -18,7 +24,7 @@ import sky130_hdl21 as sky
 
 from ..errors import BelayError
 from ..fileio import write_text
-from .ota import OtaUnit, ota
+from .ota import MIRROR_ROWS, OtaUnit, check_dummies, ota
 
 CELL = "belay_lossy_integrator"
 PINS = ("VDD", "VSS", "IBIAS", "VINP", "VINN", "VREF", "OUT")
@@ -36,6 +42,7 @@ class IntegratorSizing:
     c_array: tuple = (2, 2)  # plates in parallel (the kit allows at most 30 um a side)
     i_bias: float = 2e-6  # nominal IBIAS, A (equals the unit tail current)
     vref: float = 0.975  # V, the common level of inputs and output (driven by the user)
+    dummies: int = 1  # dummy fingers per row end (0 or 1), schematic and layout alike
 
     @property
     def a(self) -> float:
@@ -51,6 +58,7 @@ class IntegratorSizing:
             if v > MIM_MAX:
                 raise BelayError(f"MiM {what}={v} um is above {MIM_MAX} um: use c_array")
         self.unit.check()
+        check_dummies(self.dummies)
         return self
 
 
@@ -58,7 +66,7 @@ def lossy_integrator(sz: IntegratorSizing = IntegratorSizing()) -> h.Module:
     """Hdl21 module of the lossy integrator."""
     sz.check()
     u = sz.unit
-    ota_in, ota_fb = ota(sz.in_units, u), ota(sz.fb_units, u)
+    ota_in, ota_fb = ota(sz.in_units, u, sz.dummies), ota(sz.fb_units, u, sz.dummies)
     nbias = sky.primitives.NMOS_1p8V_STD(sky.Sky130MosParams(w=u.w_tail, l=u.l_tail, nf=u.nf_tail, mult=1, m=1))
     mim = sky.primitives.MIM_M3(sky.Sky130MimParams(w=sz.c_w, l=sz.c_l))
 
@@ -71,6 +79,15 @@ def lossy_integrator(sz: IntegratorSizing = IntegratorSizing()) -> h.Module:
 
     for i in range(sz.c_array[0] * sz.c_array[1]):
         LossyIntegrator.add(mim(p=LossyIntegrator.OUT, n=LossyIntegrator.VSS), name=f"cint{i}")
+    if sz.dummies:
+        vss = LossyIntegrator.VSS
+        nd = 2 * MIRROR_ROWS * sz.dummies  # tail mirror rows: every terminal on VSS
+        tail_d = sky.primitives.NMOS_1p8V_STD(sky.Sky130MosParams(w=nd * u.w_tail / u.nf_tail, l=u.l_tail, nf=nd,
+                                                                   mult=1, m=1))
+        LossyIntegrator.add(tail_d(d=vss, g=vss, s=vss, b=vss), name="mdtail")
+        res_d = sky.primitives.PM_PREC_0p35(sky.Sky130PrecResParams(l=u.r_deg_l, mult=1, m=1))
+        for i in range(2 * sz.dummies):  # resistor row: both heads and body on VSS
+            LossyIntegrator.add(res_d(p=vss, n=vss, b=vss), name=f"rdummy{i}")
     LossyIntegrator.name = CELL
     return LossyIntegrator
 

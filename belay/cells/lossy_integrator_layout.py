@@ -1,6 +1,6 @@
 """Layout of the lossy gm-C integrator `belay_lossy_integrator` (schematic: lossy_integrator.py).
 
-Floorplan (y up; default sizing ~107 x 131 um):
+Floorplan (y up; default sizing ~112 x 133 um):
 
     +----------------------------------+
     | load_in row 2  (pMOS, W=16 L=2)  |   each pMOS mirror: the two common-centroid rows
@@ -11,8 +11,8 @@ Floorplan (y up; default sizing ~107 x 131 um):
     +----------------------+-----------+
       OUT bus (met2)                     +---+
     +---------+ +-------+                | R |  17 res_xhigh_po_0p35 L=50 (in/fb interleaved,
-    | pair_in | |pair_fb|                |   |  common centroid) with floating poly end
-    +---------+ +-------+                |   |  dummies; s1 heads below, s2 heads above
+    | pair_in | |pair_fb|                |   |  common centroid) and a dummy strip at each
+    +---------+ +-------+                |   |  end; s1 heads below, s2 heads above
       VREF (met2)                        |   |
     +--------------------------------+   |   |
     | tail row 1: MB + s1/s2 of both |   |   |  tail mirror: two rows, own rings, strapped
@@ -22,8 +22,14 @@ Floorplan (y up; default sizing ~107 x 131 um):
 Routing: the primitives' met2 tracks are joined by met3 verticals (via2 at the ends);
 met2 horizontals run in the channels; met1 ties guard rings and source tracks (VSS:
 p-tap rings; VDD: n-tap rings). The MiM (met3 bottom = VSS, met4 top = OUT) sits over
-the loads, whose own wiring is met1/met2 only. Transistors have no dummy fingers: the
-schematic has none, and strict LVS counts devices (netgen keeps shorted dummies).
+the loads, whose own wiring is met1/met2 only.
+
+Dummies (`sz.dummies` per row end, the number the schematic uses too): every transistor
+row ends in a dummy finger whose gate is tied through li to its guard ring (VSS / VDD)
+and whose diffusion is the row's end strip: the rail in the mirror rows, s1/s2 in the
+pair rows. The resistor row has a full strip at each end, both heads joined by the
+primitive's li loop, strapped in li to the tail ring (VSS). Netgen keeps shorted
+dummies, so the schematic holds the same devices.
 Pins (met1/met2) are at the left edge.
 """
 from pathlib import Path
@@ -36,10 +42,11 @@ from ..layout import poly_resistor as pr
 from ..layout import tech
 from ..layout.common import Drawn, add_pin, box
 from ..layout.current_mirror import _rows as mirror_rows
-from ..layout.mosfet import draw_array
+from ..layout.mosfet import DUMMY, draw_array, plan_rows
 from ..layout.diff_pair import draw_diff_pair
 from ..layout.mim_cap import draw_mim_cap
 from .lossy_integrator import CELL, IntegratorSizing
+from .ota import PAIR_PATTERN
 
 FAULTS = (None, "fb_units", "met1_spacing", "out_short")
 PIN_X = 0.0  # left edge of the pins
@@ -105,21 +112,26 @@ def _check_fault(fault):
         raise BelayError(f"fault={fault!r} is not one of {FAULTS}")
 
 
-def _mirror(ly, name: str, kind: str, w: float, l: float, counts: dict, diode: str) -> list:
+def _mirror(ly, name: str, kind: str, w: float, l: float, counts: dict, diode: str, dummies: int) -> list:
     """The two common-centroid rows of current_mirror, each drawn as its own single-row array
     in its own guard ring (a 16 um row pair under one ring breaks latch-up rule LU.2/LU.3).
-    Ports per row: the drain nets, g (gate = diode drain), s, b."""
+    Ports per row: the drain nets, g (gate = diode drain), s, b. The schematic puts every
+    terminal of the dummies on the rail: check that their diffusion is the source strip."""
     drains = [n for n in counts if n != diode]
-    return [draw_array(ly, f"{name}_{k}", kind, w, l, [row], drains + ["g"], [("g", None)], dummies=False,
-                       diode="g", ports=drains + ["g", "s"]) for k, row in enumerate(mirror_rows(counts, diode))]
+    rows = mirror_rows(counts, diode)
+    ends = {f.left for r in plan_rows(rows, bool(dummies)) for f in r if f.gate == DUMMY}
+    if ends - {"s"}:
+        raise BelayError(f"{name}: dummy fingers would sit on {sorted(ends - {'s'})}, not on the source rail")
+    return [draw_array(ly, f"{name}_{k}", kind, w, l, [row], drains + ["g"], [("g", None)], dummies=bool(dummies),
+                       diode="g", ports=drains + ["g", "s"]) for k, row in enumerate(rows)]
 
 
-def _ota_parts(ly, tag: str, u, units: int):
+def _ota_parts(ly, tag: str, u, units: int, dummies: int):
     """Pair and the two pMOS load rows of one OTA of `units` units (primitives, not yet placed)."""
     pair = draw_diff_pair(ly, f"{CELL}_pair_{tag}", "n", u.w_pair / u.nf_pair, u.l_pair, units * u.nf_pair,
-                          "ABBA", separate_sources=True, dummies=False)
+                          PAIR_PATTERN, separate_sources=True, dummies=bool(dummies))
     n = units * u.nf_load
-    load = _mirror(ly, f"{CELL}_load_{tag}", "p", u.w_load / u.nf_load, u.l_load, {"d1": n, "OUT": n}, "d1")
+    load = _mirror(ly, f"{CELL}_load_{tag}", "p", u.w_load / u.nf_load, u.l_load, {"d1": n, "OUT": n}, "d1", dummies)
     return pair, load
 
 
@@ -165,11 +177,13 @@ def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
     # ---- primitives
     nt = u.nf_tail
     tail = _mirror(ly, f"{CELL}_tail", "n", u.w_tail / nt, u.l_tail,
-                   {"IBIAS": nt, "s1i": n_in * nt, "s2i": n_in * nt, "s1f": n_fb * nt, "s2f": n_fb * nt}, "IBIAS")
-    pair_i, load_i = _ota_parts(ly, "in", u, n_in)
-    pair_f, load_f = _ota_parts(ly, "fb", u, n_fb)
+                   {"IBIAS": nt, "s1i": n_in * nt, "s2i": n_in * nt, "s1f": n_fb * nt, "s2f": n_fb * nt}, "IBIAS",
+                   sz.dummies)
+    pair_i, load_i = _ota_parts(ly, "in", u, n_in, sz.dummies)
+    pair_f, load_f = _ota_parts(ly, "fb", u, n_fb, sz.dummies)
     order = res_order(n_in, n_fb)
-    res = pr.draw_poly_resistor(ly, f"{CELL}_rdeg", u.r_deg_l, 1, len(order), dummies=False, space=R_SPACE)
+    res = pr.draw_poly_resistor(ly, f"{CELL}_rdeg", u.r_deg_l, 1, len(order), dummies=bool(sz.dummies),
+                                dummy_port="rdummy", space=R_SPACE)
     mim = draw_mim_cap(ly, f"{CELL}_cint", sz.c_w, sz.c_l, tuple(sz.c_array))
 
     cell = ly.create_cell(CELL)
@@ -183,8 +197,7 @@ def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
     y_mid = T.bbox.top + CH_LO
     PI = top.place(pair_i, X0, y_mid)
     PF = top.place(pair_f, PI.bbox.right + 2.5, y_mid)
-    pitch = pr.W + R_SPACE
-    R = top.place(res, max(T.bbox.right, PF.bbox.right) + GAP + 4 * 0.9 + pitch, 2.2)
+    R = top.place(res, max(T.bbox.right, PF.bbox.right) + GAP + 4 * 0.9 + 0.6, 2.2)
     heads = [(R.port(f"r0_{k}"), f"s1{kind}") for k, kind in enumerate(order)]
     heads += [(R.port(f"r1_{k}"), f"s2{kind}") for k, kind in enumerate(order)]
     y_top_bus = {"s2i": g(R.bbox.top + 0.5), "s2f": g(R.bbox.top + 1.3)}
@@ -203,14 +216,10 @@ def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
         for j, n in enumerate(("g", "OUT")):
             top.vert(g(lo.port(n).left + 8.0 + (2 * k + j) * 0.9), lo.port(n).center().y, hi.port(n).center().y)
 
-    # ---- resistor dummies: floating poly strips, same size, inside the array's implants
-    r_poly = res.cell.dbbox_per_layer(tech.layer(ly, tech.POLY)).transformed(R.t)
-    for x in (r_poly.left - pitch, r_poly.right + R_SPACE):
-        top.rect(tech.POLY, x, r_poly.bottom, x + pr.W, r_poly.top)
-    allp = kdb.DBox(r_poly.left - pitch, r_poly.bottom, r_poly.right + pitch, r_poly.top)
-    top.rect(tech.NPC, *_coords(allp.enlarged(pr.NPC_ENC, pr.NPC_ENC)))
-    top.rect(tech.PSDM, *_coords(allp.enlarged(pr.PSDM_ENC, pr.PSDM_ENC)))
-    top.rect(tech.URPM, *_coords(allp.enlarged(pr.URPM_ENC, pr.URPM_ENC)))
+    # ---- resistor dummies: their li loop strapped in li to the lower tail ring (VSS)
+    if sz.dummies:
+        loop = R.port("rdummy")
+        top.rect(tech.LI, TB.tap.right - 0.29, loop.bottom, loop.left + 0.1, loop.top)
 
     # ---- VSS: tail source track to its ring; pair rings bridged to the tail ring (met1)
     _track_to_ring(top, T, "s")
@@ -333,10 +342,6 @@ def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
         x = li_o.left + 0.5
         top.rect(tech.MET2, x, min(li_o.bottom, li_g.bottom), x + 0.5, max(li_o.top, li_g.top))
     return out
-
-
-def _coords(b: kdb.DBox):
-    return b.left, b.bottom, b.right, b.top
 
 
 def _ring_fill(top: _Top, lo: Block, hi: Block, kind: str):

@@ -10,6 +10,9 @@ of the oscillator are therefore ratios of unit counts.
 
 Pins: VDD VSS NBIAS (gate of the tail sinks) INP INN OUT.
 Sizes are in um (the kit's `.option scale=1u`).
+
+With dummies=1 the OTA also holds the dummy fingers its layout draws at the ends of the
+pair row and of the two pMOS load rows (see pair_dummy_nets); they carry no current.
 """
 from dataclasses import dataclass
 
@@ -17,12 +20,16 @@ import hdl21 as h
 import sky130_hdl21 as sky
 
 from ..errors import BelayError
+from ..layout.diff_pair import _units as pair_units
+from ..layout.mosfet import DUMMY, plan_rows
 
 # Kit minimums for the devices the OTA uses (um)
 MIN_W = {"nfet": 0.42, "pfet": 0.42}
 MIN_L = {"nfet": 0.15, "pfet": 0.15}
 RES_MIN_L = 0.50  # res_xhigh_po: shortest body the rule deck accepts is far below our use
 MAX_L = 20.0  # the combined models have no bins above L=20 for these devices
+PAIR_PATTERN = "ABBA"  # finger order of the pair row (layout and dummy nets)
+MIRROR_ROWS = 2  # rows of each common-centroid mirror (load, tail)
 
 
 @dataclass(frozen=True)
@@ -64,16 +71,26 @@ def _mos(kind: str, w: float, l: float, nf: int, m: int):
     return (sky.primitives.NMOS_1p8V_STD if kind == "n" else sky.primitives.PMOS_1p8V_STD)(params)
 
 
-@h.paramclass
-class OtaParams:
-    units = h.Param(dtype=int, desc="number of parallel OTA units", default=1)
+def check_dummies(dummies):
+    """dummies: dummy fingers per row end; the layout primitives draw 0 or 1."""
+    if dummies not in (0, 1) or isinstance(dummies, bool):
+        raise BelayError(f"dummies={dummies!r} must be 0 or 1 (dummy fingers per row end)")
 
 
-def ota(units: int, unit: OtaUnit = OtaUnit()) -> h.Module:
-    """Hdl21 module of an OTA made of `units` parallel units of size `unit`."""
+def pair_dummy_nets(units: int, unit: OtaUnit) -> list:
+    """Source/drain net ('s1' or 's2') of each end dummy of the pair row, as the layout's
+    diff-pair primitive draws it: the dummy shares the diffusion of the row's end strip."""
+    row = plan_rows([pair_units(units * unit.nf_pair, PAIR_PATTERN, True)], True)[0]
+    return [{"sa": "s1", "sb": "s2"}[f.left] for f in row if f.gate == DUMMY]
+
+
+def ota(units: int, unit: OtaUnit = OtaUnit(), dummies: int = 0) -> h.Module:
+    """Hdl21 module of an OTA made of `units` parallel units of size `unit`, with
+    `dummies` dummy fingers per end of its pair row and of each load row."""
     if not isinstance(units, int) or units < 1:
         raise BelayError(f"OTA units={units!r} must be a positive integer")
     unit.check()
+    check_dummies(dummies)
     m = units
 
     @h.module
@@ -92,5 +109,17 @@ def ota(units: int, unit: OtaUnit = OtaUnit()) -> h.Module:
     res = sky.primitives.PM_PREC_0p35(sky.Sky130PrecResParams(l=unit.r_deg_l, mult=1, m=1))
     for i in range(units):
         Ota.add(res(p=Ota.s1, n=Ota.s2, b=Ota.VSS), name=f"rdeg{i}")
+    if dummies:
+        # load rows: dummy gate, source, drain and body all on VDD
+        nd = 2 * MIRROR_ROWS * dummies
+        Ota.add(_mos("p", nd * unit.w_load / unit.nf_load, unit.l_load, nd, 1)(d=Ota.VDD, g=Ota.VDD, s=Ota.VDD, b=Ota.VDD),
+                name="mdload")
+        # pair row: gate and body on VSS, diffusion on the end strip's net (s1 / s2): off, no current
+        ends = pair_dummy_nets(units, unit)
+        for net in sorted(set(ends)):
+            nd = ends.count(net) * dummies
+            sd = getattr(Ota, net)
+            Ota.add(_mos("n", nd * unit.w_pair / unit.nf_pair, unit.l_pair, nd, 1)(d=sd, g=Ota.VSS, s=sd, b=Ota.VSS),
+                    name=f"mdpair_{net}")
     Ota.name = f"belay_ota_u{units}"
     return Ota

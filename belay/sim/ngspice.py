@@ -2,7 +2,6 @@
 import os
 import re
 import subprocess
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -39,6 +38,9 @@ def run(deck: str, run_dir, name: str) -> str:
     if p.returncode != 0 or DONE not in out:
         errs = [l for l in out.splitlines() if re.search(r"error|could not|cannot", l, re.I)][:5]
         raise BelayError(f"ngspice failed on {run_dir / sp.name} (exit {p.returncode}): " + " | ".join(errs))
+    singular = re.search(r"singular matrix:?\s*check node (\S+)", out)
+    if singular:  # a floating node: the operating point is not to be trusted
+        raise BelayError(f"ngspice: singular matrix at node {singular.group(1)} in {run_dir / sp.name}")
     return out
 
 

@@ -104,21 +104,25 @@ def _fmt(v, unit):
     return f"{v:.4g} {unit}".strip()
 
 
+def summary(r: RowResult) -> tuple:
+    """(limit, worst value with where and count, margin) of a judged row, as text."""
+    row, unit = r.row, r.row.get("unit", "")
+    lim = " ".join(x for x in (f">= {_fmt(row['min'], unit)}" if row.get("min") is not None else "",
+                               f"<= {_fmt(row['max'], unit)}" if row.get("max") is not None else "") if x)
+    if not r.values:
+        return lim or "-", "-", "-"
+    w, v, m = min(r.values, key=lambda t: t[2])
+    return lim or "-", f"{_fmt(v, unit)} ({w}; {len(r.values)} values)", f"{100 * m:+.1f}%"
+
+
 def report(rr: list[RowResult]) -> str:
     """Human-readable table: each row, its limit, the brief's figure, the worst value and margin."""
     lines = [f"{'row':5s} {'status':12s} {'limit':22s} {'worst (where)':48s} {'margin':>8s}  brief / note"]
     for r in rr:
-        row, unit = r.row, r.row.get("unit", "")
-        lim = " ".join(x for x in (f">= {_fmt(row['min'], unit)}" if row.get("min") is not None else "",
-                                   f"<= {_fmt(row['max'], unit)}" if row.get("max") is not None else "") if x)
-        if r.values:
-            w, v, m = min(r.values, key=lambda t: t[2])
-            worst, marg = f"{_fmt(v, unit)} ({w}; {len(r.values)} values)", f"{100 * m:+.1f}%"
-        else:
-            worst, marg = "-", "-"
-        lines.append(f"{row['id']:5s} {r.status:12s} {lim or '-':22s} {worst:48s} {marg:>8s}  "
-                     f"{row.get('brief', '')}{' / ' + r.note if r.note else ''}")
-        lines.append(f"{'':5s} {row.get('text', '')}")
+        lim, worst, marg = summary(r)
+        lines.append(f"{r.row['id']:5s} {r.status:12s} {lim:22s} {worst:48s} {marg:>8s}  "
+                     f"{r.row.get('brief', '')}{' / ' + r.note if r.note else ''}")
+        lines.append(f"{'':5s} {r.row.get('text', '')}")
     return "\n".join(lines)
 
 
