@@ -24,7 +24,8 @@ from ..spice import subckt_pins
 from . import ngspice
 from .corners import Corner
 
-SWEEP = 0.6  # V, half-width of the DC sweeps
+SWEEP_IN = 1.0  # V, half-width of the differential input sweep (the OTA saturates near 0.6 V)
+SWEEP_FB = 0.6  # V, half-width of the OUT sweep around VREF
 STEP = 0.005
 LIN_TOL = 0.10
 PIN_NETS = {
@@ -59,8 +60,8 @@ def deck(netlist, cell: str, corner: Corner, i_bias: float, vref: float, seeds=N
             "op\n"
             f"echo \"RESULT{sfx} isup=$&i(vdd2)\"\n"
             f"echo \"RESULT{sfx} vout=$&v(out2)\"\n"
-            f"dc vd {-SWEEP} {SWEEP} {STEP}\nwrdata gmin{sfx}.txt i(vhold)\n"
-            f"dc vhold {vref - SWEEP} {vref + SWEEP} {STEP}\nwrdata gfb{sfx}.txt i(vhold)\n"
+            f"dc vd {-SWEEP_IN} {SWEEP_IN} {STEP}\nwrdata gmin{sfx}.txt i(vhold)\n"
+            f"dc vhold {vref - SWEEP_FB} {vref + SWEEP_FB} {STEP}\nwrdata gfb{sfx}.txt i(vhold)\n"
             "ac dec 40 1k 1g\nwrdata ac{sfx}.txt vm(out2)\n"
         ).replace("{sfx}", sfx)
     return circuit + ngspice.control(body)
@@ -71,8 +72,9 @@ def _load(path):
     return a[:, 0], a[:, 1]
 
 
-def _lin_range(x, g, g0, x0):
-    """Half-width around x0 over which |g/g0 - 1| <= LIN_TOL (bounded by the sweep)."""
+def _lin_range(x, g, g0, x0, what: str):
+    """Half-width around x0 over which |g/g0 - 1| <= LIN_TOL. A range that reaches an end of
+    the sweep is a clipped measurement, not a figure: BelayError naming `what`."""
     ok = np.abs(g / g0 - 1) <= LIN_TOL
     i0 = int(np.argmin(np.abs(x - x0)))
     lo = i0
@@ -81,7 +83,11 @@ def _lin_range(x, g, g0, x0):
     hi = i0
     while hi < len(x) - 1 and ok[hi + 1]:
         hi += 1
-    return float(min(x0 - x[lo], x[hi] - x0))
+    below, above = x0 - x[lo], x[hi] - x0
+    if (lo == 0 and below <= above) or (hi == len(x) - 1 and above <= below):
+        raise BelayError(f"{what}: gm stays within {LIN_TOL:.0%} up to the sweep edge "
+                         f"({x[0]:.3g}..{x[-1]:.3g} V): widen the sweep")
+    return float(min(below, above))
 
 
 def analyse(run_dir, out: str, vref: float, sfx: str = "") -> dict:
@@ -111,8 +117,8 @@ def analyse(run_dir, out: str, vref: float, sfx: str = "") -> dict:
     f3 = math.exp(lf)
     res.update(
         gm_in=g0, gm_fb=y0, ratio=y0 / g0, a0=a0, f3db=f3, tau=1 / (2 * math.pi * f3 * a0),
-        lin_in=_lin_range(vd, g, g0, 0.0),  # differential input half-width, V
-        lin_fb=_lin_range(vo, y, y0, vref),
+        lin_in=_lin_range(vd, g, g0, 0.0, f"{run_dir} lin_in"),  # differential input half-width, V
+        lin_fb=_lin_range(vo, y, y0, vref, f"{run_dir} lin_fb"),
         vout_offset=res["vout"] - vref,
     )
     del res["vout"]
