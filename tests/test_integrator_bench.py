@@ -23,3 +23,16 @@ def test_range_clipped_by_the_sweep_is_refused():
     x = np.arange(-0.6, 0.6 + 1e-9, 0.005)
     with pytest.raises(BelayError, match="flat: gm stays within 10% up to the sweep edge"):
         _lin_range(x, np.ones_like(x), 1.0, 0.0, "flat")
+
+
+def test_mc_deck_frees_each_seeds_circuit(tmp_path):
+    """mc_source loads a new circuit per seed; without remcirc a flat extracted netlist grew
+    ~145 MB a seed and six 34-seed runs were killed for memory."""
+    from belay.cells.lossy_integrator import CELL, write_netlist
+    from belay.sim import corners
+    from belay.sim.integrator_bench import deck
+
+    sch = write_netlist(tmp_path / "s.spice")
+    text = deck(sch, CELL, corners.MC_CORNER, 2e-6, 0.975, seeds=[4, 9])
+    assert text.count("mc_source") == 2 and text.count("destroy all\nremcirc") == 2
+    assert "remcirc" not in deck(sch, CELL, corners.TYPICAL, 2e-6, 0.975)

@@ -63,6 +63,7 @@ def deck(netlist, cell: str, corner: Corner, i_bias: float, vref: float, seeds=N
             f"dc vd {-SWEEP_IN} {SWEEP_IN} {STEP}\nwrdata gmin{sfx}.txt i(vhold)\n"
             f"dc vhold {vref - SWEEP_FB} {vref + SWEEP_FB} {STEP}\nwrdata gfb{sfx}.txt i(vhold)\n"
             "ac dec 40 1k 1g\nwrdata ac{sfx}.txt vm(out2)\n"
+            + ("destroy all\nremcirc\n" if s is not None else "")  # each mc_source loads a new circuit: free it and its plots
         ).replace("{sfx}", sfx)
     return circuit + ngspice.control(body)
 

@@ -37,6 +37,8 @@ def run(deck: str, run_dir, name: str) -> str:
     (run_dir / f"{name}.log").write_text(out)
     if p.returncode != 0 or DONE not in out:
         errs = [l for l in out.splitlines() if re.search(r"error|could not|cannot", l, re.I)][:5]
+        if p.returncode == -9:
+            errs.insert(0, "killed by SIGKILL (out of memory?)")
         raise BelayError(f"ngspice failed on {run_dir / sp.name} (exit {p.returncode}): " + " | ".join(errs))
     singular = re.search(r"singular matrix:?\s*check node (\S+)", out)
     if singular:  # a floating node: the operating point is not to be trusted

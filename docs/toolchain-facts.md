@@ -17,6 +17,10 @@ Adds to `../shared/notes/toolchain.md`; each was measured here.
   6 uA of 68 uA) with only a "singular matrix" warning: `belay.sim.ngspice.run` now fails on it.
 - `setseed N` + `mc_source` per seed in one process is reproducible and independent of how the seeds
   are split between processes (checked: seed 4 alone and after seed 3 give identical figures).
+- `mc_source` loads a new copy of the circuit for every seed and keeps the old ones: on the flat
+  extracted integrator (about 750 MB resident after the load) each seed added about 145 MB, and six
+  34-seed runs on a 24 GiB machine were OOM-killed (ngspice exit -9). `destroy all` then `remcirc`
+  after each seed keeps the process flat, with figures identical to the same seed run alone.
 
 ## Magic / Netgen / KLayout
 - The kit has no maximum MiM size rule in either deck; the kit's own generator stops at 30 um.
