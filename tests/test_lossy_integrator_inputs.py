@@ -82,3 +82,10 @@ def test_flow_stops_with_nokit(tmp_path):
     assert p.returncode != 0
     assert "nokit" in p.stderr
     assert not (tmp_path / "b").exists()
+
+
+def test_outputs_get_the_usual_file_mode(tmp_path):
+    mode = write_netlist(tmp_path / "s.spice").stat().st_mode & 0o777
+    umask = os.umask(0)
+    os.umask(umask)
+    assert mode == 0o666 & ~umask

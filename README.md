@@ -37,11 +37,25 @@ Python module comes from PyPI into the same venv.
 - `spec/spec.yaml`: the one specification table (every brief row plus each cell's rows);
   `spec/unmet.yaml`: the one list of figures not yet met, with reasons, printed by CI.
 - `docs/`: generated datasheets (markdown + layout PNG).
-- `tests/`: pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files from elsewhere.
+- `tests/`: pytest. Inputs the project writes itself go in `tests/cases/`, files taken from elsewhere in
+  `tests/fixtures/`; none is needed yet (every test builds its layouts and netlists in a temporary folder).
 
 ## The lossy integrator
 C dx/dt = gm_in (VINP - VINN) - gm_fb x, x = OUT - VREF. OTA unit: nMOS pair W=8 L=1 with a
 res_xhigh_po_0p35 L=50 degeneration resistor between its sources, two nMOS tail sinks W=32 L=2
 (2 uA each), pMOS mirror load W=64 L=2. OTA_in = 10 units, OTA_fb = 7 units (a = 0.70), four
 23x23 um cap_mim_m3_1 in parallel (4.3 pF): C/gm_in ~ 0.1 us. IBIAS = 2 uA, VREF = 0.975 V.
-See `docs/lossy_integrator.md` for the figures at every corner.
+The datasheet `docs/lossy_integrator.md` (written by `make all`: 17 corners pre and post layout,
+200 Monte Carlo seeds) holds every figure; worst cases over all of them:
+
+| row | limit | worst, where | margin |
+|---|---|---|---|
+| gm_fb/gm_in | 0.63..0.77 | 0.740, post-layout MC seed 149 (corners 0.725..0.730) | +3.9 % |
+| C/gm_in at TT | 50..200 ns | 105.5 ns pre, 115.4 ns post | +42 % |
+| supply current at TT 1.8 V | <= 100 uA | 67.7 uA | +32 % |
+| OTA_in linear range | >= +/-0.2 V | +/-0.285 V, sf -20 C 1.62 V (+/-0.735 V at TT) | +42 % |
+| OTA_fb linear range | >= +/-0.2 V | +/-0.23 V, ss -20 C 1.62 V | +15 % |
+
+The ratio sits 3.6-4.3 % above 0.70 at every corner: gm_fb is measured as the whole loss on OUT,
+which adds the output conductance of both OTAs (about 1.1 uA/V) to OTA_fb's 7 units. Sign-off:
+0 Magic and 0 KLayout DRC errors, strict LVS match (22/22 devices, 13/13 nets), 14,831 um2.
