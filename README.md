@@ -15,7 +15,8 @@ make test    # CI: short flow (TT/SS/FF, 20 MC seeds, DRC x2, LVS, extracted re-
 Both create the project's own venv (`.venv`, Python 3.11, `requirements.txt`: hdl21, sky130-hdl21,
 klayout, numpy, pyyaml, pytest) on first use. They need, on PATH: ngspice, magic, netgen, klayout;
 and the kit in `$PDK_ROOT/sky130A` (default `PDK_ROOT=/opt/pdk`). A missing or unknown kit stops
-every tool with an error that starts `nokit`. `.ci/run` runs `make test` and prints the wall time.
+every tool with an error that starts `nokit`. `.ci/run` runs `make test` and prints the wall time
+(measured on a clean clone: 304 s on 2 cores under `taskset -c 0,1`, venv set-up included).
 Other targets: `make corners` (TT, SS, FF, SF at -20/100 C and 1.62/1.8 V), `make mc` (200 seeds).
 `JOBS=N` sets the number of parallel ngspice/sign-off jobs (default: `nproc`).
 
