@@ -8,7 +8,7 @@ export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 JOBS ?= $(shell nproc)
 
-.PHONY: all test corners mc venv clean
+.PHONY: all test corners mc venv clean fixtures
 
 all: venv
 	$(PYTHON) -m belay.flow full --jobs $(JOBS)
@@ -32,3 +32,8 @@ $(VENV)/.installed: requirements.txt
 
 clean:
 	rm -rf build
+
+# Files taken from elsewhere, copied (never retyped) into tests/fixtures/: the brief the spec is held against.
+BRIEF ?= ../shared/reference/statement-of-work.txt
+fixtures:
+	cp $(BRIEF) tests/fixtures/statement-of-work.txt

@@ -1,13 +1,17 @@
-"""The lossy integrator from generator to extracted sign-off, characterisation and datasheet.
+"""Every block of belay/blocks.py from generator to extracted sign-off, characterisation and datasheet.
 
-    python -m belay.flow short     CI: TT/SS/FF corners, 20 MC seeds (datasheet to build/)
-    python -m belay.flow corners   TT, SS, FF, SF at -20/100 C and 1.62/1.8 V, 20 MC seeds
-    python -m belay.flow mc        CI corners, 200 MC seeds
-    python -m belay.flow full      full corners, 200 MC seeds, datasheet to docs/ (make all)
+    python -m belay.flow short     CI: the spec's CI corners and CI Monte Carlo count (datasheets to build/datasheet)
+    python -m belay.flow corners   the full corner list, CI Monte Carlo count
+    python -m belay.flow mc        CI corners, the full Monte Carlo count
+    python -m belay.flow full      full corners and Monte Carlo: datasheets to docs/, results to tests/cases/ (make all)
+    python -m belay.flow check     judge build/<block>/results.json again (no simulation)
+    [--block NAME ...]             only these blocks (default: every declared block)
 
-Stages: netlist, layout, DRC (Magic and KLayout side by side), extraction, LVS,
-simulation of schematic and extracted netlists on all cores, spec check, datasheet.
-Every stage prints its wall time; any miss exits non-zero.
+Corner lists and seed counts come from spec/spec.yaml (`conditions`, `modes`). Stages per
+block: netlist, layout, DRC (Magic and KLayout side by side), extraction, LVS, layout figures,
+simulation of every view (schematic, extracted, references) on all cores, derived figures;
+then the spec check of all blocks (build/spec_report.json) and the datasheets. Every stage
+prints its wall time; a FAIL anywhere exits 1, bad input 2.
 """
 import argparse
 import json
@@ -17,27 +21,21 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from .cells import lossy_integrator as li
-from .cells import lossy_integrator_layout as lil
+from . import blocks as bl
 from .errors import BelayError
-from . import spice
 from .fileio import write_text
 from .kit import kit
+from .signoff import area_um2
 from .signoff.klayout_drc import klayout_drc
 from .signoff.lvs import lvs
 from .signoff.magic import magic_drc, magic_extract
 from .sim import corners as cn
-from .sim import integrator_bench as bench
 from .sim.ngspice import parallel
 from .spec import check as spec
 
 ROOT = Path(__file__).resolve().parents[1]
-MODES = {
-    "short": dict(corners=cn.SHORT, seeds=20, datasheet=ROOT / "build" / "datasheet"),
-    "corners": dict(corners=cn.FULL, seeds=20, datasheet=None),
-    "mc": dict(corners=cn.SHORT, seeds=200, datasheet=None),
-    "full": dict(corners=cn.FULL, seeds=200, datasheet=ROOT / "docs"),
-}
+MODES = ("short", "corners", "mc", "full", "check")
+MC_CHUNK = 25  # seeds per ngspice process at most: a progress line per chunk, cores kept busy to the end
 TIMES = []
 
 
@@ -51,108 +49,131 @@ def stage(name: str):
     print(f"== {name}: {dt:.1f} s", flush=True)
 
 
-def signoff(gds: Path, schematic: Path, sz, run_dir: Path, workers: int) -> dict:
-    """DRC with both decks (side by side), extraction, LVS; returns figures and result objects."""
-    top = li.CELL
-    drcs = parallel([("magic drc", lambda: magic_drc(gds, top, run_dir / "magic_drc")),
-                     ("klayout drc", lambda: klayout_drc(gds, top, run_dir / "klayout_drc"))],
-                    min(2, workers), "drc")
+def signoff(b: bl.Block, gds: Path, schematic: Path, run_dir: Path, workers: int) -> dict:
+    """DRC with both decks (side by side), extraction (LVS and parasitic), LVS, layout figures."""
+    top = b.cell
+    dm, dk = parallel([("magic drc", lambda: magic_drc(gds, top, run_dir / "magic_drc")),
+                       ("klayout drc", lambda: klayout_drc(gds, top, run_dir / "klayout_drc"))],
+                      min(2, workers), "drc")
     ext, pex = parallel([("extract lvs", lambda: magic_extract(gds, top, run_dir / "extract")),
                          ("extract pex", lambda: magic_extract(gds, top, run_dir / "pex", parasitics=True))],
                         min(2, workers), "extract")
     lv = lvs(ext, top, schematic, top, run_dir / "lvs")
-    for r in drcs + [lv]:
+    for r in (dm, dk, lv):
         print("  " + r.summary())
-    figures = dict(drc_magic=drcs[0].count, drc_klayout=drcs[1].count, lvs_ok=int(lv.ok), **pex_figures(pex, sz))
-    return dict(drc=drcs, lvs=lv, pex=pex, figures=figures)
+    counts = dict(drc_magic=dm.count, drc_klayout=dk.count, lvs_ok=int(lv.ok), area_um2=area_um2(gds, top))
+    if b.layout_figures:
+        counts.update(b.layout_figures(pex, run_dir / "figures"))
+    info = dict(magic=dict(count=dm.count, categories=dm.categories),
+                klayout=dict(count=dk.count, categories=dk.categories), lvs=lv.summary())
+    return dict(pex=pex, counts=counts, info=info)
 
 
-MIM_CA, MIM_DW = 2e-15, 0.15  # cap_mim_m3_1 nominal: F/um2 and plate growth, um (kit model)
-
-
-def pex_figures(pex: Path, sz) -> dict:
-    """Hand check of the extraction: MiM capacitance on OUT from the extracted plates against the
-    sizing's hand number, and OUT's parasitic ground capacitance as a fraction of it."""
-    mims = [m for m in spice.instances(pex, "sky130_fd_pr__cap_mim_m3_1") if "OUT" in m["nets"]]
-    c_ext = sum(MIM_CA * (m["w"] + MIM_DW) * (m["l"] + MIM_DW) for m in mims)
-    n = sz.c_array[0] * sz.c_array[1]
-    c_hand = n * MIM_CA * (sz.c_w + MIM_DW) * (sz.c_l + MIM_DW)
-    caps = spice.ground_caps(pex)
-    c_par = sum(v for k, v in caps.items() if "OUT" in k and k & {"VSS", "0"})
-    print(f"  extracted MiM on OUT {c_ext * 1e12:.4g} pF (hand {c_hand * 1e12:.4g} pF); "
-          f"OUT parasitic to ground {c_par * 1e15:.4g} fF = {100 * c_par / c_hand:.2f} % of C")
-    return dict(c_int_rel=c_ext / c_hand, c_par_frac=c_par / c_hand)
-
-
-def simulate(views: dict, corners, seeds: int, sz, run_dir: Path, workers: int) -> dict:
-    """Bench every view (name -> netlist) at every corner, and `seeds` MC seeds split over the workers."""
+def simulate(b: bl.Block, views: dict, corners, seeds: int, run_dir: Path, workers: int) -> dict:
+    """Bench every view (name -> (netlist, corners)) at its corners, and `seeds` Monte Carlo seeds of
+    the schematic and extracted views split over the workers. Returns corners and mc parts of the results."""
     jobs = []
-    for view, nl in views.items():
-        for c in corners:
-            jobs.append((f"{view} {c.name}", lambda nl=nl, c=c, view=view: (
-                "corner", view, c.name,
-                bench.measure(nl, li.CELL, c, run_dir / view / c.name, sz.i_bias, sz.vref))))
-        if seeds:
+    for view, (nl, view_corners) in views.items():
+        for c in view_corners:
+            jobs.append((f"{b.name} {view} {c.name}", lambda nl=nl, c=c, view=view: (
+                "corner", view, c.name, b.bench(nl, c, run_dir / view / c.name))))
+        if seeds and view in ("pre", "post"):
             all_seeds = list(range(1, seeds + 1))
-            for k in range(min(workers, seeds)):
-                chunk = all_seeds[k::min(workers, seeds)]
-                jobs.append((f"{view} mc seeds {chunk[0]}..{chunk[-1]} ({len(chunk)})", lambda nl=nl, ch=chunk, view=view, k=k: (
-                    "mc", view, k,
-                    bench.measure(nl, li.CELL, cn.MC_CORNER, run_dir / view / f"mc{k}", sz.i_bias, sz.vref, seeds=ch))))
-    out = {"corners": {v: {} for v in views}, "mc": {v: [] for v in views}}
+            n = max(min(workers, seeds), -(-seeds // MC_CHUNK))  # chunks of at most MC_CHUNK seeds
+            for k in range(n):
+                chunk = all_seeds[k::n]
+                jobs.append((f"{b.name} {view} mc seeds {chunk[0]}..{chunk[-1]} ({len(chunk)})",
+                             lambda nl=nl, ch=chunk, view=view, k=k: (
+                                 "mc", view, k, b.bench(nl, cn.MC_CORNER, run_dir / view / f"mc{k}", ch))))
+    out = {"corners": {v: {} for v in views}, "mc": {v: [] for v in views if v in ("pre", "post")}}
     for kind, view, key, res in parallel(jobs, workers, "sim"):
         if kind == "corner":
             out["corners"][view][key] = res
         else:
             out["mc"][view].extend(res)
-    for v in views:
+    for v in out["mc"]:
         out["mc"][v].sort(key=lambda r: r["seed"])
     return out
 
 
-def run(mode: str, out: Path, workers: int) -> int:
+def run_block(b: bl.Block, mode: str, out: Path, workers: int) -> dict:
+    """One block through every stage; returns its results (also written to out/<block>/results.json)."""
+    corners, seeds = cn.conditions()["modes"][mode]
+    d = out / b.name
+    d.mkdir(parents=True, exist_ok=True)
+    with stage(f"{b.name}: netlist"):
+        sch = b.schematic(d / "schematic.spice")
+        refs = {v: w(d / f"schematic_{v}.spice") for v, w in b.references.items()}
+    res = dict(block=b.name, cell=b.cell, mode=mode, typical=cn.TYPICAL.name, mc_corner=cn.MC_CORNER.name,
+               counts={}, signoff={})
+    views = {"pre": (sch, corners)}
+    if b.layout:
+        with stage(f"{b.name}: layout"):
+            gds = b.layout(d / "layout.gds")
+        with stage(f"{b.name}: sign-off: DRC x2, extraction, LVS, layout figures"):
+            so = signoff(b, gds, sch, d / "signoff", workers)
+        res["counts"]["layout"], res["signoff"] = so["counts"], so["info"]
+        views["post"] = (so["pex"], corners)
+    views.update({v: (nl, (cn.TYPICAL,)) for v, nl in refs.items()})
+    res["views"] = [v for v in views if v in ("pre", "post")]
+    with stage(f"{b.name}: simulation: {len(corners)} corners x {len(res['views'])} views, "
+               f"{seeds} MC seeds x {len(res['views'])} views, references {', '.join(refs) or '-'}"):
+        res.update(simulate(b, views, corners, seeds, d / "sim", workers))
+    if b.derive:
+        res["counts"].setdefault("layout", {}).update(b.derive(res))
+    write_text(d / "results.json", json.dumps(res, indent=1))
+    return res
+
+
+def write_datasheets(results: dict, rr, out_dir: Path, gds_dir: Path | None):
+    from . import datasheet
+
+    for name, res in results.items():
+        gds = gds_dir / name / "layout.gds" if gds_dir else None
+        print("  wrote", datasheet.write(res, rr, out_dir, gds if gds and gds.is_file() else None))
+
+
+def run(mode: str, out: Path, workers: int, names=None) -> int:
     if mode not in MODES:
         raise BelayError(f"unknown flow mode {mode!r} (known: {', '.join(MODES)})")
-    cfg = MODES[mode]
     kit()
-    sz = li.IntegratorSizing()
-    d = Path(out).resolve() / "lossy_integrator"
-    d.mkdir(parents=True, exist_ok=True)
+    chosen = bl.blocks(names)
+    out = Path(out).resolve()
+    only = [b.name for b in chosen] if names else None
     t0 = time.monotonic()
-    with stage("netlist (Hdl21)"):
-        sch = li.write_netlist(d / "schematic.spice", sz)
-    with stage("layout (klayout.db)"):
-        gds = lil.write_gds(d / "layout.gds", sz)
-    with stage("sign-off: DRC x2, extraction, LVS"):
-        so = signoff(gds, sch, sz, d / "signoff", workers)
-    with stage(f"simulation: {len(cfg['corners'])} corners x pre/post, {cfg['seeds']} MC seeds x pre/post"):
-        res = simulate({"pre": sch, "post": so["pex"]}, cfg["corners"], cfg["seeds"], sz, d / "sim", workers)
-    res.update(block="lossy_integrator", typical=cn.TYPICAL.name, signoff=so["figures"],
-               area_um2=lil.area_um2(gds), mode=mode)
-    write_text(d / "results.json", json.dumps(res, indent=1))
+    results = {}
+    if mode == "check":
+        for b in chosen:
+            p = out / b.name / "results.json"
+            if not p.is_file():
+                raise BelayError(f"results file {p} not found: run the flow first")
+            results[b.name] = json.loads(p.read_text())
+    else:
+        for b in chosen:
+            results[b.name] = run_block(b, mode, out, workers)
     with stage("spec check"):
-        rr = spec.check({"lossy_integrator": res})
-        print(spec.report(rr))
-        print(spec.unmet_report())
-        ok = spec.passed(rr)
-    if cfg["datasheet"]:
-        from . import datasheet
-        with stage("datasheet"):
-            print("  wrote", datasheet.write(res, rr, gds, so, cfg["datasheet"]))
+        rr, code = spec.conclude(results, out, only=only)
+    if mode in ("short", "full"):
+        with stage("datasheets"):
+            if mode == "full":  # the committed datasheet and the results it is written from
+                for name, res in results.items():
+                    write_text(ROOT / "tests" / "cases" / f"{name}_results.json", json.dumps(res, separators=(",", ":")))
+            write_datasheets(results, rr, ROOT / "docs" if mode == "full" else out / "datasheet", out)
     print("stage times: " + ", ".join(f"{n} {t:.1f} s" for n, t in TIMES))
-    print(f"flow {mode}: {'PASS' if ok else 'FAIL'} in {time.monotonic() - t0:.1f} s")
-    return 0 if ok else 1
+    print(f"flow {mode}: {'PASS' if code == 0 else 'FAIL'} in {time.monotonic() - t0:.1f} s")
+    return code
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m belay.flow", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("mode", choices=list(MODES))
+    ap.add_argument("mode", choices=MODES)
+    ap.add_argument("--block", action="append", help="only this block (repeatable)")
     ap.add_argument("--out", default=str(ROOT / "build"), help="run folder (default build/)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel jobs (default: nproc)")
     a = ap.parse_args(argv)
     try:
-        return run(a.mode, Path(a.out), a.jobs)
+        return run(a.mode, Path(a.out), a.jobs, a.block)
     except BelayError as e:
         print(f"belay: {e}", file=sys.stderr)
         return 2

@@ -1,37 +1,73 @@
-# BELAY specification table: every row of the brief (binding and stretch) and each cell's rows.
-# brief:  the brief's own figure, printed beside the limit CI checks.
-# figure: the measured quantity (a key of the results); null = not measurable yet.
-# scope:  where it is checked: corners (all = every corner run, typical = TT 27 C 1.8 V),
-#         views (pre = schematic, post = extracted layout), mc (every Monte Carlo sample too).
-# min/max: the limit, in SI units (A, A/V, s, V) or counts.
+# BELAY specification table: the conditions every block is run at, every row of the brief
+# (binding and stretch) and each cell's rows. The flow, the corner lists and the spec check
+# all read this file; tests/test_spec_brief.py holds it against the brief.
+#
+# conditions: the typical corner, the CI short list, the full list (`make corners`, `make all`)
+#             and the Monte Carlo corner with its seed counts; corners are [process, temp C, vdd V].
+# modes:      which corner list and seed count each flow mode must run (the spec check holds every
+#             block's results against them: a corner not run or a seed missing fails).
+# rows:
+#   brief:  the brief's own words and figure, printed beside the limit CI checks.
+#   figure: the measured quantity (a key of the results); null = not measurable yet.
+#   scope:  where it is checked: corners (all = every corner run, typical = TT 27 C 1.8 V),
+#           views (pre = schematic, post = extracted layout with parasitic caps), mc (every
+#           Monte Carlo sample too), count (one value per block and run: sign-off counts,
+#           layout figures, figures over a whole Monte Carlo set).
+#   min/max: the limit, in SI units (A, A/V, s, V, F), or a count or ratio.
+#   revised: {from: <the brief's or the first limit>, reason: ...}: the one revision a limit may
+#           have (by a factor of 2 at most), with its engineering reason.
+conditions:
+  typical: [tt, 27, 1.8]
+  ci: [[tt, 27, 1.8], [ss, 100, 1.62], [ff, -20, 1.8], [hh, 100, 1.62], [ll, -20, 1.8]]
+  full:
+    fet: [tt, ss, ff, sf]       # the brief's process corners (FETs move, R and C typical)
+    rc: [ll, hh]                # the kit's R/C corners (FETs typical, res_xhigh_po and MiM move)
+    temp: [-20, 100]
+    vdd: [1.62, 1.8]
+  mc: {corner: [tt_mm, 27, 1.62], ci: 40, full: 500}
+modes:
+  short: {corners: ci, mc: ci}
+  corners: {corners: full, mc: ci}
+  mc: {corners: ci, mc: full}
+  full: {corners: full, mc: full}
 rows:
   # --- the brief: binding rows -------------------------------------------------------------
-  - {id: B1a, kind: binding, block: oscillator, figure: null,
-     text: "2- to 7-scroll codes each show the selected number of scrolls in a 100 us transient",
-     brief: "selected scroll count at all corners"}
-  - {id: B1b, kind: binding, block: oscillator, figure: null,
-     text: "seven scrolls at 1.62 V in Monte Carlo", brief: ">= 38 of 40 samples"}
-  - {id: B2, kind: binding, block: pwl, figure: null,
-     text: "PWL breakpoints and plateaus", brief: "within 10 % of ideal at the corners"}
-  - {id: B3, kind: binding, block: oscillator, figure: null,
-     text: "coefficient gm ratios (a, b, c, d1) of the oscillator", brief: "within 10 % of target at the corners"}
-  - {id: B4, kind: binding, block: oscillator, figure: null,
-     text: "total supply current of oscillator and bias", brief: "<= 1 mA"}
-  - {id: B5a, kind: binding, block: bias, figure: null,
-     text: "reference current over corners and temperature", brief: "within +/-25 %"}
-  - {id: B5b, kind: binding, block: bias, figure: null,
-     text: "3-sigma error of the mirror copies", brief: "<= 3 %"}
-  - {id: B6, kind: binding, block: bias, figure: null,
-     text: "reference start-up for supply ramps 1 us to 100 us", brief: "zero failures in Monte Carlo"}
+  - {id: B1a, kind: binding, block: oscillator, figure: scroll_errors, max: 0, unit: codes,
+     scope: {corners: all, views: [post]},
+     text: "codes 2..7 whose 100 us transient does not show the selected number of scrolls",
+     brief: "2- to 7-scroll codes each show the selected number of scrolls at all corners"}
+  - {id: B1b, kind: binding, block: oscillator, figure: seven_scroll_samples, min: 38, of: 40, unit: samples,
+     scope: {count: true, views: [post]},
+     text: "Monte Carlo samples at 1.62 V showing seven scrolls", brief: "38 of 40 Monte Carlo samples"}
+  - {id: B2, kind: binding, block: pwl, figure: pwl_error, max: 0.10, unit: "",
+     scope: {corners: all, views: [pre, post]},
+     text: "PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step",
+     brief: "within 10% of ideal at the corners"}
+  - {id: B3, kind: binding, block: oscillator, figure: ratio_error, max: 0.10, unit: "",
+     scope: {corners: all, views: [pre, post]},
+     text: "coefficient gm ratios (a, b, c, d1): |ratio/target - 1|", brief: "within 10% of target at the corners"}
+  - {id: B4, kind: binding, block: oscillator, figure: isup_total, max: 1.0e-3, unit: A,
+     scope: {corners: all, views: [pre, post]},
+     text: "total supply current of oscillator and bias", brief: "at most 1 mA"}
+  - {id: B5a, kind: binding, block: bias, figure: iref_deviation, min: -0.25, max: 0.25, unit: "",
+     scope: {corners: all, views: [pre, post]},
+     text: "reference current over corners and temperature, relative to nominal", brief: "within +/-25%"}
+  - {id: B5b, kind: binding, block: bias, figure: mirror_error_3sigma, max: 0.03, unit: "",
+     scope: {count: true, views: [pre, post]},
+     text: "3-sigma error of the mirror copies (Monte Carlo)", brief: "at most 3%"}
+  - {id: B6, kind: binding, block: bias, figure: startup_failures, max: 0, unit: failures,
+     scope: {count: true, views: [pre, post]},
+     text: "reference start-up failures for supply ramps 1 us to 100 us, corners and Monte Carlo",
+     brief: "zero failures in Monte Carlo"}
   # --- the brief: stretch rows (printed, gate nothing) ---------------------------------------
-  - {id: S1, kind: stretch, block: oscillator, figure: null,
-     text: "area of oscillator and bias", brief: "<= 0.25 mm2"}
-  - {id: S2, kind: stretch, block: oscillator, figure: null,
-     text: "largest Lyapunov exponent from the extracted waveforms", brief: "estimated"}
+  - {id: S1, kind: stretch, block: oscillator, figure: area_mm2, max: 0.25, unit: mm2,
+     scope: {count: true}, text: "area of oscillator and bias", brief: "area at most 0.25 mm2"}
+  - {id: S2, kind: stretch, block: oscillator, figure: lyapunov, unit: "",
+     scope: {count: true}, text: "largest Lyapunov exponent from the extracted waveforms", brief: "estimated"}
   # --- lossy integrator (issue 2) -------------------------------------------------------------
   - {id: LI1, kind: binding, block: lossy_integrator, figure: ratio, min: 0.63, max: 0.77, unit: "",
      scope: {corners: all, views: [pre, post], mc: true},
-     text: "gm_fb/gm_in (a = 0.70) within 10 %", brief: "B3: gm ratios within 10 % of target"}
+     text: "gm_fb/gm_in (a = 0.70) within 10 %", brief: "B3: gm ratios within 10% of target"}
   - {id: LI2, kind: binding, block: lossy_integrator, figure: tau, min: 0.05e-6, max: 0.2e-6, unit: s,
      scope: {corners: typical, views: [pre, post]},
      text: "integrator time constant C/gm_in", brief: "near 0.1 us (milestone 1)"}
@@ -45,15 +81,60 @@ rows:
      scope: {corners: all, views: [pre, post]},
      text: "OTA_fb linear range as used (OUT moving, VREF fixed)", brief: ">= +/-0.2 V"}
   - {id: LI5a, kind: binding, block: lossy_integrator, figure: drc_magic, max: 0, unit: errors,
-     scope: {signoff: true}, text: "Magic drc(full) errors", brief: "zero on the kit's full deck"}
+     scope: {count: true}, text: "Magic drc(full) errors", brief: "zero on the kit's full deck"}
   - {id: LI5b, kind: binding, block: lossy_integrator, figure: drc_klayout, max: 0, unit: errors,
-     scope: {signoff: true}, text: "KLayout sky130A_mr.drc (feol, beol, offgrid) errors", brief: "zero on the kit's full deck"}
+     scope: {count: true}, text: "KLayout sky130A_mr.drc (feol, beol, offgrid) errors", brief: "zero on the kit's full deck"}
   - {id: LI6, kind: binding, block: lossy_integrator, figure: lvs_ok, min: 1, unit: "",
-     scope: {signoff: true}, text: "Netgen LVS: unique match, no property errors, equal counts and pins",
+     scope: {count: true}, text: "Netgen LVS: unique match, no property errors, equal counts and pins",
      brief: "matches its schematic with pins and device sizes"}
-  - {id: LI7, kind: binding, block: lossy_integrator, figure: c_int_rel, min: 0.98, max: 1.02, unit: "",
-     scope: {signoff: true}, text: "extracted MiM capacitance on OUT / hand number (4 x 2 fF/um2 x 23.15^2 um2 = 4.29 pF)",
-     brief: "extracted caps checked against hand numbers (issue)"}
+  - {id: LI7, kind: binding, block: lossy_integrator, figure: c_mim_rel, min: 0.98, max: 1.02, unit: "",
+     scope: {count: true},
+     text: "MiM capacitance on OUT simulated from the extracted netlist / hand number (4 plates x (2.0 fF/um2 x A + 0.19 fF/um x P) = 4.30 pF)",
+     brief: "extracted caps checked against hand numbers (issue 2)"}
   - {id: LI8, kind: binding, block: lossy_integrator, figure: c_par_frac, max: 0.10, unit: "",
-     scope: {signoff: true}, text: "OUT parasitic ground capacitance / integrating C",
-     brief: "extracted caps checked against hand numbers (issue)"}
+     scope: {count: true},
+     text: "capacitance the layout adds on OUT (junctions and wiring: extracted minus junction-less schematic, simulated at TT) / MiM",
+     brief: "extracted caps checked against hand numbers (issue 2)"}
+  # --- lossy integrator: each figure against a second, independent route (issue 5) -----------
+  - {id: LX1, kind: binding, block: lossy_integrator, figure: xc_isup_vss, min: 0.99, max: 1.01, unit: "",
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "supply current from VDD / current returned through VSS (sum of every branch into ground)",
+     brief: "each figure against an independent route"}
+  - {id: LX2, kind: binding, block: lossy_integrator, figure: xc_isup_hand, min: 0.90, max: 1.10, unit: "",
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "supply current / hand figure (2 tails per OTA unit + the bias diode) x IBIAS = 70 uA",
+     brief: "each figure against an independent route"}
+  - {id: LX3, kind: binding, block: lossy_integrator, figure: xc_gm_in, min: 0.98, max: 1.02, unit: "",
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "gm_in from the DC sweep / from a 1 kHz AC analysis", brief: "each figure against an independent route"}
+  - {id: LX4, kind: binding, block: lossy_integrator, figure: xc_gm_fb, min: 0.98, max: 1.02, unit: "",
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "gm_fb from the DC sweep / Re(Y) of OUT at 1 kHz", brief: "each figure against an independent route"}
+  - {id: LX5, kind: binding, block: lossy_integrator, figure: xc_ratio_a0, min: 0.98, max: 1.02, unit: "",
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "gm_fb/gm_in x closed-loop DC gain of the free cell (1/gain = gm_fb/gm_in)",
+     brief: "each figure against an independent route"}
+  - {id: LX6, kind: binding, block: lossy_integrator, figure: xc_tau_c, min: 0.90, max: 1.10, unit: "",
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "tau from the AC response / (C on OUT at 30 MHz / gm_in); about 0.96: OTA_fb's mirror pole lowers the C the 3 dB point sees",
+     brief: "each figure against an independent route"}
+  - {id: LX7, kind: binding, block: lossy_integrator, figure: xc_tau_step, min: 0.95, max: 1.05, unit: "",
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "tau from the AC response / tau from a 10 mV step response (10-90 % rise / ln 9 / step gain)",
+     brief: "each figure against an independent route"}
+  - {id: LX8, kind: binding, block: lossy_integrator, figure: xc_offset, min: -0.5e-3, max: 0.5e-3, unit: V,
+     scope: {corners: all, views: [pre, post], mc: true},
+     text: "OUT offset of the free cell minus (offset current with OUT held / gm_fb)",
+     brief: "each figure against an independent route"}
+  - {id: LX9, kind: binding, block: lossy_integrator, figure: xc_lin_in, min: -0.02, max: 0.02, unit: V,
+     scope: {corners: all, views: [pre, post]},
+     text: "OTA_in linear range from the DC sweep minus from AC analyses at 25 mV bias steps",
+     brief: "each figure against an independent route"}
+  - {id: LX10, kind: binding, block: lossy_integrator, figure: xc_lin_fb, min: -0.02, max: 0.02, unit: V,
+     scope: {corners: all, views: [pre, post]},
+     text: "OTA_fb linear range from the DC sweep minus from AC analyses at 25 mV bias steps",
+     brief: "each figure against an independent route"}
+  - {id: LX11, kind: binding, block: lossy_integrator, figure: c_wire_rel, min: 0.8, max: 1.4, unit: "",
+     scope: {count: true},
+     text: "C on OUT, extracted minus schematic with junctions (simulated at TT) / Magic's lumped wiring cap on OUT; about 1.2: the fb pair's source node follows OUT and its wiring cap charges through OUT",
+     brief: "each figure against an independent route"}

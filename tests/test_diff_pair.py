@@ -3,6 +3,7 @@ import pytest
 from conftest import new_layout, signoff
 
 from belay.errors import BelayError
+from belay.layout.common import write_gds
 from belay.layout.diff_pair import _units, diff_pair_spice, draw_diff_pair
 
 CASES = {
@@ -33,8 +34,11 @@ def test_diff_pair_centroid():
 @pytest.mark.parametrize("bad, word", [(dict(w=0.3), "w=0.3"), (dict(l=0.1), "l=0.1"),
                                        (dict(units=0), "units=0"), (dict(pattern="AAB"), "pattern='AAB'")])
 def test_diff_pair_bad_input(tmp_path, bad, word):
+    args = dict(kind="n", w=1, l=0.5, units=2) | bad
     ly = new_layout()
     with pytest.raises(BelayError, match=word):
-        draw_diff_pair(ly, "bad", **(dict(kind="n", w=1, l=0.5, units=2) | bad))
+        draw_diff_pair(ly, "bad", **args)
     assert ly.cells() == 0
-    assert list(tmp_path.iterdir()) == []
+    with pytest.raises(BelayError, match=word):
+        write_gds(tmp_path / "bad.gds", draw_diff_pair, "bad", **args)
+    assert list(tmp_path.iterdir()) == [], f"write_gds left output on bad input: {list(tmp_path.iterdir())}"

@@ -4,6 +4,7 @@ import pytest
 from conftest import new_layout, signoff
 
 from belay.errors import BelayError
+from belay.layout.common import write_gds
 from belay.layout.guard_ring import draw_guard_ring, guard_ring_spice
 
 CASES = {
@@ -32,4 +33,6 @@ def test_guard_ring_bad_input(tmp_path, inner, kind, word):
     with pytest.raises(BelayError, match=word):
         draw_guard_ring(ly, "bad", inner, kind)
     assert ly.cells() == 0
-    assert list(tmp_path.iterdir()) == []
+    with pytest.raises(BelayError, match=word):
+        write_gds(tmp_path / "bad.gds", draw_guard_ring, "bad", inner, kind)
+    assert list(tmp_path.iterdir()) == [], f"write_gds left output on bad input: {list(tmp_path.iterdir())}"

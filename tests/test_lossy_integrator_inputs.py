@@ -25,10 +25,22 @@ def test_netlist_writes_both_otas(tmp_path):
     # all on a rail but the pair dummies' diffusion (the end strip: s1 / s2)
     assert text.count("sky130_fd_pr__nfet_01v8") == 1 + 2 * 4 + 1 + 2 + 1
     assert text.count("sky130_fd_pr__pfet_01v8") == 2 * 2 + 2
-    assert "xmdtail\n+ VSS VSS VSS VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='64' l='2' nf='4' mult='1' m='1'" in text
-    assert text.count("xmdload\n+ VDD VDD VDD VDD \n+ sky130_fd_pr__pfet_01v8\n+ w='64' l='2' nf='4'") == 2
-    assert "xmdpair_s1\n+ s1 VSS s1 VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='16' l='1' nf='2'" in text  # in: both ends s1
-    assert "xmdpair_s2\n+ s2 VSS s2 VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='8' l='1' nf='1'" in text  # fb: s1 and s2
+    # junctions as drawn (0.29 um strips, w high; a strip shared by two fingers is split): a row-end
+    # dummy has its outer strip and half the strip it shares with the row's first finger
+    dummy = lambda w: (1.5 * 0.29 * w, 1.5 * 2 * (0.29 + w))  # area, perimeter of one dummy
+    a, p = (4 * v / 2 for v in dummy(16))  # 4 tail dummies (w=16), split over ad and as
+    assert f"xmdtail\n+ VSS VSS VSS VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='64' l='2' nf='4' " \
+           f"ad='{a:g}' As='{a:g}' pd='{p:g}' ps='{p:g}' mult='1' m='1'" in text
+    assert text.count("xmdload\n+ VDD VDD VDD VDD \n+ sky130_fd_pr__pfet_01v8\n+ w='64' l='2' nf='4' "
+                      f"ad='{a:g}' As='{a:g}' pd='{p:g}' ps='{p:g}' ") == 2
+    a, p = dummy(8)
+    assert "xmdpair_s1\n+ s1 VSS s1 VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='16' l='1' nf='2' " \
+           f"ad='{a:g}' As='{a:g}' pd='{p:g}' ps='{p:g}' " in text  # in: both ends s1
+    assert "xmdpair_s2\n+ s2 VSS s2 VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='8' l='1' nf='1' " \
+           "ad='1.16' As='2.32' pd='8.29' ps='16.58' " in text  # fb: s1 and s2
+    # the in-pair's fingers (ABBA, separate sources): each drain strip its own, sources shared
+    assert "xm1\n+ d1 INP s1 VSS \n+ sky130_fd_pr__nfet_01v8\n+ w='8' l='1' nf='1' " \
+           "ad='2.32' As='1.16' pd='16.58' ps='8.29' mult='10' m='10'" in text
     assert text.count("xrdummy") == 2 and "xrdummy0\n+ VSS VSS VSS" in text
 
 
@@ -71,8 +83,8 @@ def test_nokit(tmp_path, monkeypatch):
     with pytest.raises(KitError, match="nokit"):
         kit()
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    with pytest.raises(KitError, match="nokit"):
-        kit("gf180mcuD")
+    with pytest.raises(KitError, match="^nokit: kit 'nokit' is not supported"):
+        kit("nokit")
 
 
 def test_flow_stops_with_nokit(tmp_path):

@@ -1,6 +1,7 @@
 """Layout of the lossy integrator: clean sign-off (both DRC decks, strict LVS with the dummies
 on both sides, parasitic extraction without floating nodes, an op of it without a singular
-matrix), each planted fault caught by its check, bad input refused with nothing written."""
+matrix), each planted fault (a short, an open, a missing unit, a spacing) caught by its check,
+bad input refused with nothing written."""
 import re
 
 import klayout.db as kdb
@@ -10,6 +11,7 @@ from belay.cells import lossy_integrator as li
 from belay.cells import lossy_integrator_layout as lil
 from belay.errors import BelayError
 from belay.layout import tech
+from belay.signoff import area_um2
 from belay.signoff.klayout_drc import klayout_drc
 from belay.signoff.lvs import lvs
 from belay.signoff.magic import magic_drc, magic_extract
@@ -30,7 +32,7 @@ def _devices(netlist) -> list:
 
 def test_clean_signoff(tools, tmp_path):
     gds, sch = _gds_and_schematic(tmp_path)
-    assert lil.area_um2(gds) < 30000
+    assert area_um2(gds, TOP) < 30000
     for drc in (magic_drc, klayout_drc):
         r = drc(gds, TOP, tmp_path / drc.__name__)
         assert r.clean, r.summary()
@@ -88,6 +90,22 @@ def test_out_short_fault_fails_lvs(tools, tmp_path):
     assert not r.ok, r.summary()
 
 
+def test_out_open_fault_fails_lvs_only(tools, tmp_path):
+    """A 1 um gap in the met2 OUT bus: both DRC decks stay clean, strict LVS fails on the extra net."""
+    gds, sch = _gds_and_schematic(tmp_path, "out_open")
+    for drc in (magic_drc, klayout_drc):
+        d = drc(gds, TOP, tmp_path / drc.__name__)
+        assert d.clean, f"out_open must be an open only, not a DRC fault: {d.summary()}"
+    ext = magic_extract(gds, TOP, tmp_path / "ext")
+    mims = [x.split() for x in _devices(ext) if "cap_mim_m3_1" in x]
+    assert len(mims) == 4 and all(m[1] not in ("OUT", "VSS") for m in mims), f"MiM top plate still on OUT: {mims}"
+    r = lvs(ext, TOP, sch, TOP, tmp_path / "lvs")
+    assert not r.ok and (r.devices, r.nets) == ((22, 22), (14, 13)), f"strict LVS missed the OUT open: {r.summary()}"
+    kinds = [x.split(":")[0] for x in r.reasons]
+    assert kinds == ["circuits do not match uniquely", "report says", "net counts differ 14 vs 13",
+                     "JSON badnets not empty"], f"out_open LVS reasons: {r.reasons}"
+
+
 @pytest.mark.parametrize("kw, word", [
     (dict(sz=li.IntegratorSizing(c_w=0.5)), "c_w=0.5"),
     (dict(sz=li.IntegratorSizing(fb_units=0)), "fb_units=0"),
@@ -109,4 +127,4 @@ def test_bad_input(tmp_path, kw, word):
 
 def test_area_of_missing_gds(tmp_path):
     with pytest.raises(BelayError, match="nothere.gds"):
-        lil.area_um2(tmp_path / "nothere.gds")
+        area_um2(tmp_path / "nothere.gds", TOP)

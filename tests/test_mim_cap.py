@@ -35,8 +35,9 @@ def test_cut_spacing_fails_both_decks(tools, tmp_path):
     gds = _gds(tmp_path / "cap.gds", 2.0, 2.0, (2, 1), cut_spacing=True)
     m = magic_drc(gds, "cap", tmp_path / "m")
     k = klayout_drc(gds, "cap", tmp_path / "k")
-    assert any("capm.2a" in c for c in m.categories), m.summary()
-    assert any("capm.2a" in c for c in k.categories), k.summary()
+    # measured: Magic counts 1 error (4 error tiles), KLayout 1 edge pair, both capm.2a only
+    assert (m.count, m.categories) == (1, {"MiM cap spacing < 0.84um (capm.2a)": 4}), m.summary()
+    assert (k.count, k.categories) == (1, {"capm.2a : min. capm spacing : 0.84um": 1}), k.summary()
 
 
 @pytest.mark.parametrize("w,l,array,what", [(0.9, 2.0, (1, 1), "w=0.9"), (2.0, 31.0, (1, 1), "l=31.0"),

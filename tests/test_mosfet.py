@@ -1,8 +1,10 @@
 """draw_mosfet: Magic DRC, KLayout DRC and Netgen LVS at three sizes; bad input."""
+import klayout.db as kdb
 import pytest
 from conftest import new_layout, signoff
 
 from belay.errors import BelayError
+from belay.layout.common import write_gds
 from belay.layout.mosfet import draw_mosfet, mosfet_spice
 
 
@@ -32,4 +34,14 @@ def test_mosfet_bad_input(tmp_path, bad, word):
     with pytest.raises(BelayError, match=word.replace("(", r"\(")):
         draw_mosfet(ly, "bad", **args)
     assert ly.cells() == 0
-    assert list(tmp_path.iterdir()) == []
+    with pytest.raises(BelayError, match=word.replace("(", r"\(")):
+        write_gds(tmp_path / "bad.gds", draw_mosfet, "bad", **args)
+    assert list(tmp_path.iterdir()) == [], f"write_gds left output on bad input: {list(tmp_path.iterdir())}"
+
+
+def test_write_gds(tmp_path):
+    out = write_gds(tmp_path / "m.gds", draw_mosfet, "m", kind="n", w=1.0, l=0.5, nf=2)
+    ly = kdb.Layout()
+    ly.read(str(out))
+    assert [c.name for c in ly.top_cells()] == ["m"], "write_gds wrote the wrong cells"
+    assert list(tmp_path.iterdir()) == [out], "write_gds left a temporary file behind"

@@ -12,10 +12,10 @@ def test_fb_units_fault_fails_ratio_row_post_layout(tools, tmp_path):
     sz = li.IntegratorSizing()
     gds = lil.write_gds(tmp_path / "fault.gds", sz, fault="fb_units")
     pex = magic_extract(gds, li.CELL, tmp_path / "pex", parasitics=True)
-    fig = bench.measure(pex, li.CELL, corners.TYPICAL, tmp_path / "sim", sz.i_bias, sz.vref)
+    fig = bench.measure(pex, li.CELL, corners.TYPICAL, tmp_path / "sim", sz)
     assert abs(fig["ratio"] - 0.725 * 5 / 7) < 0.03, fig  # the layout really has 5 fb units
     res = {"block": "lossy_integrator", "typical": corners.TYPICAL.name,
-           "corners": {"post": {corners.TYPICAL.name: fig}}, "mc": {}, "signoff": {}}
+           "corners": {"post": {corners.TYPICAL.name: fig}}, "mc": {}, "counts": {}}
     rr = spec.check({"lossy_integrator": res})
     li1 = next(r for r in rr if r.row["id"] == "LI1")
     assert li1.status == "FAIL", spec.report([li1])

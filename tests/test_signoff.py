@@ -48,8 +48,8 @@ def test_met1_spacing_fault(tools, tmp_path):
     top = strip_gds(tmp_path / "s.gds", gap=0.1)
     m = magic_drc(tmp_path / "s.gds", top, tmp_path / "m")
     k = klayout_drc(tmp_path / "s.gds", top, tmp_path / "k")
-    assert not m.clean and any("met1.2" in c for c in m.categories), m.summary()
-    assert not k.clean and any("m1.2" in c for c in k.categories), k.summary()
+    assert (m.count, m.categories) == (2, {"Metal1 spacing < 0.14um (met1.2)": 2}), m.summary()
+    assert (k.count, k.categories) == (1, {"m1.2 : min. m1 spacing : 0.14um": 1}), k.summary()
 
 
 def test_lvs_pass(cap_netlist, tmp_path):

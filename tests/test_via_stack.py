@@ -6,7 +6,7 @@ from conftest import new_layout, signoff
 
 from belay.errors import BelayError
 from belay.layout import tech
-from belay.layout.common import Drawn, add_pin
+from belay.layout.common import Drawn, add_pin, write_gds
 from belay.layout.via_stack import add_via_stack, draw_via_stack
 
 STACKS = [("poly", "met1", None), ("diff", "met2", "n"), ("tap", "li", "p"), ("li", "met3", None),
@@ -45,4 +45,6 @@ def test_via_stack_bad_input(tmp_path, args, word):
     with pytest.raises(BelayError, match=word):
         draw_via_stack(ly, "bad", *args)
     assert ly.cells() == 0
-    assert list(tmp_path.iterdir()) == []
+    with pytest.raises(BelayError, match=word):
+        write_gds(tmp_path / "bad.gds", draw_via_stack, "bad", *args)
+    assert list(tmp_path.iterdir()) == [], f"write_gds left output on bad input: {list(tmp_path.iterdir())}"

@@ -14,6 +14,12 @@ terminals VSS), each OTA's pMOS load rows (all VDD), each OTA's pair row (gate a
 VSS, diffusion on the end strip's s1/s2) and the degeneration resistor row (a strip of
 the same size at each end, both heads and body on VSS). None carries current.
 
+Junctions: with junctions=True (the default) every MOS carries ad/as/pd/ps (um2, um) as the
+layout draws it, taken from the layout's own finger plans (`layout_junctions`): the contacted strips
+of each row, shared strips split between the fingers beside them. Then pre- and post-layout
+differ by wiring only. junctions=False gives the bare netlist (the kit takes 0: no junction
+capacitance), kept as a reference view.
+
 Pins: VDD VSS IBIAS VINP VINN VREF OUT. Sizes in um, currents in A.
 """
 from dataclasses import dataclass, field
@@ -24,7 +30,9 @@ import sky130_hdl21 as sky
 
 from ..errors import BelayError
 from ..fileio import write_text
-from .ota import MIRROR_ROWS, OtaUnit, check_dummies, ota
+from ..layout.current_mirror import _rows as mirror_rows
+from ..layout.mosfet import DUMMY, junctions as row_junctions
+from .ota import MIRROR_ROWS, OtaUnit, check_dummies, mos, ota, ota_junctions
 
 CELL = "belay_lossy_integrator"
 PINS = ("VDD", "VSS", "IBIAS", "VINP", "VINN", "VREF", "OUT")
@@ -62,12 +70,39 @@ class IntegratorSizing:
         return self
 
 
-def lossy_integrator(sz: IntegratorSizing = IntegratorSizing()) -> h.Module:
-    """Hdl21 module of the lossy integrator."""
-    sz.check()
+def tail_rows(sz: IntegratorSizing) -> list:
+    """The two common-centroid rows of the nMOS tail mirror as the layout draws them: the
+    bias diode MB (drain IBIAS, named g) and the tail sinks of both OTAs (drains s1i s2i s1f s2f)."""
+    nt = sz.unit.nf_tail
+    counts = {"IBIAS": nt, "s1i": sz.in_units * nt, "s2i": sz.in_units * nt,
+              "s1f": sz.fb_units * nt, "s2f": sz.fb_units * nt}
+    return mirror_rows(counts, "IBIAS")
+
+
+def layout_junctions(sz: IntegratorSizing) -> dict:
+    """Total (ad, pd, as, ps) (um2, um) of every MOS as the layout draws it, from the finger
+    plans of its rows: {"xin": {name: ..}, "xfb": {name: ..}, "mb": .., "mdtail": ..}
+    (OTA device names as in `ota`; mdtail only with dummies)."""
     u = sz.unit
-    ota_in, ota_fb = ota(sz.in_units, u, sz.dummies), ota(sz.fb_units, u, sz.dummies)
-    nbias = sky.primitives.NMOS_1p8V_STD(sky.Sky130MosParams(w=u.w_tail, l=u.l_tail, nf=u.nf_tail, mult=1, m=1))
+    out = {"xin": ota_junctions(sz.in_units, u, sz.dummies), "xfb": ota_junctions(sz.fb_units, u, sz.dummies)}
+    where = {"g": (out, "mb"), "s1i": (out["xin"], "mt1"), "s2i": (out["xin"], "mt2"),
+             "s1f": (out["xfb"], "mt1"), "s2f": (out["xfb"], "mt2")}
+    for row in tail_rows(sz):
+        for (gate, drain, _s), j in row_junctions(row, bool(sz.dummies), u.w_tail / u.nf_tail).items():
+            d, key = (out, "mdtail") if gate == DUMMY else where[drain]
+            d[key] = [a + b for a, b in zip(d.get(key, [0.0] * 4), j)]
+    return out
+
+
+def lossy_integrator(sz: IntegratorSizing = IntegratorSizing(), junctions: bool = True) -> h.Module:
+    """Hdl21 module of the lossy integrator; junctions=False: no ad/as/pd/ps on any MOS."""
+    sz.check()
+    if not isinstance(junctions, bool):
+        raise BelayError(f"junctions={junctions!r} must be True or False")
+    u = sz.unit
+    jn = layout_junctions(sz) if junctions else {}
+    ota_in, ota_fb = ota(sz.in_units, u, sz.dummies, jn.get("xin")), ota(sz.fb_units, u, sz.dummies, jn.get("xfb"))
+    nbias = mos("n", u.w_tail, u.l_tail, u.nf_tail, 1, jn.get("mb"))
     mim = sky.primitives.MIM_M3(sky.Sky130MimParams(w=sz.c_w, l=sz.c_l))
 
     @h.module
@@ -82,8 +117,7 @@ def lossy_integrator(sz: IntegratorSizing = IntegratorSizing()) -> h.Module:
     if sz.dummies:
         vss = LossyIntegrator.VSS
         nd = 2 * MIRROR_ROWS * sz.dummies  # tail mirror rows: every terminal on VSS
-        tail_d = sky.primitives.NMOS_1p8V_STD(sky.Sky130MosParams(w=nd * u.w_tail / u.nf_tail, l=u.l_tail, nf=nd,
-                                                                   mult=1, m=1))
+        tail_d = mos("n", nd * u.w_tail / u.nf_tail, u.l_tail, nd, 1, jn.get("mdtail"))
         LossyIntegrator.add(tail_d(d=vss, g=vss, s=vss, b=vss), name="mdtail")
         res_d = sky.primitives.PM_PREC_0p35(sky.Sky130PrecResParams(l=u.r_deg_l, mult=1, m=1))
         for i in range(2 * sz.dummies):  # resistor row: both heads and body on VSS
@@ -92,21 +126,22 @@ def lossy_integrator(sz: IntegratorSizing = IntegratorSizing()) -> h.Module:
     return LossyIntegrator
 
 
-def write_netlist(path, sz: IntegratorSizing = IntegratorSizing()) -> Path:
-    """Write the schematic SPICE netlist (subckts of both OTAs and the cell) to `path`."""
+def write_netlist(path, sz: IntegratorSizing = IntegratorSizing(), junctions: bool = True) -> Path:
+    """Write the schematic SPICE netlist (subckts of both OTAs and the cell) to `path`;
+    junctions=False: without ad/as/pd/ps (no junction capacitance: the bare reference view)."""
     import io
 
     buf = io.StringIO()
-    h.netlist(lossy_integrator(sz), buf, fmt="spice")
+    h.netlist(lossy_integrator(sz, junctions), buf, fmt="spice")
     return write_text(path, clean_spice(buf.getvalue()))
 
 
 def clean_spice(text: str) -> str:
-    """Drop Hdl21's default junction expressions (ad, as, pd, ps, nrd, nrs, sa, sb, sd):
-    the kit computes its own and netgen would compare them as properties; drop the
-    MiM's `mf`, which the kit model ignores."""
+    """Drop Hdl21's default expressions for ad, as, pd, ps, nrd, nrs (written on every MOS
+    unless given; plain numbers, from layout_junctions, stay), its sa, sb, sd, and the MiM's
+    `mf` (the kit model ignores it)."""
     import re
 
-    text = re.sub(r"\s(ad|As|pd|ps|nrd|nrs)='[^']*'", "", text)
+    text = re.sub(r"\s(ad|As|pd|ps|nrd|nrs)='[^']*[^\d.'][^']*'", "", text)
     text = re.sub(r"\s(sa|sb|sd|mf)='[^']*'", "", text)
     return text

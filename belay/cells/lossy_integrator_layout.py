@@ -48,7 +48,7 @@ from ..layout.mim_cap import draw_mim_cap
 from .lossy_integrator import CELL, IntegratorSizing
 from .ota import PAIR_PATTERN
 
-FAULTS = (None, "fb_units", "met1_spacing", "out_short")
+FAULTS = (None, "fb_units", "met1_spacing", "out_short", "out_open")
 PIN_X = 0.0  # left edge of the pins
 X0 = 2.0  # left edge of the blocks
 GAP = 1.0  # between blocks of a row
@@ -147,7 +147,8 @@ def draw_lossy_integrator(ly: kdb.Layout, sz: IntegratorSizing = IntegratorSizin
 
     fault: None, or a planted fault for sign-off tests: 'fb_units' (OTA_fb with 2 units
     fewer), 'met1_spacing' (two met1 shapes of VSS and IBIAS 0.1 um apart), 'out_short'
-    (OUT shorted to the in-OTA's d1).
+    (OUT shorted to the in-OTA's d1), 'out_open' (a 1 um gap in the met2 OUT bus between
+    the two OTAs: OTA_fb's output, its OUT gate and the MiM top plate are no longer on OUT).
     """
     _check_fault(fault)
     if not isinstance(sz, IntegratorSizing):
@@ -289,7 +290,12 @@ def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
     li_g, li_o, lf_g, lf_o = LI.port("g"), LI.port("OUT"), LF.port("g"), LF.port("OUT")
     pi_da, pi_db, pf_da, pf_db = PI.port("da"), PI.port("db"), PF.port("da"), PF.port("db")
     x_lfo = g(min(lf_o.right, pf_db.right + 3.0) - 1.0)
-    top.hwire(y_out, PIN_X, x_lfo + 0.2)
+    if fault == "out_open":  # planted: a 1 um gap in the bus, between OTA_in's and OTA_fb's OUT verticals
+        x_cut = g(PI.bbox.right + 0.2)
+        top.hwire(y_out, PIN_X, x_cut)
+        top.hwire(y_out, x_cut + 1.0, x_lfo + 0.2)
+    else:
+        top.hwire(y_out, PIN_X, x_lfo + 0.2)
     add_pin(ly, out, "OUT", tech.MET2, kdb.DBox(PIN_X, y_out - W2 / 2, PIN_X + 0.6, y_out + W2 / 2))
     top.vert(x_outg, yg, y_out)
     top.vert(g(pi_da.left + 3.0), pi_da.center().y, li_g.center().y)  # d1 (in)
@@ -380,17 +386,4 @@ def write_gds(path, sz: IntegratorSizing = IntegratorSizing(), fault=None) -> Pa
     return path
 
 
-def area_um2(gds) -> float:
-    """Bounding-box area (um2) of the top cell `belay_lossy_integrator` in `gds`."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise BelayError(f"GDS file {gds} not found")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(CELL):
-        raise BelayError(f"top cell {CELL!r} not in {gds}")
-    b = ly.cell(CELL).dbbox()
-    return b.width() * b.height()
-
-
-__all__ = ["draw_lossy_integrator", "write_gds", "area_um2", "res_order", "FAULTS"]
+__all__ = ["draw_lossy_integrator", "write_gds", "res_order", "FAULTS"]

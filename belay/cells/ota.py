@@ -13,6 +13,11 @@ Sizes are in um (the kit's `.option scale=1u`).
 
 With dummies=1 the OTA also holds the dummy fingers its layout draws at the ends of the
 pair row and of the two pMOS load rows (see pair_dummy_nets); they carry no current.
+
+Junctions: given `junctions` (device name -> total ad, pd, as, ps over its m instances, um2
+and um), every MOS carries ad/as/pd/ps as its layout draws them; ota_junctions gives them for
+the OTA's own rows (pair, loads), the integrator adds the tail sinks mt1/mt2 (its tail mirror
+is shared). Without, the netlist has none and the kit takes 0: no junction capacitance.
 """
 from dataclasses import dataclass
 
@@ -20,8 +25,9 @@ import hdl21 as h
 import sky130_hdl21 as sky
 
 from ..errors import BelayError
+from ..layout.current_mirror import _rows as mirror_rows
 from ..layout.diff_pair import _units as pair_units
-from ..layout.mosfet import DUMMY, plan_rows
+from ..layout.mosfet import DUMMY, junctions as row_junctions, plan_rows
 
 # Kit minimums for the devices the OTA uses (um)
 MIN_W = {"nfet": 0.42, "pfet": 0.42}
@@ -66,8 +72,13 @@ class OtaUnit:
         return self
 
 
-def _mos(kind: str, w: float, l: float, nf: int, m: int):
-    params = sky.Sky130MosParams(w=w, l=l, nf=nf, mult=m, m=m)
+JUNCTION_PARAMS = ("ad", "pd", "As", "ps")  # Hdl21's spelling of the junction parameters
+
+
+def mos(kind: str, w: float, l: float, nf: int, m: int, j=None):
+    """Kit MOS of nf fingers, m instances; j: (ad, pd, as, ps) totals over the m instances or None."""
+    jp = {} if j is None else {k: float(f"{v / m:.6g}") for k, v in zip(JUNCTION_PARAMS, j)}
+    params = sky.Sky130MosParams(w=w, l=l, nf=nf, mult=m, m=m, **jp)
     return (sky.primitives.NMOS_1p8V_STD if kind == "n" else sky.primitives.PMOS_1p8V_STD)(params)
 
 
@@ -84,25 +95,54 @@ def pair_dummy_nets(units: int, unit: OtaUnit) -> list:
     return [{"sa": "s1", "sb": "s2"}[f.left] for f in row if f.gate == DUMMY]
 
 
-def ota(units: int, unit: OtaUnit = OtaUnit(), dummies: int = 0) -> h.Module:
+def load_rows(units: int, unit: OtaUnit) -> list:
+    """The two common-centroid rows of the pMOS mirror load, as the layout draws them:
+    (gate, drain, source) units, the diode drain d1 named g."""
+    n = units * unit.nf_load
+    return mirror_rows({"d1": n, "OUT": n}, "d1")
+
+
+def ota_junctions(units: int, unit: OtaUnit, dummies: int) -> dict:
+    """Total (ad, pd, as, ps) of each MOS of the OTA's pair row and load rows as drawn
+    (um2, um; names as in `ota`). The tail sinks mt1/mt2 belong to the integrator's tail mirror."""
+    name = {("ga", "da", "sa"): "m1", ("gb", "db", "sb"): "m2", (DUMMY, "sa", "sa"): "mdpair_s1",
+            (DUMMY, "sb", "sb"): "mdpair_s2", ("g", "g", "s"): "m3", ("g", "OUT", "s"): "m4",
+            (DUMMY, "s", "s"): "mdload"}
+    rows = [(pair_units(units * unit.nf_pair, PAIR_PATTERN, True), unit.w_pair / unit.nf_pair)]
+    rows += [(r, unit.w_load / unit.nf_load) for r in load_rows(units, unit)]
+    out = {}
+    for r, w in rows:
+        for u, j in row_junctions(r, bool(dummies), w).items():
+            out[name[u]] = [a + b for a, b in zip(out.get(name[u], [0.0] * 4), j)]
+    return out
+
+
+def ota(units: int, unit: OtaUnit = OtaUnit(), dummies: int = 0, junctions: dict | None = None) -> h.Module:
     """Hdl21 module of an OTA made of `units` parallel units of size `unit`, with
-    `dummies` dummy fingers per end of its pair row and of each load row."""
+    `dummies` dummy fingers per end of its pair row and of each load row; `junctions`
+    (name -> total ad, pd, as, ps) for every MOS, or None for none."""
     if not isinstance(units, int) or units < 1:
         raise BelayError(f"OTA units={units!r} must be a positive integer")
     unit.check()
     check_dummies(dummies)
     m = units
+    names = {"mt1", "mt2", "m1", "m2", "m3", "m4"}
+    if dummies:
+        names |= {"mdload"} | {f"mdpair_{n}" for n in pair_dummy_nets(units, unit)}
+    if junctions is not None and set(junctions) != names:
+        raise BelayError(f"junctions name {sorted(junctions)}, the OTA's devices are {sorted(names)}")
+    j = (lambda n: None) if junctions is None else junctions.get
 
     @h.module
     class Ota:
         VDD, VSS, NBIAS, INP, INN, OUT = h.Ports(6)
         s1, s2, d1 = h.Signals(3)
-        mt1 = _mos("n", unit.w_tail, unit.l_tail, unit.nf_tail, m)(d=s1, g=NBIAS, s=VSS, b=VSS)
-        mt2 = _mos("n", unit.w_tail, unit.l_tail, unit.nf_tail, m)(d=s2, g=NBIAS, s=VSS, b=VSS)
-        m1 = _mos("n", unit.w_pair, unit.l_pair, unit.nf_pair, m)(d=d1, g=INP, s=s1, b=VSS)
-        m2 = _mos("n", unit.w_pair, unit.l_pair, unit.nf_pair, m)(d=OUT, g=INN, s=s2, b=VSS)
-        m3 = _mos("p", unit.w_load, unit.l_load, unit.nf_load, m)(d=d1, g=d1, s=VDD, b=VDD)
-        m4 = _mos("p", unit.w_load, unit.l_load, unit.nf_load, m)(d=OUT, g=d1, s=VDD, b=VDD)
+        mt1 = mos("n", unit.w_tail, unit.l_tail, unit.nf_tail, m, j("mt1"))(d=s1, g=NBIAS, s=VSS, b=VSS)
+        mt2 = mos("n", unit.w_tail, unit.l_tail, unit.nf_tail, m, j("mt2"))(d=s2, g=NBIAS, s=VSS, b=VSS)
+        m1 = mos("n", unit.w_pair, unit.l_pair, unit.nf_pair, m, j("m1"))(d=d1, g=INP, s=s1, b=VSS)
+        m2 = mos("n", unit.w_pair, unit.l_pair, unit.nf_pair, m, j("m2"))(d=OUT, g=INN, s=s2, b=VSS)
+        m3 = mos("p", unit.w_load, unit.l_load, unit.nf_load, m, j("m3"))(d=d1, g=d1, s=VDD, b=VDD)
+        m4 = mos("p", unit.w_load, unit.l_load, unit.nf_load, m, j("m4"))(d=OUT, g=d1, s=VDD, b=VDD)
 
     # ngspice's instance multiplier m does not scale the kit's resistor subcircuit:
     # one resistor instance per unit.
@@ -112,14 +152,15 @@ def ota(units: int, unit: OtaUnit = OtaUnit(), dummies: int = 0) -> h.Module:
     if dummies:
         # load rows: dummy gate, source, drain and body all on VDD
         nd = 2 * MIRROR_ROWS * dummies
-        Ota.add(_mos("p", nd * unit.w_load / unit.nf_load, unit.l_load, nd, 1)(d=Ota.VDD, g=Ota.VDD, s=Ota.VDD, b=Ota.VDD),
+        vdd = Ota.VDD
+        Ota.add(mos("p", nd * unit.w_load / unit.nf_load, unit.l_load, nd, 1, j("mdload"))(d=vdd, g=vdd, s=vdd, b=vdd),
                 name="mdload")
         # pair row: gate and body on VSS, diffusion on the end strip's net (s1 / s2): off, no current
         ends = pair_dummy_nets(units, unit)
         for net in sorted(set(ends)):
             nd = ends.count(net) * dummies
             sd = getattr(Ota, net)
-            Ota.add(_mos("n", nd * unit.w_pair / unit.nf_pair, unit.l_pair, nd, 1)(d=sd, g=Ota.VSS, s=sd, b=Ota.VSS),
-                    name=f"mdpair_{net}")
+            dev = mos("n", nd * unit.w_pair / unit.nf_pair, unit.l_pair, nd, 1, j(f"mdpair_{net}"))
+            Ota.add(dev(d=sd, g=Ota.VSS, s=sd, b=Ota.VSS), name=f"mdpair_{net}")
     Ota.name = f"belay_ota_u{units}"
     return Ota

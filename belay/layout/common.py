@@ -1,4 +1,4 @@
-"""Shared helpers for BELAY's klayout.db generators: ports, pins, input checks.
+"""Shared helpers for BELAY's klayout.db generators: ports, pins, input checks, GDS output.
 
 Conventions for every primitive generator in belay/layout/:
 - signature `draw_<thing>(ly: kdb.Layout, name: str, **params) -> Drawn`;
@@ -7,10 +7,12 @@ Conventions for every primitive generator in belay/layout/:
 - the returned Drawn carries the cell and each port's layer and box (um), for routing.
 """
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as kdb
 
 from ..errors import BelayError
+from ..fileio import atomic_path
 from . import tech
 
 
@@ -62,3 +64,17 @@ def on_grid(what: str, value: float, grid: float = 0.005):
     """Raise BelayError unless value (um) sits on the manufacturing grid."""
     if abs(round(value / grid) * grid - value) > 1e-9:
         raise BelayError(f"{what}={value} is off the {grid} um grid")
+
+
+def write_gds(path, draw, name: str, *args, **params) -> Path:
+    """Draw `draw(ly, name, *args, **params)` into a new layout and write that cell (top `name`)
+    to GDS `path` atomically; return the path. Bad input raises in `draw`, before any file exists."""
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU
+    drawn = draw(ly, name, *args, **params)
+    path = Path(path)
+    with atomic_path(path) as tmp:
+        opt = kdb.SaveLayoutOptions()
+        opt.select_cell(drawn.cell.cell_index())
+        ly.write(str(tmp), opt)
+    return path

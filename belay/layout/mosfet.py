@@ -233,6 +233,38 @@ def plan_rows(rows: list, dummies: bool) -> list:
     return out
 
 
+def junctions(units: list, dummies: bool, w: float) -> dict:
+    """Drain/source junctions of one row of (gate, drain, source) units as draw_array draws it.
+
+    Every contacted strip is STRIP (0.29 um) wide and w um high: area STRIP*w, perimeter
+    2*(STRIP + w) (its gate edges included, as Magic reports it), shared equally by the one or
+    two fingers beside it (the row's plan_rows decides which strips are shared). Returns
+    {unit: [ad, pd, as, ps]} (um2, um) summed over the row's fingers of each unit; a dummy
+    finger is the unit (DUMMY, net, net) and its two sides count as ad and as.
+    """
+    fingers = plan_rows([units], dummies)[0]
+    s = STRIP / 1000
+    beside, sides = [], []  # fingers beside each strip; (left, right) strip of each finger
+    for i, f in enumerate(fingers):
+        if i == 0 or fingers[i - 1].right != f.left:
+            beside.append(0)
+        sides.append((len(beside) - 1, len(beside)))
+        beside.append(0)
+        for k in sides[-1]:
+            beside[k] += 1
+    out = {}
+    real = iter(units)
+    for f, (kl, kr) in zip(fingers, sides):
+        u = (DUMMY, f.left, f.right) if f.gate == DUMMY else next(real)
+        if (f.left, f.right) == (u[2], u[1]) and u[1] != u[2]:  # source left, drain right
+            kl, kr = kr, kl
+        acc = out.setdefault(u, [0.0] * 4)
+        for j, k in enumerate((kl, kr)):  # drain side, then source side
+            acc[2 * j] += s * w / beside[k]
+            acc[2 * j + 1] += 2 * (s + w) / beside[k]
+    return out
+
+
 def dummy_lines(rows: list, dummies: bool, kind: str, w: float, l: float, b: str = "b") -> str:
     """Schematic lines of the dummy fingers draw_array adds (gate and bulk on b)."""
     txt, k = "", 0

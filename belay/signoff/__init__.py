@@ -63,6 +63,14 @@ def check_gds(gds, top: str) -> Path:
     return gds
 
 
+def area_um2(gds, top: str) -> float:
+    """Bounding-box area (um2) of cell `top` in `gds`."""
+    ly = kdb.Layout()
+    ly.read(str(check_gds(gds, top)))
+    b = ly.cell(top).dbbox()
+    return b.width() * b.height()
+
+
 def flat_copy(gds: Path, top: str, out: Path) -> Path:
     """Write cell `top` of `gds`, flattened, to `out`; return `out`.
 

@@ -1,9 +1,11 @@
-"""Netgen LVS (kit setup file) with a strict pass rule.
+"""Netgen LVS (kit setup file) with a strict pass rule, applied by `judge`.
 
 ok only if: "Circuits match uniquely", no "Property errors", no "do not match" or
-"mismatch" lines, equal device and net counts, empty bad nets / bad elements /
-property errors in the JSON for the top pair, and equal pin sets of the two top
-subckts (read from the netlists themselves).
+"mismatch" lines, equal device and net counts (from the JSON entry of the top pair),
+empty bad nets / bad elements / property errors in that entry, and equal pin sets
+of the two top subckts (read from the netlists themselves). A device-less cell
+(netgen: "has no elements", no circuit comparison in the JSON) passes on netgen's
+pin-list check and the equal pin sets.
 """
 import json
 import re
@@ -29,8 +31,42 @@ def _count_devices(entry: dict, side: int) -> int:
     return sum(n for _cls, n in entry.get("devices", [[], []])[side])
 
 
+def judge(text: str, data: list, pins_l: list, pins_s: list, layout_cell: str, schematic_cell: str) -> LvsResult:
+    """Apply the strict pass rule to a netgen report `text` and its parsed JSON `data`.
+
+    pins_l / pins_s: pins of the two top subckts, read from the netlists. Pure: reads no file.
+    """
+    reasons = []
+    if not any("name" in e for e in data) and "has no elements" in text:
+        # A cell without devices (guard ring, via stack): netgen compares the pin lists only.
+        if "Cell pin lists are equivalent." not in text:
+            reasons.append("pin lists differ (netgen)")
+        devices, nets = (0, 0), (len(pins_l), len(pins_s))
+    else:
+        entry = _top_entry(data, layout_cell, schematic_cell)
+        if "Circuits match uniquely." not in text:
+            reasons.append("circuits do not match uniquely")
+        if "Property errors were found" in text:
+            reasons.append("property errors")
+        bad = [ln.strip() for ln in text.splitlines() if re.search(r"do not match|mismatch", ln, re.I)]
+        if bad:
+            reasons.append(f"report says: {bad[0]}")
+        devices = (_count_devices(entry, 0), _count_devices(entry, 1))
+        nets = tuple(entry.get("nets", [-1, -1]))
+        if devices[0] != devices[1]:
+            reasons.append(f"device counts differ {devices[0]} vs {devices[1]}")
+        if nets[0] != nets[1]:
+            reasons.append(f"net counts differ {nets[0]} vs {nets[1]}")
+        for key in ("badnets", "badelements", "properties"):
+            if any(entry.get(key, [])):
+                reasons.append(f"JSON {key} not empty")
+    if sorted(pins_l) != sorted(pins_s):
+        reasons.append(f"pins differ: layout {sorted(pins_l)} vs schematic {sorted(pins_s)}")
+    return LvsResult(not reasons, reasons, devices, nets, pins_l, pins_s)
+
+
 def lvs(layout_spice, layout_cell: str, schematic_spice, schematic_cell: str, run_dir) -> LvsResult:
-    """Compare `layout_cell` of the extracted netlist with `schematic_cell` of the schematic."""
+    """Run netgen on `layout_cell` of the extracted netlist and `schematic_cell` of the schematic; judge()."""
     k = kit()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -46,42 +82,10 @@ def lvs(layout_spice, layout_cell: str, schematic_spice, schematic_cell: str, ru
          str(k.netgen_setup), str(report), "-json"], run_dir, run_dir / "netgen.log", "netgen lvs")
     if not report.is_file() or not js.is_file():
         raise BelayError(f"netgen wrote no report/JSON in {run_dir}; see {run_dir / 'netgen.log'}")
-    text = report.read_text()
     try:
         data = json.loads(js.read_text())
     except json.JSONDecodeError as e:
         raise BelayError(f"netgen JSON {js} unreadable: {e}") from e
-    if not any("name" in e for e in data) and "has no elements" in text:
-        # A cell without devices (guard ring, via stack): netgen compares the pin lists only.
-        reasons = [] if "Cell pin lists are equivalent." in text else ["pin lists differ (netgen)"]
-        if sorted(pins_l) != sorted(pins_s):
-            reasons.append(f"pins differ: layout {sorted(pins_l)} vs schematic {sorted(pins_s)}")
-        return LvsResult(not reasons, reasons, (0, 0), (len(pins_l), len(pins_s)), pins_l, pins_s, report)
-    entry = _top_entry(data, layout_cell, schematic_cell)
-
-    reasons = []
-    if "Circuits match uniquely." not in text:
-        reasons.append("circuits do not match uniquely")
-    if "Property errors were found" in text:
-        reasons.append("property errors")
-    bad = [ln.strip() for ln in text.splitlines() if re.search(r"do not match|mismatch", ln, re.I)]
-    if bad:
-        reasons.append(f"report says: {bad[0]}")
-    devices = (_count_devices(entry, 0), _count_devices(entry, 1))
-    nets = tuple(entry.get("nets", [-1, -1]))
-    m = re.findall(r"Number of devices:\s*(\d+).*?\|Number of devices:\s*(\d+)", text)
-    if m:
-        devices = tuple(int(x) for x in m[-1])
-    m = re.findall(r"Number of nets:\s*(\d+).*?\|Number of nets:\s*(\d+)", text)
-    if m:
-        nets = tuple(int(x) for x in m[-1])
-    if devices[0] != devices[1]:
-        reasons.append(f"device counts differ {devices[0]} vs {devices[1]}")
-    if nets[0] != nets[1]:
-        reasons.append(f"net counts differ {nets[0]} vs {nets[1]}")
-    for key in ("badnets", "badelements", "properties"):
-        if any(entry.get(key, [])):
-            reasons.append(f"JSON {key} not empty")
-    if sorted(pins_l) != sorted(pins_s):
-        reasons.append(f"pins differ: layout {sorted(pins_l)} vs schematic {sorted(pins_s)}")
-    return LvsResult(not reasons, reasons, devices, nets, pins_l, pins_s, report)
+    res = judge(report.read_text(), data, pins_l, pins_s, layout_cell, schematic_cell)
+    res.report = report
+    return res

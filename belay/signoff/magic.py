@@ -92,6 +92,47 @@ ext2spice -o {{{out}}}
 """)
     if not out.is_file() or f".subckt {top}" not in out.read_text():
         raise BelayError(f"magic extract: no subckt {top!r} in {out}")
+    text = out.read_text()
     if parasitics and "VSUBS" not in subckt_pins(out, top):
-        write_text(out, re.sub(r"(?<=\s)VSUBS(?=\s)", "0", out.read_text()))
+        text = re.sub(r"(?<=\s)VSUBS(?=\s)", "0", text)
+    write_text(out, undo_node_totals(text))
     return out
+
+
+_SI = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
+def _num(v: str) -> float:
+    m = re.fullmatch(r"([-+\d.eE]+)([kmun]?)", v)
+    if not m:
+        raise BelayError(f"magic extract: unreadable number {v!r}")
+    return float(m.group(1)) * _SI[m.group(2)]
+
+
+def undo_node_totals(text: str) -> str:
+    """Mend ext2spice's junction double count. On a MOSFET whose drain and source are one net
+    (a dummy), Magic writes the net's whole diffusion area and perimeter of that device type on
+    `as`/`ps` of the first such device, while every device also carries its own share on its
+    other terminals: the net would count twice. That device's as/ps become the node total minus
+    every other share on the net (its own `ad`/`pd` included), so the shares sum to the node
+    total, as they do on every other net."""
+    lines = text.split("\n")
+    devs = []  # (line index, d, s, model, params)
+    for i, line in enumerate(lines):
+        w = line.split()
+        if len(w) > 5 and w[0][:1] == "X" and re.search(r"__[np]fet_", w[5]):
+            devs.append((i, w[1], w[3], w[5], dict(x.split("=", 1) for x in w[6:] if "=" in x)))
+    for i, d, s, model, p in devs:
+        if d != s or "as" not in p or _num(p["as"]) == 0:
+            continue
+        new = {}
+        for key, other_d, other_s in (("as", "ad", "as"), ("ps", "pd", "ps")):
+            shares = sum(_num(q[other_d]) for j, dd, _s, m, q in devs if m == model and dd == d and other_d in q)
+            shares += sum(_num(q[other_s]) for j, _d, ss, m, q in devs if m == model and ss == d and j != i and other_s in q)
+            new[key] = _num(p[key]) - shares
+            if new[key] < -1e-6:
+                raise BelayError(f"magic extract: {lines[i].split()[0]} on {d}: {key}={p[key]} is less than the "
+                                 f"other shares on the net ({shares:.6g}): not the node total this mends")
+        lines[i] = re.sub(r"\bas=\S+", f"as={max(new['as'], 0):.6g}", lines[i])
+        lines[i] = re.sub(r"\bps=\S+", f"ps={max(new['ps'], 0):.6g}", lines[i])
+    return "\n".join(lines)

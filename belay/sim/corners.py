@@ -1,11 +1,20 @@
-"""Simulation corners: process section of sky130.lib.spice, temperature (C), supply (V)."""
+"""Simulation corners: process section of sky130.lib.spice, temperature (C), supply (V).
+
+The lists come from `conditions` in spec/spec.yaml (the one place they are written):
+TYPICAL, SHORT (CI), FULL (`make corners`, `make all`: the brief's FET corners and the kit's
+R/C corners at both temperatures and supplies, plus typical), MC_CORNER and the seed counts.
+"""
 from dataclasses import dataclass
 from itertools import product
+from pathlib import Path
+
+import yaml
 
 from ..errors import BelayError
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs", "ll", "hh", "hl", "lh")
 MM = tuple(p + "_mm" for p in PROCESSES)
+SPEC = Path(__file__).resolve().parents[2] / "spec" / "spec.yaml"
 
 
 @dataclass(frozen=True)
@@ -27,13 +36,10 @@ class Corner:
         t = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
         return f"{self.process}_{t}C_{self.vdd:g}V"
 
-
-TYPICAL = Corner("tt", 27, 1.8)
-# CI short form: typical plus the two extremes the issue names
-SHORT = (TYPICAL, Corner("ss", 100, 1.62), Corner("ff", -20, 1.8))
-# `make corners`: TT, SS, FF, SF at -20 and 100 C, at 1.62 and 1.8 V (plus typical)
-FULL = (TYPICAL,) + tuple(Corner(p, t, v) for p, t, v in product(("tt", "ss", "ff", "sf"), (-20, 100), (1.62, 1.8)))
-MC_CORNER = Corner("tt_mm", 27, 1.62)
+    @property
+    def mismatch(self) -> bool:
+        """True for the kit's per-device mismatch sections (`*_mm`)."""
+        return self.process in MM
 
 
 def parse(text: str) -> Corner:
@@ -44,3 +50,37 @@ def parse(text: str) -> Corner:
         return Corner(p.strip(), float(t), float(v))
     except ValueError:
         raise BelayError(f"unknown corner {text!r}: expected 'process,temp,vdd' such as 'ss,100,1.62'") from None
+
+
+def _corner(item, where: str) -> Corner:
+    if not isinstance(item, (list, tuple)) or len(item) != 3:
+        raise BelayError(f"{where}: corner {item!r} is not [process, temp, vdd]")
+    return Corner(str(item[0]), float(item[1]), float(item[2]))
+
+
+def conditions(spec=SPEC) -> dict:
+    """The corner lists and seed counts of `spec` (spec/spec.yaml):
+    {typical, short, full, mc_corner, mc_seeds: {ci, full}, modes: {mode: (corners, seeds)}}."""
+    spec = Path(spec)
+    if not spec.is_file():
+        raise BelayError(f"spec file {spec} not found")
+    c = (yaml.safe_load(spec.read_text()) or {}).get("conditions")
+    if not c:
+        raise BelayError(f"{spec} has no 'conditions'")
+    typical = _corner(c["typical"], "conditions.typical")
+    short = tuple(_corner(x, "conditions.ci") for x in c["ci"])
+    f = c["full"]
+    full = (typical,) + tuple(Corner(p, t, v) for p, t, v in product(f["fet"] + f.get("rc", []), f["temp"], f["vdd"]))
+    mc = _corner(c["mc"]["corner"], "conditions.mc.corner")
+    seeds = {k: c["mc"][k] for k in ("ci", "full")}
+    for k, n in seeds.items():
+        if not isinstance(n, int) or n < 0:
+            raise BelayError(f"conditions.mc.{k}={n!r} must be a count")
+    lists = {"ci": short, "full": full}
+    modes = {m: (lists[v["corners"]], seeds[v["mc"]])
+             for m, v in (yaml.safe_load(spec.read_text()).get("modes") or {}).items()}
+    return dict(typical=typical, short=short, full=full, mc_corner=mc, mc_seeds=seeds, modes=modes)
+
+
+_C = conditions()
+TYPICAL, SHORT, FULL, MC_CORNER = _C["typical"], _C["short"], _C["full"], _C["mc_corner"]

@@ -1,0 +1,2 @@
+.subckt gr_p_min b
+.ends gr_p_min

@@ -1,0 +1,26 @@
+# The limits of the cells' own spec rows, held here apart from spec/spec.yaml so that a limit
+# moved there (or here) without the other fails tests/test_spec_limits.py. The brief's rows are
+# held against the brief itself (tests/fixtures/statement-of-work.txt, tests/test_spec_brief.py).
+# kinds: the kinds of value each row judges (corner, mc = Monte Carlo sample, count = one value
+# per block and run); every limit gets a value just inside and just past it for each kind.
+LI1: {min: 0.63, max: 0.77, kinds: [corner, mc]}
+LI2: {min: 0.05e-6, max: 0.2e-6, kinds: [corner]}
+LI3: {max: 100.0e-6, kinds: [corner]}
+LI4a: {min: 0.2, kinds: [corner]}
+LI4b: {min: 0.2, kinds: [corner]}
+LI5a: {max: 0, kinds: [count]}
+LI5b: {max: 0, kinds: [count]}
+LI6: {min: 1, kinds: [count]}
+LI7: {min: 0.98, max: 1.02, kinds: [count]}
+LI8: {max: 0.10, kinds: [count]}
+LX1: {min: 0.99, max: 1.01, kinds: [corner, mc]}
+LX2: {min: 0.90, max: 1.10, kinds: [corner, mc]}
+LX3: {min: 0.98, max: 1.02, kinds: [corner, mc]}
+LX4: {min: 0.98, max: 1.02, kinds: [corner, mc]}
+LX5: {min: 0.98, max: 1.02, kinds: [corner, mc]}
+LX6: {min: 0.90, max: 1.10, kinds: [corner, mc]}
+LX7: {min: 0.95, max: 1.05, kinds: [corner, mc]}
+LX8: {min: -0.5e-3, max: 0.5e-3, kinds: [corner, mc]}
+LX9: {min: -0.02, max: 0.02, kinds: [corner]}
+LX10: {min: -0.02, max: 0.02, kinds: [corner]}
+LX11: {min: 0.8, max: 1.4, kinds: [count]}

@@ -1,0 +1,54 @@
+"""Synthetic results for the spec checker's tests: every row of a block inside its limits,
+covering the run conditions of a mode; and helpers to judge one row."""
+import copy
+
+import yaml
+
+from belay.sim import corners as cn
+from belay.spec import check as spec
+
+
+def inside(row) -> float:
+    """A value comfortably inside the row's limits."""
+    lo, hi = row.get("min"), row.get("max")
+    if lo is not None and hi is not None:
+        return (lo + hi) / 2
+    if lo is not None:
+        return lo + max(abs(lo), 1) * 0.5 if lo else 1.0
+    if hi is not None:
+        return hi - abs(hi) * 0.5 if hi else 0
+    return 1.0
+
+
+def rows_of(block):
+    return [r for r in spec.load_yaml(spec.SPEC)["rows"] if r["block"] == block and r.get("figure")]
+
+
+def good_results(block="lossy_integrator", mode="short", views=("pre", "post")) -> dict:
+    """Results of `block` at every corner and seed of `mode`, each figure inside its rows' limits;
+    Monte Carlo samples differ from each other in their 9th digit."""
+    corners, seeds = cn.conditions()["modes"][mode]
+    rows = rows_of(block)
+    fig = {r["figure"]: inside(r) for r in rows if not r.get("scope", {}).get("count")}
+    counts = {}
+    for r in rows:
+        if r.get("scope", {}).get("count"):
+            for where in r["scope"].get("views", ["layout"]):
+                counts.setdefault(where, {})[r["figure"]] = inside(r)
+    res = {"block": block, "mode": mode, "typical": cn.TYPICAL.name, "mc_corner": cn.MC_CORNER.name,
+           "views": list(views), "counts": counts,
+           "corners": {v: {c.name: dict(fig) for c in corners} for v in views},
+           "mc": {v: [dict({k: x * (1 + 1e-7 * s) for k, x in fig.items()}, seed=s) for s in range(1, seeds + 1)]
+                  for v in views}}
+    return res
+
+
+def status(rr, rid):
+    return next(r for r in rr if r.row["id"] == rid).status
+
+
+def judge(results: dict, tmp_path, unmet=()):
+    """Spec check of `results` ({block: res}) with an unmet list holding `unmet` (default: empty)."""
+    u = tmp_path / "unmet.yaml"
+    u.write_text(yaml.safe_dump({"unmet": [{"id": i, "reason": "test"} for i in unmet]}))
+    return spec.check(copy.deepcopy(results), unmet=u)

@@ -1,0 +1,75 @@
+"""The committed datasheet is exactly what the code writes from the stored results of `make all`
+(tests/cases/<block>_results.json), those results are a full run, and the datasheet's columns
+agree with each other and with hand numbers (a column scaled wrong shows)."""
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from belay import datasheet
+from belay.spec import check as spec
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = ["lossy_integrator"]
+
+
+def _stored(block):
+    return json.loads((ROOT / "tests" / "cases" / f"{block}_results.json").read_text())
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_committed_datasheet_is_written_from_the_stored_results(block):
+    res = _stored(block)
+    text = datasheet.render(res, spec.check({block: res}, only=[block]))
+    committed = (ROOT / "docs" / f"{block}.md").read_text()
+    assert text == committed, (f"docs/{block}.md is not what the code writes from tests/cases/{block}_results.json: "
+                               "edited by hand, or the writer or the spec changed since `make all`")
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_stored_results_are_a_full_run_that_passes(block):
+    res = _stored(block)
+    assert res["mode"] == "full"
+    rr = spec.check({block: res}, only=[block])
+    assert spec.passed(rr), spec.report([r for r in rr if r.status == "FAIL"])
+
+
+def _corner_rows(md: str) -> list:
+    """The datasheet's corner table as dicts keyed by column heading."""
+    sec = md.split("## Figures at each corner")[1].split("\n## ")[0]
+    lines = [l for l in sec.splitlines() if l.startswith("|")]
+    head = [h.strip() for h in lines[0].strip("|").split("|")]
+    return [dict(zip(head, (c.strip() for c in l.strip("|").split("|")))) for l in lines[2:]]
+
+
+def test_integrator_datasheet_columns_agree():
+    rows = _corner_rows((ROOT / "docs" / "lossy_integrator.md").read_text())
+    assert len(rows) == 2 * 25 + 1  # pre and post at the 25 full corners, the bare view at typical
+    for r in rows:
+        where = f"{r['view']} {r['corner']}"
+        gi, gf = float(r["gm_in (uA/V)"]), float(r["gm_fb (uA/V)"])
+        c, tau, isup = float(r["C on OUT (pF)"]), float(r["C/gm_in (ns)"]), float(r["I supply (uA)"])
+        assert float(r["gm_fb/gm_in"]) == pytest.approx(gf / gi, rel=2e-3), where
+        assert 0.9 < tau / (c / gi * 1e3) < 1.1, where  # ns = pF / (uA/V) x 1e3
+        assert 0.9 < isup / 70 < 1.1, where  # (2 x 17 tails + 1 diode) x 2 uA
+        assert 4.0 < c < 6.0, where  # 4.30 pF of MiM and a few tenths of parasitics
+        assert 0.6 < float(r["lin. range fb (V)"]) / 0.27 < 1.5 if r["corner"] == "tt_27C_1.8V" else True
+
+
+def test_datasheet_writer_names_a_missing_results_file(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "belay.datasheet", str(tmp_path / "none.json"), str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2 and "none.json" in p.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_datasheet_of_stored_results_by_command(tmp_path):
+    res = ROOT / "tests" / "cases" / "lossy_integrator_results.json"
+    p = subprocess.run([sys.executable, "-m", "belay.datasheet", str(res), str(tmp_path)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0, p.stderr
+    assert (tmp_path / "lossy_integrator.md").read_text() == (ROOT / "docs" / "lossy_integrator.md").read_text()
+    assert re.search(r"Monte Carlo \(500 fixed seeds", (tmp_path / "lossy_integrator.md").read_text())

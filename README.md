@@ -1,62 +1,106 @@
 # BELAY: Bias and Element LAYout
 
 A Python library of SKY130 layout primitives drawn with `klayout.db`, and the gm-C cells of a
-programmable 2-to-7-scroll chaotic oscillator built from them (brief: `../shared/reference/statement-of-work.txt`).
-This release holds the central cell, the lossy gm-C integrator, taken from Hdl21 netlist through
-layout, both DRC decks, LVS, extraction and extracted re-simulation, with its spec check and datasheet.
+programmable 2-to-7-scroll chaotic oscillator built from them (brief: `../shared/reference/statement-of-work.txt`,
+copied into `tests/fixtures/` by `make fixtures`). This release holds the central cell, the lossy gm-C
+integrator, taken from Hdl21 netlist through layout, both DRC decks, LVS, extraction and extracted
+re-simulation, with its spec check and datasheet, in a flow that takes every declared block the same way.
 
 ## The two commands
 
 ```
-make all     # build, sign off and characterise every corner + 200 MC seeds; writes docs/lossy_integrator.md
-make test    # CI: short flow (TT/SS/FF, 20 MC seeds, DRC x2, LVS, extracted re-sim, spec check) + pytest
+make all     # every block, full corners + 500 MC seeds: writes docs/<block>.md and tests/cases/<block>_results.json
+make test    # CI: the short flow (CI corners, 40 MC seeds, DRC x2, LVS, extracted re-sim, spec check) + pytest
 ```
 
 Both create the project's own venv (`.venv`, Python 3.11, `requirements.txt`: hdl21, sky130-hdl21,
 klayout, numpy, pyyaml, pytest) on first use. They need, on PATH: ngspice, magic, netgen, klayout;
 and the kit in `$PDK_ROOT/sky130A` (default `PDK_ROOT=/opt/pdk`). A missing or unknown kit stops
 every tool with an error that starts `nokit`. `.ci/run` runs `make test` and prints the wall time
-(measured on a clean clone: 304 s on 2 cores under `taskset -c 0,1`, venv set-up included).
-Other targets: `make corners` (TT, SS, FF, SF at -20/100 C and 1.62/1.8 V), `make mc` (200 seeds).
-`JOBS=N` sets the number of parallel ngspice/sign-off jobs (default: `nproc`).
+(measured on a clean clone under `taskset -c 0,1`: see the last line of this section).
+Other targets: `make corners` (the full corner list, 40 seeds), `make mc` (CI corners, 500 seeds),
+`make fixtures` (copy the brief again). `JOBS=N` sets the number of parallel ngspice/sign-off jobs
+(default: `nproc`). CI on a clean clone, 2 cores (`taskset -c 0,1 bash .ci/run`): 780 s, venv set-up included.
 
 Every package the brief names is served here: the netlists come from Hdl21 with sky130-hdl21
 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The `klayout`
 Python module comes from PyPI into the same venv.
 
+## The flow
+`python -m belay.flow short|corners|mc|full|check [--block NAME]` takes every block declared in
+`belay/blocks.py` (one entry each: schematic writer, layout writer, bench, reference views, layout
+and derived figures, datasheet columns) through the same stages: netlist, layout, Magic drc(full)
+and KLayout DRC side by side, extraction (LVS and parasitic), strict LVS, layout figures, benches
+of the schematic and extracted views at the mode's corners and Monte Carlo seeds on all cores (a
+progress line per finished job), derived figures, then the spec check of all blocks and the
+datasheets. Each block writes `build/<block>/results.json`; the spec check writes
+`build/spec_report.json` (every row's id, block, status, limit, worst value, where, margin, and the
+unmet list). `check` judges stored results again without simulating. Any FAIL exits 1, bad input 2.
+
+The corner lists and seed counts are in `spec/spec.yaml` (`conditions`, `modes`), nowhere else:
+typical TT 27 C 1.8 V; CI: TT, SS 100 C 1.62 V, FF -20 C 1.8 V and the kit's R/C corners HH 100 C
+1.62 V and LL -20 C 1.8 V; full: TT, SS, FF, SF (the brief's) and LL, HH (res_xhigh_po and MiM
+move) at -20 and 100 C and 1.62 and 1.8 V, plus typical (25 corners); Monte Carlo at tt_mm 27 C
+1.62 V, 40 seeds in CI and 500 in `make mc`/`make all`, every figure of a seed from one circuit.
+
+## How the gates are held
+- `tests/test_spec_brief.py` reads the brief's binding limits, corners and Monte Carlo counts from
+  `tests/fixtures/statement-of-work.txt` and holds `spec/spec.yaml` against them (a limit moved past 2x
+  or without a written revision, a min stored as a max, a row missing, a corner or count changed
+  each fail it); `tests/test_spec_limits.py` holds the cells' limits against `tests/cases/spec_limits.yaml`
+  and gives every limit of every row a value just inside (passes) and just past (fails) on each side
+  and for each kind of value it judges (corner, Monte Carlo sample, count).
+- The spec check also holds each block's results against its mode: every corner run in every view,
+  the full seed count at the mismatch corner, distinct seeds, no two samples identical (row COV).
+- Each figure of the integrator has a second, independent route, held by the LX rows in every run.
+- `tests/test_lvs_rules.py` gives each strict-LVS rule a fault only it catches; `tests/test_drc_rules.py`
+  plants faults only Magic's full deck, KLayout's FEOL part, its BEOL part and its offgrid check catch.
+- `tests/test_datasheet.py` rewrites the committed datasheet from `tests/cases/<block>_results.json`
+  and compares; it also checks the datasheet's columns against each other and hand numbers.
+
 ## Layout of the repository
-- `belay/layout/`: one module per primitive: `via_stack`, `mosfet` (multi-finger, contacts),
-  `guard_ring`, `diff_pair` (interdigitated, optional separate sources), `current_mirror`
-  (two-row common centroid with dummies), `mim_cap` (cap_mim_m3_1, arrays), `poly_resistor`
-  (res_xhigh_po_0p35 strips with end dummies). `tech.py` holds layers and rules.
+- `belay/layout/`: one module per primitive: `via_stack`, `mosfet` (multi-finger, contacts, and the
+  junction areas of a finger plan), `guard_ring`, `diff_pair` (interdigitated, optional separate
+  sources), `current_mirror` (two-row common centroid with dummies), `mim_cap` (cap_mim_m3_1,
+  arrays), `poly_resistor` (res_xhigh_po_0p35 strips with end dummies). `tech.py` holds layers and
+  rules; `common.write_gds` writes a primitive's cell whole or not at all.
 - `belay/cells/`: `ota.py` (the source-degenerated OTA unit, Hdl21), `lossy_integrator.py`
-  (schematic), `lossy_integrator_layout.py` (layout, with the planted-fault options).
-- `belay/signoff/`: Magic drc(full) and extraction, KLayout `sky130A_mr.drc` (feol, beol, offgrid),
-  Netgen LVS with a strict pass rule (unique match, no property errors, equal device/net counts and pins).
-- `belay/sim/`: corners, the ngspice runner (one thread a run, runs side by side), the integrator bench.
-- `belay/flow.py`: the staged flow behind `make all` / `make test`; `belay/datasheet.py`.
-- `spec/spec.yaml`: the one specification table (every brief row plus each cell's rows);
+  (schematic, with ad/as/pd/ps as the layout draws them), `lossy_integrator_layout.py` (layout,
+  with the planted faults fb_units, met1_spacing, out_short, out_open).
+- `belay/signoff/`: Magic drc(full) and extraction (with Magic's junction double count on
+  drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid), Netgen LVS with a
+  strict pass rule (`judge`: unique match, no property errors, equal device/net counts and pins).
+- `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator bench.
+- `belay/blocks.py`, `belay/flow.py`: the blocks and the one flow; `belay/datasheet.py`; `belay/spec/check.py`.
+- `spec/spec.yaml`: the one specification table and its run conditions;
   `spec/unmet.yaml`: the one list of figures not yet met, with reasons, printed by CI.
-- `docs/`: generated datasheets (markdown + layout PNG).
-- `tests/`: pytest. Inputs the project writes itself go in `tests/cases/`, files taken from elsewhere in
-  `tests/fixtures/`; none is needed yet (every test builds its layouts and netlists in a temporary folder).
+- `docs/`: generated datasheets (markdown + layout PNG) and `toolchain-facts.md`.
+- `tests/`: pytest. Inputs the project writes itself in `tests/cases/` (cell limits, the stored
+  results of `make all`, real Netgen reports), files taken from elsewhere in `tests/fixtures/` (the brief).
 
 ## The lossy integrator
 C dx/dt = gm_in (VINP - VINN) - gm_fb x, x = OUT - VREF. OTA unit: nMOS pair W=8 L=1 with a
 res_xhigh_po_0p35 L=50 degeneration resistor between its sources, two nMOS tail sinks W=32 L=2
 (2 uA each), pMOS mirror load W=64 L=2. OTA_in = 10 units, OTA_fb = 7 units (a = 0.70), four
-23x23 um cap_mim_m3_1 in parallel (4.3 pF): C/gm_in ~ 0.1 us. IBIAS = 2 uA, VREF = 0.975 V.
-The datasheet `docs/lossy_integrator.md` (written by `make all`: 17 corners pre and post layout,
-200 Monte Carlo seeds) holds every figure; worst cases over all of them:
+23x23 um cap_mim_m3_1 in parallel (4.30 pF by hand): C/gm_in ~ 0.11 us. IBIAS = 2 uA, VREF = 0.975 V.
+The datasheet `docs/lossy_integrator.md` (written by `make all`: 25 corners pre and post layout,
+500 Monte Carlo seeds) holds every figure; worst cases over all of them:
 
 | row | limit | worst, where | margin |
 |---|---|---|---|
-| gm_fb/gm_in | 0.63..0.77 | 0.740, post-layout MC seed 149 (corners 0.725..0.730) | +3.9 % |
-| C/gm_in at TT | 50..200 ns | 105.5 ns pre, 115.4 ns post | +42 % |
-| supply current at TT 1.8 V | <= 100 uA | 67.7 uA | +32 % |
-| OTA_in linear range | >= +/-0.2 V | +/-0.285 V, sf -20 C 1.62 V (+/-0.735 V at TT) | +42 % |
-| OTA_fb linear range | >= +/-0.2 V | +/-0.23 V, ss -20 C 1.62 V | +15 % |
+| LI1 gm_fb/gm_in | 0.63..0.77 | 0.740, post-layout MC seed 70 (corners 0.725..0.730) | +3.9 % |
+| LI2 C/gm_in at TT | 50..200 ns | 109.3 ns pre (with junctions), 114.6 ns post | +42.7 % |
+| LI3 supply current at TT 1.8 V | <= 100 uA | 67.7 uA | +32 % |
+| LI4a OTA_in linear range | >= +/-0.2 V | +/-0.285 V, post sf -20 C 1.62 V | +42 % |
+| LI4b OTA_fb linear range | >= +/-0.2 V | +/-0.23 V, ss -20 C 1.62 V | +15 % |
+| LI7 MiM on OUT, simulated from the extraction / hand | 0.98..1.02 | 4.287 / 4.302 pF = 0.997 | +1.7 % |
+| LI8 C the layout adds on OUT (junctions + wiring) / MiM | <= 0.10 | 0.0966 (0.415 pF) | +3.4 % |
 
 The ratio sits 3.6-4.3 % above 0.70 at every corner: gm_fb is measured as the whole loss on OUT,
-which adds the output conductance of both OTAs (about 1.1 uA/V) to OTA_fb's 7 units. Sign-off:
-0 Magic and 0 KLayout DRC errors, strict LVS match (22/22 devices, 13/13 nets), 14,831 um2.
+which adds the output conductance of both OTAs (about 1.1 uA/V) to OTA_fb's 7 units. Cross-checks
+(rows LX1-LX11, every corner and sample): supply current against the VSS return (1.000) and the hand
+figure 70 uA (0.941..0.97); gm_in and gm_fb against 1 kHz AC (1.000); ratio x closed-loop gain
+(0.998..1.000); tau against C/gm_in (0.941..0.96: OTA_fb's mirror pole) and against a step response
+(0.99..1.013); offset free against held (< 8 uV apart); linear ranges against AC at bias points
+(< 4 mV apart); post-minus-pre C on OUT against Magic's 0.201 pF wiring cap (1.207).
+Sign-off: 0 Magic and 0 KLayout DRC errors, strict LVS match (22/22 devices, 13/13 nets), 14,831 um2.

@@ -14,74 +14,105 @@ Pins: VDD VSS IBIAS VINP VINN VREF OUT. Bias: IBIAS = 2 uA sunk by the cell; VRE
 ## Specification (worst case over every corner and sample in scope)
 | row | status | limit | worst value (where) | margin | brief |
 |---|---|---|---|---|---|
-| LI1 gm_fb/gm_in (a = 0.70) within 10 % | pass | >= 0.63 <= 0.77 | 0.7398 (post mc seed 149; 434 values) | +3.9% | B3: gm ratios within 10 % of target |
-| LI2 integrator time constant C/gm_in | pass | >= 50 ns <= 200 ns | 115.4 ns (post tt_27C_1.8V; 2 values) | +42.3% | near 0.1 us (milestone 1) |
+| COV:lossy_integrator results cover the corners and Monte Carlo seeds of their mode | pass | - | - | - |  |
+| LI1 gm_fb/gm_in (a = 0.70) within 10 % | pass | >= 0.63 <= 0.77 | 0.7398 (post mc seed 70; 1050 values) | +3.9% | B3: gm ratios within 10% of target |
+| LI2 integrator time constant C/gm_in | pass | >= 50 ns <= 200 ns | 114.6 ns (post tt_27C_1.8V; 2 values) | +42.7% | near 0.1 us (milestone 1) |
 | LI3 supply current incl. IBIAS at 1.8 V TT | pass | <= 100 uA | 67.67 uA (pre tt_27C_1.8V; 2 values) | +32.3% | a tenth of the 1 mA budget (B4) |
-| LI4a OTA_in linear range (gm within 10 %), differential half-width | pass | >= 0.2 V | 0.285 V (post sf_m20C_1.62V; 34 values) | +42.5% | >= +/-0.2 V |
-| LI4b OTA_fb linear range as used (OUT moving, VREF fixed) | pass | >= 0.2 V | 0.23 V (pre ss_m20C_1.62V; 34 values) | +15.0% | >= +/-0.2 V |
+| LI4a OTA_in linear range (gm within 10 %), differential half-width | pass | >= 0.2 V | 0.285 V (post sf_m20C_1.62V; 50 values) | +42.5% | >= +/-0.2 V |
+| LI4b OTA_fb linear range as used (OUT moving, VREF fixed) | pass | >= 0.2 V | 0.23 V (pre ss_m20C_1.62V; 50 values) | +15.0% | >= +/-0.2 V |
 | LI5a Magic drc(full) errors | pass | <= 0 errors | 0 errors (layout; 1 values) | +0.0% | zero on the kit's full deck |
 | LI5b KLayout sky130A_mr.drc (feol, beol, offgrid) errors | pass | <= 0 errors | 0 errors (layout; 1 values) | +0.0% | zero on the kit's full deck |
 | LI6 Netgen LVS: unique match, no property errors, equal counts and pins | pass | >= 1 | 1 (layout; 1 values) | +0.0% | matches its schematic with pins and device sizes |
-| LI7 extracted MiM capacitance on OUT / hand number (4 x 2 fF/um2 x 23.15^2 um2 = 4.29 pF) | pass | >= 0.98 <= 1.02 | 1 (layout; 1 values) | +2.0% | extracted caps checked against hand numbers (issue) |
-| LI8 OUT parasitic ground capacitance / integrating C | pass | <= 0.1 | 0.04681 (layout; 1 values) | +53.2% | extracted caps checked against hand numbers (issue) |
+| LI7 MiM capacitance on OUT simulated from the extracted netlist / hand number (4 plates x (2.0 fF/um2 x A + 0.19 fF/um x P) = 4.30 pF) | pass | >= 0.98 <= 1.02 | 0.9966 (layout; 1 values) | +1.7% | extracted caps checked against hand numbers (issue 2) |
+| LI8 capacitance the layout adds on OUT (junctions and wiring: extracted minus junction-less schematic, simulated at TT) / MiM | pass | <= 0.1 | 0.0966 (layout; 1 values) | +3.4% | extracted caps checked against hand numbers (issue 2) |
+| LX1 supply current from VDD / current returned through VSS (sum of every branch into ground) | pass | >= 0.99 <= 1.01 | 1 (pre tt_27C_1.8V; 1050 values) | +1.0% | each figure against an independent route |
+| LX2 supply current / hand figure (2 tails per OTA unit + the bias diode) x IBIAS = 70 uA | pass | >= 0.9 <= 1.1 | 0.9407 (post mc seed 237; 1050 values) | +4.5% | each figure against an independent route |
+| LX3 gm_in from the DC sweep / from a 1 kHz AC analysis | pass | >= 0.98 <= 1.02 | 1 (post sf_100C_1.8V; 1050 values) | +2.0% | each figure against an independent route |
+| LX4 gm_fb from the DC sweep / Re(Y) of OUT at 1 kHz | pass | >= 0.98 <= 1.02 | 1 (post ff_100C_1.8V; 1050 values) | +2.0% | each figure against an independent route |
+| LX5 gm_fb/gm_in x closed-loop DC gain of the free cell (1/gain = gm_fb/gm_in) | pass | >= 0.98 <= 1.02 | 0.9977 (post mc seed 495; 1050 values) | +1.8% | each figure against an independent route |
+| LX6 tau from the AC response / (C on OUT at 30 MHz / gm_in); about 0.96: OTA_fb's mirror pole lowers the C the 3 dB point sees | pass | >= 0.9 <= 1.1 | 0.9409 (post ll_100C_1.8V; 1050 values) | +4.5% | each figure against an independent route |
+| LX7 tau from the AC response / tau from a 10 mV step response (10-90 % rise / ln 9 / step gain) | pass | >= 0.95 <= 1.05 | 1.013 (pre ll_100C_1.8V; 1050 values) | +3.5% | each figure against an independent route |
+| LX8 OUT offset of the free cell minus (offset current with OUT held / gm_fb) | pass | >= -0.5 mV <= 0.5 mV | -0.007325 mV (pre mc seed 15; 1050 values) | +98.5% | each figure against an independent route |
+| LX9 OTA_in linear range from the DC sweep minus from AC analyses at 25 mV bias steps | pass | >= -20 mV <= 20 mV | -3.998 mV (pre ll_m20C_1.8V; 50 values) | +80.0% | each figure against an independent route |
+| LX10 OTA_fb linear range from the DC sweep minus from AC analyses at 25 mV bias steps | pass | >= -20 mV <= 20 mV | -2.531 mV (pre tt_27C_1.8V; 50 values) | +87.3% | each figure against an independent route |
+| LX11 C on OUT, extracted minus schematic with junctions (simulated at TT) / Magic's lumped wiring cap on OUT; about 1.2: the fb pair's source node follows OUT and its wiring cap charges through OUT | pass | >= 0.8 <= 1.4 | 1.207 (layout; 1 values) | +13.8% | each figure against an independent route |
 
-## Figures at each corner (pre = schematic, post = extracted layout with parasitic caps)
-| view | corner | gm_fb/gm_in | gm_in (uA/V) | gm_fb (uA/V) | C/gm_in (ns) | lin. range in (V) | lin. range fb (V) | I supply (uA) | OUT offset (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| pre | tt_27C_1.8V | 0.7251 | 42.89 | 31.1 | 105.5 | 0.735 | 0.275 | 67.67 | -5.858 |
-| pre | tt_m20C_1.62V | 0.7287 | 43.39 | 31.62 | 105.3 | 0.43 | 0.25 | 66.5 | -16.14 |
-| pre | tt_m20C_1.8V | 0.7256 | 43.51 | 31.57 | 104.5 | 0.725 | 0.25 | 66.53 | -8.887 |
-| pre | tt_100C_1.62V | 0.7282 | 41.87 | 30.49 | 108.1 | 0.65 | 0.32 | 68.95 | -8.165 |
-| pre | tt_100C_1.8V | 0.7252 | 41.96 | 30.42 | 107.3 | 0.715 | 0.32 | 68.97 | -1.393 |
-| pre | ss_m20C_1.62V | 0.7284 | 43.34 | 31.57 | 105.8 | 0.44 | 0.23 | 66.15 | -16.36 |
-| pre | ss_m20C_1.8V | 0.7253 | 43.46 | 31.52 | 104.9 | 0.715 | 0.23 | 66.17 | -9.165 |
-| pre | ss_100C_1.62V | 0.728 | 41.82 | 30.44 | 108.5 | 0.66 | 0.3 | 68.67 | -8.47 |
-| pre | ss_100C_1.8V | 0.7249 | 41.9 | 30.38 | 107.7 | 0.725 | 0.3 | 68.69 | -1.751 |
-| pre | ff_m20C_1.62V | 0.7289 | 43.44 | 31.67 | 104.9 | 0.42 | 0.265 | 66.85 | -15.97 |
-| pre | ff_m20C_1.8V | 0.7258 | 43.57 | 31.62 | 104.1 | 0.725 | 0.265 | 66.88 | -8.64 |
-| pre | ff_100C_1.62V | 0.7285 | 41.92 | 30.54 | 107.6 | 0.64 | 0.34 | 69.23 | -7.856 |
-| pre | ff_100C_1.8V | 0.7254 | 42.01 | 30.47 | 106.9 | 0.71 | 0.335 | 69.25 | -1.029 |
-| pre | sf_m20C_1.62V | 0.7299 | 43.38 | 31.67 | 105.4 | 0.29 | 0.28 | 67.12 | -18.17 |
-| pre | sf_m20C_1.8V | 0.7259 | 43.57 | 31.63 | 104.4 | 0.665 | 0.28 | 67.15 | -10.34 |
-| pre | sf_100C_1.62V | 0.7287 | 41.91 | 30.54 | 108 | 0.545 | 0.35 | 69.44 | -9.764 |
-| pre | sf_100C_1.8V | 0.7254 | 42.01 | 30.48 | 107.2 | 0.705 | 0.35 | 69.46 | -2.769 |
-| post | tt_27C_1.8V | 0.7251 | 42.89 | 31.1 | 115.4 | 0.735 | 0.275 | 67.67 | -5.861 |
-| post | tt_m20C_1.62V | 0.7287 | 43.39 | 31.62 | 115.2 | 0.43 | 0.25 | 66.5 | -16.14 |
-| post | tt_m20C_1.8V | 0.7256 | 43.51 | 31.57 | 114.3 | 0.725 | 0.25 | 66.53 | -8.885 |
-| post | tt_100C_1.62V | 0.7283 | 41.87 | 30.49 | 118.4 | 0.65 | 0.32 | 68.95 | -8.15 |
-| post | tt_100C_1.8V | 0.7252 | 41.96 | 30.42 | 117.5 | 0.715 | 0.32 | 68.97 | -1.378 |
-| post | ss_m20C_1.62V | 0.7284 | 43.34 | 31.57 | 116.1 | 0.44 | 0.23 | 66.14 | -16.36 |
-| post | ss_m20C_1.8V | 0.7253 | 43.46 | 31.52 | 115.2 | 0.715 | 0.23 | 66.17 | -9.169 |
-| post | ss_100C_1.62V | 0.728 | 41.82 | 30.44 | 119.4 | 0.66 | 0.3 | 68.67 | -8.46 |
-| post | ss_100C_1.8V | 0.7249 | 41.9 | 30.38 | 118.4 | 0.725 | 0.3 | 68.69 | -1.739 |
-| post | ff_m20C_1.62V | 0.7289 | 43.44 | 31.67 | 114.2 | 0.42 | 0.265 | 66.86 | -15.96 |
-| post | ff_m20C_1.8V | 0.7258 | 43.57 | 31.62 | 113.3 | 0.725 | 0.265 | 66.88 | -8.637 |
-| post | ff_100C_1.62V | 0.7285 | 41.92 | 30.54 | 117.3 | 0.64 | 0.34 | 69.23 | -7.836 |
-| post | ff_100C_1.8V | 0.7254 | 42.01 | 30.48 | 116.4 | 0.71 | 0.335 | 69.25 | -1.01 |
-| post | sf_m20C_1.62V | 0.73 | 43.38 | 31.67 | 114.9 | 0.285 | 0.28 | 67.12 | -18.19 |
-| post | sf_m20C_1.8V | 0.7259 | 43.57 | 31.63 | 113.7 | 0.665 | 0.28 | 67.15 | -10.35 |
-| post | sf_100C_1.62V | 0.7287 | 41.91 | 30.54 | 117.9 | 0.545 | 0.35 | 69.44 | -9.765 |
-| post | sf_100C_1.8V | 0.7254 | 42.01 | 30.48 | 116.9 | 0.705 | 0.35 | 69.46 | -2.768 |
+## Figures at each corner (pre = schematic with junctions, post = extracted layout with parasitic caps, bare = schematic without junctions)
+| view | corner | gm_fb/gm_in | gm_in (uA/V) | gm_fb (uA/V) | C on OUT (pF) | C/gm_in (ns) | lin. range in (V) | lin. range fb (V) | I supply (uA) | OUT offset (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pre | tt_27C_1.8V | 0.7251 | 42.89 | 31.1 | 4.899 | 109.3 | 0.735 | 0.275 | 67.67 | -5.858 |
+| pre | tt_m20C_1.62V | 0.7287 | 43.39 | 31.62 | 4.916 | 109.1 | 0.43 | 0.25 | 66.5 | -16.14 |
+| pre | tt_m20C_1.8V | 0.7256 | 43.51 | 31.57 | 4.897 | 108.1 | 0.725 | 0.25 | 66.53 | -8.887 |
+| pre | tt_100C_1.62V | 0.7282 | 41.87 | 30.49 | 4.921 | 112.1 | 0.65 | 0.32 | 68.95 | -8.164 |
+| pre | tt_100C_1.8V | 0.7252 | 41.96 | 30.42 | 4.9 | 111.2 | 0.715 | 0.32 | 68.97 | -1.392 |
+| pre | ss_m20C_1.62V | 0.7284 | 43.34 | 31.57 | 4.952 | 109.9 | 0.44 | 0.23 | 66.15 | -16.36 |
+| pre | ss_m20C_1.8V | 0.7253 | 43.46 | 31.52 | 4.932 | 108.9 | 0.715 | 0.23 | 66.17 | -9.165 |
+| pre | ss_100C_1.62V | 0.728 | 41.82 | 30.44 | 4.957 | 113 | 0.66 | 0.3 | 68.67 | -8.47 |
+| pre | ss_100C_1.8V | 0.7249 | 41.9 | 30.38 | 4.935 | 112 | 0.725 | 0.3 | 68.69 | -1.75 |
+| pre | ff_m20C_1.62V | 0.7289 | 43.44 | 31.67 | 4.876 | 108.2 | 0.42 | 0.265 | 66.85 | -15.97 |
+| pre | ff_m20C_1.8V | 0.7258 | 43.57 | 31.62 | 4.858 | 107.3 | 0.725 | 0.265 | 66.88 | -8.64 |
+| pre | ff_100C_1.62V | 0.7285 | 41.92 | 30.54 | 4.881 | 111.2 | 0.64 | 0.34 | 69.23 | -7.855 |
+| pre | ff_100C_1.8V | 0.7254 | 42.01 | 30.47 | 4.861 | 110.3 | 0.71 | 0.335 | 69.25 | -1.028 |
+| pre | sf_m20C_1.62V | 0.7299 | 43.38 | 31.67 | 4.906 | 108.9 | 0.29 | 0.28 | 67.12 | -18.17 |
+| pre | sf_m20C_1.8V | 0.7259 | 43.57 | 31.62 | 4.885 | 107.8 | 0.665 | 0.28 | 67.15 | -10.34 |
+| pre | sf_100C_1.62V | 0.7287 | 41.91 | 30.54 | 4.912 | 111.9 | 0.545 | 0.35 | 69.44 | -9.763 |
+| pre | sf_100C_1.8V | 0.7254 | 42.01 | 30.48 | 4.89 | 110.9 | 0.705 | 0.35 | 69.45 | -2.768 |
+| pre | ll_m20C_1.62V | 0.7265 | 49.74 | 36.13 | 4.408 | 84.63 | 0.41 | 0.26 | 66.5 | -15.05 |
+| pre | ll_m20C_1.8V | 0.7236 | 49.88 | 36.1 | 4.389 | 83.85 | 0.595 | 0.26 | 66.53 | -8.272 |
+| pre | ll_100C_1.62V | 0.7261 | 47.94 | 34.81 | 4.413 | 86.89 | 0.57 | 0.34 | 68.95 | -7.597 |
+| pre | ll_100C_1.8V | 0.7233 | 48.04 | 34.75 | 4.392 | 86.11 | 0.59 | 0.34 | 68.97 | -1.295 |
+| pre | hh_m20C_1.62V | 0.7308 | 38.57 | 28.19 | 5.453 | 136.9 | 0.44 | 0.24 | 66.5 | -17.21 |
+| pre | hh_m20C_1.8V | 0.7274 | 38.68 | 28.14 | 5.434 | 135.9 | 0.64 | 0.24 | 66.52 | -9.485 |
+| pre | hh_100C_1.62V | 0.7304 | 37.22 | 27.19 | 5.457 | 141 | 0.715 | 0.305 | 68.95 | -8.715 |
+| pre | hh_100C_1.8V | 0.727 | 37.3 | 27.12 | 5.436 | 140 | 0.865 | 0.305 | 68.97 | -1.487 |
+| post | tt_27C_1.8V | 0.7251 | 42.89 | 31.1 | 5.141 | 114.6 | 0.735 | 0.275 | 67.67 | -5.861 |
+| post | tt_m20C_1.62V | 0.7287 | 43.39 | 31.62 | 5.159 | 114.3 | 0.43 | 0.25 | 66.5 | -16.14 |
+| post | tt_m20C_1.8V | 0.7256 | 43.51 | 31.57 | 5.14 | 113.4 | 0.725 | 0.25 | 66.53 | -8.885 |
+| post | tt_100C_1.62V | 0.7283 | 41.87 | 30.49 | 5.162 | 117.5 | 0.65 | 0.32 | 68.95 | -8.163 |
+| post | tt_100C_1.8V | 0.7252 | 41.96 | 30.42 | 5.141 | 116.6 | 0.715 | 0.32 | 68.97 | -1.392 |
+| post | ss_m20C_1.62V | 0.7284 | 43.34 | 31.57 | 5.195 | 115.2 | 0.44 | 0.23 | 66.14 | -16.36 |
+| post | ss_m20C_1.8V | 0.7253 | 43.46 | 31.52 | 5.174 | 114.2 | 0.715 | 0.23 | 66.17 | -9.169 |
+| post | ss_100C_1.62V | 0.728 | 41.82 | 30.44 | 5.198 | 118.4 | 0.66 | 0.3 | 68.67 | -8.474 |
+| post | ss_100C_1.8V | 0.7249 | 41.9 | 30.38 | 5.176 | 117.4 | 0.725 | 0.3 | 68.68 | -1.752 |
+| post | ff_m20C_1.62V | 0.729 | 43.44 | 31.67 | 5.119 | 113.4 | 0.42 | 0.265 | 66.86 | -15.96 |
+| post | ff_m20C_1.8V | 0.7258 | 43.57 | 31.62 | 5.101 | 112.5 | 0.725 | 0.265 | 66.88 | -8.637 |
+| post | ff_100C_1.62V | 0.7285 | 41.92 | 30.54 | 5.123 | 116.6 | 0.64 | 0.34 | 69.23 | -7.85 |
+| post | ff_100C_1.8V | 0.7254 | 42.01 | 30.48 | 5.103 | 115.7 | 0.71 | 0.335 | 69.25 | -1.024 |
+| post | sf_m20C_1.62V | 0.73 | 43.38 | 31.67 | 5.149 | 114.2 | 0.285 | 0.28 | 67.12 | -18.19 |
+| post | sf_m20C_1.8V | 0.7259 | 43.57 | 31.62 | 5.128 | 113.1 | 0.665 | 0.28 | 67.15 | -10.35 |
+| post | sf_100C_1.62V | 0.7287 | 41.91 | 30.54 | 5.154 | 117.3 | 0.545 | 0.35 | 69.44 | -9.778 |
+| post | sf_100C_1.8V | 0.7254 | 42.01 | 30.48 | 5.132 | 116.3 | 0.705 | 0.35 | 69.46 | -2.782 |
+| post | ll_m20C_1.62V | 0.7265 | 49.74 | 36.13 | 4.65 | 89.16 | 0.41 | 0.26 | 66.5 | -15.05 |
+| post | ll_m20C_1.8V | 0.7236 | 49.88 | 36.1 | 4.631 | 88.37 | 0.595 | 0.26 | 66.53 | -8.274 |
+| post | ll_100C_1.62V | 0.7261 | 47.94 | 34.81 | 4.654 | 91.52 | 0.57 | 0.34 | 68.95 | -7.597 |
+| post | ll_100C_1.8V | 0.7233 | 48.04 | 34.75 | 4.633 | 90.74 | 0.59 | 0.34 | 68.97 | -1.295 |
+| post | hh_m20C_1.62V | 0.7308 | 38.57 | 28.19 | 5.696 | 142.9 | 0.44 | 0.24 | 66.5 | -17.21 |
+| post | hh_m20C_1.8V | 0.7274 | 38.68 | 28.14 | 5.676 | 141.9 | 0.64 | 0.24 | 66.52 | -9.483 |
+| post | hh_100C_1.62V | 0.7304 | 37.22 | 27.19 | 5.699 | 147.1 | 0.715 | 0.305 | 68.95 | -8.719 |
+| post | hh_100C_1.8V | 0.727 | 37.3 | 27.12 | 5.678 | 146.1 | 0.865 | 0.305 | 68.97 | -1.487 |
+| bare | tt_27C_1.8V | 0.7251 | 42.89 | 31.1 | 4.726 | 105.5 | 0.735 | 0.275 | 67.67 | -5.858 |
 
-## Monte Carlo (200 fixed seeds, tt_mm, 27 C, 1.62 V)
+## Monte Carlo (500 fixed seeds, tt_mm_27C_1.62V; every figure of a seed from one circuit)
 | view | figure | mean | sigma | min | max |
 |---|---|---|---|---|---|
-| pre | gm_fb/gm_in  | 0.7284 | 0.00385 | 0.7152 | 0.739 |
-| pre | gm_in (uA/V) | 42.78 | 0.152 | 42.36 | 43.19 |
-| pre | gm_fb (uA/V) | 31.16 | 0.136 | 30.78 | 31.55 |
-| pre | C/gm_in (ns) | 106.3 | 0.376 | 105.4 | 107.4 |
-| pre | lin. range in (V) | 0.5289 | 0.00248 | 0.525 | 0.535 |
-| pre | lin. range fb (V) | 0.2767 | 0.00243 | 0.27 | 0.28 |
-| pre | I supply (uA) | 67.53 | 0.634 | 65.93 | 69.72 |
-| pre | OUT offset (mV) | -12.61 | 4.14 | -22.58 | -2.122 |
-| post | gm_fb/gm_in  | 0.7281 | 0.00413 | 0.7184 | 0.7398 |
-| post | gm_in (uA/V) | 42.79 | 0.158 | 42.4 | 43.23 |
-| post | gm_fb (uA/V) | 31.16 | 0.132 | 30.83 | 31.48 |
-| post | C/gm_in (ns) | 116.3 | 0.444 | 115.1 | 117.6 |
-| post | lin. range in (V) | 0.5291 | 0.00223 | 0.525 | 0.535 |
-| post | lin. range fb (V) | 0.2764 | 0.00233 | 0.27 | 0.28 |
-| post | I supply (uA) | 67.71 | 0.598 | 66 | 69.28 |
-| post | OUT offset (mV) | -12.87 | 4.58 | -23.95 | -0.355 |
+| pre | gm_fb/gm_in | 0.7279 | 0.00365 | 0.7171 | 0.7384 |
+| pre | gm_in (uA/V) | 42.81 | 0.163 | 42.41 | 43.33 |
+| pre | gm_fb (uA/V) | 31.16 | 0.132 | 30.74 | 31.62 |
+| pre | C on OUT (pF) | 4.919 | 0.000462 | 4.917 | 4.92 |
+| pre | C/gm_in (ns) | 110.1 | 0.441 | 108.8 | 111.2 |
+| pre | lin. range in (V) | 0.5286 | 0.00245 | 0.525 | 0.535 |
+| pre | lin. range fb (V) | 0.2765 | 0.00243 | 0.27 | 0.285 |
+| pre | I supply (uA) | 67.64 | 0.648 | 66.03 | 69.97 |
+| pre | OUT offset (mV) | -12.75 | 4.65 | -25.29 | 3.016 |
+| post | gm_fb/gm_in | 0.7283 | 0.00397 | 0.716 | 0.7398 |
+| post | gm_in (uA/V) | 42.79 | 0.159 | 42.35 | 43.26 |
+| post | gm_fb (uA/V) | 31.16 | 0.139 | 30.61 | 31.57 |
+| post | C on OUT (pF) | 5.161 | 0.000505 | 5.159 | 5.162 |
+| post | C/gm_in (ns) | 115.5 | 0.455 | 114.1 | 116.8 |
+| post | lin. range in (V) | 0.5289 | 0.0023 | 0.525 | 0.535 |
+| post | lin. range fb (V) | 0.2764 | 0.00229 | 0.27 | 0.28 |
+| post | I supply (uA) | 67.65 | 0.608 | 65.85 | 69.61 |
+| post | OUT offset (mV) | -12.85 | 4.61 | -24.44 | 2.123 |
 
 ## Layout
 ![layout](lossy_integrator.png)

@@ -12,6 +12,24 @@ Adds to `../shared/notes/toolchain.md`; each was measured here.
 - Hdl21 / sky130-hdl21 7.0.0 writes default `ad/As/pd/ps/nrd/nrs/sa/sb/sd` expressions on every
   MOS and `mf` on the MiM (ignored by the model); `belay.cells.lossy_integrator.clean_spice` drops them.
   `PM_PREC_0p35` is res_xhigh_po_0p35 (`PP_PREC_*` is res_high_po).
+- sky130-hdl21's `Sky130MosParams` takes numbers for `ad`, `As`, `pd`, `ps` and writes them as
+  `ad='2.32' As='1.16' pd='16.58' ps='8.29'`; given none, it writes its own expressions, which
+  `clean_spice` drops (the kit's default is then 0: no junction capacitance at all).
+- The subckt instance multiplier `m` multiplies ad/as/pd/ps with everything else: an nfet W=8 L=1
+  `ad=2.32 pd=16.58 m=10` and one W=80 nf=10 `ad=23.2 pd=165.8` gave the same drain capacitance
+  (56.0 fF at 0.9 V, 1 MHz, tt; 30.9 fF without ad/pd). Write per-instance values (total / m).
+- Junctions on OUT at tt (1.8 V, IBIAS 2 uA, VINP=VINN=VREF=0.975 V, OUT held at 0.975 V with AC
+  1 V, C = Im(Y)/(2 pi f) at 1 MHz): schematic without ad/as/pd/ps 4.50 pF, with the drawn
+  junctions 4.67 pF (+0.17 pF), Magic-extracted netlist 4.95 pF (4.90 pF with Magic's dummy
+  double count below undone; OUT's own extracted wiring cap is 0.20 pF). MiM alone ~4.29 pF.
+- `alter rhold = 1e15` / `alter rhold = 1e-3` between analyses frees or holds a node in one circuit
+  (an op after each), and `alter vd ac = 0` / `alter vd dc = $v` in a `foreach` move a source's AC
+  and DC values: the integrator bench measures every figure of a Monte Carlo seed on one instance so.
+  After `mc_source`, set options (numdgt) again.
+- Im(Y)/(2 pi f) of the integrator's OUT (held, schematic, tt) is 4.41 pF at 10 kHz, 4.50 pF at
+  1 MHz and 4.73 pF at 25-100 MHz: OTA_fb's pMOS mirror pole (about 26 ns) gives gm_fb a lag that
+  reads as -0.3 pF at low frequency. The bench reads C at 30 MHz, where that term has rolled off;
+  tau from the 3 dB point then sits about 4 % below C/gm_in (row LX6).
 - A floating node in an extracted netlist (a dummy poly strip with only its ground cap) makes the
   operating point go through gmin/source stepping and land on wrong currents (supply current off by
   6 uA of 68 uA) with only a "singular matrix" warning: `belay.sim.ngspice.run` now fails on it.
@@ -24,6 +42,22 @@ Adds to `../shared/notes/toolchain.md`; each was measured here.
 
 ## Magic / Netgen / KLayout
 - The kit has no maximum MiM size rule in either deck; the kit's own generator stops at 30 um.
+- Magic's extracted MOS ad/as/pd/ps: every contacted S/D strip (0.29 um wide, w high) counts
+  area 0.29*w and its full perimeter 2*(0.29 + w), gate edges included, split equally between
+  the fingers beside it (a shared strip of a w=16 row: 2.32 um2 / 16.29 um to each finger; an
+  unshared or row-end strip wholly to its finger). `belay.layout.mosfet.junctions` counts the
+  same from the finger plan; tests/test_junctions.py checks every net to 4e-7.
+- Magic double-counts nets that carry a device with drain = source (our dummies): its .ext gives
+  such a device one S/D terminal holding only one of its two strips and a second terminal with
+  no area; ext2spice writes for that one the node's whole diffusion total (per class, ndiff or
+  pdiff) as `as`/`ps` on the first such device it meets and 0 on the others, on top of every
+  device's own share. Per-net sums of the extracted netlist then are about twice the drawn area
+  on VDD (pfet 714.6 vs 371.2 um2), VSS and the pair sources that end in dummies (in-OTA s1 126.4
+  vs 65.0 um2); the node total it writes is exactly the drawn total. Setting that device's
+  as/ps to the node total minus the other shares on the net makes the sums right (worth 0.044 pF
+  of the small-signal C on OUT at tt, through the fb-OTA's s1/s2): `belay.signoff.magic.undo_node_totals`
+  does it on every extraction.
+- Netgen's sky130A setup deletes ad/as/pd/ps on MOS: strict LVS is the same with or without them.
 - Netgen merges series res_xhigh_po strips (L adds) but then does not merge the series pairs in parallel:
   draw each unit resistor as one strip.
 - Netgen keeps dummy transistors even with every terminal on one rail: the schematic must list them.
