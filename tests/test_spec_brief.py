@@ -125,7 +125,12 @@ def test_corner_lists_built_from_the_spec():
             for v in ("1.62", "1.8"):
                 assert f"{p}_{t}C_{v}V" in names, f"{p} {t} C {v} V not in the full corner list"
     assert c["modes"]["short"] == (c["short"], 40) and c["modes"]["full"] == (c["full"], 500)
+    assert c["modes"]["mc"] == (c["short"], 500) and c["modes"]["corners"] == (c["full"], 40)
     assert c["mc_corner"].name == "tt_mm_27C_1.62V" and c["mc_corner"].mismatch
+    raw = SPEC["conditions"]
+    assert [(x.process, x.temp, x.vdd) for x in c["short"]] == [tuple(x) for x in raw["ci"]], \
+        "the CI corner list built by belay.sim.corners is not the spec's conditions.ci"
+    assert (cn.TYPICAL, cn.SHORT, cn.FULL, cn.MC_CORNER) == (c["typical"], c["short"], c["full"], c["mc_corner"])
 
 
 def _mutated(fn):
