@@ -161,7 +161,8 @@ def test_spec_check_exit_code(tmp_path, ratio, code):
     res["corners"]["post"][cn.TYPICAL.name]["ratio"] = ratio
     p = subprocess.run([sys.executable, "-m", "belay.spec.check", str(_write(tmp_path, res))],
                        capture_output=True, text=True, env=_env())
-    assert p.returncode == code, p.stdout[-2000:] + p.stderr
+    assert p.returncode == code, (f"python -m belay.spec.check exited {p.returncode} on results whose verdict is "
+                                  f"{'PASS' if code == 0 else 'FAIL'} (must exit {code}); stderr: {p.stderr[-500:]}")
     assert ("SPEC CHECK: FAIL" in p.stdout) == bool(code)
     report = json.loads((tmp_path / "spec_report.json").read_text())
     li1 = next(r for r in report["rows"] if r["id"] == "LI1")
@@ -176,7 +177,8 @@ def test_flow_check_exit_code(tmp_path, ratio, code):
     _write(tmp_path, res)
     p = subprocess.run([sys.executable, "-m", "belay.flow", "check", "--out", str(tmp_path)],
                        capture_output=True, text=True, env=_env())
-    assert p.returncode == code, p.stdout[-2000:] + p.stderr
+    assert p.returncode == code, (f"python -m belay.flow check exited {p.returncode} on results whose verdict is "
+                                  f"{'PASS' if code == 0 else 'FAIL'} (must exit {code}); stderr: {p.stderr[-500:]}")
     assert f"flow check: {'PASS' if code == 0 else 'FAIL'}" in p.stdout
 
 
