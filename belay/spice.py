@@ -15,7 +15,15 @@ def subckt_pins(spice, cell: str) -> list:
     raise BelayError(f"no .subckt {cell!r} in {spice}")
 
 
-_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def number(v: str) -> float:
+    """A SPICE number with an optional scale suffix (f p n u m k), as ext2spice writes them."""
+    m = re.fullmatch(r"([-+\d.eE]+)([fpnumk]?)", v)
+    if not m:
+        raise BelayError(f"unreadable SPICE number {v!r}")
+    return float(m.group(1)) * _SI[m.group(2)]
 
 
 def ground_caps(spice) -> dict:

@@ -12,7 +12,7 @@ from ..errors import BelayError
 from ..fileio import write_text
 from ..kit import kit
 from . import DrcResult, check_gds, flat_copy, run
-from ..spice import subckt_pins
+from ..spice import number, subckt_pins
 
 
 def _magic(k, run_dir: Path, name: str, body: str) -> str:
@@ -99,16 +99,6 @@ ext2spice -o {{{out}}}
     return out
 
 
-_SI = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9}
-
-
-def _num(v: str) -> float:
-    m = re.fullmatch(r"([-+\d.eE]+)([kmun]?)", v)
-    if not m:
-        raise BelayError(f"magic extract: unreadable number {v!r}")
-    return float(m.group(1)) * _SI[m.group(2)]
-
-
 def undo_node_totals(text: str) -> str:
     """Mend ext2spice's junction double count. On a MOSFET whose drain and source are one net
     (a dummy), Magic writes the net's whole diffusion area and perimeter of that device type on
@@ -123,13 +113,13 @@ def undo_node_totals(text: str) -> str:
         if len(w) > 5 and w[0][:1] == "X" and re.search(r"__[np]fet_", w[5]):
             devs.append((i, w[1], w[3], w[5], dict(x.split("=", 1) for x in w[6:] if "=" in x)))
     for i, d, s, model, p in devs:
-        if d != s or "as" not in p or _num(p["as"]) == 0:
+        if d != s or "as" not in p or number(p["as"]) == 0:
             continue
         new = {}
         for key, other_d, other_s in (("as", "ad", "as"), ("ps", "pd", "ps")):
-            shares = sum(_num(q[other_d]) for j, dd, _s, m, q in devs if m == model and dd == d and other_d in q)
-            shares += sum(_num(q[other_s]) for j, _d, ss, m, q in devs if m == model and ss == d and j != i and other_s in q)
-            new[key] = _num(p[key]) - shares
+            shares = sum(number(q[other_d]) for j, dd, _s, m, q in devs if m == model and dd == d and other_d in q)
+            shares += sum(number(q[other_s]) for j, _d, ss, m, q in devs if m == model and ss == d and j != i and other_s in q)
+            new[key] = number(p[key]) - shares
             if new[key] < -1e-6:
                 raise BelayError(f"magic extract: {lines[i].split()[0]} on {d}: {key}={p[key]} is less than the "
                                  f"other shares on the net ({shares:.6g}): not the node total this mends")
