@@ -20,7 +20,7 @@ every tool with an error that starts `nokit`. `.ci/run` runs `make test` and pri
 (measured on a clean clone under `taskset -c 0,1`: see the last line of this section).
 Other targets: `make corners` (the full corner list, 40 seeds), `make mc` (CI corners, 500 seeds),
 `make fixtures` (copy the brief again). `JOBS=N` sets the number of parallel ngspice/sign-off jobs
-(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 456-484 s, venv set-up
+(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 442-484 s over three runs, venv set-up
 included (flow short 230 s, pytest 228 s with 244 tests). `make all` takes 16 min on 6 cores.
 
 Every package the brief names is served here: the netlists come from Hdl21 with sky130-hdl21
