@@ -8,12 +8,22 @@ export PDK ?= sky130A
 export PYTHONPATH := $(CURDIR)
 JOBS ?= $(shell nproc)
 
-.PHONY: all test corners mc venv clean fixtures
+.PHONY: all test corners mc model venv clean fixtures
 
-all: venv
+all: venv model
 	$(PYTHON) -m belay.flow full --jobs $(JOBS)
 
+# Milestone 1: the model's exponents, the search, the robustness study, docs/model.md, docs/sizing.md
+model: venv
+	$(PYTHON) -m belay.sim.mismatch --out build/model/mismatch.json
+	$(PYTHON) -m belay.model lle
+	$(PYTHON) -m belay.model search --jobs $(JOBS)
+	$(PYTHON) -m belay.model study --jobs $(JOBS)
+	$(PYTHON) -m belay.model doc
+	$(PYTHON) -m belay.sizing
+
 test: venv
+	@echo "== stage: model short"; time $(PYTHON) -m belay.model short
 	@echo "== stage: flow short"; time $(PYTHON) -m belay.flow short --jobs $(JOBS)
 	@echo "== stage: pytest"; time $(PYTHON) -m pytest -q tests --durations=15 -p no:cacheprovider
 
@@ -33,7 +43,10 @@ $(VENV)/.installed: requirements.txt
 clean:
 	rm -rf build
 
-# Files taken from elsewhere, copied (never retyped) into tests/fixtures/: the brief the spec is held against.
+# Files taken from elsewhere, copied (never retyped) into tests/fixtures/: the brief the spec is
+# held against, and seed 000's paragraph with the published largest Lyapunov exponents.
 BRIEF ?= ../shared/reference/statement-of-work.txt
+SEED000 ?= ../shared/reference/000_d3cae132a81c4b59.txt
 fixtures:
 	cp $(BRIEF) tests/fixtures/statement-of-work.txt
+	sed -n '/When the coefficient values are fixed to 0.7/,/seven scrolls\./p' $(SEED000) > tests/fixtures/lle_published_000.txt

@@ -14,8 +14,10 @@
 #           Monte Carlo sample too), count (one value per block and run: sign-off counts,
 #           layout figures, figures over a whole Monte Carlo set).
 #   min/max: the limit, in SI units (A, A/V, s, V, F), or a count or ratio.
-#   revised: {from: <the brief's or the first limit>, reason: ...}: the one revision a limit may
-#           have (by a factor of 2 at most), with its engineering reason.
+#   bench:  the scroll benches' transient length (s), rows B1a and B1b.
+#   revised: {field: <min|max|bench, default the limit that differs>, from: <the brief's figure>,
+#           reason: ...}: the one revision a row may have (by a factor of 2 at most), with its
+#           engineering reason; the brief's figure stays in `brief` and is printed beside it.
 conditions:
   typical: [tt, 27, 1.8]
   ci: [[tt, 27, 1.8], [ss, 100, 1.62], [ff, -20, 1.8], [hh, 100, 1.62], [ll, -20, 1.8]]
@@ -30,15 +32,28 @@ modes:
   corners: {corners: full, mc: ci}
   mc: {corners: ci, mc: full}
   full: {corners: full, mc: full}
+# The one revision of the table (Milestone 1, docs/model.md): the scroll benches' length.
+bench_reason: &bench_reason >-
+  Milestone 1 (docs/model.md): the scrolls are visited by a chaotic walk from one to the next, so
+  the time to see all seven is long and spread out. With the chosen set (a = 0.8, b = 0.7, c = 0.7,
+  d1 = 0.8, s = 11) at the design's error magnitudes, P(all seven within T) is 0.72 at T = 1000 tau
+  (100 us at the brief's tau of 0.1 us), 0.975 at 2000 tau and 0.9975 at 4000 tau (the brief's set:
+  0.47, 0.81, 0.965). At 100 us, 4000 tau needs tau = 25 ns: a scroll frequency
+  near 6 MHz, where the OTAs' own poles (the lossy integrator's mirror pole already lowers its gm
+  by 4 % at 1 MHz) and the node parasitics (about 20 % of a 1 pF integrating C) would set the
+  coefficients instead of the unit ratios. At tau = 50 ns (scrolls near 3 MHz) the bench needs 200 us.
 rows:
   # --- the brief: binding rows -------------------------------------------------------------
-  - {id: B1a, kind: binding, block: oscillator, figure: scroll_errors, max: 0, unit: codes,
+  - {id: B1a, kind: binding, block: oscillator, figure: scroll_errors, max: 0, unit: codes, bench: 2.0e-4,
+     revised: {field: bench, from: 1.0e-4, reason: *bench_reason},
      scope: {corners: all, views: [post]},
-     text: "codes 2..7 whose 100 us transient does not show the selected number of scrolls",
-     brief: "2- to 7-scroll codes each show the selected number of scrolls at all corners"}
+     text: "codes 2..7 whose 200 us transient does not show the selected number of scrolls",
+     brief: "2- to 7-scroll codes each show the selected number of scrolls in a 100 us transient at all corners"}
   - {id: B1b, kind: binding, block: oscillator, figure: seven_scroll_samples, min: 38, of: 40, unit: samples,
+     bench: 2.0e-4, revised: {field: bench, from: 1.0e-4, reason: *bench_reason},
      scope: {count: true, views: [post]},
-     text: "Monte Carlo samples at 1.62 V showing seven scrolls", brief: "38 of 40 Monte Carlo samples"}
+     text: "Monte Carlo samples at 1.62 V showing seven scrolls in the 200 us transient",
+     brief: "38 of 40 Monte Carlo samples (in the 100 us transient of row 1)"}
   - {id: B2, kind: binding, block: pwl, figure: pwl_error, max: 0.10, unit: "",
      scope: {corners: all, views: [pre, post]},
      text: "PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step",

@@ -1,9 +1,11 @@
 """The spec table and its run conditions held against the brief itself (tests/fixtures/
 statement-of-work.txt, copied by `make fixtures`, never retyped): every binding row of the
-brief is in spec/spec.yaml with the brief's limit on the same side, revised at most once by at
-most 2x with a reason (counts not at all); the CI and full corner lists and the Monte Carlo
+brief is in spec/spec.yaml with the brief's limit on the same side and the brief's bench length
+(rows B1a, B1b), each row revised at most once (one `revised` mapping naming the field, from the
+brief's own figure, with a reason) by at most 2x (counts not at all); the CI and full corner lists and the Monte Carlo
 corner and counts are the brief's. Each way of breaking that must fail (tested below)."""
 import copy
+import math
 import re
 from pathlib import Path
 
@@ -28,11 +30,11 @@ def brief_rows(text) -> dict:
     """The binding rows' limits as the brief words them: id -> {min, max, of}."""
     pct = lambda s: float(s) / 100
     n, of = _find(r"At 1\.62 V, (\d+) of (\d+) Monte Carlo samples show seven scrolls", text)
-    _find(r"each show the selected number of scrolls in a 100 us transient at all corners", text)
+    bench = float(*_find(r"each show the selected number of scrolls in a (\d+) us transient at all corners", text)) / 1e6
     _find(r"with zero failures in Monte Carlo", text)
     return {
-        "B1a": {"max": 0},
-        "B1b": {"min": int(n), "of": int(of)},
+        "B1a": {"max": 0, "bench": bench},
+        "B1b": {"min": int(n), "of": int(of), "bench": bench},
         "B2": {"max": pct(*_find(r"PWL breakpoints and plateaus are within (\d+)% of ideal", text))},
         "B3": {"max": pct(*_find(r"gm ratios are within (\d+)% of target", text))},
         "B4": {"max": float(*_find(r"Total supply current is at most ([\d.]+) mA", text)) * 1e-3},
@@ -60,21 +62,34 @@ def violations(sp: dict, text: str = BRIEF) -> list:
         if row is None or row.get("kind") != "binding":
             out.append(f"{rid}: binding row of the brief missing from the spec")
             continue
-        for side in ("min", "max"):
+        rev = row.get("revised")
+        if rev is not None and not isinstance(rev, dict):
+            out.append(f"{rid}: revised more than once ({rev!r}); a limit changes once")
+            rev = {}
+        rev = rev or {}
+        changed = []
+        for side in ("min", "max", "bench"):
             b, s = lim.get(side), row.get(side)
             if (b is None) != (s is None):
                 out.append(f"{rid}: the brief has {'a' if b is not None else 'no'} {side}, the spec "
                            f"{'has' if s is not None else 'has none'}")
                 continue
-            if b is None or s == b:
+            if b is None or math.isclose(s, b, rel_tol=1e-9):
                 continue
-            rev = row.get("revised") or {}
-            if row.get("unit") in COUNT_UNITS or b == 0:
+            changed.append(side)
+            if side != "bench" and (row.get("unit") in COUNT_UNITS or b == 0):
                 out.append(f"{rid}: {side} {s} is not the brief's {b} (a count is not revised)")
-            elif not rev.get("reason") or rev.get("from") != b:
-                out.append(f"{rid}: {side} {s} differs from the brief's {b} with no revision (from, reason)")
+            elif not rev.get("reason") or rev.get("field", side) != side:
+                out.append(f"{rid}: {side} {s} differs from the brief's {b} with no revision of {side} (field, from, reason)")
+            elif not isinstance(rev.get("from"), (int, float)) or not math.isclose(rev["from"], b, rel_tol=1e-9):
+                out.append(f"{rid}: {side} revised from {rev.get('from')}, not from the brief's {b}: a revision of a "
+                           "revision is a second one")
             elif not (0.5 <= s / b <= 2.0):
                 out.append(f"{rid}: {side} {s} moved past 2x from the brief's {b}")
+        if len(changed) > 1:
+            out.append(f"{rid}: {', '.join(changed)} all differ from the brief; a row is revised once")
+        if rev and not changed:
+            out.append(f"{rid}: marked revised but every figure is the brief's")
         if lim.get("of") is not None and row.get("of") != lim["of"]:
             out.append(f"{rid}: {row.get('of')} samples, the brief's {lim['of']}")
     s1 = rows.get("S1") or {}
@@ -149,6 +164,20 @@ MUTATIONS = {
     "min stored as max": (lambda sp: _row(sp, "B5a").pop("min"), "B5a"),
     "max stored as min": (lambda sp: _row(sp, "B2").update(min=_row(sp, "B2").pop("max")), "B2"),
     "count revised": (lambda sp: _row(sp, "B1b").update(min=30, revised={"from": 38, "reason": "x"}), "B1b"),
+    "bench past 2x": (lambda sp: _row(sp, "B1a").update(bench=4.5e-4, revised={"field": "bench", "from": 1e-4,
+                                                                            "reason": "x"}), "B1a"),
+    "bench revised without a reason": (lambda sp: _row(sp, "B1a").update(bench=2e-4, revised={"field": "bench",
+                                                                                             "from": 1e-4}), "B1a"),
+    "bench missing": (lambda sp: _row(sp, "B1b").pop("bench"), "B1b"),
+    "revised twice (a list)": (lambda sp: _row(sp, "B3").update(max=0.12, revised=[
+        {"from": 0.1, "reason": "a"}, {"from": 0.12, "reason": "b"}]), "more than once"),
+    "revised twice (from a revised figure)": (lambda sp: _row(sp, "B3").update(
+        max=0.15, revised={"from": 0.12, "reason": "second"}), "revision of a revision"),
+    "two figures of a row revised": (lambda sp: _row(sp, "B1a").update(
+        max=1, revised={"field": "bench", "from": 1e-4, "reason": "x"}), "B1a"),
+    "revision naming the wrong field": (lambda sp: _row(sp, "B4").update(
+        max=1.5e-3, revised={"field": "min", "from": 1e-3, "reason": "x"}), "no revision"),
+    "revised without a change": (lambda sp: _row(sp, "B5b").update(revised={"from": 0.03, "reason": "x"}), "B5b"),
     "sample count changed": (lambda sp: _row(sp, "B1b").update(of=20), "B1b"),
     "brief row missing": (lambda sp: sp["rows"].remove(_row(sp, "B6")), "B6"),
     "stretch row changed": (lambda sp: _row(sp, "S1").update(max=0.5), "S1"),
@@ -176,6 +205,23 @@ def test_each_departure_from_the_brief_is_caught(name):
 def test_a_revision_within_2x_with_its_reason_is_allowed():
     v = _mutated(lambda sp: _row(sp, "B4").update(max=1.5e-3, revised={"from": 1e-3, "reason": "hand analysis"}))
     assert v == []
+
+
+@pytest.mark.parametrize("factor, ok", [(2.0, True), (2.02, False), (0.5, True), (0.495, False)])
+def test_a_revision_is_held_at_2x_on_both_sides(factor, ok):
+    """Just inside 2x passes, just past fails, for a limit (B2) and for the bench length (B1a)."""
+    for rid, key, b in (("B2", "max", 0.10), ("B1a", "bench", 1e-4)):
+        rev = {"from": b, "reason": "hand analysis"} | ({"field": "bench"} if key == "bench" else {})
+        v = _mutated(lambda sp, rid=rid, key=key, b=b, rev=rev: _row(sp, rid).update({key: b * factor, "revised": rev}))
+        assert (v == []) == ok, (rid, factor, v)
+
+
+def test_the_revised_bench_is_the_designs():
+    """Rows B1a and B1b name the bench length spec/design.yaml gives the scroll benches."""
+    from belay import design
+    d = design.load()
+    for rid in ("B1a", "B1b"):
+        assert _row(SPEC, rid)["bench"] == d["t_bench_s"], rid
 
 
 def test_spec_file_is_yaml_with_the_brief_rows_first():

@@ -180,6 +180,17 @@ def summary(r: RowResult) -> tuple:
     return limit_text(r.row), f"{_fmt(v, unit)} ({where}; {len(r.values)} values)", f"{100 * m:+.1f}%"
 
 
+def revision_text(row) -> str:
+    """'revised: <field> <brief's figure> -> <limit> (<reason>)' for a revised row, else ''."""
+    rev = row.get("revised")
+    if not isinstance(rev, dict):
+        return ""
+    field = rev.get("field") or ("max" if row.get("max") is not None else "min")
+    unit = "s" if field == "bench" else row.get("unit", "")
+    return (f"revised once: {field} {_fmt(rev['from'], unit)} (brief) -> {_fmt(row[field], unit)}: "
+            f"{rev.get('reason', '')}")
+
+
 def report(rr: list[RowResult]) -> str:
     """Human-readable table: each row, its limit, the brief's figure, the worst value and margin."""
     lines = [f"{'row':14s} {'status':12s} {'limit':22s} {'worst (where)':48s} {'margin':>8s}  brief / note"]
@@ -188,6 +199,8 @@ def report(rr: list[RowResult]) -> str:
         lines.append(f"{r.row['id']:14s} {r.status:12s} {lim:22s} {wst:48s} {marg:>8s}  "
                      f"{r.row.get('brief', '')}{' / ' + r.note if r.note else ''}")
         lines.append(f"{'':14s} {r.row.get('text', '')}")
+        if revision_text(r.row):
+            lines.append(f"{'':14s} {revision_text(r.row)}")
     return "\n".join(lines)
 
 

@@ -4,17 +4,21 @@ A Python library of SKY130 layout primitives drawn with `klayout.db`, and the gm
 programmable 2-to-7-scroll chaotic oscillator built from them (brief: `../shared/reference/statement-of-work.txt`,
 copied into `tests/fixtures/` by `make fixtures`). This release holds the central cell, the lossy gm-C
 integrator, taken from Hdl21 netlist through layout, both DRC decks, LVS, extraction and extracted
-re-simulation, with its spec check and datasheet, in a flow that takes every declared block the same way.
+re-simulation, with its spec check and datasheet, in a flow that takes every declared block the same way;
+and Milestone 1: the oscillator's model, the chosen coefficient set, the hand sizing and the one
+revision of the spec table.
 
 ## The two commands
 
 ```
-make all     # every block, full corners + 500 MC seeds: writes docs/<block>.md and tests/cases/<block>_results.json
-make test    # CI: the short flow (CI corners, 40 MC seeds, DRC x2, LVS, extracted re-sim, spec check) + pytest
+make all     # the model (make model: docs/model.md, docs/sizing.md), then every block, full corners + 500 MC
+             # seeds: writes docs/<block>.md and tests/cases/<block>_results.json
+make test    # CI: the model's short gate, the short flow (CI corners, 40 MC seeds, DRC x2, LVS, extracted
+             # re-sim, spec check) + pytest
 ```
 
 Both create the project's own venv (`.venv`, Python 3.11, `requirements.txt`: hdl21, sky130-hdl21,
-klayout, numpy, pyyaml, pytest) on first use. They need, on PATH: ngspice, magic, netgen, klayout;
+klayout, numpy, scipy, matplotlib, pyyaml, pytest) on first use. They need, on PATH: ngspice, magic, netgen, klayout;
 and the kit in `$PDK_ROOT/sky130A` (default `PDK_ROOT=/opt/pdk`). A missing or unknown kit stops
 every tool with an error that starts `nokit`. `.ci/run` runs `make test` and prints the wall time
 (measured on a clean clone under `taskset -c 0,1`: see the last line of this section).
@@ -26,6 +30,48 @@ included (flow short 230 s, pytest 228 s with 244 tests). `make all` takes 16 mi
 Every package the brief names is served here: the netlists come from Hdl21 with sky130-hdl21
 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The `klayout`
 Python module comes from PyPI into the same venv.
+
+## Milestone 1: the model, the chosen set and the hand sizing
+`make model` (part of `make all`) runs, in this order: `python -m belay.sim.mismatch` (the kit's
+threshold mismatch of nfet/pfet pairs and 1:1 mirrors at tt_mm, eight sizes, Pelgrom fits),
+`python -m belay.model lle`, `search`, `study` and `doc` (docs/model.md with its PNGs), and
+`python -m belay.sizing` (docs/sizing.md). `python -m belay.model bench` prints the model's speed.
+- `belay/model/system.py`: x1' = x2, x2' = x3, x3' = -a x1 - b x2 - c x3 + d1 f(x1) with
+  f(x) = sum_j sat(s (x - c_j)), c_j = 2j - (n-2), in integrator time constants; per-draw errors
+  (each cell's breakpoint, height and slope, a gain on each coefficient, an offset on each x1 path,
+  a leak of the first two integrators); fixed-step RK4 over a whole batch of draws at once.
+- `belay/model/lyapunov.py`: the variational equation with Gram-Schmidt renormalisation.
+- `belay/model/scrolls.py`: the scroll counter for a sampled x1(t) of unknown offset and gain (it
+  will read the circuit's transients) and the exact criterion it is tested against.
+- `belay/model/study.py`: P(all n scrolls visited within T), against T and each error.
+- `spec/design.yaml`: the design choice (a, b, c, d1, s, tau, bench length, x1 scale, the error
+  budget, the kit's A_vt) with the study's figures that justify it; `belay/design.py` reads it.
+- `belay/sizing.py`: unit counts, MiM, x1 swing, PWL currents per code, Pelgrom areas, current
+  budget and area, each recomputed a second way in `tests/test_sizing.py`.
+
+Results (docs/model.md, docs/sizing.md): the model's largest Lyapunov exponents at a = b = c = d1 =
+0.7 with s = 11 (seed 000's own Ioffin/Isat ratio) are 0.099, 0.129, 0.143, 0.149, 0.153, 0.153 for
+2..7 scrolls against the published 0.105, 0.138, 0.142, 0.135, 0.148, 0.148 (printed, not gated).
+The seven-scroll code visits its scrolls by a chaotic walk, and errors that move the equilibria off
+the plateau centres bias or cut it: with the brief's set, P(all seven within 4000 tau) is 0.965 at
+the design's error budget and 0.84 at twice it. The search picked a = 0.8, b = 0.7, c = 0.7,
+d1 = 0.8, s = 11 (0.9975 and 0.985; every code 2..7 >= 0.9975 at nominal), with tau = 50 ns and a
+200 us bench (4000 tau): the brief's 100 us is the one revision of the table (rows B1a, B1b, reason
+in spec/spec.yaml). The error budget (one sigma): breakpoints 0.375 % of the spacing, plateaus
+0.15 %, d1/a 0.15 %, b and c 0.2 %, offsets 0.0025 x1 units, integrator leak 0.05 %/tau. The sizing
+turns it into Pelgrom areas (mirrors of 330-1100 um2 a device), 531 uA at 1.8 V and about 0.2 mm2,
+and shows the hardest number: the OTAs' offsets around the loop move the equilibria by about 0.15
+x1 units, sixty times the budget, so the oscillator needs a per-chip offset trim (9 bits into the
+x3 node) and cascoded integrators (>= 66 dB). The kit's R/C corners ll and hh are in the full
+corner list and in CI (tau and the bias current move with them).
+
+CI runs `python -m belay.model short` first: of 100 fixed-seed draws of the chosen set at the
+design's error magnitudes, at least 95 must show seven scrolls within the bench length (100 of
+100 do; 29 s on one core). Speed (`python -m belay.model bench`, one core): 2.2 million
+trajectory-steps per second at a batch of 400 draws; a 400-draw case to T = 3000 tau takes 35 s;
+the whole study (60 cases of 400 draws) 8 min on 8 cores, the search 20 min.
+scipy (the independent adaptive solver the RK4 is tested against) and matplotlib (the plots) join
+the venv.
 
 ## The flow
 `python -m belay.flow short|corners|mc|full|check [--block NAME]` takes every block declared in
