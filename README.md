@@ -24,9 +24,9 @@ every tool with an error that starts `nokit`. `.ci/run` runs `make test` and pri
 (measured on a clean clone under `taskset -c 0,1`: see the last line of this section).
 Other targets: `make corners` (the full corner list, 40 seeds), `make mc` (CI corners, 500 seeds),
 `make fixtures` (copy the brief again). `JOBS=N` sets the number of parallel ngspice/sign-off jobs
-(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 863 s, venv set-up
-included (model short 25 s, flow short 441 s, pytest 346 s with 367 tests; before Milestone 1 the same
-run took 442-484 s, its flow short 230 s on a quieter host). `make all` takes 16 min on 6 cores for the
+(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 598 and 863 s over two runs,
+venv set-up included (model short 18-25 s, flow short 256-441 s, pytest 283-346 s with 367 tests; the
+spread is the host's load; before Milestone 1: 442-484 s). `make all` takes 16 min on 6 cores for the
 flow and about 32 min on 8 cores for `make model` (search 20, study 8, mismatch 2, exponents 1).
 
 Every package the brief names is served here: the netlists come from Hdl21 with sky130-hdl21
