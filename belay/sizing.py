@@ -118,7 +118,7 @@ def size(d: dict, unit: Unit) -> dict:
     scale = d.get("ota_scale", 1.0)   # OTA unit current and gm scaled together (R_deg / scale keeps the range)
     gm_unit, i_unit = scale * unit.gm, scale * UNIT_CURRENT
     gm_u = N_UNIT * gm_unit
-    counts = {"a (G_in/s)": s * a * N_UNIT / s, "b": b * N_UNIT, "c": c * N_UNIT}
+    counts = {"a (G_in/s)": a * N_UNIT, "b": b * N_UNIT, "c": c * N_UNIT}
     units = {k: max(1, int(round(v))) for k, v in counts.items()}
     n_in = int(round(s * a * N_UNIT))
     rounding = {k: units[k] / counts[k] - 1 for k in counts}

@@ -91,3 +91,21 @@ def test_design_figures_are_the_studys():
     assert f["p_all_nominal_worst_code"] == pytest.approx(min(by[f"design nominal n={n}"]["p_all_bench"] for n in range(2, 8)))
     assert res["study"]["t_bench"] == pytest.approx(dsg.t_bench(d))
     assert {k: res["study"]["design"][k] for k in dsg.KEYS} == {k: d[k] for k in dsg.KEYS}
+
+
+def _cand(x1, x2, worst=1.0, lle=0.12, ok=True):
+    return {"coef": {"x1": x1, "x2": x2, "lle": lle}, "ok_all_codes": ok, "worst_p_ref": worst,
+            "p7_joint_x1": x1, "p7_joint_x2": x2, "lle": {n: (lle, 0.0) for n in range(2, 8)}}
+
+
+def test_search_pick_rule_edges():
+    """P7 with the design's errors at 0.99 passes and just below fails; a set failing a code is out;
+    sets within two binomial sigmas of the best P7 at twice the errors tie and the larger smallest
+    exponent wins; a set past that noise loses whatever its exponent."""
+    assert cli.choose([_cand(0.99, 0.95)])["coef"]["x1"] == 0.99
+    assert cli.choose([_cand(0.9899, 0.95)]) is None
+    assert cli.choose([_cand(0.999, 0.999, ok=False)]) is None
+    tie = cli.choose([_cand(0.998, 0.990, lle=0.11), _cand(0.998, 0.983, lle=0.13)])
+    assert tie["coef"]["lle"] == 0.13  # 0.007 apart at 400 draws: inside 2 sigma (about 0.017)
+    far = cli.choose([_cand(0.998, 0.990, lle=0.11), _cand(0.998, 0.960, lle=0.13)])
+    assert far["coef"]["lle"] == 0.11  # 0.03 apart: past the noise

@@ -145,3 +145,14 @@ def test_loop_offset_against_monte_carlo_equilibria():
         shift.append(np.linalg.solve(m, rhs)[0])
     assert np.std(shift) == pytest.approx(Z["loop_offset_equal"], rel=0.05)
     assert not np.std(shift) == pytest.approx(2 * Z["loop_offset_equal"], rel=0.05)
+
+
+def test_offset_trim_range_step_and_bits():
+    """The trim current per unit of oa from the x3 node's equation (C dV3/dt = ... - gm_a V1 + I:
+    I / (gm_u x1_scale) adds to x3', i.e. moves x1 at equilibrium by I / (a gm_u x1_scale)); range
+    3 sigma of the loop offset, step the budget, and the fewest bits that span +/- range."""
+    per_unit = D["a"] * Z["gm_u"] * D["x1_scale_v"]
+    t = Z["trim"]
+    assert t["step"] / per_unit == pytest.approx(D["errors"]["offset_a"])
+    assert t["range"] / per_unit == pytest.approx(3 * Z["loop_offset_equal"])
+    assert 2 ** (t["bits"] - 1) < 2 * t["range"] / t["step"] <= 2 ** t["bits"]

@@ -138,9 +138,6 @@ def _screen(args):
     return r
 
 
-SEARCH_GRID = {"a": (0.6, 0.7, 0.8, 0.9, 1.0), "b": (0.4, 0.5, 0.6, 0.7, 0.8), "c": (0.4, 0.5, 0.6, 0.7)}
-
-
 def choose(top: list, draws: int = 2 * STAGE2_DRAWS):
     """The search's pick from its stage-2 results: every code at >= 99 % and P7 >= 0.99 with the
     design's errors; then the most P7 at twice the errors, where sets within two binomial sigmas
@@ -165,8 +162,8 @@ def cmd_search(a):
     exponent of every code. The choice: see `choose`."""
     d = dsg.load(a.design)
     tb = dsg.t_bench(d)
-    grid = [Coefficients(x, y, z, x, d["s"]) for x in SEARCH_GRID["a"] for y in SEARCH_GRID["b"]
-            for z in SEARCH_GRID["c"] if y * z < x]
+    grid = [Coefficients(x, y, z, x, d["s"]) for x in study.SEARCH_GRID["a"] for y in study.SEARCH_GRID["b"]
+            for z in study.SEARCH_GRID["c"] if y * z < x]
     twice = {k: 2 * v for k, v in d["errors"].items()}
     cases = [(study.Case(f"search a={c.a:g} b={c.b:g} c={c.c:g}", 7, c, twice, draws=a.draws, seed=400), tb)
              for c in grid]

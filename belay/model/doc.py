@@ -8,6 +8,7 @@ import numpy as np
 from .. import design as dsg
 from ..errors import BelayError
 from ..fileio import atomic_path, write_text
+from .study import SEARCH_GRID
 from .system import Batch, equilibria, initial_conditions, simulate
 
 
@@ -103,7 +104,7 @@ def _span(values) -> str:
 
 def render(lle: dict, st: dict, se: dict, d: dict) -> str:
     """The markdown of docs/model.md."""
-    from .__main__ import SEARCH_GRID as grid
+    grid = SEARCH_GRID
     tb, tau = st["t_bench"], d["tau_s"]
     by = {c["name"]: c for c in st["cases"]}
     L = ["# The model: LLE, robustness study and the chosen coefficient set", "",

@@ -96,6 +96,10 @@ def run(case: Case, t_end: float, dt: float = DT, every: int = EVERY) -> Outcome
 
 
 # --- the search (python -m belay.model search) ------------------------------------------------
+# the grid of (a, b, c) it screens, d1 = a
+SEARCH_GRID = {"a": (0.6, 0.7, 0.8, 0.9, 1.0), "b": (0.4, 0.5, 0.6, 0.7, 0.8), "c": (0.4, 0.5, 0.6, 0.7)}
+
+
 def screen(coef: Coefficients, t_ref: float, draws: int = 100, seed: int = 11) -> dict:
     """Nominal screen of a set: every code 2..7 with `draws` starts to t_ref; for each the share of
     draws that are bounded and show all n scrolls within t_ref; ok_all_codes when every code has
