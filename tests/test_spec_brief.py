@@ -227,3 +227,10 @@ def test_the_revised_bench_is_the_designs():
 def test_spec_file_is_yaml_with_the_brief_rows_first():
     ids = [r["id"] for r in yaml.safe_load(spec.SPEC.read_text())["rows"]]
     assert ids[:8] == ["B1a", "B1b", "B2", "B3", "B4", "B5a", "B5b", "B6"]
+
+
+def test_the_revision_prints_beside_the_briefs_figure():
+    """The spec check's table shows each revised row's brief figure, new figure and reason."""
+    txt = spec.revision_text(_row(SPEC, "B1a"))
+    assert txt.startswith("revised once: bench 100 us (brief) -> 200 us: ") and "tau" in txt
+    assert spec.revision_text(_row(SPEC, "B4")) == ""

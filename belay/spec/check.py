@@ -181,7 +181,7 @@ def summary(r: RowResult) -> tuple:
 
 
 def revision_text(row) -> str:
-    """'revised: <field> <brief's figure> -> <limit> (<reason>)' for a revised row, else ''."""
+    """'revised once: <field> <brief's figure> (brief) -> <limit>: <reason>' for a revised row, else ''."""
     rev = row.get("revised")
     if not isinstance(rev, dict):
         return ""
