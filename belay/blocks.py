@@ -22,7 +22,12 @@ class Block:
     layout: Callable | None = None  # (path) -> path of the GDS
     references: dict = field(default_factory=dict)  # view -> (path) -> netlist, typical corner only
     layout_figures: Callable | None = None  # (pex netlist, run_dir) -> {figure: value}
-    derive: Callable | None = None  # (results) -> {figure: value} at "layout"
+    derive: Callable | None = None  # (results) -> {figure: value} at "layout", or {view: {figure: value}}
+    extra: Callable | None = None  # (results) -> markdown the datasheet adds after its tables
+    plots: Callable | None = None  # (results, out_dir) -> the PNGs it wrote there
+    pictures: tuple = ()  # (caption, file name) of each PNG `plots` writes, shown by the datasheet
+    views_note: str = ("pre = schematic with junctions, post = extracted layout with parasitic caps, "
+                       "bare = schematic without junctions")  # the datasheet's key to its view names
 
 
 def _lossy_integrator() -> Block:
@@ -53,7 +58,30 @@ def _lossy_integrator() -> Block:
     )
 
 
-BLOCKS = {"lossy_integrator": _lossy_integrator}
+def _pwl() -> Block:
+    from .cells import pwl
+    from .sim import pwl_bench as pb
+
+    sz = pwl.PwlSizing()
+
+    def bench(netlist, corner, run_dir, seeds=None):
+        return pb.measure(netlist, pwl.CELL, corner, run_dir, sz, seeds)
+
+    return Block(
+        name="pwl", cell=pwl.CELL,
+        description=pb.describe(sz),
+        schematic=lambda p: pwl.write_netlist(p, sz),
+        bench=bench,
+        derive=pb.derive,
+        figures=pb.FIGURES,
+        extra=lambda res: pb.datasheet_extra(res, sz),
+        plots=pb.plots,
+        pictures=(("IOUT(x1) per code", "pwl_transfer.png"), ("Monte Carlo errors, 7 scrolls", "pwl_mc.png")),
+        views_note="pre = schematic (no layout yet: the oscillator's layout will give the post view)",
+    )
+
+
+BLOCKS = {"lossy_integrator": _lossy_integrator, "pwl": _pwl}
 
 
 def blocks(names=None) -> list[Block]:

@@ -98,7 +98,7 @@ def simulate(b: bl.Block, views: dict, corners, seeds: int, run_dir: Path, worke
 
 def run_block(b: bl.Block, mode: str, out: Path, workers: int) -> dict:
     """One block through every stage; returns its results (also written to out/<block>/results.json)."""
-    corners, seeds = cn.conditions()["modes"][mode]
+    corners, seeds = cn.run_conditions(mode, b.name)
     d = out / b.name
     d.mkdir(parents=True, exist_ok=True)
     with stage(f"{b.name}: netlist"):
@@ -120,7 +120,12 @@ def run_block(b: bl.Block, mode: str, out: Path, workers: int) -> dict:
                f"{seeds} MC seeds x {len(res['views'])} views, references {', '.join(refs) or '-'}"):
         res.update(simulate(b, views, corners, seeds, d / "sim", workers))
     if b.derive:
-        res["counts"].setdefault("layout", {}).update(b.derive(res))
+        derived = b.derive(res)
+        if derived and all(isinstance(v, dict) for v in derived.values()):
+            for where, figs in derived.items():
+                res["counts"].setdefault(where, {}).update(figs)
+        else:
+            res["counts"].setdefault("layout", {}).update(derived)
     write_text(d / "results.json", json.dumps(res, indent=1))
     return res
 

@@ -187,6 +187,29 @@ def size(d: dict, unit: Unit) -> dict:
                 ratio_area=(unit.ratio_sigma / min(err["gain_b"], err["gain_c"])) ** 2)
 
 
+M1_M, M2_M = 4, 12      # seed 000 Figure 5: the PWL cell's M1 and M2 multiplicities (M2 = 3 M1)
+I_BIAS = 2e-6           # A, IBIAS of the PWL series (two half-scale tails)
+MB_MAX = 8              # at most this many unit sinks in the IBIAS diode (Isat = IBIAS p/q, q <= MB_MAX)
+
+
+def pwl_plan(d: dict, z: dict) -> dict:
+    """The ratios of the PWL series as built (belay.cells.pwl): the input OTA of a units (G_a = a
+    gm_u), the slope s split into the replication ratio s/3 (copy_m/mr_m = s/3) and M1:M2 = 4:12,
+    and Isat = d1 gm_u x1_scale as the nearest ratio p/q of IBIAS (q <= MB_MAX). The block's x1 scale
+    is then Isat / G_a. BelayError unless s is a whole number."""
+    s = d["s"]
+    if abs(s - round(s)) > 1e-9:
+        raise BelayError(f"slope s={s!r} must be a whole number: the PWL makes it as unit counts")
+    ota_units = z["units"]["a (G_in/s)"]
+    p, q = min(((p, q) for q in range(1, MB_MAX + 1) for p in range(1, q + 1)),
+               key=lambda pq: (abs(I_BIAS * pq[0] / pq[1] - z["isat"]), pq[1]))
+    isat = I_BIAS * p / q
+    g_a = ota_units * z["gm_unit"]
+    return dict(ota_units=ota_units, s=int(round(s)), m1_m=M1_M, m2_m=M2_M, mr_m=M2_M // M1_M,
+                copy_m=int(round(s)), isat_units=p, mb_units=q, i_bias=I_BIAS, isat=isat,
+                isat_error=isat / z["isat"] - 1, x1_scale=isat / g_a, g_a=g_a)
+
+
 def render(d: dict, z: dict) -> str:
     """docs/sizing.md."""
     u = lambda v: f"{v * 1e6:.3g} uA"
@@ -228,6 +251,14 @@ def render(d: dict, z: dict) -> str:
     for n, v in z["codes"].items():
         L.append(f"| {n} | {n - 1} | {u(v['isat'])} | {u(v['ioffout'])} | "
                  + ", ".join(f"{x * 1e6:+.2f}" for x in v["ioffin"]) + " uA |")
+    w = pwl_plan(d, z)
+    L += ["", "### The PWL series as built (belay.cells.pwl)", "",
+          f"Input OTA of {w['ota_units']} half-scale units: G_a = a gm_u = {w['g_a'] * 1e6:.2f} uA/V, the a coefficient "
+          f"itself. Slope s = {w['s']} = replication {w['copy_m']}/{w['mr_m']} x M2/M1 = {w['m2_m']}/{w['m1_m']}. "
+          f"Isat = IBIAS x {w['isat_units']}/{w['mb_units']} = {w['isat'] * 1e6:.4g} uA ({100 * w['isat_error']:+.1f} % "
+          f"from d1 gm_u x1_scale), so the block's x1 scale is Isat / G_a = {w['x1_scale'] * 1e3:.2f} mV. A code shift "
+          "of (n - 1) Isat at the replication node and fixed thresholds (2k + 1) s Isat + Isat in cell k place the "
+          "breakpoints; d1 = Isat / (gm_u x1_scale) = G_a / gm_u = a holds by construction.", ""]
     L += ["", "## Matching (Pelgrom, the kit's measured threshold mismatch)", "",
           f"Kit (tt_mm, pairs, `python -m belay.sim.mismatch`): A_vt = {d['kit']['a_vt_nfet'] * 1e3:.2f} mV um (nfet), "
           f"{d['kit']['a_vt_pfet'] * 1e3:.2f} mV um (pfet); no current-factor term. A mirror at gm/Id = {GM_ID:g}/V "

@@ -27,7 +27,7 @@ def rows_of(block):
 def good_results(block="lossy_integrator", mode="short", views=("pre", "post")) -> dict:
     """Results of `block` at every corner and seed of `mode`, each figure inside its rows' limits;
     Monte Carlo samples differ from each other in their 9th digit."""
-    corners, seeds = cn.conditions()["modes"][mode]
+    corners, seeds = cn.run_conditions(mode, block)
     rows = rows_of(block)
     fig = {r["figure"]: inside(r) for r in rows if not r.get("scope", {}).get("count")}
     counts = {}
@@ -52,3 +52,29 @@ def judge(results: dict, tmp_path, unmet=()):
     u = tmp_path / "unmet.yaml"
     u.write_text(yaml.safe_dump({"unmet": [{"id": i, "reason": "test"} for i in unmet]}))
     return spec.check(copy.deepcopy(results), unmet=u)
+
+
+def past(row) -> float:
+    """A value past the row's limits (the nearer side)."""
+    lo, hi = row.get("min"), row.get("max")
+    if hi is not None:
+        return hi + max(abs(hi), 1e-6)
+    return lo - max(abs(lo), 1e-6)
+
+
+def as_listed(res: dict, block: str) -> dict:
+    """`res` with the figures of every row of `block` that spec/unmet.yaml lists set past their
+    limits: results as the committed unmet list describes them."""
+    listed = {u["id"] for u in spec.unmet_rows()}
+    for r in rows_of(block):
+        if r["id"] not in listed or r.get("min") is None and r.get("max") is None:
+            continue
+        sc = r.get("scope", {})
+        if sc.get("count"):
+            for where in sc.get("views", ["layout"]):
+                res["counts"].setdefault(where, {})[r["figure"]] = past(r)
+        else:
+            for view in res["corners"]:
+                for c in res["corners"][view].values():
+                    c[r["figure"]] = past(r)
+    return res

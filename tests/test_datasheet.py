@@ -13,7 +13,7 @@ from belay import datasheet
 from belay.spec import check as spec
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ["lossy_integrator"]
+BLOCKS = ["lossy_integrator", "pwl"]
 
 
 def _stored(block):
@@ -73,3 +73,29 @@ def test_datasheet_of_stored_results_by_command(tmp_path):
     assert p.returncode == 0, p.stderr
     assert (tmp_path / "lossy_integrator.md").read_text() == (ROOT / "docs" / "lossy_integrator.md").read_text()
     assert re.search(r"Monte Carlo \(500 fixed seeds", (tmp_path / "lossy_integrator.md").read_text())
+
+
+def test_pwl_datasheet_columns_agree():
+    """The PWL datasheet's columns against each other and hand numbers: the B2 column is the worst of
+    the per-code columns, the supply current near the hand sum, the x1 scale near Isat / G_a."""
+    rows = _corner_rows((ROOT / "docs" / "pwl.md").read_text())
+    assert len(rows) == 25  # the full corner list, schematic only
+    for r in rows:
+        where = r["corner"]
+        per_code = [float(v) for k, v in r.items() if k.startswith(("bp ", "pl "))]
+        assert len(per_code) == 12, where
+        assert float(r["B2 worst (%)"]) == pytest.approx(max(per_code), abs=0.01), where
+        assert 0.95 < float(r["I supply x1=0 (uA)"]) / 338.6 < 1.05, where  # pwl_bench.isup_hand, 7 scrolls
+        assert 0.8 < float(r["x1 scale (mV)"]) / 33.3 < 1.2, where  # Isat / G_a = 0.5714 uA / 17.16 uA/V
+        assert float(r["decoder errors"]) == 0 and float(r["IOUT off (nA)"]) < 5.7, where
+
+
+def test_pwl_datasheet_shows_the_study_and_the_decoder():
+    md = (ROOT / "docs" / "pwl.md").read_text()
+    assert re.search(r"Monte Carlo \(200 fixed seeds", md)
+    assert "## Monte Carlo against the Milestone-1 study (pre, 200 seeds, 7 scrolls)" in md
+    assert re.search(r"P\(all 7 scrolls within 200 us\)", md)
+    for w in range(8):
+        assert f"| {w:03b} |" in md
+    assert "![IOUT(x1) per code](pwl_transfer.png)" in md and (ROOT / "docs" / "pwl_transfer.png").is_file()
+    assert (ROOT / "docs" / "pwl_mc.png").is_file()

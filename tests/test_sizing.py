@@ -156,3 +156,17 @@ def test_offset_trim_range_step_and_bits():
     assert t["step"] / per_unit == pytest.approx(D["errors"]["offset_a"])
     assert t["range"] / per_unit == pytest.approx(3 * Z["loop_offset_equal"])
     assert 2 ** (t["bits"] - 1) < 2 * t["range"] / t["step"] <= 2 ** t["bits"]
+
+
+def test_pwl_generator_is_sized_by_the_plan():
+    """belay.cells.pwl's default sizing is the plan's: the same ratios, Isat within 1 % of d1 gm_u
+    x1_scale, and its slope s = copy_m/mr_m x m2_m/m1_m."""
+    from belay.cells import pwl
+    w, sz = sizing.pwl_plan(D, Z), pwl.PwlSizing()
+    for k in ("ota_units", "s", "m1_m", "m2_m", "mr_m", "copy_m", "isat_units", "mb_units", "i_bias"):
+        assert getattr(sz, k) == w[k], k
+    assert sz.isat == pytest.approx(w["isat"]) and abs(w["isat_error"]) < 0.01
+    assert sz.copy_m / sz.mr_m * sz.m2_m / sz.m1_m == pytest.approx(D["s"])
+    assert sz.x1_scale == D["x1_scale_v"] and w["x1_scale"] == pytest.approx(D["x1_scale_v"], rel=0.02)
+    with pytest.raises(BelayError, match="s=10.5"):
+        sizing.pwl_plan(dict(D, s=10.5), Z)

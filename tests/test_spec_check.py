@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 import yaml
-from spec_cases import good_results, judge, status
+from spec_cases import as_listed, good_results, judge, status
 
 from belay.sim import corners as cn
 from belay.spec import check as spec
@@ -19,8 +19,10 @@ LISTED = [u["id"] for u in spec.unmet_rows()]
 
 
 def test_good_results_pass_with_the_committed_lists():
-    rr = spec.check({"lossy_integrator": good_results()})
+    pwl = as_listed(good_results("pwl", views=("pre",)), "pwl")  # the PWL has no layout yet
+    rr = spec.check({"lossy_integrator": good_results(), "pwl": pwl})
     assert spec.passed(rr), spec.report(rr)
+    assert status(rr, "B2") == "unmet" and status(rr, "PW1") == "pass"
     assert status(rr, "LI1") == "pass" and status(rr, "B4") == "unmet" and status(rr, "S1") == "not measured"
     assert status(rr, "COV:lossy_integrator") == "pass"
 
@@ -135,7 +137,9 @@ def test_unknown_mode_and_missing_view_fail(tmp_path):
 def test_post_view_dropped_leaves_post_rows_unmeasured(tmp_path):
     res = good_results(views=("pre",))
     rr = judge({"lossy_integrator": res}, tmp_path, unmet=LISTED)
-    assert status(rr, "LI2") == "pass"  # pre values alone still pass a row scoped pre+post ...
+    li2 = next(r for r in rr if r.row["id"] == "LI2")
+    assert li2.status == "FAIL" and "view post" in li2.note  # pre values alone do not pass a pre+post row ...
+    assert status(judge({"lossy_integrator": res}, tmp_path, unmet=LISTED + ["LI2"]), "LI2") == "unmet"
     assert _cov(res, tmp_path)[0] == "pass"
     res["corners"]["post"] = {}  # ... but a view listed and not run fails coverage
     res["views"] = ["pre", "post"]
@@ -175,6 +179,7 @@ def test_flow_check_exit_code(tmp_path, ratio, code):
     res = good_results()
     res["mc"]["pre"][11]["ratio"] = ratio
     _write(tmp_path, res)
+    _write(tmp_path, as_listed(good_results("pwl", views=("pre",)), "pwl"), "pwl")  # every declared block
     p = subprocess.run([sys.executable, "-m", "belay.flow", "check", "--out", str(tmp_path)],
                        capture_output=True, text=True, env=_env())
     assert p.returncode == code, (f"python -m belay.flow check exited {p.returncode} on results whose verdict is "

@@ -2,7 +2,8 @@
 
 The lists come from `conditions` in spec/spec.yaml (the one place they are written):
 TYPICAL, SHORT (CI), FULL (`make corners`, `make all`: the brief's FET corners and the kit's
-R/C corners at both temperatures and supplies, plus typical), MC_CORNER and the seed counts.
+R/C corners at both temperatures and supplies, plus typical), MC_CORNER and the seed counts
+(the brief's, and a block's own where `conditions.mc.blocks` gives them: `run_conditions`).
 """
 from dataclasses import dataclass
 from itertools import product
@@ -76,10 +77,28 @@ def conditions(spec=SPEC) -> dict:
     for k, n in seeds.items():
         if not isinstance(n, int) or n < 0:
             raise BelayError(f"conditions.mc.{k}={n!r} must be a count")
+    blocks = c["mc"].get("blocks") or {}
+    for b, counts in blocks.items():
+        for k in ("ci", "full"):
+            n = (counts or {}).get(k)
+            if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+                raise BelayError(f"conditions.mc.blocks.{b}.{k}={n!r} must be a count")
     lists = {"ci": short, "full": full}
-    modes = {m: (lists[v["corners"]], seeds[v["mc"]])
-             for m, v in (yaml.safe_load(spec.read_text()).get("modes") or {}).items()}
-    return dict(typical=typical, short=short, full=full, mc_corner=mc, mc_seeds=seeds, modes=modes)
+    raw_modes = (yaml.safe_load(spec.read_text()).get("modes") or {}).items()
+    modes = {m: (lists[v["corners"]], seeds[v["mc"]]) for m, v in raw_modes}
+    block_modes = {b: {m: (lists[v["corners"]], blocks[b][v["mc"]]) for m, v in raw_modes} for b in blocks}
+    return dict(typical=typical, short=short, full=full, mc_corner=mc, mc_seeds=seeds, modes=modes,
+                block_modes=block_modes)
+
+
+def run_conditions(mode: str, block: str | None = None, spec=SPEC) -> tuple:
+    """(corners, Monte Carlo seeds) of flow mode `mode` for `block`: the spec's `modes`, with the
+    block's own seed counts where conditions.mc.blocks names it. BelayError for an unknown mode."""
+    c = conditions(spec)
+    table = c["block_modes"].get(block, c["modes"])
+    if mode not in table:
+        raise BelayError(f"unknown flow mode {mode!r} (spec modes: {', '.join(c['modes'])})")
+    return table[mode]
 
 
 _C = conditions()

@@ -7,8 +7,8 @@ Results of a block (written by the flow to build/<block>/results.json) look like
    "mc": {"pre": [{figure: value, "seed": n}, ...], "post": [...]},
    "counts": {"layout": {"drc_magic": 0, ...}, "post": {...}}}
 
-A binding row passes when every value in its scope meets its limit. A failing or
-unmeasured binding row fails the check unless it stands in spec/unmet.yaml; a listed
+A binding row passes when every value in its scope meets its limit and every view its scope
+names gave values. A failing or unmeasured binding row fails the check unless it stands in spec/unmet.yaml; a listed
 row that passes fails the check until it is taken off. Stretch rows are printed only.
 Each block's results are also held against the run conditions of their mode (spec
 `modes`): every corner of the mode's list run in every view, the mode's Monte Carlo seed
@@ -66,6 +66,16 @@ def _values(row, res):
     return out
 
 
+def _views_unmeasured(row, vals) -> list:
+    """The views of the row's scope that gave no value (a row holds only when every view in its
+    scope was measured: a schematic-only pass of a [pre, post] row is not a pass)."""
+    views = row.get("scope", {}).get("views")
+    if not views:
+        return []
+    seen = {w.split()[0] for w, _, _ in vals}
+    return [v for v in views if v not in seen]
+
+
 def _margin(row, v):
     """Relative margin to the nearest limit (negative = miss); absolute where the limit is 0."""
     ms = []
@@ -84,7 +94,7 @@ def coverage(block: str, res: dict, spec=SPEC) -> list:
     mode = res.get("mode")
     if mode not in cond["modes"]:
         return [f"{block}: results of unknown mode {mode!r} (spec modes: {', '.join(cond['modes'])})"]
-    corners, seeds = cond["modes"][mode]
+    corners, seeds = cond["block_modes"].get(block, cond["modes"])[mode]
     why = []
     views = res.get("views") or []
     if not views:
@@ -134,7 +144,8 @@ def check(results: dict, spec=SPEC, unmet=UNMET, only=None) -> list[RowResult]:
             continue
         vals = _values(row, res) if (res and row.get("figure")) else []
         vals = [(w, v, _margin(row, v)) for w, v in vals]
-        met = bool(vals) and all(m >= 0 for _, _, m in vals)
+        unseen = _views_unmeasured(row, vals)
+        met = bool(vals) and all(m >= 0 for _, _, m in vals) and not unseen
         if row["kind"] == "stretch":
             status = "stretch" if vals else "not measured"
         elif row["id"] in listed:
@@ -145,6 +156,8 @@ def check(results: dict, spec=SPEC, unmet=UNMET, only=None) -> list[RowResult]:
         else:
             status = "pass" if met else "FAIL"
         note = "" if vals or row["kind"] == "stretch" else "not measured and not in spec/unmet.yaml"
+        if vals and unseen and row["kind"] != "stretch":
+            note = f"not measured in view {', '.join(unseen)} and not in spec/unmet.yaml"
         out.append(RowResult(row, status, vals, note))
     return out
 
@@ -249,8 +262,9 @@ def conclude(results: dict, out_dir, spec=SPEC, unmet=UNMET, only=None) -> tuple
 
 
 def main(argv=None):
-    """python -m belay.spec.check RESULTS.json [...]: print the table and the unmet list, write
-    spec_report.json beside the first results file's folder; exit 1 on a FAIL, 2 on bad input."""
+    """python -m belay.spec.check RESULTS.json [...]: judge the rows of the blocks given (and every
+    listed row), print the table and the unmet list, write spec_report.json beside the first
+    results file's folder; exit 1 on a FAIL, 2 on bad input."""
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
         print("usage: python -m belay.spec.check RESULTS.json [...]", file=sys.stderr)
@@ -263,7 +277,7 @@ def main(argv=None):
         r = json.loads(Path(p).read_text())
         results[r["block"]] = r
     try:
-        _, code = conclude(results, Path(argv[0]).resolve().parent.parent)
+        _, code = conclude(results, Path(argv[0]).resolve().parent.parent, only=list(results))
     except BelayError as e:
         print(f"belay: {e}", file=sys.stderr)
         return 2

@@ -24,3 +24,18 @@ LX8: {min: -0.5e-3, max: 0.5e-3, kinds: [corner, mc]}
 LX9: {min: -0.02, max: 0.02, kinds: [corner]}
 LX10: {min: -0.02, max: 0.02, kinds: [corner]}
 LX11: {min: 0.8, max: 1.4, kinds: [count]}
+# PWL series (issue 7)
+PW1: {max: 0.075, kinds: [corner]}
+PW2: {max: 0.02, kinds: [corner]}
+PW3: {min: 0.2, kinds: [corner]}
+PW4: {max: 0.5e-3, kinds: [corner]}
+PW5: {max: 0, kinds: [corner, mc]}
+PW6: {max: 5.7e-9, kinds: [corner]}
+PW7: {min: 0.0264, max: 0.0396, kinds: [corner]}
+PX1: {max: 0.02, kinds: [corner]}
+PX2: {max: 0.02, kinds: [corner]}
+PX3: {max: 0, kinds: [corner]}
+PX4: {min: 0.95, max: 1.05, kinds: [corner]}
+PM1: {max: 0.00375, kinds: [count]}
+PM2: {max: 0.0015, kinds: [count]}
+PM3: {max: 0.0025, kinds: [count]}

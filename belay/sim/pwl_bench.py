@@ -1,0 +1,558 @@
+"""Bench of the PWL series belay_pwl: the DC transfer IOUT(x1) of every scroll code, its
+breakpoints and plateaus against the model's ideal, the decoder's truth table, the supply
+current, the off codes, the output compliance, and a second route to every B2 figure.
+
+One deck per corner (or per chunk of Monte Carlo seeds): the kit is loaded once and the codes
+(and seeds) are looped inside it with `alter`. X1 is swept around VREF with IOUT held at VREF by
+the source Viout; the current the block sources into Viout is IOUT. A, B, C are driven at 0 or
+VDD. Figures (SI units; errors are fractions of the breakpoint spacing or the plateau step):
+  bp{n}_{j}    breakpoint j (the x1 at the centre of ramp j, j = 0..n-2 from the most negative) of
+               code n (n scrolls): (x_j - c_j) / 2, x_j = (V - VREF) / x1_scale, c_j = 2j - (n-2)
+  pl{n}_{k}    plateau k (k = 0..n-1): (I_k - Isat (2k - (n-1))) / (2 Isat), I_k read midway
+               between the breakpoints (the outer ones one x1_scale beyond the last breakpoint)
+  sl{n}_{j}    slope of ramp j in model units over s, minus 1
+  ht{n}_{j}    height of cell j: (I_{j+1} - I_j) / (2 Isat) - 1 (the model's per-cell height error)
+  bp_err_n{n}, pl_err_n{n}  the worst |bp|, |pl| of code n;  bp_error, pl_error over all codes;
+  pwl_error    the worst of both: row B2
+  x1_scale     V per model unit the block realises: least squares of (V_j - VREF) = x1_scale c_j
+               over every breakpoint of every code (the scale only: offsets stay in bp)
+  isup         supply current at x1 = 0 with 7 scrolls selected (IBIAS included) [A]
+  isup_max     the largest supply current over the 7-scroll sweep [A]
+  dec_errors   decoder outputs EN0..EN5 for all 8 codes (000..111) that disagree with Table 7 or
+               are not within 10 % of a rail
+  dec_vol, dec_voh  the highest low and lowest high enable level [V]
+  iout_off     the largest |IOUT| over the sweep with code 000 or 111 (the PWL off) [A]
+  iout_range   output compliance: the largest d such that both outer plateaus of the 7-scroll
+               code stay within 1 % of a step while V(IOUT) moves over VREF +/- d [V]
+Second routes (corners only), held by the spec's cross-check rows:
+  xc_bp_tran, xc_pl_tran  the largest |difference| between the bp (pl) figures of the DC sweep and
+               those of the rising edge of a slow transient triangle of X1 (0.5 mV/us)
+  lag_bp_fall, lag_pl_fall  the same for the falling edge: not a second route but a dynamic figure
+               (cells that leave their high plateau settle slowly; see the datasheet)
+  xc_cells     codes whose count of ramps in IOUT(x1) is not Table 7's n - 1 (0 for the off codes)
+  xc_isup      isup / the hand sum of every branch (belay.sim.pwl_bench.isup_hand)
+"""
+from pathlib import Path
+
+import numpy as np
+
+from ..cells.decoder import CELLS, table7
+from ..errors import BelayError
+from ..model.system import breakpoints
+from ..spice import subckt_pins
+from . import ngspice
+from .corners import Corner
+
+CODES = tuple(range(2, 8))     # scroll counts; the code word is n - 1
+OFF_CODES = (0, 7)             # A B C = 000 and 111: the PWL off
+SWEEP_UNITS = 0.5              # the X1 sweep of code n spans +/-(n - 1 + SWEEP_UNITS) model units ...
+SWEEP_SCALE = 1.25             # ... of SWEEP_SCALE x the design's x1 scale (the corners move it by 15 %)
+STEP = 0.0005                  # V, DC sweep step
+RATE, T_MAX = 500.0, 0.5e-6    # V/s and s: the transient triangle's slope (0.5 mV/us) and maximum time step
+COMPLY = 0.4                   # V, half-width of the IOUT sweep of the compliance figure
+COMPLY_X = 8.0                 # model units of x1 at which the outer plateaus are read
+COMPLY_TOL = 0.01              # a plateau may move by this share of a step
+LEVEL_TOL = 0.10               # enable levels within this share of VDD of their rail
+NETS = dict(VDD="vdd", VSS="vss", IBIAS="ib", X1="x1", VREF="vref", IOUT="iout", A="a", B="b", C="c")
+MISSING = 1.0                  # the error recorded for a ramp that is not there: a whole spacing
+CROSS_SPAN = 0.002             # V: crossings of one level closer than this are one crossing
+
+
+def code_word(n: int) -> int:
+    """The A B C word selecting n scrolls (Table 7: n - 1); BelayError outside 2..7."""
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n not in CODES:
+        raise BelayError(f"scroll code n={n!r} is outside 2..7")
+    return int(n) - 1
+
+
+def sweep(sz, n: int) -> tuple:
+    """(lo, hi) V of the X1 sweep of code n: the outer plateaus and half a unit beyond, at 1.25 x
+    the design's scale."""
+    half = (n - 1 + SWEEP_UNITS) * SWEEP_SCALE * sz.x1_scale
+    return sz.vref - half, sz.vref + half
+
+
+def _bits(word: int, vdd: float) -> str:
+    return "".join(f"alter v{x} dc = {vdd * ((word >> s) & 1):g}\n" for x, s in (("a", 2), ("b", 1), ("c", 0)))
+
+
+def deck(netlist, cell: str, corner: Corner, sz, seeds=None, extras: bool = True, codes=CODES) -> str:
+    """Deck text. Per seed (or once): the decoder at every code word, the DC sweep of each scroll
+    code of `codes`; with `extras` also the off codes, the compliance sweeps and the transient triangles."""
+    netlist = Path(netlist).resolve()
+    pins = subckt_pins(netlist, cell)
+    missing = set(NETS) - {p.upper() for p in pins}
+    if missing:
+        raise BelayError(f"{netlist}: subckt {cell} lacks pins {sorted(missing)}")
+    v, vref = corner.vdd, sz.vref
+    circuit = (
+        ngspice.header(corner, f"PWL series bench, {corner.name}")
+        + f".include {netlist}\n"
+        + "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+        + f"Vref vref 0 {vref}\nVx x1 0 dc {vref}\n"
+        + f"Viout iout 0 {vref}\nIb vdd ib {sz.i_bias}\nVa a 0 0\nVb b 0 0\nVc c 0 0\n"
+        + f"X1 {' '.join(NETS[p.upper()] for p in pins)} {cell}\n"
+    )
+    body = "set wr_singlescale\nset wr_vecnames\n"
+    for s in seeds or [None]:
+        sfx = "" if s is None else f"_s{s}"
+        if s is not None:
+            body += f"setseed {s}\nmc_source\n"
+        body += "option numdgt=9\n"
+        for word in range(8):  # the decoder at every code word, x1 = 0
+            body += _bits(word, v) + f"alter vx dc = {vref}\nop\n"
+            body += "".join(f"echo \"RESULT{sfx} dec {word} {k} $&v(x1.en{k})\"\n" for k in range(CELLS))
+            if word == code_word(7):
+                body += f"echo \"RESULT{sfx} isup=$&i(vdd)\"\n"
+        words = [code_word(n) for n in codes] + (list(OFF_CODES) if extras else [])
+        for word in words:
+            lo, hi = sweep(sz, word + 1 if 1 <= word <= 6 else 7)
+            body += _bits(word, v) + f"dc vx {lo:.6g} {hi:.6g} {STEP}\nwrdata dc{sfx}_w{word}.txt i(viout) i(vdd)\n"
+        if extras:
+            body += _bits(code_word(7), v)
+            for side in (-1, 1):
+                body += (f"alter vx dc = {vref + side * COMPLY_X * sz.x1_scale:g}\n"
+                         f"dc viout {vref - COMPLY} {vref + COMPLY} {STEP * 4}\n"
+                         f"wrdata comply{sfx}_{'lo' if side < 0 else 'hi'}.txt i(viout)\n")
+            for n in CODES:  # a triangle lo -> hi -> lo at RATE
+                lo, hi = sweep(sz, n)
+                te = (hi - lo) / RATE
+                body += (_bits(code_word(n), v) + f"alter vx dc = {lo:.6g}\n"
+                         + f"alter @vx[pwl] = [ 0 {lo:.6g} {te:.6g} {hi:.6g} {2 * te:.6g} {lo:.6g} ]\n"
+                         + f"tran {T_MAX} {2 * te:.6g} 0 {T_MAX}\nwrdata tran{sfx}_w{code_word(n)}.txt v(x1) i(viout)\n")
+        if s is not None:
+            body += "destroy all\nremcirc\n"
+    return circuit + ngspice.control(body)
+
+
+def _load(path):
+    a = np.loadtxt(path, skiprows=1)
+    return a[:, 0], a[:, 1:]
+
+
+def _cross(x, y, level):
+    """The x where y(x) crosses `level`, linearly interpolated; crossings closer together than
+    CROSS_SPAN (a transient's numerical ripple on a ramp) count as one, at their mean. None if
+    y never crosses it or crosses it in places further apart (a ramp missing, or a transfer that
+    is not monotonic)."""
+    d = y - level
+    k = np.nonzero((d[:-1] < 0) != (d[1:] < 0))[0]
+    if not len(k):
+        return None
+    xs = x[k] + (level - y[k]) * (x[k + 1] - x[k]) / np.where(y[k + 1] == y[k], 1.0, y[k + 1] - y[k])
+    if xs.max() - xs.min() > CROSS_SPAN:
+        return None
+    return float(xs.mean())
+
+
+def staircase(x, i, n: int, isat: float, x1_scale: float) -> dict:
+    """Breakpoints (V from VREF, None where a ramp is missing), plateau levels (A), ramp slopes
+    (A/V) and the number of cells seen, from the transfer i(x) of code n; x ascending."""
+    m = n - 1
+    mids = isat * (2 * np.arange(m) + 1 - m)
+    bp = [_cross(x, i, lv) for lv in mids]
+    found = [b for b in bp if b is not None]
+    spacing = (max(found) - min(found)) / (m - 1) if len(found) >= 2 else 2 * x1_scale
+    at = []
+    for k in range(n):  # plateau k lies between breakpoints k-1 and k
+        left = bp[k - 1] if k > 0 else None
+        right = bp[k] if k < m else None
+        if left is not None and right is not None:
+            at.append((left + right) / 2)
+        elif left is not None:
+            at.append(left + spacing / 2)
+        elif right is not None:
+            at.append(right - spacing / 2)
+        else:
+            at.append(None)
+    levels = [None if a is None or not x[0] <= a <= x[-1] else float(np.interp(a, x, i)) for a in at]
+    bps, slopes = [], []
+    for j in range(m):  # the centre of each ramp: halfway between its two plateaus as measured
+        lo, hi = levels[j], levels[j + 1]
+        if bp[j] is None or lo is None or hi is None or hi <= lo:
+            bps.append(None)
+            slopes.append(None)
+            continue
+        bps.append(_cross(x, i, (lo + hi) / 2))
+        q1, q3 = _cross(x, i, lo + 0.25 * (hi - lo)), _cross(x, i, lo + 0.75 * (hi - lo))
+        slopes.append(None if q1 is None or q3 is None or q3 <= q1 else 0.5 * (hi - lo) / (q3 - q1))
+    return dict(bp=bps, levels=levels, slopes=slopes, cells=int(round((i[-1] - i[0]) / (2 * isat))))
+
+
+def fit_scale(stairs: dict) -> float:
+    """x1_scale (V per model unit): least squares of V_j = x1_scale c_j over every found breakpoint."""
+    num = den = 0.0
+    for n, st in stairs.items():
+        for b, c in zip(st["bp"], breakpoints(n)):
+            if b is not None:
+                num, den = num + b * c, den + c * c
+    if den == 0 or num <= 0:
+        raise BelayError("no breakpoints away from x1 = 0 were found: the PWL transfer has no scale")
+    return num / den
+
+
+def errors(stairs: dict, isat: float, s: float, x1_scale: float) -> dict:
+    """The signed error figures bp, pl, sl, ht of every code and their worst values (see the module doc)."""
+    out, worst_bp, worst_pl = {}, 0.0, 0.0
+    for n, st in stairs.items():
+        c = breakpoints(n)
+        bps = [MISSING if b is None else (b / x1_scale - cj) / 2 for b, cj in zip(st["bp"], c)]
+        ideal = isat * (2 * np.arange(n) - (n - 1))
+        pls = [MISSING if lv is None else (lv - il) / (2 * isat) for lv, il in zip(st["levels"], ideal)]
+        for j, v in enumerate(bps):
+            out[f"bp{n}_{j}"] = float(v)
+            sl = st["slopes"][j]
+            out[f"sl{n}_{j}"] = MISSING if sl is None else float(sl * x1_scale / isat / s - 1)
+            lo, hi = st["levels"][j], st["levels"][j + 1]
+            out[f"ht{n}_{j}"] = MISSING if lo is None or hi is None else float((hi - lo) / (2 * isat) - 1)
+        for k, v in enumerate(pls):
+            out[f"pl{n}_{k}"] = float(v)
+        out[f"bp_err_n{n}"] = float(max(abs(v) for v in bps))
+        out[f"pl_err_n{n}"] = float(max(abs(v) for v in pls))
+        worst_bp, worst_pl = max(worst_bp, out[f"bp_err_n{n}"]), max(worst_pl, out[f"pl_err_n{n}"])
+    out.update(bp_error=worst_bp, pl_error=worst_pl, pwl_error=max(worst_bp, worst_pl))
+    return out
+
+
+def decoder_figures(levels: dict, vdd: float) -> dict:
+    """dec_errors, dec_vol, dec_voh from {(word, k): V} of every code word and enable."""
+    bad, lows, highs = 0, [], []
+    for (word, k), v in levels.items():
+        want = table7(word)[f"EN{k}"]
+        (highs if want else lows).append(v)
+        ok = v >= (1 - LEVEL_TOL) * vdd if want else v <= LEVEL_TOL * vdd
+        bad += not ok
+    if len(levels) != 8 * CELLS:
+        bad += 8 * CELLS - len(levels)
+    return dict(dec_errors=bad, dec_vol=float(max(lows)), dec_voh=float(min(highs)))
+
+
+def isup_hand(sz, word: int) -> float:
+    """Supply current at x1 = 0 by hand [A]: the OTA tails, IBIAS, the three cascode and pMOS
+    reference branches (one Isat each), MR (I_R = word Isat), the six copies (copy_m/mr_m I_R
+    each: they are not switched) and each enabled cell's threshold (2k + 1) u + Isat, 2 Isat and
+    Ioffout (Isat)."""
+    i_r = word * sz.isat if 1 <= word <= 6 else (7 * sz.isat if word == 7 else 0.0)
+    cells = word if 1 <= word <= 6 else 0
+    return (2 * sz.ota_units * sz.unit.i_tail + sz.i_bias + 3 * sz.isat + i_r + CELLS * sz.copy_m / sz.mr_m * i_r
+            + sum((2 * k + 1) * sz.u + 4 * sz.isat for k in range(cells)))
+
+
+def _results(out: str, tag: str) -> list:
+    return [l[len(tag):].split() for l in out.splitlines() if l.startswith(tag)]
+
+
+def compliance(v, i, vref: float, step: float) -> float:
+    """Half-width (V) around vref over which |i - i(vref)| stays within `step` (capped at the sweep)."""
+    i0 = float(np.interp(vref, v, i))
+    ok = np.abs(i - i0) <= step
+    d = np.abs(v - vref)
+    bad = d[~ok]
+    return float(min(bad.min() if len(bad) else COMPLY, COMPLY))
+
+
+CURVE_EVERY = 4  # the stored transfer curves keep every 4th sweep point (2 mV)
+
+
+def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool = True) -> dict:
+    """Figures of one measurement set (see the module doc) from `run_dir` and ngspice's output."""
+    run_dir = Path(run_dir)
+    rows = _results(out, f"RESULT{sfx} ")
+    levels = {(int(w), int(k)): float(v) for tag, w, k, v in (r for r in rows if r[0] == "dec")}
+    isup = [float(r[0].split("=", 1)[1]) for r in rows if r[0].startswith("isup=")]
+    if not isup:
+        raise BelayError(f"{run_dir}: no supply current in ngspice's output")
+    fig = dict(decoder_figures(levels, corner.vdd), isup=-isup[0])
+    stairs, curves, cells_bad = {}, {}, 0
+    for n in CODES:
+        x, y = _load(run_dir / f"dc{sfx}_w{code_word(n)}.txt")
+        x = x - sz.vref
+        iout, ivdd = y[:, 0], -y[:, 1]
+        stairs[n] = staircase(x, iout, n, sz.isat, sz.x1_scale)
+        cells_bad += stairs[n]["cells"] != n - 1
+        curves[n] = [x[::CURVE_EVERY].round(6).tolist(), iout[::CURVE_EVERY].tolist()]
+        if n == 7:
+            fig["isup_max"] = float(ivdd.max())
+    scale = fit_scale(stairs)
+    fig.update(errors(stairs, sz.isat, sz.s, scale), x1_scale=scale)
+    if not extras:
+        return fig
+    off = 0.0
+    for word in OFF_CODES:
+        x, y = _load(run_dir / f"dc{sfx}_w{word}.txt")
+        off = max(off, float(np.abs(y[:, 0]).max()))
+        cells_bad += int(round((y[-1, 0] - y[0, 0]) / (2 * sz.isat))) != 0
+    fig.update(iout_off=off, xc_cells=cells_bad, xc_isup=fig["isup"] / isup_hand(sz, code_word(7)))
+    fig["iout_range"] = min(compliance(*(lambda v, y: (v, y[:, 0]))(*_load(run_dir / f"comply{sfx}_{side}.txt")),
+                                       sz.vref, COMPLY_TOL * 2 * sz.isat) for side in ("lo", "hi"))
+    diff = {"rise": [0.0, 0.0], "fall": [0.0, 0.0]}  # largest |bp|, |pl| difference to the DC sweep
+    for n in CODES:
+        t, y = _load(run_dir / f"tran{sfx}_w{code_word(n)}.txt")
+        vx, iout = y[:, 0] - sz.vref, y[:, 1]
+        top = int(np.argmax(vx))
+        for edge, sel in (("rise", slice(0, top + 1)), ("fall", slice(top, None))):
+            order = np.argsort(vx[sel], kind="stable")
+            e = errors({n: staircase(vx[sel][order], iout[sel][order], n, sz.isat, sz.x1_scale)}, sz.isat, sz.s, scale)
+            d = diff[edge]
+            d[0] = max([d[0]] + [abs(e[f"bp{n}_{j}"] - fig[f"bp{n}_{j}"]) for j in range(n - 1)])
+            d[1] = max([d[1]] + [abs(e[f"pl{n}_{k}"] - fig[f"pl{n}_{k}"]) for k in range(n)])
+    fig.update(xc_bp_tran=diff["rise"][0], xc_pl_tran=diff["rise"][1], lag_bp_fall=diff["fall"][0],
+               lag_pl_fall=diff["fall"][1], curves=curves)
+    return fig
+
+
+def _sig(fig: dict) -> dict:
+    """Every number of a figure dict to 7 significant digits (the stored results stay small)."""
+    return {k: float(f"{v:.7g}") if isinstance(v, float) else v for k, v in fig.items()}
+
+
+def measure(netlist, cell: str, corner: Corner, run_dir, sz, seeds=None, extras: bool = True):
+    """Run the bench at `corner`; a dict of figures, or a list of dicts (one per Monte Carlo seed:
+    the scroll codes and the decoder only). extras=False: the corner without the off codes, the
+    compliance and the transient route (the planted-fault tests)."""
+    extras = extras and seeds is None
+    d = deck(netlist, cell, corner, sz, seeds, extras=extras)
+    name = "bench" if seeds is None else f"mc_{seeds[0]}_{seeds[-1]}"
+    out = ngspice.run(d, run_dir, name)
+    if seeds is None:
+        return _sig(analyse(run_dir, out, sz, corner, extras=extras))
+    return [dict(_sig(analyse(run_dir, out, sz, corner, f"_s{s}", extras=False)), seed=s) for s in seeds]
+
+
+# --- Monte Carlo against the Milestone-1 study (belay.model) --------------------------------
+MC_CODE = 7  # the model's error budget is the seven-scroll code's
+P7_DRAWS = {"short": 100, "corners": 100, "mc": 400, "full": 400}  # model draws for P(7 scrolls)
+P7_SEED = 700
+
+
+def mc_stats(samples: list) -> dict:
+    """One-sigma errors of the seven-scroll code over Monte Carlo samples, in the model's units
+    (belay.model.system.Errors): each sample's breakpoints split into their mean (a common offset
+    of the PWL input: offset_f, x1 units) and the rest (per-cell breakpoint error: fraction of the
+    spacing, corrected for the removed mean); cell heights and slopes relative."""
+    m = MC_CODE - 1
+    if len(samples) < 2:
+        raise BelayError(f"{len(samples)} Monte Carlo samples: at least 2 are needed for a sigma")
+    bp = np.array([[s[f"bp{MC_CODE}_{j}"] for j in range(m)] for s in samples])
+    common = bp.mean(axis=1)
+    resid = bp - common[:, None]
+    ht = np.array([[s[f"ht{MC_CODE}_{j}"] for j in range(m)] for s in samples])
+    sl = np.array([[s[f"sl{MC_CODE}_{j}"] for j in range(m)] for s in samples])
+    return dict(mc_bp_sigma=float(resid.std(ddof=1) * np.sqrt(m / (m - 1))),
+                mc_offset_sigma=float(2 * common.std(ddof=1)),
+                mc_height_sigma=float(ht.std(ddof=1)), mc_slope_sigma=float(sl.std(ddof=1)),
+                mc_pwl_error_max=float(max(s["pwl_error"] for s in samples)),
+                mc_samples=len(samples))
+
+
+def p7(sigma: dict, draws: int, design: dict) -> float:
+    """The model's P(all seven scrolls within the bench length) with one-sigma errors `sigma`."""
+    from .. import design as dsg
+    from ..model import study
+
+    case = study.Case("pwl measured errors", MC_CODE, dsg.coefficients(design), sigma, draws=draws, seed=P7_SEED)
+    tb = dsg.t_bench(design)
+    return study.run(case, tb).p_all(tb)
+
+
+def derive(res: dict) -> dict:
+    """Figures over the schematic's Monte Carlo set (counts 'pre'): mc_stats, and the study's
+    P(7 scrolls) with the measured per-cell errors in place of the design's (offsets at the design's
+    trimmed budget: p7_measured) and with the measured common offset untrimmed too (p7_untrimmed).
+    Drops the stored transfer curves of every corner but the typical one (the datasheet's plot)."""
+    from .. import design as dsg
+
+    d = dsg.load()
+    e_ = d["errors"]
+    for view, corners in res.get("corners", {}).items():  # the datasheet plots the typical corner's curves only
+        for name, fig in corners.items():
+            if name != res.get("typical"):
+                fig.pop("curves", None)
+    out = {}
+    for view, samples in res.get("mc", {}).items():
+        if len(samples) < 2:
+            continue
+        st = mc_stats(samples)
+        sig = dict(d["errors"], breakpoint=st["mc_bp_sigma"], height=st["mc_height_sigma"], slope=st["mc_slope_sigma"])
+        draws = P7_DRAWS.get(res.get("mode"), 100)
+        st.update(p7_design=float(d["study"]["p7_design_errors"]), p7_draws=draws,
+                  p7_measured=p7(sig, draws, d), p7_untrimmed=p7(dict(sig, offset_f=st["mc_offset_sigma"]), draws, d))
+        out[view] = st
+        print(f"  pwl {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma against the study's budget: "
+              f"breakpoint {st['mc_bp_sigma']:.4f} ({e_['breakpoint']}), height {st['mc_height_sigma']:.4f} "
+              f"({e_['height']}), slope {st['mc_slope_sigma']:.4f} ({e_['slope']}), common offset "
+              f"{st['mc_offset_sigma']:.3f} units; the study's P(7 scrolls) with them: {st['p7_measured']:.3f} "
+              f"(untrimmed offset {st['p7_untrimmed']:.3f}; design errors {st['p7_design']}; {draws} draws)", flush=True)
+    return out
+
+
+def plots(res: dict, out_dir) -> list:
+    """PNGs for the datasheet: IOUT(x1) of every code at the typical corner (schematic), and the
+    Monte Carlo histograms of the seven-scroll breakpoint and plateau errors. Returns the paths."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from ..fileio import atomic_path
+
+    out_dir = Path(out_dir)
+    paths = []
+    curves = res["corners"]["pre"][res["typical"]]["curves"]
+    fig, ax = plt.subplots(figsize=(7, 4.2))
+    for n, (x, i) in sorted(curves.items(), key=lambda kv: int(kv[0])):
+        ax.plot(np.array(x) * 1e3, np.array(i) * 1e6, label=f"{n} scrolls (A B C = {int(n) - 1:03b})")
+    ax.set_xlabel("V(X1) - V(VREF) [mV]")
+    ax.set_ylabel("IOUT [uA]")
+    ax.set_title(f"belay_pwl: IOUT(x1) per code, schematic, {res['typical']}")
+    ax.grid(True, alpha=0.3)
+    ax.legend(fontsize=8)
+    p = out_dir / "pwl_transfer.png"
+    with atomic_path(p) as tmp:
+        fig.savefig(tmp, dpi=110, bbox_inches="tight", format="png")
+    plt.close(fig)
+    paths.append(p)
+    samples = res.get("mc", {}).get("pre", [])
+    if samples:
+        m = MC_CODE - 1
+        fig, axs = plt.subplots(1, 2, figsize=(9, 3.4))
+        bp = [100 * s[f"bp{MC_CODE}_{j}"] for s in samples for j in range(m)]
+        pl = [100 * s[f"pl{MC_CODE}_{k}"] for s in samples for k in range(MC_CODE)]
+        axs[0].hist(bp, bins=30)
+        axs[0].set_xlabel("breakpoint error [% of spacing]")
+        axs[1].hist(pl, bins=30)
+        axs[1].set_xlabel("plateau error [% of step]")
+        for a in axs:
+            a.set_ylabel("count")
+            a.grid(True, alpha=0.3)
+        fig.suptitle(f"7 scrolls, {len(samples)} Monte Carlo seeds, {res['mc_corner']}")
+        p = out_dir / "pwl_mc.png"
+        with atomic_path(p) as tmp:
+            fig.savefig(tmp, dpi=110, bbox_inches="tight", format="png")
+        plt.close(fig)
+        paths.append(p)
+    return paths
+
+
+# --- datasheet ------------------------------------------------------------------------------
+FIGURES = (  # datasheet columns: key, label, unit, scale
+    ("pwl_error", "B2 worst", "%", 100),
+    *((f"bp_err_n{n}", f"bp {n}", "%", 100) for n in CODES),
+    *((f"pl_err_n{n}", f"pl {n}", "%", 100) for n in CODES),
+    ("x1_scale", "x1 scale", "mV", 1e3),
+    ("isup", "I supply x1=0", "uA", 1e6),
+    ("isup_max", "I supply max", "uA", 1e6),
+    ("iout_range", "IOUT compliance", "V", 1),
+    ("iout_off", "IOUT off", "nA", 1e9),
+    ("dec_errors", "decoder errors", "", 1),
+    ("lag_pl_fall", "fall lag pl", "%", 100),
+)
+
+
+def describe(sz) -> str:
+    """The datasheet's opening paragraph."""
+    return (
+        "IOUT = d1 f(x1) as a current sourced out of IOUT (held near VREF): f(x) = sum_j sat(s (x - c_j)),\n"
+        f"c_j = 2j - (n-2), s = {sz.s}, x = (V(X1) - V(VREF)) / x1_scale. A B C select n = 4A + 2B + C + 1 scrolls\n"
+        "(seed 000 Table 7); 000 and 111 switch the series off (IOUT = 0).\n"
+        f"Input OTA of {sz.ota_units} half-scale units (G_a = a gm_u), class-B replication into six saturated cells of\n"
+        f"cascaded mirrors (M1:M2 = {sz.m1_m}:{sz.m2_m}), code shift of (n - 1) Isat at the replication node, every\n"
+        "current source a low-voltage cascode. nfet_01v8 / pfet_01v8 only.\n"
+        f"Pins: VDD VSS IBIAS X1 VREF IOUT A B C. Bias: IBIAS = {sz.i_bias * 1e6:g} uA sunk by the block; "
+        f"Isat = IBIAS x {sz.isat_units}/{sz.mb_units} = {sz.isat * 1e6:.4g} uA;\n"
+        f"VREF = {sz.vref:g} V; design x1 scale {sz.x1_scale * 1e3:g} mV per unit (Isat / G_a).\n"
+        "Errors: breakpoints as a fraction of the spacing (2 units), plateaus as a fraction of the step (2 Isat),\n"
+        "x1 in the block's own scale (x1 scale column: least squares over every breakpoint; offsets stay in).")
+
+
+def datasheet_extra(res: dict, sz) -> str:
+    """The PWL datasheet's own sections: Monte Carlo against the study, the decoder, the dynamics."""
+    from .. import design as dsg
+
+    d = dsg.load()
+    e = d["errors"]
+    out = []
+    for view, st in sorted(res.get("counts", {}).items()):
+        if "mc_bp_sigma" not in st:
+            continue
+        rows = [("breakpoint (fraction of spacing), per cell after the common offset", st["mc_bp_sigma"], e["breakpoint"]),
+                ("cell height (relative)", st["mc_height_sigma"], e["height"]),
+                ("cell slope (relative)", st["mc_slope_sigma"], e["slope"]),
+                ("common offset of the PWL input (x1 units; trimmed in the oscillator)", st["mc_offset_sigma"],
+                 e["offset_a"])]
+        out += [f"## Monte Carlo against the Milestone-1 study ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
+                "| error (one sigma) | measured | design budget | measured / budget |", "|---|---|---|---|"]
+        out += [f"| {k} | {m:.4g} | {b:.4g} | {m / b:.1f} |" for k, m, b in rows]
+        out += ["", f"The study's P(all 7 scrolls within {d['t_bench_s'] * 1e6:g} us), {st['p7_draws']} model draws: "
+                f"{st['p7_design']:.4g} at the design's errors; {st['p7_measured']:.4g} with the measured per-cell "
+                f"errors (offsets at the design's trimmed budget); {st['p7_untrimmed']:.4g} with the measured common "
+                "offset left untrimmed as well. Worst B2 figure of any sample: "
+                f"{100 * st['mc_pwl_error_max']:.2f} %.", ""]
+    out += ["## Decoder (every code word at every corner)", "",
+            "| A B C | scrolls | EN0..EN5 (Table 7; 111 off) | corners with an error |", "|---|---|---|---|"]
+    from ..cells.decoder import table7
+    bad = {v: [k for k, r in c.items() if r["dec_errors"]] for v, c in res["corners"].items()}
+    for w in range(8):
+        t7 = table7(w)
+        n = "off" if w in OFF_CODES else str(w + 1)
+        out.append(f"| {w:03b} | {n} | {''.join(str(t7[f'EN{k}']) for k in range(CELLS))} | "
+                   f"{', '.join(f'{v} {c}' for v, cs in bad.items() for c in cs) or 'none'} |")
+    lag = [(f"{v} {k}", r["lag_bp_fall"], r["lag_pl_fall"]) for v, c in res["corners"].items() for k, r in c.items()]
+    worst = max(lag, key=lambda x: x[2])
+    out += ["", "## Dynamics (measured, not yet a row: the oscillator's issue sets the limit)", "",
+            "The second route (a transient triangle of X1 at 0.5 mV/us) agrees with the DC sweep on its rising edge "
+            "(rows PX1, PX2). On its falling edge the cells that leave their high plateau settle slowly: the worst "
+            f"difference is {100 * worst[2]:.2f} % of a step and {100 * worst[1]:.2f} % of a spacing ({worst[0]}). "
+            "The replication node R carries the gates of MR and 66 copy units (about 18 pF) at currents of Isat to "
+            "a few uA, and cut off above x1 = n - 1 it takes microseconds to return: fine for DC, far too slow for "
+            "tau = 50 ns. The oscillator's issue must measure the PWL's delay and trade matching area for speed.", ""]
+    return "\n".join(out)
+
+
+def main(argv=None) -> int:
+    """python -m belay.sim.pwl_bench --code N [--corner P,T,V] [--ibias A] --out DIR: the DC transfer
+    of one code (DIR/pwl_n<N>.csv: x1 in V from VREF, IOUT in A) and its breakpoints and plateaus.
+    Bad input (a code outside 2..7, IBIAS <= 0, an unknown corner) exits 2 naming it, writing nothing."""
+    import argparse
+    import sys
+    import tempfile
+    from dataclasses import replace
+
+    from ..cells import pwl
+    from ..fileio import write_text
+    from ..kit import kit
+    from .corners import parse
+
+    ap = argparse.ArgumentParser(prog="python -m belay.sim.pwl_bench", description=main.__doc__.splitlines()[0])
+    ap.add_argument("--code", type=int, required=True, help="scrolls, 2..7")
+    ap.add_argument("--corner", default="tt,27,1.8")
+    ap.add_argument("--ibias", type=float, default=pwl.PwlSizing().i_bias, help="IBIAS, A")
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    try:
+        word = code_word(a.code)
+        corner = parse(a.corner)
+        if not a.ibias > 0:
+            raise BelayError(f"IBIAS={a.ibias!r} A must be a positive current")
+        kit()
+        sz = replace(pwl.PwlSizing(), i_bias=a.ibias).check()
+        with tempfile.TemporaryDirectory() as tmp:
+            nl = pwl.write_netlist(Path(tmp) / "pwl.spice", sz)
+            d = deck(nl, pwl.CELL, corner, sz, extras=False, codes=(a.code,))
+            ngspice.run(d, tmp, "bench")
+            x, y = _load(Path(tmp) / f"dc_w{word}.txt")
+        x = x - sz.vref
+        st = staircase(x, y[:, 0], a.code, sz.isat, sz.x1_scale)
+        csv = "x1_V,iout_A\n" + "".join(f"{u:.6g},{v:.6g}\n" for u, v in zip(x, y[:, 0]))
+        path = write_text(Path(a.out) / f"pwl_n{a.code}.csv", csv)
+    except BelayError as e:
+        print(f"belay: {e}", file=sys.stderr)
+        return 2
+    fmt = lambda v, s, u: "missing" if v is None else f"{v * s:.4g} {u}"
+    print(f"{a.code} scrolls at {corner.name}: breakpoints " + ", ".join(fmt(b, 1e3, "mV") for b in st["bp"])
+          + "; plateaus " + ", ".join(fmt(lv, 1e6, "uA") for lv in st["levels"]) + f" -> {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

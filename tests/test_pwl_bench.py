@@ -1,0 +1,174 @@
+"""The PWL bench's arithmetic against transfers built by hand: the model's ideal staircase with
+errors planted at known places must come back as exactly those figures (a factor of 2, a swapped
+sign or edge, a min reported as a max would each show), and the hand figures of the supply
+current, the decoder and the Monte Carlo statistics against numbers worked out here."""
+import numpy as np
+import pytest
+
+from belay.cells import pwl
+from belay.cells.decoder import table7
+from belay.errors import BelayError
+from belay.model.system import breakpoints
+from belay.sim import pwl_bench as pb
+
+ISAT, S, X = 0.5e-6, 11.0, 0.033  # A, slope, V per unit (round numbers of the design's size)
+
+
+def transfer(n, x1_scale=X, shift=None, height=None, slope=None, offset=0.0, step=pb.STEP):
+    """IOUT(V) of the model's PWL with code n, V from VREF; shift/height/slope: {cell: error}
+    (breakpoint moved by shift x spacing, height and slope scaled by 1 + error); offset in A."""
+    half = (n - 1 + pb.SWEEP_UNITS) * pb.SWEEP_SCALE * max(X, x1_scale)
+    v = np.arange(-half, half + step / 2, step)
+    x = v / x1_scale
+    i = np.full_like(v, offset)
+    for j, c in enumerate(breakpoints(n)):
+        c = c + 2 * (shift or {}).get(j, 0.0)
+        h = 1 + (height or {}).get(j, 0.0)
+        s = S * (1 + (slope or {}).get(j, 0.0))
+        i += ISAT * h * np.clip(s * (x - c), -1, 1)
+    return v, i
+
+
+def figures(stairs, x1_scale=None):
+    scale = x1_scale or pb.fit_scale(stairs)
+    return pb.errors(stairs, ISAT, S, scale), scale
+
+
+def stairs_of(planted=None):
+    """Staircases of every code; planted: {code: keyword arguments of `transfer`}."""
+    return {n: pb.staircase(*transfer(n, **(planted or {}).get(n, {})), n, ISAT, X) for n in pb.CODES}
+
+
+def test_ideal_transfer_has_no_error_and_its_scale():
+    f, scale = figures(stairs_of())
+    assert scale == pytest.approx(X, rel=1e-3)
+    for n in pb.CODES:
+        assert f[f"bp_err_n{n}"] < 1e-3 and f[f"pl_err_n{n}"] < 1e-3, n
+        assert all(abs(f[f"sl{n}_{j}"]) < 0.02 for j in range(n - 1)), n
+    assert f["pwl_error"] < 1e-3
+
+
+@pytest.mark.parametrize("scale", [X / 2, 2 * X])
+def test_a_scale_twice_or_half_is_the_scale_not_an_error(scale):
+    st = {n: pb.staircase(*transfer(n, x1_scale=scale), n, ISAT, X) for n in pb.CODES}
+    f, fitted = figures(st)
+    assert fitted == pytest.approx(scale, rel=2e-3)
+    assert f["bp_error"] < 2e-3
+
+
+@pytest.mark.parametrize("err", [0.04, -0.04, 0.08])
+def test_a_planted_breakpoint_error_comes_back_with_its_sign_and_size(err):
+    # the middle breakpoint of code 6 (c = 0) does not enter the fitted scale
+    f, _ = figures(stairs_of({6: dict(shift={2: err})}))
+    assert f["bp6_2"] == pytest.approx(err, abs=2e-3)
+    assert f["bp_err_n6"] == pytest.approx(abs(err), abs=2e-3)
+    assert max(abs(f[f"bp6_{j}"]) for j in (0, 1, 3, 4)) < 2e-3
+
+
+def test_the_worst_is_the_largest_magnitude_not_the_largest_value():
+    f, _ = figures(stairs_of({4: dict(shift={1: -0.06})}), x1_scale=X)
+    assert f["bp4_1"] == pytest.approx(-0.06, abs=2e-3)
+    assert f["bp_err_n4"] == pytest.approx(0.06, abs=2e-3) and f["pwl_error"] == pytest.approx(0.06, abs=2e-3)
+
+
+@pytest.mark.parametrize("frac", [0.03, -0.05])
+def test_a_plateau_offset_is_a_plateau_error_not_a_breakpoint_error(frac):
+    f, _ = figures(stairs_of({7: dict(offset=frac * 2 * ISAT)}))
+    assert all(f[f"pl7_{k}"] == pytest.approx(frac, abs=1e-3) for k in range(7))
+    assert f["bp_err_n7"] < 2e-3
+
+
+def test_a_cell_height_and_slope_come_back_as_the_models_errors():
+    f, _ = figures(stairs_of({7: dict(height={3: 0.1}, slope={1: 1.0})}))
+    assert f["ht7_3"] == pytest.approx(0.1, abs=2e-3)
+    assert f["sl7_1"] == pytest.approx(1.0, abs=0.05)
+    assert f["sl7_2"] == pytest.approx(0.0, abs=0.02)
+    assert abs(f["ht7_2"]) < 2e-3
+
+
+def test_a_missing_cell_is_a_whole_spacing_of_error_and_one_cell_less():
+    v, i = transfer(5)
+    v0, i0 = transfer(2)  # one cell only: a staircase of code 5 with three cells gone
+    st = pb.staircase(v, i - (i - np.interp(v, v0, i0)), 5, ISAT, X)
+    assert st["cells"] == 1
+    f = pb.errors({5: st}, ISAT, S, X)
+    assert f["bp_err_n5"] == pb.MISSING and f["pwl_error"] == pb.MISSING
+
+
+def test_crossings_within_a_ripple_are_one_and_far_apart_are_none():
+    x = np.arange(0, 0.05, 0.0005)  # V, the sweep step
+    y = x.copy()
+    y[50:53] = [0.0251, 0.0249, 0.0252]  # a transient's ripple across the level 0.025 (1 mV wide)
+    assert pb._cross(x, y, 0.025) == pytest.approx(0.025, abs=0.0006)
+    y2 = np.where(x < 0.025, x, 0.05 - x)  # up then down: two crossings 20 mV apart
+    assert pb._cross(x, y2, 0.015) is None
+    assert pb._cross(x, y, 2.0) is None
+
+
+def test_decoder_figures_count_wrong_and_weak_levels():
+    vdd = 1.62
+    good = {(w, k): vdd * table7(w)[f"EN{k}"] for w in range(8) for k in range(6)}
+    assert pb.decoder_figures(good, vdd)["dec_errors"] == 0
+    flipped = dict(good)
+    flipped[(2, 5)] = vdd  # code 010 enabling cell 5
+    assert pb.decoder_figures(flipped, vdd)["dec_errors"] == 1
+    weak = dict(good)
+    weak[(6, 0)] = 0.85 * vdd  # a high below 90 % of the supply
+    f = pb.decoder_figures(weak, vdd)
+    assert f["dec_errors"] == 1 and f["dec_voh"] == pytest.approx(0.85 * vdd)
+    missing = dict(good)
+    del missing[(0, 0)]
+    assert pb.decoder_figures(missing, vdd)["dec_errors"] == 1
+
+
+def test_table7_enables_and_the_off_codes():
+    assert [sum(table7(w)[f"EN{k}"] for k in range(6)) for w in range(8)] == [0, 1, 2, 3, 4, 5, 6, 0]
+    assert [table7(w)["O6"] for w in range(8)] == [0] * 7 + [1]
+
+
+def test_isup_hand_against_the_sum_written_out():
+    sz = pwl.PwlSizing()
+    isat = 2e-6 * 2 / 7
+    u = 11 * isat
+    # OTA tails 8 x 2 x 1 uA, IBIAS, VCN/VCP/PB branches, MR at 6 Isat, six copies of 11/3 x 6 Isat,
+    # six cells' thresholds (2k+1) u + Isat, 2 Isat and Ioffout Isat
+    hand = 16e-6 + 2e-6 + 3 * isat + 6 * isat + 6 * (11 / 3) * 6 * isat + sum((2 * k + 1) * u + 4 * isat for k in range(6))
+    assert pb.isup_hand(sz, 6) == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(338.57e-6, rel=1e-3)
+    assert pb.isup_hand(sz, 0) == pytest.approx(16e-6 + 2e-6 + 3 * isat)  # off: no shift, no cells
+
+
+def test_compliance_is_the_half_width_inside_the_tolerance():
+    v = np.linspace(0.575, 1.375, 401)
+    i = np.where(np.abs(v - 0.975) < 0.3, 1e-6, 2e-6)
+    assert pb.compliance(v, i, 0.975, 0.01e-6) == pytest.approx(0.3, abs=0.003)
+    assert pb.compliance(v, np.full_like(v, 1e-6), 0.975, 0.01e-6) == pb.COMPLY
+
+
+@pytest.mark.parametrize("n", [1, 8, 0, True, 2.5, "7"])
+def test_a_code_outside_2_to_7_is_named(n):
+    with pytest.raises(BelayError, match=repr(n).replace(".", r"\.")):
+        pb.code_word(n)
+
+
+def test_code_words_are_table7s():
+    assert [pb.code_word(n) for n in pb.CODES] == [1, 2, 3, 4, 5, 6]
+
+
+def test_mc_stats_recover_the_planted_sigmas():
+    rng = np.random.default_rng(3)
+    samples = []
+    for s in range(400):
+        common, resid = rng.normal(0, 0.01), rng.normal(0, 0.004, 6)
+        d = {f"bp7_{j}": common + resid[j] for j in range(6)}
+        d.update({f"ht7_{j}": rng.normal(0, 0.002) for j in range(6)})
+        d.update({f"sl7_{j}": rng.normal(0, 0.03) for j in range(6)})
+        samples.append(dict(d, pwl_error=0.01 * (s % 7), seed=s))
+    st = pb.mc_stats(samples)
+    assert st["mc_bp_sigma"] == pytest.approx(0.004, rel=0.08)
+    assert st["mc_offset_sigma"] == pytest.approx(0.02, rel=0.1)  # x1 units: twice the fraction of spacing
+    assert st["mc_height_sigma"] == pytest.approx(0.002, rel=0.08)
+    assert st["mc_slope_sigma"] == pytest.approx(0.03, rel=0.08)
+    assert st["mc_pwl_error_max"] == pytest.approx(0.06) and st["mc_samples"] == 400
+    with pytest.raises(BelayError, match="1 Monte Carlo samples"):
+        pb.mc_stats(samples[:1])

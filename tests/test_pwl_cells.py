@@ -1,0 +1,120 @@
+"""The PWL series' netlists: pins, only kit devices, the ratios that set s and the thresholds,
+the planted faults as generator options, the decoder against seed 000's Table 7 (copied into
+tests/fixtures/table7_000.txt by `make fixtures`), and bad input named with nothing written."""
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from belay.cells import decoder, pwl
+from belay.errors import BelayError
+from belay.spice import subckt_pins
+
+FIXTURE = Path(__file__).parent / "fixtures" / "table7_000.txt"
+
+
+def _subckt(text, name):
+    m = re.search(rf"^\.SUBCKT {name}\s*$(.*?)^\.ENDS", text, re.M | re.S | re.I)
+    assert m, f"no subckt {name}"
+    return re.sub(r"\n\+", " ", m.group(1))
+
+
+def _instances(body):
+    """(name, nets, model, params) of each X line of a subckt body."""
+    out = []
+    for line in body.splitlines():
+        w = line.split()
+        if w and w[0].lower().startswith("x"):
+            k = next(i for i, x in enumerate(w) if "=" in x) if any("=" in x for x in w) else len(w)
+            out.append((w[0], w[1:k - 1], w[k - 1], dict(x.split("=", 1) for x in w[k:])))
+    return out
+
+
+@pytest.fixture(scope="module")
+def text():
+    return pwl.netlist_text()
+
+
+def test_pins_and_only_kit_devices(text, tmp_path):
+    p = pwl.write_netlist(tmp_path / "pwl.spice")
+    assert [x.upper() for x in subckt_pins(p, pwl.CELL)] == list(pwl.PINS)
+    for line in text.splitlines():  # no ideal element: every leaf is a kit device or a subckt
+        assert not re.match(r"^[RCLEGFHBVI]\w*\s", line, re.I), line
+    models = {m for n in ["belay_pwl", "belay_pwl_decoder"] + [f"belay_pwl_cell{k}" for k in range(6)]
+              for _, _, m, _ in _instances(_subckt(text, n))}
+    assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "belay_ota_u8", "belay_pwl_decoder"} \
+        | {f"belay_pwl_cell{k}" for k in range(6)}, models
+
+
+def test_the_ratios_that_set_the_slope_and_the_thresholds(text):
+    sz = pwl.PwlSizing()
+    isat_m = sz.isat_units
+    for k in range(6):
+        inst = {n.lower(): p for n, _, _, p in _instances(_subckt(text, f"belay_pwl_cell{k}"))}
+        m = lambda n: int(inst[n]["m"].strip("'"))
+        assert (m("xm1"), m("xm2")) == (4, 12), k  # M2 = 3 x M1: seed 000's multiplicities
+        assert m("xmthr") == ((2 * k + 1) * 11 + 1) * isat_m, k  # (2k + 1) u + Isat, u = 11 Isat
+        assert (m("xmsat"), m("xmoff")) == (2 * isat_m, isat_m), k
+        assert m("xmcopy") == 11, k
+    top = {n.lower(): p for n, _, _, p in _instances(_subckt(text, "belay_pwl"))}
+    assert int(top["xmr"]["m"].strip("'")) == 3  # copy / I_R = 11/3, x 3 in M2: s = 11
+    assert [int(top[f"xmsh{b}"]["m"].strip("'")) for b in "abc"] == [4 * isat_m, 2 * isat_m, isat_m]
+    assert int(top["xmb"]["m"].strip("'")) == 7  # Isat = IBIAS x 2/7
+    assert sz.isat == pytest.approx(2e-6 * 2 / 7) and sz.u == pytest.approx(11 * sz.isat)
+
+
+def test_fault_m2_mult_draws_m2_at_4_in_every_cell():
+    t = pwl.netlist_text(fault="m2_mult")
+    for k in range(6):
+        inst = {n.lower(): p for n, _, _, p in _instances(_subckt(t, f"belay_pwl_cell{k}"))}
+        assert int(inst["xm2"]["m"].strip("'")) == pwl.M2_FAULT_M == 4
+
+
+def test_fault_en_short_ties_en3_to_vdd_inside_the_block(text):
+    t = pwl.netlist_text(fault="en_short")
+    body = _subckt(t, "belay_pwl")
+    assert re.search(r"^rshort en3 VDD 1\.0$", body, re.M)
+    assert "rshort" not in text
+
+
+def test_decoder_is_table7_of_seed_000():
+    rows = [l.split() for l in FIXTURE.read_text().splitlines() if re.match(r"^[01] [01] [01] ", l)]
+    assert len(rows) == 8
+    for r in rows:
+        a, b, c = map(int, r[:3])
+        o = dict(zip(("O6", "O5", "O4", "O3", "O2", "O1", "O0"), map(int, r[3:10])))
+        t7 = decoder.table7(4 * a + 2 * b + c)
+        assert {k: t7[k] for k in o} == o, r
+        assert r[10] == ("NA" if sum(o.values()) in (0, 7) else str(4 * a + 2 * b + c + 1))
+
+
+def test_decoder_netlist_has_its_gates(text):
+    body = _subckt(text, "belay_pwl_decoder")
+    inst = _instances(body)
+    # 3 inverters, NOR3 for O6, six not-O gates (NOR3, NOR2, AOI21, INV, OAI21, NAND2), six NOR2, six INV
+    per_gate = 2 * (3 * 1) + 2 * 3 + 2 * (3 + 2 + 3 + 1 + 3 + 2) + 6 * 2 * 2 + 6 * 2
+    assert len(inst) == per_gate
+    assert all(p["l"].strip("'") == "0.15" for _, _, _, p in inst)
+
+
+@pytest.mark.parametrize("change, named", [
+    (dict(i_bias=-1e-6), "i_bias=-1e-06"),
+    (dict(i_bias=0.0), "i_bias=0.0"),
+    (dict(m2_m=12.0), "m2_m=12.0"),
+    (dict(copy_m=10), "copy_m/mr_m"),
+    (dict(ns=pwl.Dev(0.3, 2.0)), "W=0.3"),
+    (dict(n56=pwl.Dev(4.0, 0.1)), "L=0.1"),
+    (dict(pr=pwl.Dev(32.0, 25.0)), "L=25.0"),
+])
+def test_bad_sizing_is_named_and_nothing_is_written(change, named, tmp_path):
+    sz = replace(pwl.PwlSizing(), **change)
+    with pytest.raises(BelayError, match=re.escape(named)):
+        pwl.write_netlist(tmp_path / "pwl.spice", sz)
+    assert not list(tmp_path.iterdir())
+
+
+def test_unknown_fault_is_named(tmp_path):
+    with pytest.raises(BelayError, match="'nope'"):
+        pwl.write_netlist(tmp_path / "pwl.spice", fault="nope")
+    assert not list(tmp_path.iterdir())

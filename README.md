@@ -5,8 +5,10 @@ programmable 2-to-7-scroll chaotic oscillator built from them (brief: `../shared
 copied into `tests/fixtures/` by `make fixtures`). This release holds the central cell, the lossy gm-C
 integrator, taken from Hdl21 netlist through layout, both DRC decks, LVS, extraction and extracted
 re-simulation, with its spec check and datasheet, in a flow that takes every declared block the same way;
-and Milestone 1: the oscillator's model, the chosen coefficient set, the hand sizing and the one
-revision of the spec table.
+Milestone 1: the oscillator's model, the chosen coefficient set, the hand sizing and the one
+revision of the spec table; and the PWL series `belay_pwl` at transistor level (input OTA, class-B
+replication, six saturated current-mode cells, tuning mirrors, the 3-to-8 decoder), schematic only,
+with its corner and Monte Carlo benches, planted faults and datasheet (`docs/pwl.md`).
 
 ## The two commands
 
@@ -90,7 +92,11 @@ The corner lists and seed counts are in `spec/spec.yaml` (`conditions`, `modes`)
 typical TT 27 C 1.8 V; CI: TT, SS 100 C 1.62 V, FF -20 C 1.8 V and the kit's R/C corners HH 100 C
 1.62 V and LL -20 C 1.8 V; full: TT, SS, FF, SF (the brief's) and LL, HH (res_xhigh_po and MiM
 move) at -20 and 100 C and 1.62 and 1.8 V, plus typical (25 corners); Monte Carlo at tt_mm 27 C
-1.62 V, 40 seeds in CI and 500 in `make mc`/`make all`, every figure of a seed from one circuit.
+1.62 V, 40 seeds in CI and 500 in `make mc`/`make all` (the brief's counts, for the oscillator), every
+figure of a seed from one circuit; a block measured alone may have its own counts
+(`conditions.mc.blocks`: the PWL series runs 20 in CI and 200 by `make mc`, as its issue asks).
+A row scoped to several views (pre and post) holds only when every view gave values: the PWL's
+schematic-only B2 is therefore listed, not passed.
 
 ## How the gates are held
 - `tests/test_spec_brief.py` reads the brief's binding limits, corners and Monte Carlo counts from
@@ -101,7 +107,13 @@ move) at -20 and 100 C and 1.62 and 1.8 V, plus typical (25 corners); Monte Carl
   and for each kind of value it judges (corner, Monte Carlo sample, count).
 - The spec check also holds each block's results against its mode: every corner run in every view,
   the full seed count at the mismatch corner, distinct seeds, no two samples identical (row COV).
-- Each figure of the integrator has a second, independent route, held by the LX rows in every run.
+- Each figure of the integrator has a second, independent route, held by the LX rows in every run;
+  the PWL's by the PX rows (a slow transient triangle against the DC sweep, the enables seen
+  through the transfer's step count, the supply current against the hand sum of its branches), and
+  `tests/test_pwl_bench.py` feeds the PWL figures transfers built by hand with planted errors (a
+  factor of 2, a swapped sign, a min for a max each show).
+- `tests/test_pwl_faults.py`: the brief's PWL faults as generator options (M2 at multiplicity 4
+  instead of 12; EN3 shorted to VDD) must fail PW1 and B2's limit, and the decoder row PW5.
 - `tests/test_lvs_rules.py` gives each strict-LVS rule a fault only it catches; `tests/test_drc_rules.py`
   plants faults only Magic's full deck, KLayout's FEOL part, its BEOL part and its offgrid check catch.
 - `tests/test_datasheet.py` rewrites the committed datasheet from `tests/cases/<block>_results.json`
@@ -115,17 +127,20 @@ move) at -20 and 100 C and 1.62 and 1.8 V, plus typical (25 corners); Monte Carl
   rules; `common.write_gds` writes a primitive's cell whole or not at all.
 - `belay/cells/`: `ota.py` (the source-degenerated OTA unit, Hdl21), `lossy_integrator.py`
   (schematic, with ad/as/pd/ps as the layout draws them), `lossy_integrator_layout.py` (layout,
-  with the planted faults fb_units, met1_spacing, out_short, out_open).
+  with the planted faults fb_units, met1_spacing, out_short, out_open), `pwl.py` (the PWL series,
+  faults m2_mult and en_short) and `decoder.py` (static CMOS, seed 000's Table 7).
 - `belay/signoff/`: Magic drc(full) and extraction (with Magic's junction double count on
   drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid), Netgen LVS with a
   strict pass rule (`judge`: unique match, no property errors, equal device/net counts and pins).
-- `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator bench.
+- `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator
+  bench, the PWL bench (`python -m belay.sim.pwl_bench --code N --out DIR`: one code's transfer as CSV).
 - `belay/blocks.py`, `belay/flow.py`: the blocks and the one flow; `belay/datasheet.py`; `belay/spec/check.py`.
 - `spec/spec.yaml`: the one specification table and its run conditions;
   `spec/unmet.yaml`: the one list of figures not yet met, with reasons, printed by CI.
 - `docs/`: generated datasheets (markdown + layout PNG) and `toolchain-facts.md`.
 - `tests/`: pytest. Inputs the project writes itself in `tests/cases/` (cell limits, the stored
-  results of `make all`, real Netgen reports), files taken from elsewhere in `tests/fixtures/` (the brief).
+  results of `make all`, real Netgen reports), files taken from elsewhere in `tests/fixtures/` (the brief,
+  seed 000's published exponents and its Table 7).
 
 ## The lossy integrator
 C dx/dt = gm_in (VINP - VINN) - gm_fb x, x = OUT - VREF. OTA unit: nMOS pair W=8 L=1 with a
@@ -153,3 +168,52 @@ figure 70 uA (0.941..0.97); gm_in and gm_fb against 1 kHz AC (1.000); ratio x cl
 (0.99..1.013); offset free against held (< 8 uV apart); linear ranges against AC at bias points
 (< 4 mV apart); post-minus-pre C on OUT against Magic's 0.201 pF wiring cap (1.207).
 Sign-off: 0 Magic and 0 KLayout DRC errors, strict LVS match (22/22 devices, 13/13 nets), 14,831 um2.
+
+## The PWL series (issue 7): `belay_pwl`, schematic
+IOUT = d1 f(x1) as a current sourced out of IOUT (held near VREF); A B C select n = 4A + 2B + C + 1
+scrolls after seed 000's Table 7, and 000 and 111 switch it off (IOUT = 0). Pins: VDD VSS IBIAS X1
+VREF IOUT A B C. My own topology, each choice with its reason in `belay/cells/pwl.py`:
+- input OTA of 8 half-scale units (G_a = a gm_u, the a coefficient itself) into a pMOS diode MR at
+  the OTA load's density (R sits at the OTA's internal diode level: small systematic offset);
+- the per-code programming is one shift of (n - 1) Isat at R (three sinks switched by A, B, C), so
+  the six cells keep fixed thresholds (2k + 1) s Isat + Isat; class-B replication (a copy of
+  11/3 I_R per cell: no quiescent current to cancel);
+- cell k after seed 000 Figure 5: M1:M2 = 4:12 (the brief's "M2 at 12"), the threshold compared after
+  M2, two rectifying nMOS diodes for the two clips, M6 into IOUT against Ioffout = Isat;
+- every current source and precision mirror a low-voltage cascode (without them the L = 2 um sinks
+  at different drain voltages put 12 % of a step on the plateaus); enable switches of L = 1 um
+  (minimum-length ones leaked 230 nA into IOUT at ff 100 C);
+- Isat = IBIAS x 2/7 = 0.5714 uA, so x1_scale = Isat / G_a = 33.3 mV by hand (`docs/sizing.md`,
+  section "The PWL series as built", derives every ratio from `spec/design.yaml`).
+
+Results (`docs/pwl.md`: 25 corners, 200 Monte Carlo seeds at tt_mm 27 C 1.62 V; `make all` or
+`python -m belay.flow full --block pwl`, 14 min on 8 cores):
+
+| row | limit | worst, where | margin |
+|---|---|---|---|
+| B2 breakpoints and plateaus (schematic; listed until the layout exists) | <= 10 % | 5.1 %, hh -20 C 1.62 V, 7 scrolls | +49 % |
+| PW1 breakpoint error, any code | <= 7.5 % | 5.1 % (per code 2..7 at TT: 2.9 2.7 2.4 2.2 1.9 2.5 %) | +32 % |
+| PW2 plateau error, any code | <= 2 % | 0.21 %, ff 100 C 1.8 V | +90 % |
+| PW3 IOUT compliance | >= 0.2 V | >= 0.4 V (the sweep's edge) at every corner | +100 % |
+| PW4 supply current, largest over the 7-scroll sweep | <= 0.5 mA | 470 uA, ll -20 C 1.8 V (342 uA at x1 = 0, hand 338.6 uA) | +6 % |
+| PW5 decoder, 8 codes x 6 enables, levels within 10 % of the rails | 0 errors | 0 at every corner and seed | - |
+| PW6 IOUT with 000 or 111 | <= 5.7 nA | 0.28 nA, sf 100 C 1.62 V | +95 % |
+| PW7 x1 scale | 26.4..39.6 mV | 28.0 (ll -20 C) .. 38.2 mV (hh 100 C) | +3.5 % |
+| PX1, PX2 DC against a 0.5 mV/us transient (rising edge) | <= 2 % | 0.73 %, 0.13 % | +63 %, +93 % |
+| PM1 Monte Carlo breakpoint sigma per cell | <= 0.375 % | 3.1 % (unmet) | 8x over |
+| PM2 cell height sigma | <= 0.15 % | 3.0 % (unmet) | 20x over |
+| PM3 cell slope sigma | <= 0.25 % | 4.0 % (unmet) | 16x over |
+
+The breakpoints carry a systematic offset that falls as the code rises (2.9 % of a spacing for 2
+scrolls, 1.9-2.5 % for 7 at TT); its source (about 1 % between the shift current and the thresholds
+as the copies see them, or the OTA's own offset) is not traced yet. Every plateau is within 0.4 %. Under
+mismatch the picture changes: per-cell errors are 8-20x what the Milestone-1 study budgeted and the
+common offset of the breakpoints is 0.2 x1 units (6.7 mV) one sigma, so the study's P(all 7
+scrolls within 200 us) falls from 0.9975 to 0.12 with the measured per-cell errors (offsets trimmed
+to the budget) and 0.025 untrimmed. Resizing M1:M2 and M5:M6 fourfold bought a third of the breakpoint
+error; the budget itself needs a per-cell trim (or a several-fold larger Isat), which is for the
+oscillator's issues to decide. Also measured and left for them: the PWL is slow. The replication
+node R carries about 18 pF of gate (69 copy units of 32 um2) at Isat..8 uA and takes microseconds
+to recover once x1 passes n - 1 units and R cuts off; a 0.5 mV/us ramp already shows a falling-edge
+lag of up to 5.8 % of a step (tt -20 C 1.62 V). Its pole at I_R = Isat is about 1 us by hand
+(18 pF x n kT/q / Isat): at tau = 50 ns this block needs to be a few hundred times faster.

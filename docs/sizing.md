@@ -40,6 +40,11 @@ Isat = Ioffout = d1 gm_u x1_scale = 0.566 uA; Ioffin_j = s Isat c_j; G_in = 188.
 | 6 | 5 | 0.566 uA | 0.566 uA | -24.91, -12.46, +0.00, +12.46, +24.91 uA |
 | 7 | 6 | 0.566 uA | 0.566 uA | -31.14, -18.68, -6.23, +6.23, +18.68, +31.14 uA |
 
+### The PWL series as built (belay.cells.pwl)
+
+Input OTA of 8 half-scale units: G_a = a gm_u = 17.16 uA/V, the a coefficient itself. Slope s = 11 = replication 11/3 x M2/M1 = 12/4. Isat = IBIAS x 2/7 = 0.5714 uA (+0.9 % from d1 gm_u x1_scale), so the block's x1 scale is Isat / G_a = 33.30 mV. A code shift of (n - 1) Isat at the replication node and fixed thresholds (2k + 1) s Isat + Isat in cell k place the breakpoints; d1 = Isat / (gm_u x1_scale) = G_a / gm_u = a holds by construction.
+
+
 ## Matching (Pelgrom, the kit's measured threshold mismatch)
 
 Kit (tt_mm, pairs, `python -m belay.sim.mismatch`): A_vt = 5.48 mV um (nfet), 7.04 mV um (pfet); no current-factor term. A mirror at gm/Id = 5/V copies with error eps = gm/Id A_vt / sqrt(W L).

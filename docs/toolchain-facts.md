@@ -65,3 +65,24 @@ Adds to `../shared/notes/toolchain.md`; each was measured here.
   checked") and writes no circuit comparison to the JSON; `belay.signoff.lvs` handles that case.
 - Latch-up (LU.2/LU.3) in Magic's drc(full): two rows of 16 um fingers under one guard ring leave
   diffusion more than 15 um from a tap; each mirror row pair gets its own ring.
+
+# Facts confirmed while building the PWL series (issue 7)
+
+- SPICE net names are case-insensitive: an Hdl21 port `NB` and a signal `nb` in one module are one
+  net in ngspice (it silently shorted a cell's node B to its bias line). Name signals so that no
+  two differ only in case (belay_pwl uses node_a, node_b, node_c).
+- Nodes inside subcircuit instances read as `v(x1.en3)` and, one level down, `v(x1.xxcell0.node_b)`:
+  Hdl21 prefixes every instance name with `x` (instance `xcell0` is written `xxcell0`).
+- `alter @vx[pwl] = [ 0 lo t1 hi t2 lo ]` inside `.control` replaces a source's PWL between transient
+  runs; `alter vx dc = v` sets the value `dc` sweeps and `op` use (the deck loops codes so).
+- `dc vx a b step` continues each point from the last: sweeping down as well as up found no hysteresis
+  in the PWL (identical to 4 digits), while a slow transient did lag on the falling edge (see the
+  PWL datasheet's Dynamics section): a DC sweep does not show slow nodes.
+- sky130 nfet_01v8 at L = 2 um in weak inversion: the drain current rose 3.6 % for 0.25 V more
+  drain voltage (0.57 uA, W = 9). Ratios of sub-uA mirrors whose drains sit at different voltages need
+  low-voltage cascodes; with them the plateau step of the PWL came to within 0.4 % of its ratio.
+- Minimum-length (0.15 um) switches leak 30-40 nA each at ff 100 C with Vgs = 0: six disabled PWL
+  cells put 230 nA on IOUT (17 % of a plateau step). With L = 1 um switches the six put 0.23 nA there.
+- A low-voltage cascode whose gate bias is made from a current that itself passes a cascode on the
+  same gate line can sit at zero (every cascode off): feed the cascode-gate diodes from uncascoded
+  devices on the forced input (IBIAS), as belay_pwl does.
