@@ -68,7 +68,7 @@ def _pwl() -> Block:
         return pb.measure(netlist, pwl.CELL, corner, run_dir, sz, seeds)
 
     return Block(
-        name="pwl", cell=pwl.CELL,
+        name="belay_pwl", cell=pwl.CELL,
         description=pb.describe(sz),
         schematic=lambda p: pwl.write_netlist(p, sz),
         bench=bench,
@@ -76,12 +76,12 @@ def _pwl() -> Block:
         figures=pb.FIGURES,
         extra=lambda res: pb.datasheet_extra(res, sz),
         plots=pb.plots,
-        pictures=(("IOUT(x1) per code", "pwl_transfer.png"), ("Monte Carlo errors, 7 scrolls", "pwl_mc.png")),
+        pictures=(("IOUT(x1) per code", "belay_pwl_transfer.png"), ("Monte Carlo errors, 7 scrolls", "belay_pwl_mc.png")),
         views_note="pre = schematic (no layout yet: the oscillator's layout will give the post view)",
     )
 
 
-BLOCKS = {"lossy_integrator": _lossy_integrator, "pwl": _pwl}
+BLOCKS = {"lossy_integrator": _lossy_integrator, "belay_pwl": _pwl}
 
 
 def blocks(names=None) -> list[Block]:

@@ -28,7 +28,7 @@ conditions:
     vdd: [1.62, 1.8]
   # the brief's counts are the oscillator's (row B1b); a block measured alone may run its own
   mc: {corner: [tt_mm, 27, 1.62], ci: 40, full: 500,
-       blocks: {pwl: {ci: 20, full: 200}}}   # the PWL series alone (issue 7): 20 in CI, 200 by make mc
+       blocks: {belay_pwl: {ci: 20, full: 200}}}   # the PWL series alone (issue 7): 20 in CI, 200 by make mc
 modes:
   short: {corners: ci, mc: ci}
   corners: {corners: full, mc: ci}
@@ -56,7 +56,7 @@ rows:
      scope: {count: true, views: [post]},
      text: "Monte Carlo samples at 1.62 V showing seven scrolls in the 200 us transient",
      brief: "38 of 40 Monte Carlo samples (in the 100 us transient of row 1)"}
-  - {id: B2, kind: binding, block: pwl, figure: pwl_error, max: 0.10, unit: "",
+  - {id: B2, kind: binding, block: belay_pwl, figure: pwl_error, max: 0.10, unit: "",
      scope: {corners: all, views: [pre, post]},
      text: "PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step",
      brief: "within 10% of ideal at the corners"}
@@ -158,59 +158,59 @@ rows:
   # --- PWL series belay_pwl (issue 7): the schematic; the oscillator's layout adds the post view ----
   # Errors: breakpoints as a fraction of the spacing (2 x1 units, x1 in the block's own scale),
   # plateaus as a fraction of the step (2 Isat, Isat = 0.5714 uA); worst over codes 2..7.
-  - {id: PW1, kind: binding, block: pwl, figure: bp_error, max: 0.075, unit: "",
+  - {id: PW1, kind: binding, block: belay_pwl, figure: bp_error, max: 0.075, unit: "",
      scope: {corners: all, views: [pre]},
      text: "worst breakpoint error of any code on the schematic: B2's 10 % less 2.5 % kept for the layout's DC effects (IR drops on rails, IOUT and R)",
      brief: "B2: within 10% of ideal at the corners"}
-  - {id: PW2, kind: binding, block: pwl, figure: pl_error, max: 0.02, unit: "",
+  - {id: PW2, kind: binding, block: belay_pwl, figure: pl_error, max: 0.02, unit: "",
      scope: {corners: all, views: [pre]},
      text: "worst plateau error of any code: the design target, a fifth of B2 (plateaus are ratios of one mirror)",
      brief: "B2: within 10% of ideal at the corners"}
-  - {id: PW3, kind: binding, block: pwl, figure: iout_range, min: 0.2, unit: V,
+  - {id: PW3, kind: binding, block: belay_pwl, figure: iout_range, min: 0.2, unit: V,
      scope: {corners: all, views: [pre]},
      text: "IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this (0.4 V is the sweep's edge: at least that)",
      brief: "the x3 node swings within the integrators' +/-0.2 V linear range (rows LI4)"}
-  - {id: PW4, kind: binding, block: pwl, figure: isup_max, max: 0.5e-3, unit: A,
+  - {id: PW4, kind: binding, block: belay_pwl, figure: isup_max, max: 0.5e-3, unit: A,
      scope: {corners: all, views: [pre]},
      text: "largest supply current over the 7-scroll sweep, IBIAS included",
      brief: "B4: 1 mA in all; the sizing gives the PWL half of it (docs/sizing.md)"}
-  - {id: PW5, kind: binding, block: pwl, figure: dec_errors, max: 0, unit: errors,
+  - {id: PW5, kind: binding, block: belay_pwl, figure: dec_errors, max: 0, unit: errors,
      scope: {corners: all, views: [pre], mc: true},
      text: "decoder enables EN0..EN5 of all 8 code words against Table 7 (111 off), each within 10 % of its rail",
      brief: "the 3-to-8 decoder selects 2..7 scrolls (seed 000 Table 7)"}
-  - {id: PW6, kind: binding, block: pwl, figure: iout_off, max: 5.7e-9, unit: A,
+  - {id: PW6, kind: binding, block: belay_pwl, figure: iout_off, max: 5.7e-9, unit: A,
      scope: {corners: all, views: [pre]},
      text: "largest |IOUT| with code 000 or 111 (the series off): 1 % of Isat",
      brief: "codes 000 and 111 switch the PWL series off"}
-  - {id: PW7, kind: binding, block: pwl, figure: x1_scale, min: 0.0264, max: 0.0396, unit: V,
+  - {id: PW7, kind: binding, block: belay_pwl, figure: x1_scale, min: 0.0264, max: 0.0396, unit: V,
      scope: {corners: all, views: [pre]},
      text: "x1 scale the block realises (V per unit): the design's 33 mV within 20 %; 7.28 units of swing stay in the OTA's 0.29 V range",
      brief: "x1 scale of spec/design.yaml (milestone 1)"}
-  - {id: PX1, kind: binding, block: pwl, figure: xc_bp_tran, max: 0.02, unit: "",
+  - {id: PX1, kind: binding, block: belay_pwl, figure: xc_bp_tran, max: 0.02, unit: "",
      scope: {corners: all, views: [pre]},
      text: "breakpoint figures of the DC sweep against the rising edge of a 0.5 mV/us transient triangle (largest difference)",
      brief: "each figure against an independent route"}
-  - {id: PX2, kind: binding, block: pwl, figure: xc_pl_tran, max: 0.02, unit: "",
+  - {id: PX2, kind: binding, block: belay_pwl, figure: xc_pl_tran, max: 0.02, unit: "",
      scope: {corners: all, views: [pre]},
      text: "plateau figures of the DC sweep against the rising edge of the transient triangle (largest difference)",
      brief: "each figure against an independent route"}
-  - {id: PX3, kind: binding, block: pwl, figure: xc_cells, max: 0, unit: errors,
+  - {id: PX3, kind: binding, block: belay_pwl, figure: xc_cells, max: 0, unit: errors,
      scope: {corners: all, views: [pre]},
      text: "codes whose IOUT(x1) rises by other than n - 1 steps (0 for 000 and 111): the enables seen through the transfer",
      brief: "each figure against an independent route"}
-  - {id: PX4, kind: binding, block: pwl, figure: xc_isup, min: 0.95, max: 1.05, unit: "",
+  - {id: PX4, kind: binding, block: belay_pwl, figure: xc_isup, min: 0.95, max: 1.05, unit: "",
      scope: {corners: all, views: [pre]},
      text: "supply current at x1 = 0, 7 scrolls / the hand sum of its branches (belay.sim.pwl_bench.isup_hand)",
      brief: "each figure against an independent route"}
-  - {id: PM1, kind: binding, block: pwl, figure: mc_bp_sigma, max: 0.00375, unit: "",
+  - {id: PM1, kind: binding, block: belay_pwl, figure: mc_bp_sigma, max: 0.00375, unit: "",
      scope: {count: true, views: [pre]},
      text: "Monte Carlo: one-sigma breakpoint error per cell (7 scrolls, common offset removed) / spacing",
      brief: "the error budget of the Milestone-1 study (spec/design.yaml errors.breakpoint)"}
-  - {id: PM2, kind: binding, block: pwl, figure: mc_height_sigma, max: 0.0015, unit: "",
+  - {id: PM2, kind: binding, block: belay_pwl, figure: mc_height_sigma, max: 0.0015, unit: "",
      scope: {count: true, views: [pre]},
      text: "Monte Carlo: one-sigma relative error of each cell's height (7 scrolls)",
      brief: "the error budget of the Milestone-1 study (spec/design.yaml errors.height)"}
-  - {id: PM3, kind: binding, block: pwl, figure: mc_slope_sigma, max: 0.0025, unit: "",
+  - {id: PM3, kind: binding, block: belay_pwl, figure: mc_slope_sigma, max: 0.0025, unit: "",
      scope: {count: true, views: [pre]},
      text: "Monte Carlo: one-sigma relative error of each cell's slope (7 scrolls)",
      brief: "the error budget of the Milestone-1 study (spec/design.yaml errors.slope)"}

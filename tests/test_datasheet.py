@@ -13,7 +13,7 @@ from belay import datasheet
 from belay.spec import check as spec
 
 ROOT = Path(__file__).resolve().parents[1]
-BLOCKS = ["lossy_integrator", "pwl"]
+BLOCKS = ["lossy_integrator", "belay_pwl"]
 
 
 def _stored(block):
@@ -78,7 +78,7 @@ def test_datasheet_of_stored_results_by_command(tmp_path):
 def test_pwl_datasheet_columns_agree():
     """The PWL datasheet's columns against each other and hand numbers: the B2 column is the worst of
     the per-code columns, the supply current near the hand sum, the x1 scale near Isat / G_a."""
-    rows = _corner_rows((ROOT / "docs" / "pwl.md").read_text())
+    rows = _corner_rows((ROOT / "docs" / "belay_pwl.md").read_text())
     assert len(rows) == 25  # the full corner list, schematic only
     for r in rows:
         where = r["corner"]
@@ -91,11 +91,11 @@ def test_pwl_datasheet_columns_agree():
 
 
 def test_pwl_datasheet_shows_the_study_and_the_decoder():
-    md = (ROOT / "docs" / "pwl.md").read_text()
+    md = (ROOT / "docs" / "belay_pwl.md").read_text()
     assert re.search(r"Monte Carlo \(200 fixed seeds", md)
     assert "## Monte Carlo against the Milestone-1 study (pre, 200 seeds, 7 scrolls)" in md
     assert re.search(r"P\(all 7 scrolls within 200 us\)", md)
     for w in range(8):
         assert f"| {w:03b} |" in md
-    assert "![IOUT(x1) per code](pwl_transfer.png)" in md and (ROOT / "docs" / "pwl_transfer.png").is_file()
-    assert (ROOT / "docs" / "pwl_mc.png").is_file()
+    assert "![IOUT(x1) per code](belay_pwl_transfer.png)" in md and (ROOT / "docs" / "belay_pwl_transfer.png").is_file()
+    assert (ROOT / "docs" / "belay_pwl_mc.png").is_file()

@@ -17,9 +17,9 @@ def _judge(fault, tmp_path):
     sz = pwl.PwlSizing()
     nl = pwl.write_netlist(tmp_path / "pwl.spice", sz, fault=fault)
     fig = pb.measure(nl, pwl.CELL, corners.TYPICAL, tmp_path / "sim", sz, extras=False)
-    res = {"block": "pwl", "typical": corners.TYPICAL.name, "corners": {"pre": {corners.TYPICAL.name: fig}},
+    res = {"block": "belay_pwl", "typical": corners.TYPICAL.name, "corners": {"pre": {corners.TYPICAL.name: fig}},
            "mc": {}, "counts": {}}
-    return fig, {r.row["id"]: r for r in spec.check({"pwl": res}, only=["pwl"])}
+    return fig, {r.row["id"]: r for r in spec.check({"belay_pwl": res}, only=["belay_pwl"])}
 
 
 def test_m2_at_multiplicity_4_fails_the_breakpoint_rows(tools, tmp_path):

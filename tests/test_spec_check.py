@@ -19,8 +19,8 @@ LISTED = [u["id"] for u in spec.unmet_rows()]
 
 
 def test_good_results_pass_with_the_committed_lists():
-    pwl = as_listed(good_results("pwl", views=("pre",)), "pwl")  # the PWL has no layout yet
-    rr = spec.check({"lossy_integrator": good_results(), "pwl": pwl})
+    pwl = as_listed(good_results("belay_pwl", views=("pre",)), "belay_pwl")  # the PWL has no layout yet
+    rr = spec.check({"lossy_integrator": good_results(), "belay_pwl": pwl})
     assert spec.passed(rr), spec.report(rr)
     assert status(rr, "B2") == "unmet" and status(rr, "PW1") == "pass"
     assert status(rr, "LI1") == "pass" and status(rr, "B4") == "unmet" and status(rr, "S1") == "not measured"
@@ -179,7 +179,7 @@ def test_flow_check_exit_code(tmp_path, ratio, code):
     res = good_results()
     res["mc"]["pre"][11]["ratio"] = ratio
     _write(tmp_path, res)
-    _write(tmp_path, as_listed(good_results("pwl", views=("pre",)), "pwl"), "pwl")  # every declared block
+    _write(tmp_path, as_listed(good_results("belay_pwl", views=("pre",)), "belay_pwl"), "belay_pwl")  # every declared block
     p = subprocess.run([sys.executable, "-m", "belay.flow", "check", "--out", str(tmp_path)],
                        capture_output=True, text=True, env=_env())
     assert p.returncode == code, (f"python -m belay.flow check exited {p.returncode} on results whose verdict is "

@@ -378,7 +378,7 @@ def derive(res: dict) -> dict:
         st.update(p7_design=float(d["study"]["p7_design_errors"]), p7_draws=draws,
                   p7_measured=p7(sig, draws, d), p7_untrimmed=p7(dict(sig, offset_f=st["mc_offset_sigma"]), draws, d))
         out[view] = st
-        print(f"  pwl {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma against the study's budget: "
+        print(f"  {res['block']} {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma against the study's budget: "
               f"breakpoint {st['mc_bp_sigma']:.4f} ({e_['breakpoint']}), height {st['mc_height_sigma']:.4f} "
               f"({e_['height']}), slope {st['mc_slope_sigma']:.4f} ({e_['slope']}), common offset "
               f"{st['mc_offset_sigma']:.3f} units; the study's P(7 scrolls) with them: {st['p7_measured']:.3f} "
@@ -395,6 +395,12 @@ def plots(res: dict, out_dir) -> list:
 
     from ..fileio import atomic_path
 
+    def save(fig, path):
+        with atomic_path(path) as tmp:
+            fig.savefig(tmp, dpi=110, bbox_inches="tight", format="png")
+        plt.close(fig)
+        return path
+
     out_dir = Path(out_dir)
     paths = []
     curves = res["corners"]["pre"][res["typical"]]["curves"]
@@ -406,11 +412,7 @@ def plots(res: dict, out_dir) -> list:
     ax.set_title(f"belay_pwl: IOUT(x1) per code, schematic, {res['typical']}")
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8)
-    p = out_dir / "pwl_transfer.png"
-    with atomic_path(p) as tmp:
-        fig.savefig(tmp, dpi=110, bbox_inches="tight", format="png")
-    plt.close(fig)
-    paths.append(p)
+    paths.append(save(fig, out_dir / "belay_pwl_transfer.png"))
     samples = res.get("mc", {}).get("pre", [])
     if samples:
         m = MC_CODE - 1
@@ -425,11 +427,7 @@ def plots(res: dict, out_dir) -> list:
             a.set_ylabel("count")
             a.grid(True, alpha=0.3)
         fig.suptitle(f"7 scrolls, {len(samples)} Monte Carlo seeds, {res['mc_corner']}")
-        p = out_dir / "pwl_mc.png"
-        with atomic_path(p) as tmp:
-            fig.savefig(tmp, dpi=110, bbox_inches="tight", format="png")
-        plt.close(fig)
-        paths.append(p)
+        paths.append(save(fig, out_dir / "belay_pwl_mc.png"))
     return paths
 
 

@@ -8,15 +8,15 @@ re-simulation, with its spec check and datasheet, in a flow that takes every dec
 Milestone 1: the oscillator's model, the chosen coefficient set, the hand sizing and the one
 revision of the spec table; and the PWL series `belay_pwl` at transistor level (input OTA, class-B
 replication, six saturated current-mode cells, tuning mirrors, the 3-to-8 decoder), schematic only,
-with its corner and Monte Carlo benches, planted faults and datasheet (`docs/pwl.md`).
+with its corner and Monte Carlo benches, planted faults and datasheet (`docs/belay_pwl.md`).
 
 ## The two commands
 
 ```
 make all     # the model (make model: docs/model.md, docs/sizing.md), then every block, full corners + 500 MC
-             # seeds: writes docs/<block>.md and tests/cases/<block>_results.json
-make test    # CI: the model's short gate, the short flow (CI corners, 40 MC seeds, DRC x2, LVS, extracted
-             # re-sim, spec check) + pytest
+             # seeds (200 for the PWL series): writes docs/<block>.md and tests/cases/<block>_results.json
+make test    # CI: the model's short gate, the short flow (CI corners, 40 MC seeds (20 for the PWL), DRC x2,
+             # LVS, extracted re-sim, spec check) + pytest
 ```
 
 Both create the project's own venv (`.venv`, Python 3.11, `requirements.txt`: hdl21, sky130-hdl21,
@@ -26,10 +26,14 @@ every tool with an error that starts `nokit`. `.ci/run` runs `make test` and pri
 (measured on a clean clone under `taskset -c 0,1`: see the last line of this section).
 Other targets: `make corners` (the full corner list, 40 seeds), `make mc` (CI corners, 500 seeds),
 `make fixtures` (copy the brief again). `JOBS=N` sets the number of parallel ngspice/sign-off jobs
-(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 598 and 863 s over two runs,
-venv set-up included (model short 18-25 s, flow short 256-441 s, pytest 283-346 s with 367 tests; the
-spread is the host's load; before Milestone 1: 442-484 s). `make all` takes 16 min on 6 cores for the
-flow and about 32 min on 8 cores for `make model` (search 20, study 8, mismatch 2, exponents 1).
+(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 1120 s
+with the PWL series, venv set-up included (model short 19 s, flow short 670 s of which the PWL's 5
+corners, 20 seeds and the model's P(7) at its measured errors take 432 s, pytest 397 s with 440 tests,
+of which the PWL's about 70 s); that leaves about 41 minutes of the hour for the oscillator. Before the
+PWL series: 598 and 863 s (flow short 256-441 s, pytest 283-346 s with 367 tests; the spread is the
+host's load). `make all` takes 16 min on 6 cores for the integrator's flow, 14 min on 8 cores for the
+PWL series' (25 corners, 200 seeds) and about 32 min on 8 cores for `make model` (search 20, study 8,
+mismatch 2, exponents 1).
 
 Every package the brief names is served here: the netlists come from Hdl21 with sky130-hdl21
 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The `klayout`
@@ -186,8 +190,8 @@ VREF IOUT A B C. My own topology, each choice with its reason in `belay/cells/pw
 - Isat = IBIAS x 2/7 = 0.5714 uA, so x1_scale = Isat / G_a = 33.3 mV by hand (`docs/sizing.md`,
   section "The PWL series as built", derives every ratio from `spec/design.yaml`).
 
-Results (`docs/pwl.md`: 25 corners, 200 Monte Carlo seeds at tt_mm 27 C 1.62 V; `make all` or
-`python -m belay.flow full --block pwl`, 14 min on 8 cores):
+Results (`docs/belay_pwl.md`: 25 corners, 200 Monte Carlo seeds at tt_mm 27 C 1.62 V; `make all` or
+`python -m belay.flow full --block belay_pwl`, 14 min on 8 cores):
 
 | row | limit | worst, where | margin |
 |---|---|---|---|
@@ -210,7 +214,8 @@ as the copies see them, or the OTA's own offset) is not traced yet. Every platea
 mismatch the picture changes: per-cell errors are 8-20x what the Milestone-1 study budgeted and the
 common offset of the breakpoints is 0.2 x1 units (6.7 mV) one sigma, so the study's P(all 7
 scrolls within 200 us) falls from 0.9975 to 0.12 with the measured per-cell errors (offsets trimmed
-to the budget) and 0.025 untrimmed. Resizing M1:M2 and M5:M6 fourfold bought a third of the breakpoint
+to the budget) and 0.025 untrimmed; a sample's worst B2 figure averages 13.7 % (35 % at most), so
+B2's 10 % holds under mismatch only once the offsets and cells are trimmed. Resizing M1:M2 and M5:M6 fourfold bought a third of the breakpoint
 error; the budget itself needs a per-cell trim (or a several-fold larger Isat), which is for the
 oscillator's issues to decide. Also measured and left for them: the PWL is slow. The replication
 node R carries about 18 pF of gate (69 copy units of 32 um2) at Isat..8 uA and takes microseconds

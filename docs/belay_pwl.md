@@ -16,8 +16,8 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 ## Specification (worst case over every corner and sample in scope)
 | row | status | limit | worst value (where) | margin | brief |
 |---|---|---|---|---|---|
-| COV:pwl results cover the corners and Monte Carlo seeds of their mode | pass | - | - | - |  |
-| B2 PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step | unmet (measured on the schematic of belay_pwl at every corner of the full list (worst 5.1 % of a spacing, 0.2 % of a step: docs/pwl.md); it stays listed until it also holds after extraction of the oscillator's layout, which does not exist yet) | <= 0.1 | 0.05117 (pre hh_m20C_1.62V; 25 values) | +48.8% | within 10% of ideal at the corners |
+| COV:belay_pwl results cover the corners and Monte Carlo seeds of their mode | pass | - | - | - |  |
+| B2 PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step | unmet (measured on the schematic of belay_pwl at every corner of the full list (worst 5.1 % of a spacing, 0.2 % of a step: docs/belay_pwl.md); it stays listed until it also holds after extraction of the oscillator's layout, which does not exist yet) | <= 0.1 | 0.05117 (pre hh_m20C_1.62V; 25 values) | +48.8% | within 10% of ideal at the corners |
 | PW1 worst breakpoint error of any code on the schematic: B2's 10 % less 2.5 % kept for the layout's DC effects (IR drops on rails, IOUT and R) | pass | <= 0.075 | 0.05117 (pre hh_m20C_1.62V; 25 values) | +31.8% | B2: within 10% of ideal at the corners |
 | PW2 worst plateau error of any code: the design target, a fifth of B2 (plateaus are ratios of one mirror) | pass | <= 0.02 | 0.002083 (pre ff_100C_1.8V; 25 values) | +89.6% | B2: within 10% of ideal at the corners |
 | PW3 IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this (0.4 V is the sweep's edge: at least that) | pass | >= 0.2 V | 0.4 V (pre tt_27C_1.8V; 25 values) | +100.0% | the x3 node swings within the integrators' +/-0.2 V linear range (rows LI4) |
@@ -29,9 +29,9 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 | PX2 plateau figures of the DC sweep against the rising edge of the transient triangle (largest difference) | pass | <= 0.02 | 0.00133 (pre tt_m20C_1.62V; 25 values) | +93.4% | each figure against an independent route |
 | PX3 codes whose IOUT(x1) rises by other than n - 1 steps (0 for 000 and 111): the enables seen through the transfer | pass | <= 0 errors | 0 errors (pre tt_27C_1.8V; 25 values) | +0.0% | each figure against an independent route |
 | PX4 supply current at x1 = 0, 7 scrolls / the hand sum of its branches (belay.sim.pwl_bench.isup_hand) | pass | >= 0.95 <= 1.05 | 1.012 (pre ss_m20C_1.8V; 25 values) | +3.7% | each figure against an independent route |
-| PM1 Monte Carlo: one-sigma breakpoint error per cell (7 scrolls, common offset removed) / spacing | unmet (per-cell breakpoint sigma 3.1 % of the spacing in make mc (200 seeds, docs/pwl.md), 8x the study's 0.375 %; the M1:M2 gain mirror dominates (resizing its units from 4 to 16 um2 took 20 seeds from 4.5 % to 2.8 %). The budget needs about 70x the gate area or a per-cell trim; with the measured per-cell errors the model's P(7 scrolls within 200 us) falls from 0.9975 to 0.12 (400 draws), and to 0.025 with the measured common offset (0.2 x1 units) untrimmed) | <= 0.00375 | 0.03133 (pre; 1 values) | -735.5% | the error budget of the Milestone-1 study (spec/design.yaml errors.breakpoint) |
-| PM2 Monte Carlo: one-sigma relative error of each cell's height (7 scrolls) | unmet (cell height sigma 3.0 % in make mc (200 seeds, docs/pwl.md), 20x the study's 0.15 %: sub-uA sources in weak inversion (gm/Id near 20) copy with about 1.5 % per 100 um2 of gate; needs a per-cell trim or a larger Isat (the current and the x1 scale with it); P(7) as in PM1) | <= 0.0015 | 0.02994 (pre; 1 values) | -1896.1% | the error budget of the Milestone-1 study (spec/design.yaml errors.height) |
-| PM3 Monte Carlo: one-sigma relative error of each cell's slope (7 scrolls) | unmet (cell slope sigma 4.0 % in make mc (200 seeds, docs/pwl.md), 16x the study's 0.25 %: the copy and M1:M2 gains of each cell; P(7) as in PM1) | <= 0.0025 | 0.04014 (pre; 1 values) | -1505.5% | the error budget of the Milestone-1 study (spec/design.yaml errors.slope) |
+| PM1 Monte Carlo: one-sigma breakpoint error per cell (7 scrolls, common offset removed) / spacing | unmet (per-cell breakpoint sigma 3.1 % of the spacing in make mc (200 seeds, docs/belay_pwl.md), 8x the study's 0.375 %; the M1:M2 gain mirror dominates (resizing its units from 4 to 16 um2 took 20 seeds from 4.5 % to 2.8 %). The budget needs about 70x the gate area or a per-cell trim; with the measured per-cell errors the model's P(7 scrolls within 200 us) falls from 0.9975 to 0.12 (400 draws), and to 0.025 with the measured common offset (0.2 x1 units) untrimmed) | <= 0.00375 | 0.03133 (pre; 1 values) | -735.5% | the error budget of the Milestone-1 study (spec/design.yaml errors.breakpoint) |
+| PM2 Monte Carlo: one-sigma relative error of each cell's height (7 scrolls) | unmet (cell height sigma 3.0 % in make mc (200 seeds, docs/belay_pwl.md), 20x the study's 0.15 %: sub-uA sources in weak inversion (gm/Id near 20) copy with about 1.5 % per 100 um2 of gate; needs a per-cell trim or a larger Isat (the current and the x1 scale with it); P(7) as in PM1) | <= 0.0015 | 0.02994 (pre; 1 values) | -1896.1% | the error budget of the Milestone-1 study (spec/design.yaml errors.height) |
+| PM3 Monte Carlo: one-sigma relative error of each cell's slope (7 scrolls) | unmet (cell slope sigma 4.0 % in make mc (200 seeds, docs/belay_pwl.md), 16x the study's 0.25 %: the copy and M1:M2 gains of each cell; P(7) as in PM1) | <= 0.0025 | 0.04014 (pre; 1 values) | -1505.5% | the error budget of the Milestone-1 study (spec/design.yaml errors.slope) |
 
 ## Figures at each corner (pre = schematic (no layout yet: the oscillator's layout will give the post view))
 | view | corner | B2 worst (%) | bp 2 (%) | bp 3 (%) | bp 4 (%) | bp 5 (%) | bp 6 (%) | bp 7 (%) | pl 2 (%) | pl 3 (%) | pl 4 (%) | pl 5 (%) | pl 6 (%) | pl 7 (%) | x1 scale (mV) | I supply x1=0 (uA) | I supply max (uA) | IOUT compliance (V) | IOUT off (nA) | decoder errors | fall lag pl (%) |
@@ -111,7 +111,7 @@ The study's P(all 7 scrolls within 200 us), 400 model draws: 0.9975 at the desig
 
 The second route (a transient triangle of X1 at 0.5 mV/us) agrees with the DC sweep on its rising edge (rows PX1, PX2). On its falling edge the cells that leave their high plateau settle slowly: the worst difference is 5.79 % of a step and 0.76 % of a spacing (pre tt_m20C_1.62V). The replication node R carries the gates of MR and 66 copy units (about 18 pF) at currents of Isat to a few uA, and cut off above x1 = n - 1 it takes microseconds to return: fine for DC, far too slow for tau = 50 ns. The oscillator's issue must measure the PWL's delay and trade matching area for speed.
 
-![IOUT(x1) per code](pwl_transfer.png)
+![IOUT(x1) per code](belay_pwl_transfer.png)
 
-![Monte Carlo errors, 7 scrolls](pwl_mc.png)
+![Monte Carlo errors, 7 scrolls](belay_pwl_mc.png)
 
