@@ -93,6 +93,29 @@ def test_one_seed_short_fails_and_the_count_passes(tmp_path, view):
     assert st == "FAIL" and f"39 Monte Carlo samples, mode 'short' needs 40" in note
 
 
+def test_a_block_runs_its_own_seed_counts(tmp_path):
+    """The PWL series alone runs 20 seeds in CI and 200 by make mc (its issue); every other block the
+    brief's 40 and 500. One seed short of the block's own count fails its coverage."""
+    assert [cn.run_conditions(m, "belay_pwl")[1] for m in ("short", "mc")] == [20, 200]
+    assert [cn.run_conditions(m, "lossy_integrator")[1] for m in ("short", "mc")] == [40, 500]
+    res = as_listed(good_results("belay_pwl", views=("pre",)), "belay_pwl")
+    cov = lambda r: next(x for x in judge({"belay_pwl": r}, tmp_path, unmet=LISTED) if x.row["id"] == "COV:belay_pwl")
+    assert len(res["mc"]["pre"]) == 20 and cov(res).status == "pass"
+    res["mc"]["pre"].pop()
+    c = cov(res)
+    assert c.status == "FAIL" and "19 Monte Carlo samples, mode 'short' needs 20" in c.note
+
+
+@pytest.mark.parametrize("count", [-1, "20", None, True])
+def test_a_bad_block_seed_count_is_named(tmp_path, count):
+    sp = yaml.safe_load(spec.SPEC.read_text())
+    sp["conditions"]["mc"]["blocks"]["belay_pwl"]["ci"] = count
+    f = tmp_path / "spec.yaml"
+    f.write_text(yaml.safe_dump(sp))
+    with pytest.raises(Exception, match=f"conditions.mc.blocks.belay_pwl.ci={count!r}"):
+        cn.conditions(f)
+
+
 def test_zero_seeds_fail(tmp_path):
     res = good_results()
     res["mc"] = {"pre": [], "post": []}

@@ -88,13 +88,13 @@ def _margin(row, v):
 
 def coverage(block: str, res: dict, spec=SPEC) -> list:
     """Reasons the results of `block` do not cover the run conditions of their mode (empty: covered)."""
-    from ..sim.corners import conditions
+    from ..sim.corners import conditions, run_conditions
 
     cond = conditions(spec)
     mode = res.get("mode")
     if mode not in cond["modes"]:
         return [f"{block}: results of unknown mode {mode!r} (spec modes: {', '.join(cond['modes'])})"]
-    corners, seeds = cond["block_modes"].get(block, cond["modes"])[mode]
+    corners, seeds = run_conditions(mode, block, spec)
     why = []
     views = res.get("views") or []
     if not views:
