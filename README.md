@@ -26,10 +26,11 @@ every tool with an error that starts `nokit`. `.ci/run` runs `make test` and pri
 (measured on a clean clone under `taskset -c 0,1`: see the last line of this section).
 Other targets: `make corners` (the full corner list, 40 seeds), `make mc` (CI corners, 500 seeds),
 `make fixtures` (copy the brief again). `JOBS=N` sets the number of parallel ngspice/sign-off jobs
-(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 1120 s
-with the PWL series, venv set-up included (model short 19 s, flow short 670 s of which the PWL's 5
-corners, 20 seeds and the model's P(7) at its measured errors take 432 s, pytest 397 s with 440 tests,
-of which the PWL's about 70 s); that leaves about 41 minutes of the hour for the oscillator. Before the
+(default: `nproc`). CI on a clean clone with an empty HOME, 2 cores (`taskset -c 0,1 bash .ci/run`): 1120 and
+1108 s over two runs with the PWL series, venv set-up included (model short 18-19 s, flow short 656-670 s
+of which the PWL's 5 corners, 20 seeds and the model's P(7) at its measured errors take about 430 s,
+pytest 397-400 s with 440 tests, of which the PWL's about 70 s); that leaves about 41 minutes of the
+hour for the oscillator. Before the
 PWL series: 598 and 863 s (flow short 256-441 s, pytest 283-346 s with 367 tests; the spread is the
 host's load). `make all` takes 16 min on 6 cores for the integrator's flow, 14 min on 8 cores for the
 PWL series' (25 corners, 200 seeds) and about 32 min on 8 cores for `make model` (search 20, study 8,
