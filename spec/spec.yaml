@@ -202,6 +202,14 @@ rows:
      scope: {corners: all, views: [pre]},
      text: "supply current at x1 = 0, 7 scrolls / the hand sum of its branches (belay.sim.pwl_bench.isup_hand)",
      brief: "each figure against an independent route"}
+  - {id: PX5, kind: binding, block: belay_pwl, figure: xc_isup_max, min: 0.95, max: 1.05, unit: "",
+     scope: {corners: all, views: [pre]},
+     text: "largest supply current over the 7-scroll sweep / the hand sum of its branches at the sweep's most negative x1",
+     brief: "each figure against an independent route"}
+  - {id: PX6, kind: binding, block: belay_pwl, figure: xc_scale, min: 0.9, max: 1.1, unit: "",
+     scope: {corners: all, views: [pre]},
+     text: "x1 scale from the breakpoints' positions / from the 7-scroll ramps' widths (s x step / (2 x slope), median)",
+     brief: "each figure against an independent route"}
   - {id: PM1, kind: binding, block: belay_pwl, figure: mc_bp_sigma, max: 0.00375, unit: "",
      scope: {count: true, views: [pre]},
      text: "Monte Carlo: one-sigma breakpoint error per cell (7 scrolls, common offset removed) / spacing",

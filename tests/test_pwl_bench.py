@@ -86,6 +86,14 @@ def test_a_cell_height_and_slope_come_back_as_the_models_errors():
     assert abs(f["ht7_2"]) < 2e-3
 
 
+@pytest.mark.parametrize("scale", [X, 2 * X])
+def test_the_scale_from_the_ramps_widths_agrees_with_the_positions(scale):
+    v, i = transfer(7, x1_scale=scale)
+    st = pb.staircase(v, i, 7, ISAT, X)
+    widths = [S * (st["levels"][j + 1] - st["levels"][j]) / (2 * sl) for j, sl in enumerate(st["slopes"])]
+    assert np.median(widths) == pytest.approx(scale, rel=0.03)  # a factor 2 shows in both routes alike
+
+
 def test_a_missing_cell_is_a_whole_spacing_of_error_and_one_cell_less():
     v, i = transfer(5)
     v0, i0 = transfer(2)  # one cell only: a staircase of code 5 with three cells gone
@@ -136,6 +144,10 @@ def test_isup_hand_against_the_sum_written_out():
     assert pb.isup_hand(sz, 6) == pytest.approx(hand, rel=1e-9)
     assert hand == pytest.approx(338.57e-6, rel=1e-3)
     assert pb.isup_hand(sz, 0) == pytest.approx(16e-6 + 2e-6 + 3 * isat)  # off: no shift, no cells
+    # at x1 = -8 units the OTA adds 8 Isat to the shift's 6: I_R = 14 Isat through MR and the copies
+    at_m8 = 16e-6 + 2e-6 + 3 * isat + 14 * isat + 6 * (11 / 3) * 14 * isat + sum((2 * k + 1) * u + 4 * isat for k in range(6))
+    assert pb.isup_hand(sz, 6, -8.0) == pytest.approx(at_m8, rel=1e-9)
+    assert pb.isup_hand(sz, 6, 7.0) == pytest.approx(pb.isup_hand(sz, 6, 6.0))  # R cut off above x1 = 6
 
 
 def test_compliance_is_the_half_width_inside_the_tolerance():

@@ -31,6 +31,9 @@ Second routes (corners only), held by the spec's cross-check rows:
                (cells that leave their high plateau settle slowly; see the datasheet)
   xc_cells     codes whose count of ramps in IOUT(x1) is not Table 7's n - 1 (0 for the off codes)
   xc_isup      isup / the hand sum of every branch (belay.sim.pwl_bench.isup_hand)
+  xc_isup_max  isup_max / the hand sum at the sweep's most negative x1 (the copies' largest current)
+  xc_scale     x1_scale / the scale the 7-scroll ramps' widths give (each spans 2/s units: s h / (2 slope),
+               median over the cells): positions against slopes, two different parts of the transfer
 """
 from pathlib import Path
 
@@ -227,12 +230,12 @@ def decoder_figures(levels: dict, vdd: float) -> dict:
     return dict(dec_errors=bad, dec_vol=float(max(lows)), dec_voh=float(min(highs)))
 
 
-def isup_hand(sz, word: int) -> float:
-    """Supply current at x1 = 0 by hand [A]: the OTA tails, IBIAS, the three cascode and pMOS
-    reference branches (one Isat each), MR (I_R = word Isat), the six copies (copy_m/mr_m I_R
-    each: they are not switched) and each enabled cell's threshold (2k + 1) u + Isat, 2 Isat and
-    Ioffout (Isat)."""
-    i_r = word * sz.isat if 1 <= word <= 6 else (7 * sz.isat if word == 7 else 0.0)
+def isup_hand(sz, word: int, x: float = 0.0) -> float:
+    """Supply current at x1 = x (model units) by hand [A]: the OTA tails, IBIAS, the three cascode
+    and pMOS reference branches (one Isat each), MR (I_R = (word - x) Isat, the shift sinks less
+    the OTA's current, cut off at 0), the six copies (copy_m/mr_m I_R each: they are not switched)
+    and each enabled cell's threshold (2k + 1) u + Isat, 2 Isat and Ioffout (Isat)."""
+    i_r = max(word - x, 0.0) * sz.isat
     cells = word if 1 <= word <= 6 else 0
     return (2 * sz.ota_units * sz.unit.i_tail + sz.i_bias + 3 * sz.isat + i_r + CELLS * sz.copy_m / sz.mr_m * i_r
             + sum((2 * k + 1) * sz.u + 4 * sz.isat for k in range(cells)))
@@ -275,6 +278,14 @@ def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool =
             fig["isup_max"] = float(ivdd.max())
     scale = fit_scale(stairs)
     fig.update(errors(stairs, sz.isat, sz.s, scale), x1_scale=scale)
+    # second routes: the x1 scale from the ramps' widths (each ramp spans 2/s units: X = s h / (2 slope)),
+    # and the largest supply current against the hand sum at the sweep's most negative x1
+    st = stairs[7]
+    widths = [sz.s * (st["levels"][j + 1] - st["levels"][j]) / (2 * sl)
+              for j, sl in enumerate(st["slopes"]) if sl is not None]
+    fig["xc_scale"] = scale / float(np.median(widths)) if widths else 0.0
+    lo7, _ = sweep(sz, 7)
+    fig["xc_isup_max"] = fig["isup_max"] / isup_hand(sz, code_word(7), (lo7 - sz.vref) / scale)
     if not extras:
         return fig
     off = 0.0

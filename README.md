@@ -114,7 +114,8 @@ schematic-only B2 is therefore listed, not passed.
   the full seed count at the mismatch corner, distinct seeds, no two samples identical (row COV).
 - Each figure of the integrator has a second, independent route, held by the LX rows in every run;
   the PWL's by the PX rows (a slow transient triangle against the DC sweep, the enables seen
-  through the transfer's step count, the supply current against the hand sum of its branches), and
+  through the transfer's step count, the supply current at x1 = 0 and at the sweep's end against the
+  hand sum of its branches, the x1 scale from the breakpoints' positions against the ramps' widths), and
   `tests/test_pwl_bench.py` feeds the PWL figures transfers built by hand with planted errors (a
   factor of 2, a swapped sign, a min for a max each show).
 - `tests/test_pwl_faults.py`: the brief's PWL faults as generator options (M2 at multiplicity 4
@@ -205,6 +206,8 @@ Results (`docs/belay_pwl.md`: 25 corners, 200 Monte Carlo seeds at tt_mm 27 C 1.
 | PW6 IOUT with 000 or 111 | <= 5.7 nA | 0.28 nA, sf 100 C 1.62 V | +95 % |
 | PW7 x1 scale | 26.4..39.6 mV | 28.0 (ll -20 C) .. 38.2 mV (hh 100 C) | +3.5 % |
 | PX1, PX2 DC against a 0.5 mV/us transient (rising edge) | <= 2 % | 0.73 %, 0.13 % | +63 %, +93 % |
+| PX5 largest supply current / hand sum at the sweep's end | 0.95..1.05 | 1.032, ss -20 C 1.62 V | +1.7 % |
+| PX6 x1 scale from positions / from the ramps' widths | 0.9..1.1 | 0.962, sf 100 C 1.62 V | +6.9 % |
 | PM1 Monte Carlo breakpoint sigma per cell | <= 0.375 % | 3.1 % (unmet) | 8x over |
 | PM2 cell height sigma | <= 0.15 % | 3.0 % (unmet) | 20x over |
 | PM3 cell slope sigma | <= 0.25 % | 4.0 % (unmet) | 16x over |

@@ -29,6 +29,8 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 | PX2 plateau figures of the DC sweep against the rising edge of the transient triangle (largest difference) | pass | <= 0.02 | 0.00133 (pre tt_m20C_1.62V; 25 values) | +93.4% | each figure against an independent route |
 | PX3 codes whose IOUT(x1) rises by other than n - 1 steps (0 for 000 and 111): the enables seen through the transfer | pass | <= 0 errors | 0 errors (pre tt_27C_1.8V; 25 values) | +0.0% | each figure against an independent route |
 | PX4 supply current at x1 = 0, 7 scrolls / the hand sum of its branches (belay.sim.pwl_bench.isup_hand) | pass | >= 0.95 <= 1.05 | 1.012 (pre ss_m20C_1.8V; 25 values) | +3.7% | each figure against an independent route |
+| PX5 largest supply current over the 7-scroll sweep / the hand sum of its branches at the sweep's most negative x1 | pass | >= 0.95 <= 1.05 | 1.032 (pre ss_m20C_1.62V; 25 values) | +1.7% | each figure against an independent route |
+| PX6 x1 scale from the breakpoints' positions / from the 7-scroll ramps' widths (s x step / (2 x slope), median) | pass | >= 0.9 <= 1.1 | 0.9623 (pre sf_100C_1.62V; 25 values) | +6.9% | each figure against an independent route |
 | PM1 Monte Carlo: one-sigma breakpoint error per cell (7 scrolls, common offset removed) / spacing | unmet (per-cell breakpoint sigma 3.1 % of the spacing in make mc (200 seeds, docs/belay_pwl.md), 8x the study's 0.375 %; the M1:M2 gain mirror dominates (resizing its units from 4 to 16 um2 took 20 seeds from 4.5 % to 2.8 %). The budget needs about 70x the gate area or a per-cell trim; with the measured per-cell errors the model's P(7 scrolls within 200 us) falls from 0.9975 to 0.12 (400 draws), and to 0.025 with the measured common offset (0.2 x1 units) untrimmed) | <= 0.00375 | 0.03133 (pre; 1 values) | -735.5% | the error budget of the Milestone-1 study (spec/design.yaml errors.breakpoint) |
 | PM2 Monte Carlo: one-sigma relative error of each cell's height (7 scrolls) | unmet (cell height sigma 3.0 % in make mc (200 seeds, docs/belay_pwl.md), 20x the study's 0.15 %: sub-uA sources in weak inversion (gm/Id near 20) copy with about 1.5 % per 100 um2 of gate; needs a per-cell trim or a larger Isat (the current and the x1 scale with it); P(7) as in PM1) | <= 0.0015 | 0.02994 (pre; 1 values) | -1896.1% | the error budget of the Milestone-1 study (spec/design.yaml errors.height) |
 | PM3 Monte Carlo: one-sigma relative error of each cell's slope (7 scrolls) | unmet (cell slope sigma 4.0 % in make mc (200 seeds, docs/belay_pwl.md), 16x the study's 0.25 %: the copy and M1:M2 gains of each cell; P(7) as in PM1) | <= 0.0025 | 0.04014 (pre; 1 values) | -1505.5% | the error budget of the Milestone-1 study (spec/design.yaml errors.slope) |
