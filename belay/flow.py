@@ -1,6 +1,7 @@
 """Every block of belay/blocks.py from generator to extracted sign-off, characterisation and datasheet.
 
-    python -m belay.flow short     CI: the spec's CI corners and CI Monte Carlo count (datasheets to build/datasheet)
+    python -m belay.flow short     CI: the spec's CI corners and CI Monte Carlo count (datasheets to build/datasheet);
+                                   fails when --block leaves a declared block out
     python -m belay.flow corners   the full corner list, CI Monte Carlo count
     python -m belay.flow mc        CI corners, the full Monte Carlo count
     python -m belay.flow full      full corners and Monte Carlo: datasheets to docs/, results to tests/cases/ (make all)
@@ -25,6 +26,7 @@ from . import blocks as bl
 from .errors import BelayError
 from .fileio import write_text
 from .kit import kit
+from .runinfo import record
 from .signoff import area_um2
 from .signoff.klayout_drc import klayout_drc
 from .signoff.lvs import lvs
@@ -96,16 +98,18 @@ def simulate(b: bl.Block, views: dict, corners, seeds: int, run_dir: Path, worke
     return out
 
 
-def run_block(b: bl.Block, mode: str, out: Path, workers: int) -> dict:
-    """One block through every stage; returns its results (also written to out/<block>/results.json)."""
+def run_block(b: bl.Block, mode: str, out: Path, workers: int, command: str | None = None) -> dict:
+    """One block through every stage; returns its results (also written to out/<block>/results.json),
+    with the record of the run (`command`, default this process's command line)."""
     corners, seeds = cn.run_conditions(mode, b.name)
     d = out / b.name
     d.mkdir(parents=True, exist_ok=True)
+    run = record(command, seeds=range(1, seeds + 1), corners=len(corners))
     with stage(f"{b.name}: netlist"):
         sch = b.schematic(d / "schematic.spice")
         refs = {v: w(d / f"schematic_{v}.spice") for v, w in b.references.items()}
     res = dict(block=b.name, cell=b.cell, mode=mode, typical=cn.TYPICAL.name, mc_corner=cn.MC_CORNER.name,
-               counts={}, signoff={})
+               run=run, counts={}, signoff={})
     views = {"pre": (sch, corners)}
     if b.layout:
         with stage(f"{b.name}: layout"):
@@ -158,6 +162,10 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
             results[b.name] = run_block(b, mode, out, workers)
     with stage("spec check"):
         rr, code = spec.conclude(results, out, only=only)
+    skipped = [n for n in bl.BLOCKS if n not in results]
+    if mode == "short" and skipped:  # CI: every declared block runs, or the run fails
+        print(f"flow short: blocks not run: {', '.join(skipped)} (CI runs every declared block)")
+        code = 1
     if mode in ("short", "full"):
         with stage("datasheets"):
             if mode == "full":  # the committed datasheet and the results it is written from

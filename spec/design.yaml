@@ -7,7 +7,8 @@ c: 0.7
 d1: 0.8
 s: 11.0
 tau_s: 5.0e-8          # integrator time constant C/gm_u
-t_bench_s: 2.0e-4      # scroll bench length: 4000 tau (rows B1a, B1b: revised from the brief's 100 us)
+t_study_s: 2.0e-4      # the horizon the Milestone-1 study chose the set at: 4000 tau, twice the
+                       # specification's 100 us scroll bench (rows B1a, B1b); being re-derived for 100 us
 x1_scale_v: 0.033      # V per normalised unit of x1 (the seven-scroll swing in the OTA's linear range)
 ota_scale: 0.5         # the oscillator's OTA unit at half the lossy integrator's unit current
 c_par_f: 0.2e-12       # parasitic capacitance allowed on each integrating node (F)
@@ -23,20 +24,23 @@ reason: >-
   The seven-scroll code is the hard one: its scrolls are visited by a chaotic walk from one to the
   next, and small errors that move the equilibria off the plateau centres (d1/a, plateau heights,
   breakpoints, offsets, integrator leak) bias the walk or cut the outer scrolls off altogether. The
-  brief's set a = b = c = d1 = 0.7 serves every code at nominal, but with the design's errors it
+  statement of work's set a = b = c = d1 = 0.7 serves every code at nominal, but with the design's errors it
   shows all seven scrolls within 4000 tau in 0.965 of the draws and with twice them in 0.84. The
   fixed-seed search shortlists a = 0.8, b = 0.6 or 0.7, c = 0.7, d1 = 0.8 (0.990 and 0.983 at twice
   the errors, a difference inside the sampling noise) and its rule takes b = 0.7, the stronger chaos
   (smallest LLE 0.128 against 0.111); the full study confirms it (0.9975 with the design's errors,
   0.985 with twice them, every code 2..7 >= 0.9975 at nominal), where b = 0.6 gave 0.9875 for both
   the errors and its weakest code. d1 = a keeps the equilibria on the plateau centres (a 1 % spread
-  of d1/a already costs a tenth of the draws); s = 11 is seed 000's own current ratio. tau = 50 ns
-  and a 200 us bench give 4000 tau; the error budget is what the study needs for P(7) >= 0.99 and
-  docs/sizing.md what it costs.
+  of d1/a already costs a tenth of the draws); s = 11 is the current ratio of the programming currents
+  in PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018), Section 4. tau = 50 ns and
+  the study's 200 us horizon give 4000 tau; the error budget is what the study needs for P(7) >= 0.99
+  within that horizon, and docs/sizing.md what it costs. The specification's bench is 100 us (2000
+  tau), where the same set and errors give P(7) = 0.975 (docs/model.md): the set, tau and budget are
+  being re-derived for it.
 study:   # the study's figures behind the choice (build/model/study.json; docs/model.md)
   p7_design_errors: 0.9975
   p7_twice_errors: 0.985
-  p7_brief_set_design_errors: 0.965
+  p7_sow_set_design_errors: 0.965
   p_all_nominal_worst_code: 0.9975
   t99_n7_nominal_tau: 3042.0
   x1_peak: 7.283

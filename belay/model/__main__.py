@@ -1,11 +1,13 @@
 """python -m belay.model COMMAND: the Milestone-1 model runs.
 
   lle     largest Lyapunov exponent for n = 2..7 at a = b = c = d1 = 0.7 and the design's slope,
-          beside seed 000's published values (printed, not gated)
-  study   the robustness study (brief's set and the design's), results to build/model/study.json
+          beside the published values (PVT-Robust CMOS Programmable Chaotic Oscillator
+          (Electronics 2018), Section 2; printed, not gated)
+  study   the robustness study (the statement of work's set and the design's), results to
+          build/model/study.json
   search  the fixed-seed search for a set that visits its scrolls sooner (build/model/search.json)
   short   CI gate: of 100 fixed-seed draws at the design's error magnitudes, >= 95 show 7 scrolls
-          within the bench length (exit 1 otherwise)
+          within the specification's scroll bench (rows B1a, B1b: 100 us; exit 1 otherwise)
   bench   trajectory-steps per second on one core and the wall time of a 400-draw case at T = 3000
   doc     docs/model.md and its plots from the JSON files of lle, study and search
 """
@@ -22,12 +24,13 @@ import numpy as np
 from .. import design as dsg
 from ..errors import BelayError
 from ..fileio import write_text
+from ..runinfo import record
 from . import published_lle, study
 from .lyapunov import spectrum
 from .system import Batch, Coefficients, initial_conditions
 
 BUILD = Path("build/model")
-BRIEF_SET = Coefficients(0.7, 0.7, 0.7, 0.7, 11.0)
+SOW_SET = Coefficients(0.7, 0.7, 0.7, 0.7, 11.0)  # the statement of work's a = b = c = d1 = 0.7
 
 
 def lle_table(coef: Coefficients, ics: int = 8, t_end: float = 2000.0, t_discard: float = 200.0,
@@ -75,10 +78,10 @@ SLOPES = (8.0, 14.0, 16.0)  # other slopes tried with the design's set
 
 
 def study_plan(d: dict, draws: int) -> list:
-    """The study's (Case, t_end) list: nominal codes 2..7 for both sets to 2x the bench, and for
-    the design's set n = 7 under each error alone (SWEEP) and all at once (JOINT x design)."""
-    tb = dsg.t_bench(d)
-    sets = {"brief": BRIEF_SET, "design": dsg.coefficients(d)}
+    """The study's (Case, t_end) list: nominal codes 2..7 for both sets to 2x the study's horizon,
+    and for the design's set n = 7 under each error alone (SWEEP) and all at once (JOINT x design)."""
+    tb = dsg.t_study(d)
+    sets = {"sow": SOW_SET, "design": dsg.coefficients(d)}
     plan = []
     for name, coef in sets.items():
         for n in range(2, 8):
@@ -108,18 +111,21 @@ def cmd_lle(a):
         print(f"LLE n={n} s={s:g} model={m:.4f} spread={sd:.4f} published={pub[n]}", flush=True)
         rows.append({"n": n, "s": s, "model": m, "spread": sd, "published": pub[n]})
     if a.out:
-        write_text(a.out, json.dumps({"coef": coef.as_dict(), "ics": a.ics, "t_end": a.t_end, "rows": rows}, indent=1))
+        write_text(a.out, json.dumps({"coef": coef.as_dict(), "ics": a.ics, "t_end": a.t_end, "rows": rows,
+                                      "run": record(seeds=[3])}, indent=1))
 
 
 def cmd_study(a):
     d = dsg.load(a.design)
     t0 = time.monotonic()
-    res = run_cases(study_plan(d, a.draws), a.jobs, "study")
-    tb = dsg.t_bench(d)
+    plan = study_plan(d, a.draws)
+    res = run_cases(plan, a.jobs, "study")
+    tb, ts = dsg.t_study(d), dsg.t_sow(d)
     grid = np.linspace(0, 2 * tb, 201)
-    out = {"design": {k: d[k] for k in dsg.KEYS}, "errors": d["errors"], "t_bench": tb, "grid": grid.tolist(),
-           "cases": [dict(o.summary(tb), curve=o.curve(grid[grid <= o.t_end])) for o in res],
-           "wall_s": time.monotonic() - t0}
+    out = {"design": {k: d[k] for k in dsg.KEYS}, "errors": d["errors"], "t_study": tb, "t_sow": ts,
+           "grid": grid.tolist(),
+           "cases": [dict(o.summary(tb), p_all_sow=o.p_all(ts), curve=o.curve(grid[grid <= o.t_end])) for o in res],
+           "wall_s": time.monotonic() - t0, "run": record(seeds=sorted({c.seed for c, _ in plan}))}
     write_text(a.out, json.dumps(out, indent=1))
     print(f"study: {len(res)} cases, {a.draws} draws each, {out['wall_s']:.0f} s on {a.jobs} processes -> {a.out}")
 
@@ -157,11 +163,11 @@ def cmd_search(a):
     bc < a (they stay unstable spirals), the design's slope: n = 7 with twice the design's error
     magnitudes (where the sets differ), P(all 7 within the bench), and n = 2 at nominal (a set must
     serve every code).
-    Stage 2: the best few (and the brief's set) on every code at nominal (STAGE2_DRAWS starts each),
+    Stage 2: the best few (and the statement of work's set) on every code at nominal (STAGE2_DRAWS starts each),
     n = 7 under the design's errors and under twice them (twice the starts), and the largest
     exponent of every code. The choice: see `choose`."""
     d = dsg.load(a.design)
-    tb = dsg.t_bench(d)
+    tb = dsg.t_study(d)
     grid = [Coefficients(x, y, z, x, d["s"]) for x in study.SEARCH_GRID["a"] for y in study.SEARCH_GRID["b"]
             for z in study.SEARCH_GRID["c"] if y * z < x]
     twice = {k: 2 * v for k, v in d["errors"].items()}
@@ -173,8 +179,8 @@ def cmd_search(a):
     seven, two = res[:len(grid)], res[len(grid):]
     score = [min(o7.p_all(tb), o2.p_all(500.0)) for o7, o2 in zip(seven, two)]
     order = [int(i) for i in np.argsort(score, kind="stable")[::-1][:a.top]]
-    brief = next(i for i, c in enumerate(grid) if c == BRIEF_SET)
-    order += [brief] if brief not in order else []  # the brief's set, for reference
+    sow = next(i for i, c in enumerate(grid) if c == SOW_SET)
+    order += [sow] if sow not in order else []  # the statement of work's set, for reference
     t0 = time.monotonic()
     full = []
     with ProcessPoolExecutor(max_workers=a.jobs) as ex:
@@ -191,7 +197,8 @@ def cmd_search(a):
     out = {"t_ref": tb, "draws": a.draws, "stage2_draws": STAGE2_DRAWS, "errors": d["errors"],
            "chosen": best["coef"] if best else None,
            "grid": [{"coef": c.as_dict(), "p7_twice_errors": o7.p_all(tb), "p2": o2.p_all(500.0)}
-                    for c, o7, o2 in zip(grid, seven, two)], "top": full}
+                    for c, o7, o2 in zip(grid, seven, two)], "top": full,
+           "run": record(seeds=[400, 401, 600] + list(range(13, 19)))}
     write_text(a.out, json.dumps(out, indent=1))
 
 
@@ -205,14 +212,14 @@ def short_gate(shown: int, minimum: int = SHORT_MIN) -> bool:
 
 def cmd_short(a):
     d = dsg.load(a.design)
-    tb = dsg.t_bench(d)
+    tb = dsg.t_sow(d)
     case = study.Case("short: design errors, n=7", 7, dsg.coefficients(d), d["errors"], draws=a.draws, seed=500)
     o = study.run(case, tb)
     k = int(np.sum(o.t_all <= tb))
     ok = short_gate(k, a.min)
-    print(f"MODEL-SHORT {'PASS' if ok else 'FAIL'}: {k} of {a.draws} draws show 7 scrolls within the bench "
-          f"({tb:g} tau = {d['t_bench_s'] * 1e6:g} us at tau {d['tau_s'] * 1e9:g} ns); need >= {a.min}; "
-          f"unbounded {int(np.sum(~o.bounded))}")
+    print(f"MODEL-SHORT {'PASS' if ok else 'FAIL'}: {k} of {a.draws} draws show 7 scrolls within the "
+          f"specification's scroll bench ({tb:g} tau = {tb * d['tau_s'] * 1e6:g} us at tau {d['tau_s'] * 1e9:g} ns); "
+          f"need >= {a.min}; unbounded {int(np.sum(~o.bounded))}")
     return 0 if ok else 1
 
 

@@ -1,9 +1,9 @@
 """Simulation corners: process section of sky130.lib.spice, temperature (C), supply (V).
 
 The lists come from `conditions` in spec/spec.yaml (the one place they are written):
-TYPICAL, SHORT (CI), FULL (`make corners`, `make all`: the brief's FET corners and the kit's
+TYPICAL, SHORT (CI), FULL (`make corners`, `make all`: the statement of work's FET corners and the kit's
 R/C corners at both temperatures and supplies, plus typical), MC_CORNER and the seed counts
-(the brief's, and a block's own where `conditions.mc.blocks` gives them: `run_conditions`).
+of the statement of work (40 in CI, 500 by `make mc`), the same for every block.
 """
 from dataclasses import dataclass
 from itertools import product
@@ -75,30 +75,21 @@ def conditions(spec=SPEC) -> dict:
     mc = _corner(c["mc"]["corner"], "conditions.mc.corner")
     seeds = {k: c["mc"][k] for k in ("ci", "full")}
     for k, n in seeds.items():
-        if not isinstance(n, int) or n < 0:
+        if isinstance(n, bool) or not isinstance(n, int) or n < 0:
             raise BelayError(f"conditions.mc.{k}={n!r} must be a count")
-    blocks = c["mc"].get("blocks") or {}
-    for b, counts in blocks.items():
-        for k in ("ci", "full"):
-            n = (counts or {}).get(k)
-            if isinstance(n, bool) or not isinstance(n, int) or n < 0:
-                raise BelayError(f"conditions.mc.blocks.{b}.{k}={n!r} must be a count")
     lists = {"ci": short, "full": full}
     raw_modes = (yaml.safe_load(spec.read_text()).get("modes") or {}).items()
     modes = {m: (lists[v["corners"]], seeds[v["mc"]]) for m, v in raw_modes}
-    block_modes = {b: {m: (lists[v["corners"]], blocks[b][v["mc"]]) for m, v in raw_modes} for b in blocks}
-    return dict(typical=typical, short=short, full=full, mc_corner=mc, mc_seeds=seeds, modes=modes,
-                block_modes=block_modes)
+    return dict(typical=typical, short=short, full=full, mc_corner=mc, mc_seeds=seeds, modes=modes)
 
 
 def run_conditions(mode: str, block: str | None = None, spec=SPEC) -> tuple:
-    """(corners, Monte Carlo seeds) of flow mode `mode` for `block`: the spec's `modes`, with the
-    block's own seed counts where conditions.mc.blocks names it. BelayError for an unknown mode."""
+    """(corners, Monte Carlo seeds) of flow mode `mode`: the spec's `modes`, the same for every
+    block (`block` is accepted for the callers' sake). BelayError for an unknown mode."""
     c = conditions(spec)
-    table = c["block_modes"].get(block, c["modes"])
-    if mode not in table:
+    if mode not in c["modes"]:
         raise BelayError(f"unknown flow mode {mode!r} (spec modes: {', '.join(c['modes'])})")
-    return table[mode]
+    return c["modes"][mode]
 
 
 _C = conditions()

@@ -186,8 +186,9 @@ def _result(out: str, run_dir, tag: str) -> float:
     return float(line.split("=", 1)[1])
 
 
-def analyse(run_dir, out: str, vref: float, sfx: str = "") -> dict:
-    """Figures from one measurement set in `run_dir` (ngspice output text `out`)."""
+def analyse(run_dir, out: str, vref: float, sfx: str = "", lin_ac: bool = False) -> dict:
+    """Figures from one measurement set in `run_dir` (ngspice output text `out`); with `lin_ac` the
+    AC route to the linear ranges must be in the output (BelayError naming what is missing)."""
     run_dir = Path(run_dir)
     res = {k: _result(out, run_dir, f"RESULT{sfx} {k}=")
            for k in ("isup", "x_ivss", "vout", "ihold", "x_gm_in_ac", "x_gm_fb_ac", "c_out")}
@@ -223,7 +224,11 @@ def analyse(run_dir, out: str, vref: float, sfx: str = "") -> dict:
         if line.startswith(f"RESULT{sfx}_LIN "):
             _, which, v, gval = line.split()
             lin[which].append((float(v), float(gval)))
-    if lin["in"]:
+    if lin_ac:
+        for which in ("in", "fb"):
+            if not lin[which]:
+                raise BelayError(f"{run_dir}: no 'RESULT{sfx}_LIN {which}' lines in ngspice output: the AC route "
+                                 f"to the {which} linear range (rows LX9, LX10) is missing")
         res["x_lin_in_ac"] = _lin_range_ac(lin["in"], 0.0)
         res["x_lin_fb_ac"] = _lin_range_ac(lin["fb"], vref)
     return res
@@ -255,8 +260,9 @@ def mim_hand(sz) -> float:
     return n * (MIM_CA * sz.c_w * sz.c_l + MIM_CP * 2 * (sz.c_w + sz.c_l))
 
 
-def cross_checks(fig: dict, sz) -> dict:
-    """Agreement of each figure with its second route (the spec's LX rows)."""
+def cross_checks(fig: dict, sz, lin_ac: bool = False) -> dict:
+    """Agreement of each figure with its second route (the spec's LX rows); with `lin_ac` the
+    linear ranges' AC route too (LX9, LX10), which must then be in `fig`."""
     x = dict(
         xc_isup_vss=fig["isup"] / fig["x_ivss"],
         xc_isup_hand=fig["isup"] / isup_hand(sz),
@@ -267,7 +273,10 @@ def cross_checks(fig: dict, sz) -> dict:
         xc_tau_step=fig["tau"] / fig["x_tau_step"],
         xc_offset=fig["vout_offset"] - fig["x_offset"],
     )
-    if "x_lin_in_ac" in fig:
+    if lin_ac:
+        missing = [k for k in ("x_lin_in_ac", "x_lin_fb_ac") if k not in fig]
+        if missing:
+            raise BelayError(f"linear-range cross-checks LX9, LX10: {', '.join(missing)} not measured")
         x.update(xc_lin_in=fig["lin_in"] - fig["x_lin_in_ac"], xc_lin_fb=fig["lin_fb"] - fig["x_lin_fb_ac"])
     return dict(fig, **x)
 
@@ -280,7 +289,7 @@ def measure(netlist, cell: str, corner: Corner, run_dir, sz, seeds=None):
     name = "bench" if seeds is None else f"mc_{seeds[0]}_{seeds[-1]}"
     out = ngspice.run(d, run_dir, name)
     if seeds is None:
-        return cross_checks(analyse(run_dir, out, sz.vref), sz)
+        return cross_checks(analyse(run_dir, out, sz.vref, lin_ac=True), sz, lin_ac=True)
     return [dict(cross_checks(analyse(run_dir, out, sz.vref, f"_s{s}"), sz), seed=s) for s in seeds]
 
 

@@ -357,19 +357,22 @@ def mc_stats(samples: list) -> dict:
 
 
 def p7(sigma: dict, draws: int, design: dict) -> float:
-    """The model's P(all seven scrolls within the bench length) with one-sigma errors `sigma`."""
+    """The model's P(all seven scrolls within the specification's scroll bench, rows B1a and B1b)
+    with one-sigma errors `sigma`."""
     from .. import design as dsg
     from ..model import study
 
     case = study.Case("pwl measured errors", MC_CODE, dsg.coefficients(design), sigma, draws=draws, seed=P7_SEED)
-    tb = dsg.t_bench(design)
+    tb = dsg.t_sow(design)
     return study.run(case, tb).p_all(tb)
 
 
 def derive(res: dict) -> dict:
-    """Figures over the schematic's Monte Carlo set (counts 'pre'): mc_stats, and the study's
-    P(7 scrolls) with the measured per-cell errors in place of the design's (offsets at the design's
-    trimmed budget: p7_measured) and with the measured common offset untrimmed too (p7_untrimmed).
+    """Figures over the schematic's Monte Carlo set (counts 'pre'): mc_stats, and the model's
+    P(7 scrolls within the specification's bench) at the design's errors (p7_design), with the
+    measured per-cell errors in place of the design's (offsets at the design's trimmed budget:
+    p7_measured) and with the measured common offset untrimmed too (p7_untrimmed), all from the
+    same fixed-seed draws.
     Drops the stored transfer curves of every corner but the typical one (the datasheet's plot)."""
     from .. import design as dsg
 
@@ -386,14 +389,15 @@ def derive(res: dict) -> dict:
         st = mc_stats(samples)
         sig = dict(d["errors"], breakpoint=st["mc_bp_sigma"], height=st["mc_height_sigma"], slope=st["mc_slope_sigma"])
         draws = P7_DRAWS.get(res.get("mode"), 100)
-        st.update(p7_design=float(d["study"]["p7_design_errors"]), p7_draws=draws,
+        st.update(p7_design=p7(d["errors"], draws, d), p7_draws=draws, p7_bench_s=dsg.t_sow(d) * d["tau_s"],
                   p7_measured=p7(sig, draws, d), p7_untrimmed=p7(dict(sig, offset_f=st["mc_offset_sigma"]), draws, d))
         out[view] = st
         print(f"  {res['block']} {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma against the study's budget: "
               f"breakpoint {st['mc_bp_sigma']:.4f} ({e_['breakpoint']}), height {st['mc_height_sigma']:.4f} "
               f"({e_['height']}), slope {st['mc_slope_sigma']:.4f} ({e_['slope']}), common offset "
-              f"{st['mc_offset_sigma']:.3f} units; the study's P(7 scrolls) with them: {st['p7_measured']:.3f} "
-              f"(untrimmed offset {st['p7_untrimmed']:.3f}; design errors {st['p7_design']}; {draws} draws)", flush=True)
+              f"{st['mc_offset_sigma']:.3f} units; the model's P(7 scrolls within {st['p7_bench_s'] * 1e6:g} us) "
+              f"with them: {st['p7_measured']:.3f} (untrimmed offset {st['p7_untrimmed']:.3f}; design errors "
+              f"{st['p7_design']:.3f}; {draws} draws)", flush=True)
     return out
 
 
@@ -462,7 +466,7 @@ def describe(sz) -> str:
     return (
         "IOUT = d1 f(x1) as a current sourced out of IOUT (held near VREF): f(x) = sum_j sat(s (x - c_j)),\n"
         f"c_j = 2j - (n-2), s = {sz.s}, x = (V(X1) - V(VREF)) / x1_scale. A B C select n = 4A + 2B + C + 1 scrolls\n"
-        "(seed 000 Table 7); 000 and 111 switch the series off (IOUT = 0).\n"
+        "(PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018), Section 4, Table 7); 000 and 111 switch the series off (IOUT = 0).\n"
         f"Input OTA of {sz.ota_units} half-scale units (G_a = a gm_u), class-B replication into six saturated cells of\n"
         f"cascaded mirrors (M1:M2 = {sz.m1_m}:{sz.m2_m}), code shift of (n - 1) Isat at the replication node, every\n"
         "current source a low-voltage cascode. nfet_01v8 / pfet_01v8 only.\n"
@@ -491,7 +495,8 @@ def datasheet_extra(res: dict, sz) -> str:
         out += [f"## Monte Carlo against the Milestone-1 study ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
                 "| error (one sigma) | measured | design budget | measured / budget |", "|---|---|---|---|"]
         out += [f"| {k} | {m:.4g} | {b:.4g} | {m / b:.1f} |" for k, m, b in rows]
-        out += ["", f"The study's P(all 7 scrolls within {d['t_bench_s'] * 1e6:g} us), {st['p7_draws']} model draws: "
+        out += ["", f"The model's P(all 7 scrolls within the specification's {st['p7_bench_s'] * 1e6:g} us), "
+                f"{st['p7_draws']} fixed-seed model draws (seed {P7_SEED}): "
                 f"{st['p7_design']:.4g} at the design's errors; {st['p7_measured']:.4g} with the measured per-cell "
                 f"errors (offsets at the design's trimmed budget); {st['p7_untrimmed']:.4g} with the measured common "
                 "offset left untrimmed as well. Worst B2 figure of any sample: "
@@ -507,13 +512,13 @@ def datasheet_extra(res: dict, sz) -> str:
                    f"{', '.join(f'{v} {c}' for v, cs in bad.items() for c in cs) or 'none'} |")
     lag = [(f"{v} {k}", r["lag_bp_fall"], r["lag_pl_fall"]) for v, c in res["corners"].items() for k, r in c.items()]
     worst = max(lag, key=lambda x: x[2])
-    out += ["", "## Dynamics (measured, not yet a row: the oscillator's issue sets the limit)", "",
+    out += ["", "## Dynamics (measured, not yet a row: the oscillator's design sets the limit)", "",
             "The second route (a transient triangle of X1 at 0.5 mV/us) agrees with the DC sweep on its rising edge "
             "(rows PX1, PX2). On its falling edge the cells that leave their high plateau settle slowly: the worst "
             f"difference is {100 * worst[2]:.2f} % of a step and {100 * worst[1]:.2f} % of a spacing ({worst[0]}). "
             "The replication node R carries the gates of MR and 66 copy units (about 18 pF) at currents of Isat to "
             "a few uA, and cut off above x1 = n - 1 it takes microseconds to return: fine for DC, far too slow for "
-            "tau = 50 ns. The oscillator's issue must measure the PWL's delay and trade matching area for speed.", ""]
+            "tau = 50 ns. The oscillator's design must measure the PWL's delay and trade matching area for speed.", ""]
     return "\n".join(out)
 
 
