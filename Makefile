@@ -43,12 +43,14 @@ $(VENV)/.installed: requirements.txt
 clean:
 	rm -rf build
 
-# Files taken from elsewhere, copied (never retyped) into tests/fixtures/: the brief the spec is
-# held against, seed 000's paragraph with the published largest Lyapunov exponents, and its Table 7
-# (the decoder's truth table, which tests/test_pwl_cells.py holds belay.cells.decoder against).
-BRIEF ?= ../shared/reference/statement-of-work.txt
-SEED000 ?= ../shared/reference/000_d3cae132a81c4b59.txt
+# Files taken from elsewhere, copied (never retyped) into tests/fixtures/: the statement of work the
+# specification is held against; from PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics
+# 2018), Section 2's paragraph with the published largest Lyapunov exponents at a = b = c = d1 = 0.7,
+# and Section 4, Table 7 (the decoder's truth table, which tests/test_pwl_cells.py holds
+# belay.cells.decoder against). tests/fixtures/README.md lists each file.
+SOW ?= ../shared/reference/statement-of-work.txt
+PAPER ?= ../shared/reference/pvt-robust-cmos-programmable-chaotic-oscillator-2018.txt
 fixtures:
-	cp $(BRIEF) tests/fixtures/statement-of-work.txt
-	sed -n '/When the coefficient values are fixed to 0.7/,/seven scrolls\./p' $(SEED000) > tests/fixtures/lle_published_000.txt
-	sed -n '/^ *Table 7\. Decoder 3-to-7-bit control/,/^1 1 1 /p' $(SEED000) > tests/fixtures/table7_000.txt
+	cp $(SOW) tests/fixtures/statement-of-work.txt
+	sed -n '/When the coefficient values are fixed to 0.7/,/seven scrolls\./p' $(PAPER) > tests/fixtures/lle_published.txt
+	sed -n '/^ *Table 7\. Decoder 3-to-7-bit control/,/^1 1 1 /p' $(PAPER) > tests/fixtures/decoder_table7.txt

@@ -156,7 +156,7 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
             p = out / b.name / "results.json"
             if not p.is_file():
                 raise BelayError(f"results file {p} not found: run the flow first")
-            results[b.name] = json.loads(p.read_text())
+            results[b.name] = spec.read_results(p)
     else:
         for b in chosen:
             results[b.name] = run_block(b, mode, out, workers)

@@ -21,15 +21,18 @@ def inside(row) -> float:
 
 
 def rows_of(block):
-    return [r for r in spec.load_yaml(spec.SPEC)["rows"] if r["block"] == block and r.get("figure")]
+    return [r for r in spec.load_spec(spec.SPEC)["rows"] if r["block"] == block and r.get("figure")]
 
 
 def good_results(block="lossy_integrator", mode="short", views=("pre", "post")) -> dict:
     """Results of `block` at every corner and seed of `mode`, each figure inside its rows' limits;
-    Monte Carlo samples differ from each other in their 9th digit."""
+    Monte Carlo samples differ from each other in their 9th digit; a share row's figure is 1 (the
+    sample shows what the row counts) in every sample."""
     corners, seeds = cn.run_conditions(mode, block)
     rows = rows_of(block)
-    fig = {r["figure"]: inside(r) for r in rows if not r.get("scope", {}).get("count")}
+    plain = [r for r in rows if not r.get("scope", {}).get("count") and not r.get("scope", {}).get("share")]
+    fig = {r["figure"]: inside(r) for r in plain}
+    shares = {r["figure"]: 1 for r in rows if r.get("scope", {}).get("share")}
     counts = {}
     for r in rows:
         if r.get("scope", {}).get("count"):
@@ -38,8 +41,8 @@ def good_results(block="lossy_integrator", mode="short", views=("pre", "post")) 
     res = {"block": block, "mode": mode, "typical": cn.TYPICAL.name, "mc_corner": cn.MC_CORNER.name,
            "views": list(views), "counts": counts,
            "corners": {v: {c.name: dict(fig) for c in corners} for v in views},
-           "mc": {v: [dict({k: x * (1 + 1e-7 * s) for k, x in fig.items()}, seed=s) for s in range(1, seeds + 1)]
-                  for v in views}}
+           "mc": {v: [dict({k: x * (1 + 1e-7 * s) for k, x in fig.items()}, **shares, seed=s)
+                      for s in range(1, seeds + 1)] for v in views}}
     return res
 
 
@@ -70,7 +73,11 @@ def as_listed(res: dict, block: str) -> dict:
         if r["id"] not in listed or r.get("min") is None and r.get("max") is None:
             continue
         sc = r.get("scope", {})
-        if sc.get("count"):
+        if sc.get("share"):
+            for samples in res["mc"].values():
+                for s in samples:
+                    s[r["figure"]] = 0
+        elif sc.get("count"):
             for where in sc.get("views", ["layout"]):
                 res["counts"].setdefault(where, {})[r["figure"]] = past(r)
         else:

@@ -92,10 +92,25 @@ def test_pwl_datasheet_columns_agree():
 
 def test_pwl_datasheet_shows_the_study_and_the_decoder():
     md = (ROOT / "docs" / "belay_pwl.md").read_text()
-    assert re.search(r"Monte Carlo \(200 fixed seeds", md)
-    assert "## Monte Carlo against the Milestone-1 study (pre, 200 seeds, 7 scrolls)" in md
-    assert re.search(r"P\(all 7 scrolls within 200 us\)", md)
+    assert re.search(r"Monte Carlo \(500 fixed seeds", md)
+    assert "## Monte Carlo against the Milestone-1 study (pre, 500 seeds, 7 scrolls)" in md
+    assert re.search(r"P\(all 7 scrolls within the specification's 100 us\)", md)
     for w in range(8):
         assert f"| {w:03b} |" in md
     assert "![IOUT(x1) per code](belay_pwl_transfer.png)" in md and (ROOT / "docs" / "belay_pwl_transfer.png").is_file()
     assert (ROOT / "docs" / "belay_pwl_mc.png").is_file()
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_datasheet_names_the_run_that_made_it(block):
+    """The stored results carry their run (command, commit, date, seeds); the datasheet prints it at
+    the top and under every picture."""
+    res = _stored(block)
+    run = res["run"]
+    assert run["command"].startswith("python -m belay.flow full") and run["seeds"] == "1..500 (500)"
+    assert re.fullmatch(r"[0-9a-f]{10}", run["commit"]), "the stored run was made from sources no commit holds"
+    assert re.fullmatch(r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", run["date"])
+    md = (ROOT / "docs" / f"{block}.md").read_text()
+    line = f"run `{run['command']}` at commit {run['commit']} on {run['date']}, seeds {run['seeds']}"
+    pictures = re.findall(r"^!\[.*\]\(.*\.png\)$", md, re.M)
+    assert pictures and md.count(line) == 1 + len(pictures), "a picture without its run, or the run not at the top"

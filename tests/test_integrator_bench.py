@@ -62,11 +62,39 @@ def _fig(**over):
 
 
 def test_cross_checks_by_hand():
-    x = ib.cross_checks(_fig(), SZ)
+    x = ib.cross_checks(_fig(), SZ, lin_ac=True)
     assert ib.isup_hand(SZ) == pytest.approx(70e-6)  # (2 x 17 + 1) x 2 uA
     assert x["xc_isup_vss"] == 1 and x["xc_isup_hand"] == pytest.approx(67.7 / 70)
     assert x["xc_tau_c"] == pytest.approx(105e-9 / (4.7e-12 / 42.9e-6))
     assert x["xc_ratio_a0"] == pytest.approx(1) and x["xc_offset"] == 0 and x["xc_lin_in"] == 0
+
+
+@pytest.mark.parametrize("gone", ["x_lin_in_ac", "x_lin_fb_ac"])
+def test_linear_range_cross_checks_raise_when_their_route_is_missing(gone):
+    """At a corner (lin_ac) the AC route to the linear ranges must be there: a missing one raises,
+    it does not drop rows LX9 and LX10 from that corner."""
+    f = _fig()
+    del f[gone]
+    with pytest.raises(BelayError, match=f"LX9, LX10: {gone} not measured"):
+        ib.cross_checks(f, SZ, lin_ac=True)
+    assert "xc_lin_in" not in ib.cross_checks(f, SZ)  # Monte Carlo seeds measure them at the corners only
+
+
+def test_bench_reader_raises_without_the_linear_range_lines(tmp_path):
+    """analyse() of a corner run whose output lacks the RESULT_LIN lines names them."""
+    out = "\n".join(f"RESULT {k}=1e-6" for k in ("isup", "x_ivss", "vout", "ihold", "x_gm_in_ac", "x_gm_fb_ac",
+                                                   "c_out"))
+    x, t = np.linspace(-1, 1, 201), np.linspace(0, ib.T_STOP, 401)
+    step = 0.97 + 0.01 * (t > ib.T_STEP) * (1 - np.exp(-(t - ib.T_STEP) / 1e-7))
+    for name, cols in (("gmin", (x, 1e-5 * np.tanh(x / 0.5))), ("gfb", (x + 0.975, -1e-5 * np.tanh(x / 0.5))),
+                       ("a0", (x * 0.01, x * 0.01 / 0.7)), ("step", (t, step))):
+        np.savetxt(tmp_path / f"{name}.txt", np.column_stack(cols))  # the reader skips the first line
+    f = np.logspace(3, 9, 61)
+    np.savetxt(tmp_path / "ac.txt", np.column_stack([f, 1.4 / np.sqrt(1 + (f / 1e6) ** 2)]))
+    with pytest.raises(BelayError, match="RESULT_LIN in"):
+        ib.analyse(tmp_path, out, 0.975, lin_ac=True)
+    with pytest.raises(BelayError, match="RESULT_LIN fb"):
+        ib.analyse(tmp_path, out + "\nRESULT_LIN in 0.0 1e-5", 0.975, lin_ac=True)
 
 
 @pytest.mark.parametrize("broken, row", [
@@ -82,7 +110,7 @@ def test_cross_checks_by_hand():
 ])
 def test_a_broken_figure_fails_its_cross_check(broken, row, tmp_path):
     res = good_results()
-    res["corners"]["post"][corners.TYPICAL.name].update(ib.cross_checks(_fig(**broken), SZ))
+    res["corners"]["post"][corners.TYPICAL.name].update(ib.cross_checks(_fig(**broken), SZ, lin_ac=True))
     assert status(judge({"lossy_integrator": res}, tmp_path, unmet=[u["id"] for u in spec.unmet_rows()]),
                   row) == "FAIL"
 

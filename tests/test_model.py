@@ -11,14 +11,14 @@ from belay.model.lyapunov import spectrum
 from belay.model.system import (Batch, Coefficients, Errors, breakpoints, draw_errors, equilibria,
                                 initial_conditions, simulate)
 
-BRIEF = Coefficients(0.7, 0.7, 0.7, 0.7, 11.0)
+SOW_SET = Coefficients(0.7, 0.7, 0.7, 0.7, 11.0)  # the statement of work's a = b = c = d1 = 0.7
 
 
 def test_pwl_normalisation():
     """Breakpoints 2 apart centred on 0, plateaus 2 apart, equilibria on the plateau centres."""
     assert breakpoints(7).tolist() == [-5, -3, -1, 1, 3, 5]
     assert breakpoints(2).tolist() == [0]
-    sys_ = Batch.build(7, BRIEF, 1)
+    sys_ = Batch.build(7, SOW_SET, 1)
     eq = equilibria(7)
     assert eq.tolist() == [-6, -4, -2, 0, 2, 4, 6]
     f = np.array([sys_.f(np.array([e]))[0] for e in eq])
@@ -30,7 +30,7 @@ def test_pwl_normalisation():
 def test_errors_enter_where_stated():
     e = Errors.zero(1, 3)
     e.dc[0, 1], e.dh[0, 0], e.of[0] = 0.1, -0.2, 0.3
-    sys_ = Batch.build(3, BRIEF, 1, e)
+    sys_ = Batch.build(3, SOW_SET, 1, e)
     assert sys_.cj[0].tolist() == pytest.approx([-1, 1.2])  # 0.1 of the spacing 2
     assert sys_.f(np.array([10.0]))[0] == pytest.approx(0.8 + 1)
     assert sys_.f(np.array([-0.3 + 1.2]))[0] == pytest.approx(0.8)  # offset on the PWL input
@@ -40,7 +40,7 @@ def test_rk4_matches_an_adaptive_solver():
     """Before chaos separates them (t <= 30 tau), the batched RK4 at the study's step follows
     scipy's DOP853 at tight tolerance to 0.1 % of the breakpoint spacing (the PWL kinks make RK4
     second order where a trajectory crosses one)."""
-    sys_ = Batch.build(5, BRIEF, 3)
+    sys_ = Batch.build(5, SOW_SET, 3)
     x0 = initial_conditions(np.random.default_rng(4), 3)
     t, xs, _ = simulate(sys_, x0, 30.0, dt=study.DT, every=50)
     for i in range(3):
@@ -54,7 +54,7 @@ def test_halving_the_step_changes_no_figure_beyond_its_noise():
     """P(all 5 scrolls within 600 tau) and the median time to visit them, dt against dt/2, over 200
     starts: within three binomial sigmas and 15 % (chaos makes single trajectories differ, not
     their statistics)."""
-    case = study.Case("step", 5, BRIEF, draws=200, seed=8)
+    case = study.Case("step", 5, SOW_SET, draws=200, seed=8)
     full, half = study.run(case, 600.0), study.run(case, 600.0, dt=study.DT / 2, every=2 * study.EVERY)
     p, q = full.p_all(600.0), half.p_all(600.0)
     sigma = np.sqrt(max(p * (1 - p), 0.01) * 2 / 200)
@@ -80,9 +80,11 @@ def test_lyapunov_spectrum_of_a_linear_system(abc):
 
 
 def test_lyapunov_sum_is_minus_c_and_the_largest_is_positive():
-    """The trace of the Jacobian is -c everywhere, so the exponents sum to -c; at the brief's set
-    the three-scroll system is chaotic (largest exponent > 0, near seed 000's 0.138)."""
-    sys_ = Batch.build(3, BRIEF, 4)
+    """The trace of the Jacobian is -c everywhere, so the exponents sum to -c; at the statement of
+    work's set (a = b = c = d1 = 0.7) the three-scroll system is chaotic (largest exponent > 0,
+    near the published 0.138087: PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics
+    2018), Section 2)."""
+    sys_ = Batch.build(3, SOW_SET, 4)
     x0 = initial_conditions(np.random.default_rng(2), 4)
     total = spectrum(sys_, x0, 200.0, t_discard=20.0).sum(axis=1)
     assert np.allclose(total, -0.7, atol=1e-6)
@@ -105,7 +107,7 @@ def test_published_exponents_are_read_from_the_copied_fixture(tmp_path):
 @pytest.mark.parametrize("n", [1, 8, 0, 2.5, True])
 def test_n_outside_2_to_7_is_refused(n):
     with pytest.raises(BelayError, match=f"n={n!r}"):
-        Batch.build(n, BRIEF, 1)
+        Batch.build(n, SOW_SET, 1)
 
 
 @pytest.mark.parametrize("key", ["a", "b", "c", "d1", "s"])
@@ -129,7 +131,7 @@ def test_jacobian_and_tangent_against_finite_differences():
     from belay.model.lyapunov import _tangent
     rng = np.random.default_rng(5)
     err = draw_errors(rng, 3, 6, {"breakpoint": 0.02, "height": 0.02, "gain_b": 0.05, "offset_a": 0.1, "leak": 0.01})
-    sys_ = Batch.build(6, BRIEF, 3, err)
+    sys_ = Batch.build(6, SOW_SET, 3, err)
     x = np.array([[0.37, 0.2, -0.1], [3.01, -0.4, 0.5], [-5.6, 0.1, 0.3]])
     jac, h = sys_.jacobian(x), 1e-6
     for k in range(3):

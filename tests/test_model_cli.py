@@ -18,7 +18,7 @@ ROOT = Path(__file__).parents[1]
 
 @pytest.mark.parametrize("shown, ok", [(95, True), (94, False), (100, True), (0, False)])
 def test_short_gate_edges(shown, ok):
-    assert cli.SHORT_DRAWS == 100 and cli.SHORT_MIN == 95  # the issue's figures
+    assert cli.SHORT_DRAWS == 100 and cli.SHORT_MIN == 95  # the model's CI gate: 95 of 100 draws
     assert cli.short_gate(shown) is ok
 
 
@@ -31,7 +31,7 @@ def _design(tmp_path, **change):
 
 
 @pytest.mark.parametrize("change, word", [({"b": 0.0}, "b=0.0"), ({"s": -1.0}, "s=-1.0"), ({"tau_s": -5e-8}, "tau_s=-5e-08"),
-                                          ({"t_bench_s": 1e-8}, "t_bench_s=1e-08")])
+                                          ({"t_study_s": 1e-8}, "t_study_s=1e-08")])
 @pytest.mark.parametrize("cmd", ["lle", "study", "short"])
 def test_cli_refuses_a_bad_design_and_writes_nothing(tmp_path, capsys, change, word, cmd):
     out = tmp_path / "out.json"
@@ -82,14 +82,18 @@ def test_model_doc_is_generated_from_its_committed_results():
 
 def test_design_figures_are_the_studys():
     """spec/design.yaml quotes the study's figures that justify the choice: they are the committed
-    results' own numbers, and meet the issue's targets."""
+    results' own numbers, and meet the Milestone-1 targets."""
     d = dsg.load()
     res = json.loads((ROOT / "tests" / "cases" / "model_results.json").read_text())
     by = {c["name"]: c for c in res["study"]["cases"]}
     f = d["study"]
     assert f["p7_design_errors"] == pytest.approx(by["design joint x1"]["p_all_bench"])
+    assert f["p7_design_errors_sow_bench"] == pytest.approx(by["design joint x1"]["p_all_sow"])
     assert f["p_all_nominal_worst_code"] == pytest.approx(min(by[f"design nominal n={n}"]["p_all_bench"] for n in range(2, 8)))
-    assert res["study"]["t_bench"] == pytest.approx(dsg.t_bench(d))
+    assert res["study"]["t_study"] == pytest.approx(dsg.t_study(d))
+    assert res["study"]["t_sow"] == pytest.approx(dsg.t_sow(d)) == 2000.0  # the specification's 100 us at 50 ns
+    for k in ("lle", "study", "search"):  # each part names its run
+        assert {"command", "commit", "date", "seeds"} <= set(res[k]["run"]), k
     assert {k: res["study"]["design"][k] for k in dsg.KEYS} == {k: d[k] for k in dsg.KEYS}
 
 

@@ -1,6 +1,7 @@
 """The PWL series' netlists: pins, only kit devices, the ratios that set s and the thresholds,
-the planted faults as generator options, the decoder against seed 000's Table 7 (copied into
-tests/fixtures/table7_000.txt by `make fixtures`), and bad input named with nothing written."""
+the planted faults as generator options, the decoder against Table 7 of PVT-Robust CMOS
+Programmable Chaotic Oscillator (Electronics 2018), Section 4 (copied into
+tests/fixtures/decoder_table7.txt by `make fixtures`), and bad input named with nothing written."""
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -11,7 +12,7 @@ from belay.cells import decoder, pwl
 from belay.errors import BelayError
 from belay.spice import subckt_pins
 
-FIXTURE = Path(__file__).parent / "fixtures" / "table7_000.txt"
+FIXTURE = Path(__file__).parent / "fixtures" / "decoder_table7.txt"
 
 
 def _subckt(text, name):
@@ -53,7 +54,9 @@ def test_the_ratios_that_set_the_slope_and_the_thresholds(text):
     for k in range(6):
         inst = {n.lower(): p for n, _, _, p in _instances(_subckt(text, f"belay_pwl_cell{k}"))}
         m = lambda n: int(inst[n]["m"].strip("'"))
-        assert (m("xm1"), m("xm2")) == (4, 12), k  # M2 = 3 x M1: seed 000's multiplicities
+        # M2 = 3 x M1: the multiplicities of Figure 5's cell, PVT-Robust CMOS Programmable Chaotic
+        # Oscillator (Electronics 2018), Section 3: multiplicity 4 for M1, M3 and M4, 12 for M2
+        assert (m("xm1"), m("xm2")) == (4, 12), k
         assert m("xmthr") == ((2 * k + 1) * 11 + 1) * isat_m, k  # (2k + 1) u + Isat, u = 11 Isat
         assert (m("xmsat"), m("xmoff")) == (2 * isat_m, isat_m), k
         assert m("xmcopy") == 11, k
@@ -78,7 +81,7 @@ def test_fault_en_short_ties_en3_to_vdd_inside_the_block(text):
     assert "rshort" not in text
 
 
-def test_decoder_is_table7_of_seed_000():
+def test_decoder_is_the_papers_table7():
     rows = [l.split() for l in FIXTURE.read_text().splitlines() if re.match(r"^[01] [01] [01] ", l)]
     assert len(rows) == 8
     for r in rows:

@@ -1,5 +1,5 @@
-"""The brief's planted PWL faults, as generator options, must be caught by the rows that should
-catch them when the schematic is simulated (one ngspice run each, TT 27 C 1.8 V):
+"""The statement of work's planted PWL faults, as generator options, must be caught by the rows
+that should catch them when the schematic is simulated (one ngspice run each, TT 27 C 1.8 V):
   * 'm2_mult' (every cell's M2 at multiplicity 4 instead of 12): the breakpoint rows fail: PW1
     and B2's own limit (B2 stays in the unmet list until the layout exists, so its values are held);
   * 'en_short' (EN3 shorted to VDD): the decoder's truth-table row PW5 fails, and B2's limit too
@@ -17,8 +17,8 @@ def _judge(fault, tmp_path):
     sz = pwl.PwlSizing()
     nl = pwl.write_netlist(tmp_path / "pwl.spice", sz, fault=fault)
     fig = pb.measure(nl, pwl.CELL, corners.TYPICAL, tmp_path / "sim", sz, extras=False)
-    res = {"block": "belay_pwl", "typical": corners.TYPICAL.name, "corners": {"pre": {corners.TYPICAL.name: fig}},
-           "mc": {}, "counts": {}}
+    res = {"block": "belay_pwl", "typical": corners.TYPICAL.name, "views": ["pre"],
+           "corners": {"pre": {corners.TYPICAL.name: fig}}, "mc": {}, "counts": {}}
     return fig, {r.row["id"]: r for r in spec.check({"belay_pwl": res}, only=["belay_pwl"])}
 
 

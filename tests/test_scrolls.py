@@ -8,15 +8,15 @@ from belay.errors import BelayError
 from belay.model import scrolls
 from belay.model.system import Batch, Coefficients, equilibria, initial_conditions, simulate
 
-BRIEF = Coefficients(0.7, 0.7, 0.7, 0.7, 11.0)
+SOW_SET = Coefficients(0.7, 0.7, 0.7, 0.7, 11.0)  # the statement of work's a = b = c = d1 = 0.7
 
 
-@pytest.fixture(scope="module", params=["brief", "design"])
+@pytest.fixture(scope="module", params=["sow", "design"])
 def trajectories(request):
-    """Six codes x 10 fixed-seed starts of the brief's set and of the design's, 1500 tau, x1 and x2
-    every 0.1 tau."""
+    """Six codes x 10 fixed-seed starts of the statement of work's set and of the design's,
+    1500 tau, x1 and x2 every 0.1 tau."""
     from belay import design
-    coef = BRIEF if request.param == "brief" else design.coefficients(design.load())
+    coef = SOW_SET if request.param == "sow" else design.coefficients(design.load())
     ics = 10
     sys_ = Batch.concat([Batch.build(n, coef, ics) for n in range(2, 8)])
     t, xs, _ = simulate(sys_, initial_conditions(np.random.default_rng(12), sys_.size), 1500.0, states=(0, 1))

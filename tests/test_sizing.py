@@ -107,7 +107,7 @@ def _write(tmp_path, **change):
 
 @pytest.mark.parametrize("change, word", [
     ({"a": 0}, "a=0"), ({"s": -11.0}, "s=-11.0"), ({"tau_s": 0.0}, "tau_s=0.0"), ({"x1_scale_v": None}, "x1_scale_v"),
-    ({"t_bench_s": 4.0e-8}, "t_bench_s=4e-08"), ({"c": "big"}, "c='big'"), ({"d1": True}, "d1=True")])
+    ({"t_study_s": 4.0e-8}, "t_study_s=4e-08"), ({"c": "big"}, "c='big'"), ({"d1": True}, "d1=True")])
 def test_bad_design_is_refused_with_the_value_named(tmp_path, change, word):
     with pytest.raises(BelayError, match=word.replace("(", r"\(")):
         dsg.load(_write(tmp_path, **change))

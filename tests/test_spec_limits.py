@@ -1,28 +1,33 @@
 """Every limit of every spec row, held from outside the spec: the cells' rows against
-tests/cases/spec_limits.yaml, the brief's rows against the brief (test_spec_brief.brief_rows).
-For each row, each side it has (min, max) and each kind of value it judges (corner, Monte Carlo
-sample, count), a value just inside must pass and a value just past must fail."""
+tests/cases/spec_limits.yaml, the statement of work's rows against the statement of work
+(test_spec_sow.sow_rows). For each row, each side it has (min, max) and each kind of value it
+judges (corner, Monte Carlo sample, count, share of samples), a value just inside must pass and a
+value just past must fail."""
 from pathlib import Path
 
 import pytest
 import yaml
 from spec_cases import good_results, judge, status
-from test_spec_brief import BRIEF, brief_rows
+from test_spec_sow import SOW, STRETCH, sow_rows
 
 from belay.sim import corners as cn
 from belay.spec import check as spec
 
 CASES = yaml.safe_load((Path(__file__).parent / "cases" / "spec_limits.yaml").read_text())
-ROWS = {r["id"]: r for r in spec.load_yaml(spec.SPEC)["rows"]}
+ROWS = {r["id"]: r for r in spec.load_spec(spec.SPEC)["rows"]}
 COUNT_UNITS = ("errors", "codes", "samples", "failures")
 
 
 def held_limits() -> dict:
-    """id -> {min, max, kinds}: the cells' rows from the cases file, the brief's from the brief."""
+    """id -> {min, max, kinds}: the cells' rows from the cases file, the statement of work's binding
+    rows from the statement of work."""
     out = {k: dict(v) for k, v in CASES.items()}
-    for rid, lim in brief_rows(BRIEF).items():
+    for rid, lim in sow_rows(SOW).items():
+        if rid in STRETCH:
+            continue
         sc = ROWS[rid]["scope"] if rid in ROWS else {}
-        kinds = ["count"] if sc.get("count") else ["corner"] + (["mc"] if sc.get("mc") else [])
+        kinds = ["count"] if sc.get("count") else ["share"] if sc.get("share") else \
+            ["corner"] + (["mc"] if sc.get("mc") else [])
         out[rid] = dict({k: lim[k] for k in ("min", "max") if k in lim}, kinds=kinds)
     return out
 
@@ -55,6 +60,10 @@ def _case(rid, kind, value, tmp_path):
     fig, sc = row["figure"], row.get("scope", {})
     if kind == "count":
         res["counts"].setdefault(sc.get("views", ["layout"])[-1], {})[fig] = value
+    elif kind == "share":  # `value` samples of the mode's 40 show what the row counts
+        samples = res["mc"][sc["views"][-1]]
+        for k, s in enumerate(samples):
+            s[fig] = 1 if k < value else 0
     elif kind == "mc":
         res["mc"][sc.get("views", ["pre"])[-1]][7][fig] = value
     else:

@@ -1,6 +1,9 @@
 """The 3-to-8 scroll decoder of the PWL series: static CMOS gates of nfet_01v8/pfet_01v8.
 
-Seed 000, Table 7 (A is the most significant bit; code = 4A + 2B + C selects code + 1 scrolls):
+The outputs are those of PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018),
+Section 4, Table 7 ("Decoder 3-to-7-bit control"), with the output functions the same section gives
+for its Figure 12 (O4 written there as AC + AB). A is the most significant bit; code = 4A + 2B + C
+selects code + 1 scrolls:
 
     O0 = A + B + C   O1 = A + B   O2 = A + BC   O3 = A   O4 = A(B + C)   O5 = AB   O6 = ABC
 

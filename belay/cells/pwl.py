@@ -5,7 +5,9 @@
 IOUT is the current the block sources out of its IOUT pin (into a node held near VREF): each
 enabled cell adds +Isat above its breakpoint and -Isat below it. x1_scale = Isat / G_a.
 
-Topology (my own, after seed 000's Figures 5-7 and 10-11; the reason for each choice is given):
+Topology: the project's own, after the figures of PVT-Robust CMOS Programmable Chaotic Oscillator
+(Electronics 2018), Section 3, Figure 5 and Section 4, Figures 6, 7, 10 and 11 ("the paper" below);
+the reason for each choice is given:
   * Input transconductor: one OTA of `ota_units` half-scale units (belay.cells.ota, the unit the
     oscillator's integrators use), INP = X1, INN = VREF: G_a = a gm_u, the a coefficient itself.
     Its output current flows into node R, held by the pMOS diode MR. MR runs at the current
@@ -15,13 +17,17 @@ Topology (my own, after seed 000's Figures 5-7 and 10-11; the reason for each ch
   * Code shift: nMOS sinks of 4, 2 and 1 Isat on R, switched by A, B, C, take code x Isat out
     of R (code = 4A + 2B + C = n - 1): MR carries I_R = max(code Isat - G_a V, 0). Moving every
     breakpoint by the same amount per code, the cells need fixed thresholds only, and the
-    per-code programming is three switched sinks (seed 000 retunes six Ioffin currents per code).
+    per-code programming is three switched sinks (the paper sets its Ioffin currents, Ioffin1 to
+    Ioffin6, anew for each scroll count: Section 4, the paragraph after Table 7).
     I_R >= Isat at every breakpoint, so nothing precise happens where R cuts off.
   * Replication: MR (`mr_m` units) and one pMOS copy per cell (`copy_m` units), both low-voltage
     cascoded (gate VCP), make unidirectional copies of I_R (class B: no quiescent current to
-    cancel, where seed 000's class-AB mirror of Figure 7 copies a bidirectional current).
-  * Cell k (seed 000 Figure 5: a saturated current-mode cell of cascaded simple mirrors):
-      M1 (nMOS diode, m1_m) takes the copy; M2 (m2_m = 3 m1_m: "M2 at multiplicity 12") sinks
+    cancel, where the paper's class-AB mirror, Section 4, Figure 7, copies a bidirectional
+    current).
+  * Cell k (the paper's Section 3, Figure 5: a saturated current-mode cell of cascaded simple
+    mirrors):
+      M1 (nMOS diode, m1_m) takes the copy; M2 (m2_m = 3 m1_m, the ratio of the multiplicities
+      the paper's Section 3 gives for Figure 5: 4 for M1, 12 for M2) sinks
       I' = 3 copy = s I_R = u (code - x) from node B, u = s Isat; the threshold source
       T_k = (2k + 1) u + Isat (Ioffin, shifted by Isat) feeds node B; the nMOS diode M3 takes the
       rest, max(Isat - I_x, 0) with I_x = I' - (2k + 1) u; M4 copies that out of node C, fed by a
@@ -30,14 +36,15 @@ Topology (my own, after seed 000's Figures 5-7 and 10-11; the reason for each ch
       Isat - clip(Isat + I_x, 0, 2 Isat) = Isat sat(s (x - c_k)) with c_k = code - 2k - 1,
       the breakpoints of the model (mirrored in k). The threshold is compared after M2, so the
       M1:M2 ratio sets where each breakpoint falls.
-  * Tuning mirrors (seed 000 Figures 10-11): IBIAS into the nMOS diode MB (`mb_units` unit sinks;
-    the OTA tails run at its density). Isat = IBIAS isat_units / mb_units. One Isat-family copy
-    feeds the pMOS diode MP; every cell source (Ioffin thresholds, 2 Isat, Ioffout) is `ps` units
-    on its gate, so the ratios s and d1/a = 2 s Isat / I_step hold as unit counts. Every diode
-    and precision copy is a low-voltage cascode (cascode gates VCN, VCP from one Isat each), so
-    copies work at their reference's drain voltage.
-  * Decoder (belay.cells.decoder, Table 7): ENB_k drives pMOS switches in series with the cell's
-    three sources; a disabled cell has no Isat, 2 Isat or Ioffout and puts nothing on IOUT.
+  * Tuning mirrors (the paper's Section 4, Figures 10 and 11): IBIAS into the nMOS diode MB
+    (`mb_units` unit sinks; the OTA tails run at its density). Isat = IBIAS isat_units / mb_units.
+    One Isat-family copy feeds the pMOS diode MP; every cell source (Ioffin thresholds, 2 Isat,
+    Ioffout) is `ps` units on its gate, so the ratios s and d1/a = 2 s Isat / I_step hold as unit
+    counts. Every diode and precision copy is a low-voltage cascode (cascode gates VCN, VCP from
+    one Isat each), so copies work at their reference's drain voltage.
+  * Decoder (belay.cells.decoder, the paper's Section 4, Table 7): ENB_k drives pMOS switches in
+    series with the cell's three sources; a disabled cell has no Isat, 2 Isat or Ioffout and puts
+    nothing on IOUT.
 Faults (planted, for the checks that must catch them): 'm2_mult' draws every cell's M2 at
 multiplicity 4 instead of 12 (row B2 fails); 'en_short' shorts EN3 to VDD with a 1 Ohm metal
 short in the netlist (the decoder row fails, and B2 for codes 2..4).

@@ -7,12 +7,14 @@ from pathlib import Path
 
 from ..errors import BelayError
 
-PUBLISHED = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / "lle_published_000.txt"
+PUBLISHED = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / "lle_published.txt"
 
 
 def published_lle(path=PUBLISHED) -> dict:
-    """Seed 000's largest Lyapunov exponents at a = b = c = d1 = 0.7, {n: value} for n = 2..7,
-    read in the order its paragraph gives them (two to seven scrolls)."""
+    """The published largest Lyapunov exponents at a = b = c = d1 = 0.7, {n: value} for n = 2..7:
+    PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018), Section 2, the sentence
+    "When the coefficient values are fixed to 0.7, ... the MLE value is ..." (its lines are copied
+    into `path` by `make fixtures`), read in the order it gives them (two to seven scrolls)."""
     path = Path(path)
     if not path.is_file():
         raise BelayError(f"published exponents file {path} is missing (make fixtures copies it)")

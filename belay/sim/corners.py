@@ -65,7 +65,8 @@ def conditions(spec=SPEC) -> dict:
     spec = Path(spec)
     if not spec.is_file():
         raise BelayError(f"spec file {spec} not found")
-    c = (yaml.safe_load(spec.read_text()) or {}).get("conditions")
+    sp = yaml.load(spec.read_text(), Loader=getattr(yaml, "CSafeLoader", yaml.SafeLoader)) or {}
+    c = sp.get("conditions")
     if not c:
         raise BelayError(f"{spec} has no 'conditions'")
     typical = _corner(c["typical"], "conditions.typical")
@@ -78,7 +79,7 @@ def conditions(spec=SPEC) -> dict:
         if isinstance(n, bool) or not isinstance(n, int) or n < 0:
             raise BelayError(f"conditions.mc.{k}={n!r} must be a count")
     lists = {"ci": short, "full": full}
-    raw_modes = (yaml.safe_load(spec.read_text()).get("modes") or {}).items()
+    raw_modes = (sp.get("modes") or {}).items()
     modes = {m: (lists[v["corners"]], seeds[v["mc"]]) for m, v in raw_modes}
     return dict(typical=typical, short=short, full=full, mc_corner=mc, mc_seeds=seeds, modes=modes)
 

@@ -1,5 +1,5 @@
 """Bench of the lossy integrator: gm of each OTA, their ratio, C on OUT, C/gm_in, linear
-ranges, offset and supply current, each with an independent second route.
+ranges, offset and supply current, each with a second route.
 
 One instance X1 per deck, so every figure of a Monte Carlo seed comes from one circuit.
 OUT meets the source Vhold (at VREF) through the bench resistor Rhold: 1 mOhm holds OUT

@@ -1,6 +1,7 @@
 # The limits of the cells' own spec rows, held here apart from spec/spec.yaml so that a limit
-# moved there (or here) without the other fails tests/test_spec_limits.py. The brief's rows are
-# held against the brief itself (tests/fixtures/statement-of-work.txt, tests/test_spec_brief.py).
+# moved there (or here) without the other fails tests/test_spec_limits.py. The statement of
+# work's rows are held against the statement of work itself (tests/fixtures/statement-of-work.txt,
+# tests/test_spec_sow.py).
 # kinds: the kinds of value each row judges (corner, mc = Monte Carlo sample, count = one value
 # per block and run); every limit gets a value just inside and just past it for each kind.
 LI1: {min: 0.63, max: 0.77, kinds: [corner, mc]}
@@ -24,7 +25,7 @@ LX8: {min: -0.5e-3, max: 0.5e-3, kinds: [corner, mc]}
 LX9: {min: -0.02, max: 0.02, kinds: [corner]}
 LX10: {min: -0.02, max: 0.02, kinds: [corner]}
 LX11: {min: 0.8, max: 1.4, kinds: [count]}
-# PWL series (issue 7)
+# PWL series
 PW1: {max: 0.075, kinds: [corner]}
 PW2: {max: 0.02, kinds: [corner]}
 PW3: {min: 0.2, kinds: [corner]}

@@ -1,7 +1,18 @@
 # Test inputs the project writes itself
 
-| file | written by | read by |
+Every file and folder in tests/cases/, how it is written and what reads it. Files taken from
+elsewhere are in tests/fixtures/ instead.
+
+| file or folder | written by | read by |
 |---|---|---|
-| `spec_limits.yaml` | by hand: the cells' spec limits, held apart from `spec/spec.yaml` | tests/test_spec_limits.py |
-| `lossy_integrator_results.json` | `make all` (`python -m belay.flow full`): the results the committed datasheet is written from | tests/test_datasheet.py |
-| `lvs/` | `tests/cases/lvs/make_cases.py` (see its README): real passing Netgen reports | tests/test_lvs_rules.py |
+| `README.md` | by hand: this table | - |
+| `spec_limits.yaml` | by hand: the limits of the cells' own spec rows, held apart from `spec/spec.yaml` so that a limit moved in one file alone fails | tests/test_spec_limits.py |
+| `lossy_integrator_results.json` | `make all` (its step `python -m belay.flow full --jobs $(JOBS)` writes `tests/cases/<block>_results.json` for each block, and `docs/<block>.md` from it) | tests/test_datasheet.py (the committed `docs/lossy_integrator.md` is what the code writes from it; the run is a full one that passes); `belay.sizing` (`python -m belay.sizing`, in `make model`) takes the measured OTA unit from it, and tests/test_sizing.py holds docs/sizing.md against that |
+| `belay_pwl_results.json` | `make all` (`python -m belay.flow full --jobs $(JOBS)`), as above | tests/test_datasheet.py (the committed `docs/belay_pwl.md` is what the code writes from it; the run is a full one that passes) |
+| `model_results.json` | `make model` (its step `python -m belay.model doc`, `belay.model.doc.write`: the exponents, the study without its curves and the search, from the JSON files that `python -m belay.model lle`, `study` and `search` leave in `build/model/`) | tests/test_model_cli.py (`docs/model.md` is what `belay.model.doc.render` writes from it; `spec/design.yaml`'s study figures are its numbers) |
+| `lvs/` | `tests/cases/lvs/make_cases.py` (command and contents in `lvs/README.md`): real passing Netgen reports of two cells drawn by belay.layout and extracted by Magic | tests/test_lvs_rules.py |
+
+The folder `lvs/` holds `README.md` and `make_cases.py` (both by hand) and, written by
+`make_cases.py` for each of the cells `cm_min` and `gr_p_min`: `<cell>.spice` (Magic's extracted
+netlist), `<cell>_sch.spice` (the schematic), `lvs_<cell>.txt` (Netgen's report) and
+`lvs_<cell>.json` (Netgen's `-json` output).
