@@ -5,7 +5,6 @@ docs/<block>.md can be regenerated from tests/cases/<block>_results.json and com
 
     python -m belay.datasheet RESULTS.json OUT_DIR   write OUT_DIR/<block>.md from a results file
 """
-import json
 import sys
 from pathlib import Path
 
@@ -120,11 +119,8 @@ def main(argv=None):
     if len(argv) != 2:
         print("usage: python -m belay.datasheet RESULTS.json OUT_DIR", file=sys.stderr)
         return 2
-    p = Path(argv[0])
     try:
-        if not p.is_file():
-            raise BelayError(f"results file {p} not found")
-        res = json.loads(p.read_text())
+        res = spec.read_results(argv[0])
         print(write(res, spec.check({res["block"]: res}, only=[res["block"]]), argv[1]))
     except BelayError as e:
         print(f"belay: {e}", file=sys.stderr)

@@ -9,19 +9,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# What the runs write into the repository (datasheets, stored results): a run rewriting them does
+# not change the sources the next run is made from.
+OUTPUTS = ("docs/", "tests/cases/lossy_integrator_results.json", "tests/cases/belay_pwl_results.json",
+           "tests/cases/model_results.json")
+
+
 def commit(root=ROOT) -> str:
-    """The short hash of HEAD, with '+changes' when tracked files differ from it (the run used sources
-    that no commit holds); 'no git checkout' outside a repository."""
+    """The short hash of HEAD, with '+changes' when a tracked source file differs from it (the run
+    used sources that no commit holds; generated OUTPUTS do not count); 'no git checkout' outside a
+    repository."""
     def git(*args):
         return subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, timeout=30)
     try:
         head = git("rev-parse", "--short=10", "HEAD")
         if head.returncode != 0:
             return "no git checkout"
-        dirty = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+        changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").stdout.splitlines()]
     except (OSError, subprocess.TimeoutExpired):
         return "no git checkout"
-    return head.stdout.strip() + ("+changes" if dirty else "")
+    sources = [f for f in changed if not f.startswith(OUTPUTS)]
+    return head.stdout.strip() + ("+changes" if sources else "")
 
 
 def seeds_text(seeds) -> str:
@@ -35,8 +43,8 @@ def seeds_text(seeds) -> str:
 
 
 def record(command: str | None = None, seeds=None, **extra) -> dict:
-    """{command, commit, date (UTC), seeds, ...extra} of the run in progress. `command` defaults
-    to this process's own command line."""
+    """{command, commit, date (UTC), seeds, ...extra} of the run in progress: take it when the run
+    starts. `command` defaults to this process's own command line."""
     if command is None:
         mod = sys.modules["__main__"].__spec__
         prog = f"python -m {mod.name.removesuffix('.__main__')}" if mod else f"python {sys.argv[0]}"

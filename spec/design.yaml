@@ -17,9 +17,10 @@ c_par_f: 0.2e-12       # parasitic capacitance allowed on each integrating node 
 # (a path against the breakpoints), leak per tau of the x1 and x2 integrators.
 errors: {breakpoint: 0.00375, height: 0.0015, slope: 0.0025, gain_d1: 0.0015, gain_b: 0.002, gain_c: 0.002,
          offset_a: 0.0025, leak: 0.0005}
-# The kit's threshold mismatch of a pair, A_vt (V um), tt_mm 27 C: `python -m belay.sim.mismatch`
-# (seed 1, 100 pairs, 8 sizes); tests/test_mismatch.py holds a fresh 40-pair run against these.
+# The kit's threshold mismatch of a pair, A_vt (V um), tt_mm 27 C, from the run named in kit_run
+# (8 sizes a device); tests/test_mismatch.py holds a fresh 40-pair run against these.
 kit: {a_vt_nfet: 5.48e-3, a_vt_pfet: 7.04e-3}
+kit_run: "run `python -m belay.sim.mismatch --out build/model/mismatch.json` at commit 0f4e6de295 on 2026-12-17 10:15 UTC, seed 1, 100 pairs a size"
 reason: >-
   The seven-scroll code is the hard one: its scrolls are visited by a chaotic walk from one to the
   next, and small errors that move the equilibria off the plateau centres (d1/a, plateau heights,

@@ -114,3 +114,13 @@ def test_datasheet_names_the_run_that_made_it(block):
     line = f"run `{run['command']}` at commit {run['commit']} on {run['date']}, seeds {run['seeds']}"
     pictures = re.findall(r"^!\[.*\]\(.*\.png\)$", md, re.M)
     assert pictures and md.count(line) == 1 + len(pictures), "a picture without its run, or the run not at the top"
+
+
+def test_datasheet_writer_names_a_garbled_results_file(tmp_path):
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"block": "lossy_integrator", "mode"')
+    out = tmp_path / "out"
+    p = subprocess.run([sys.executable, "-m", "belay.datasheet", str(bad), str(out)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 2 and "bad.json is not JSON" in p.stderr and "Traceback" not in p.stderr
+    assert not out.exists()

@@ -1,5 +1,5 @@
-"""The normalised model: the PWL series, the batched RK4 against an independent adaptive solver and
-against itself at half the step, the Lyapunov estimator against exact cases, the published
+"""The normalised model: the PWL series, the batched RK4 against a second, adaptive solver (scipy,
+on the same right-hand side) and against itself at half the step, the Lyapunov estimator against exact cases, the published
 exponents read from the copied fixture, and bad input."""
 import numpy as np
 import pytest

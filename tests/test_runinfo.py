@@ -29,3 +29,20 @@ def test_record_and_describe():
     text = runinfo.describe(r)
     assert text.startswith("run `python -m belay.flow full` at commit ") and text.endswith("seeds 1..40 (40), corners 25")
     assert runinfo.describe(None) == "run not recorded"
+
+
+def test_a_rewritten_output_is_not_a_changed_source(tmp_path):
+    """A datasheet or stored results rewritten by an earlier run leave the sources as committed."""
+    git = lambda *a: subprocess.run(["git", *a], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    git("init", "-q")
+    for f in ("docs/x.md", "tests/cases/belay_pwl_results.json", "belay/x.py"):
+        (tmp_path / f).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / f).write_text("0")
+    git("add", ".")
+    git("-c", "user.email=t@t", "-c", "user.name=t", "commit", "-q", "-m", "x")
+    head = git("rev-parse", "--short=10", "HEAD").strip()
+    (tmp_path / "docs/x.md").write_text("1")
+    (tmp_path / "tests/cases/belay_pwl_results.json").write_text("1")
+    assert runinfo.commit(tmp_path) == head
+    (tmp_path / "belay/x.py").write_text("1")
+    assert runinfo.commit(tmp_path) == head + "+changes"

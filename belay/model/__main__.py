@@ -105,6 +105,7 @@ def cmd_lle(a):
     s = a.slope or d["s"]
     pub = published_lle()
     coef = Coefficients(0.7, 0.7, 0.7, 0.7, s)
+    run = record(seeds=[3])  # lle_table's seed
     table = lle_table(coef, ics=a.ics, t_end=a.t_end)
     rows = []
     for n, (m, sd) in table.items():
@@ -112,20 +113,21 @@ def cmd_lle(a):
         rows.append({"n": n, "s": s, "model": m, "spread": sd, "published": pub[n]})
     if a.out:
         write_text(a.out, json.dumps({"coef": coef.as_dict(), "ics": a.ics, "t_end": a.t_end, "rows": rows,
-                                      "run": record(seeds=[3])}, indent=1))
+                                      "run": run}, indent=1))
 
 
 def cmd_study(a):
     d = dsg.load(a.design)
     t0 = time.monotonic()
     plan = study_plan(d, a.draws)
+    run = record(seeds=sorted({c.seed for c, _ in plan}))
     res = run_cases(plan, a.jobs, "study")
     tb, ts = dsg.t_study(d), dsg.t_sow(d)
     grid = np.linspace(0, 2 * tb, 201)
     out = {"design": {k: d[k] for k in dsg.KEYS}, "errors": d["errors"], "t_study": tb, "t_sow": ts,
            "grid": grid.tolist(),
            "cases": [dict(o.summary(tb), p_all_sow=o.p_all(ts), curve=o.curve(grid[grid <= o.t_end])) for o in res],
-           "wall_s": time.monotonic() - t0, "run": record(seeds=sorted({c.seed for c, _ in plan}))}
+           "wall_s": time.monotonic() - t0, "run": run}
     write_text(a.out, json.dumps(out, indent=1))
     print(f"study: {len(res)} cases, {a.draws} draws each, {out['wall_s']:.0f} s on {a.jobs} processes -> {a.out}")
 
@@ -167,6 +169,7 @@ def cmd_search(a):
     n = 7 under the design's errors and under twice them (twice the starts), and the largest
     exponent of every code. The choice: see `choose`."""
     d = dsg.load(a.design)
+    run = record(seeds=[400, 401, 600] + [11 + n for n in range(2, 8)])  # stage 1, stage 2 joint, screen
     tb = dsg.t_study(d)
     grid = [Coefficients(x, y, z, x, d["s"]) for x in study.SEARCH_GRID["a"] for y in study.SEARCH_GRID["b"]
             for z in study.SEARCH_GRID["c"] if y * z < x]
@@ -198,7 +201,7 @@ def cmd_search(a):
            "chosen": best["coef"] if best else None,
            "grid": [{"coef": c.as_dict(), "p7_twice_errors": o7.p_all(tb), "p2": o2.p_all(500.0)}
                     for c, o7, o2 in zip(grid, seven, two)], "top": full,
-           "run": record(seeds=[400, 401, 600] + list(range(13, 19)))}
+           "run": run}
     write_text(a.out, json.dumps(out, indent=1))
 
 

@@ -367,13 +367,13 @@ def summary(r: RowResult) -> tuple:
 def report(rr: list[RowResult]) -> str:
     """Human-readable table: each row, its limit, the statement of work's words (or the row's
     basis), the worst value and margin."""
-    lines = [f"{'row':24s} {'status':12s} {'limit':22s} {'worst (where)':48s} {'margin':>8s}  "
+    lines = [f"{'row':26s} {'status':12s} {'limit':22s} {'worst (where)':48s} {'margin':>8s}  "
              "statement of work or basis / note"]
     for r in rr:
         lim, wst, marg = summary(r)
-        lines.append(f"{r.row['id']:24s} {r.status:12s} {lim:22s} {wst:48s} {marg:>8s}  "
+        lines.append(f"{r.row['id']:26s} {r.status:12s} {lim:22s} {wst:48s} {marg:>8s}  "
                      f"{r.row.get('sow') or r.row.get('basis', '')}{' / ' + r.note if r.note else ''}")
-        lines.append(f"{'':24s} {r.row.get('text', '')}")
+        lines.append(f"{'':26s} {r.row.get('text', '')}")
     return "\n".join(lines)
 
 
