@@ -40,6 +40,7 @@ reason: >-
   being re-derived for it.
 study:   # the study's figures behind the choice (build/model/study.json; docs/model.md)
   p7_design_errors: 0.9975
+  p7_design_errors_sow_bench: 0.975   # within the specification's 100 us (2000 tau)
   p7_twice_errors: 0.985
   p7_sow_set_design_errors: 0.965
   p_all_nominal_worst_code: 0.9975
