@@ -204,15 +204,19 @@ rows:
      scope: {corners: all, views: [pre]},
      text: "x1 scale from the breakpoints' positions / from the 7-scroll ramps' widths (s x step / (2 x slope), median)",
      basis: "second route"}
-  - {id: PM1, kind: binding, block: belay_pwl, figure: mc_bp_sigma, max: 0.00375, unit: "",
+  - {id: PM1, kind: binding, block: belay_pwl, figure: mc_bp_sigma, max: 0.005, unit: "",
      scope: {count: true, views: [pre]},
      text: "Monte Carlo: one-sigma breakpoint error per cell (7 scrolls, common offset removed) / spacing",
-     basis: "the error budget of the Milestone-1 study (spec/design.yaml errors.breakpoint)"}
-  - {id: PM2, kind: binding, block: belay_pwl, figure: mc_height_sigma, max: 0.0015, unit: "",
+     basis: "the design's error budget (spec/design.yaml errors.breakpoint), not a limit of the specification: what the model needs for all seven scrolls within the specification's 100 us with the offset servo (docs/model.md)"}
+  - {id: PM2, kind: binding, block: belay_pwl, figure: mc_height_sigma, max: 0.004, unit: "",
      scope: {count: true, views: [pre]},
      text: "Monte Carlo: one-sigma relative error of each cell's height (7 scrolls)",
-     basis: "the error budget of the Milestone-1 study (spec/design.yaml errors.height)"}
-  - {id: PM3, kind: binding, block: belay_pwl, figure: mc_slope_sigma, max: 0.0025, unit: "",
+     basis: "the design's error budget (spec/design.yaml errors.height), not a limit of the specification (docs/model.md)"}
+  - {id: PM3, kind: binding, block: belay_pwl, figure: mc_slope_sigma, max: 0.015, unit: "",
      scope: {count: true, views: [pre]},
      text: "Monte Carlo: one-sigma relative error of each cell's slope (7 scrolls)",
-     basis: "the error budget of the Milestone-1 study (spec/design.yaml errors.slope)"}
+     basis: "the design's error budget (spec/design.yaml errors.slope), not a limit of the specification (docs/model.md)"}
+  - {id: PM4, kind: binding, block: belay_pwl, figure: p7_measured_errors, min: 0.99, unit: "",
+     scope: {count: true, views: [pre]},
+     text: "the model's P(all seven scrolls within the specification's 100 us) with the block's measured Monte Carlo errors (per-cell breakpoint, height and slope, the common height and the common offset) and the oscillator unit's measured offsets, the design's servo and lags",
+     basis: "the design's forecast of rows B1a and B1b from this block's mismatch (docs/model.md); the draws: 100 in CI, 400 in make mc and the full run"}

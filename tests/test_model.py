@@ -141,3 +141,137 @@ def test_jacobian_and_tangent_against_finite_differences():
         assert np.allclose(jac[:, :, k], fd, atol=1e-6)
     q = rng.standard_normal((3, 3, 2))
     assert np.allclose(_tangent(sys_, x, q), jac @ q)
+
+
+# --- the offset servo and the lags ---------------------------------------------------------------
+from belay.model import scrolls  # noqa: E402
+from belay.model.system import Servo, Speed, draw_servo_offset  # noqa: E402
+
+# Computed by the model before the servo and the lags existed (commit 25b3dbd, study.run and
+# lle_table of that commit, the arguments below): the model with the servo off and tp = te = 0
+# must give them bit for bit.
+REF_SIGMA = {"breakpoint": 0.01, "height": 0.01, "slope": 0.02, "gain_d1": 0.005, "offset_a": 0.02, "offset_f": 0.01,
+             "leak": 0.002, "gain_b": 0.004, "gain_c": 0.004, "gain_a": 0.003}
+REF_COUNTS = [3, 5, 5, 3, 5, 5, 5, 5, 5, 5, 5, 4]
+REF_T_ALL = [np.inf, 464.80000000000007, 273.6, np.inf, 114.2, 164.4, 204.90000000000003, 328.7, 140.2, 232.7, 267.8,
+             np.inf]
+REF_PEAK = [5.137177449191, 5.340502474639, 5.211683517648, 5.339730286781, 5.251669667381, 5.291579655259,
+            5.250700705936, 5.334054828814, 5.326386592877, 5.289740319799, 5.1593077156, 5.2037663066]
+REF_LLE = {2: 0.10846892091, 3: 0.118465015157, 4: 0.13103812589, 5: 0.144183628917, 6: 0.179522182157,
+           7: 0.162953221561}
+
+
+def test_servo_off_and_no_lags_reproduce_the_earlier_model_exactly():
+    from belay.model.__main__ import lle_table
+    o = study.run(study.Case("ref", 5, Coefficients(0.8, 0.7, 0.7, 0.8, 11.0), REF_SIGMA, draws=12, seed=77), 600.0)
+    assert o.counts.tolist() == REF_COUNTS
+    assert o.t_all.tolist() == REF_T_ALL
+    assert np.round(o.x1_peak, 12).tolist() == REF_PEAK
+    lle = lle_table(SOW_SET, ics=2, t_end=300.0, t_discard=50.0)
+    assert {n: round(v[0], 12) for n, v in lle.items()} == REF_LLE
+
+
+def _servo_batch(n=4, batch=3, servo=Servo(300.0, 0.7, 0.5), speed=Speed(0.1, 0.05), sigma=None):
+    rng = np.random.default_rng(5)
+    err = draw_errors(rng, batch, n, sigma or {"breakpoint": 0.02, "height": 0.02, "gain_b": 0.05, "offset_a": 0.1,
+                                                 "offset_f": 0.05, "leak": 0.01})
+    return Batch.build(n, SOW_SET, batch, err, servo=servo, speed=speed, v=np.array([0.01, -0.02, 0.03][:batch]))
+
+
+def test_extended_state_layout():
+    assert _servo_batch(speed=Speed()).dim == 4
+    assert _servo_batch(servo=None, speed=Speed(0.1, 0.0)).dim == 4
+    b = _servo_batch()
+    assert (b.dim, b.i_servo, b.i_lag, b.i_pole) == (8, 3, 4, 5)
+    assert _servo_batch(servo=None, speed=Speed()).dim == 3
+
+
+def test_extended_jacobian_against_finite_differences():
+    """Servo (inside its limit), PWL lag and integrator poles: the Jacobian-vector product against
+    central differences of rhs, away from the kinks."""
+    b = _servo_batch()
+    rng = np.random.default_rng(7)
+    x = np.concatenate([[[0.37, 0.2, -0.1], [3.01, -0.4, 0.5], [-5.6, 0.1, 0.3]], rng.uniform(-0.3, 0.3, (3, 5))], axis=1)
+    jac, h = b.jacobian(x), 1e-6
+    for k in range(b.dim):
+        dx = np.zeros(b.dim)
+        dx[k] = h
+        fd = (b.rhs(x + dx) - b.rhs(x - dx)) / (2 * h)
+        assert np.allclose(jac[:, :, k], fd, atol=1e-6), k
+
+
+def test_servo_equilibria_move_with_its_output():
+    """With x2 = x3 = 0, the lag state at f and x4 fixed, x3' vanishes at x1 = (d1 P_k - u)/a - oa on
+    every plateau k (plateau_equilibria, shifted by equilibrium_shift)."""
+    b = _servo_batch(n=5, speed=Speed(), servo=Servo(300.0, 0.7, 0.2))
+    eq = b.plateau_equilibria()
+    assert eq.shape == (3, 5)
+    x4 = np.array([0.2, -0.2, 5.0])  # the last is past the limit: u = 0.2
+    for k in range(5):
+        x = np.zeros((3, 4))
+        x[:, 3] = x4
+        x[:, 0] = eq[:, k] + b.equilibrium_shift(x)
+        assert np.allclose(b.rhs(x)[:, 2], 0.0, atol=1e-12)
+    assert b.servo_out(np.c_[np.zeros((3, 3)), x4]).tolist() == pytest.approx([0.14, -0.14, 0.2])
+
+
+def test_servo_holds_at_its_limit():
+    """An offset the servo cannot absorb: x4 winds up to limit/k and stops there."""
+    b = _servo_batch(n=2, batch=1, servo=Servo(20.0, 1.0, 0.1), speed=Speed(), sigma={"offset_a": 0.0})
+    b.oa[:] = 3.0  # pushes the attractor far off: x1 sits low for long
+    t, xs, _ = simulate(b, np.zeros((1, 3)), 400.0, states=(3,))
+    assert np.max(np.abs(xs)) <= 0.1 + 1e-3
+    assert np.max(np.abs(xs)) > 0.099
+
+
+def test_servo_removes_a_loop_offset_from_the_mean():
+    """Two scrolls, a loop offset of 0.3 x1 units: without the servo the time average of x1 sits
+    off the breakpoints' centre by far more than with it (which drives it to -v = 0)."""
+    sig = {"offset_a": 0.0}
+    mean = {}
+    for servo in (None, Servo(100.0, 0.7, 0.5)):
+        b = _servo_batch(n=2, batch=1, servo=servo, speed=Speed(), sigma=sig)
+        b.oa[:] = 0.3
+        if servo:
+            b.v[:] = 0.0
+        t, xs, _ = simulate(b, np.full((1, 3), 0.1), 3000.0, states=(0,))
+        mean[servo is not None] = float(np.mean(xs[0, len(t) // 3:, 0]))
+    assert abs(mean[True]) < 0.05 < abs(mean[False])
+
+
+def test_servo_offset_has_its_own_stream():
+    """The servo's offsets come from (seed, 1): the other errors and the starts of a case stay."""
+    assert np.allclose(draw_servo_offset(3, 4, {"offset_servo": 0.1}), 0.1 * np.random.default_rng((3, 1)).standard_normal(4))
+    assert not np.any(draw_servo_offset(3, 4, {}))
+
+
+@pytest.mark.parametrize("kw, word", [({"T": 0.0}, "servo T=0.0"), ({"k": -0.5}, "servo k=-0.5"),
+                                      ({"limit": 0.0}, "servo limit=0.0")])
+def test_bad_servo_is_refused(kw, word):
+    args = dict(T=300.0, k=0.7, limit=0.5, **{})
+    args.update(kw)
+    with pytest.raises(BelayError, match=word):
+        Servo(**args)
+
+
+@pytest.mark.parametrize("kw, word", [({"tp": -0.1}, "tp"), ({"te": -1e-3}, "te"), ({"te": float("nan")}, "te")])
+def test_bad_lag_is_refused(kw, word):
+    with pytest.raises(BelayError, match=word):
+        Speed(**kw)
+
+
+def test_exact_counter_follows_moving_equilibria():
+    """A synthetic spiral around equilibria that drift by up to 1.6: with the drift given the
+    counter finds all three scrolls; with the equilibria held where they started it misses some."""
+    t = np.arange(0, 300, 0.05)
+    eq0 = np.array([-2.0, 0.0, 2.0])
+    drift = 1.6 * t / t[-1]
+    which = np.minimum((t // 100).astype(int), 2)
+    centre = eq0[which] + drift
+    x1 = centre + 0.7 * np.sin(2 * np.pi * t / 8)
+    x2 = np.cos(2 * np.pi * t / 8)
+    moving = eq0[None, :] + drift[:, None]
+    assert scrolls.count_exact(t, x1, x2, moving).count == 3
+    assert scrolls.count_exact(t, x1, x2, eq0).count < 3
+    with pytest.raises(BelayError, match="equilibria for"):
+        scrolls.count_exact(t, x1, x2, moving[:-1])

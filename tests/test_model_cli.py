@@ -23,16 +23,36 @@ def test_short_gate_edges(shown, ok):
 
 
 def _design(tmp_path, **change):
+    """The design file with changes: a key "codes.3.b" reaches into the mappings; None drops the key."""
     d = yaml.safe_load(dsg.DESIGN.read_text())
-    d.update(change)
+    for key, v in change.items():
+        *path, last = key.split(".")
+        node = d
+        for k in path:
+            node = node[int(k) if k.isdigit() else k]
+        last = int(last) if last.isdigit() else last
+        if v is None:
+            node.pop(last)
+        else:
+            node[last] = v
     p = tmp_path / "design.yaml"
     p.write_text(yaml.safe_dump(d))
     return p
 
 
-@pytest.mark.parametrize("change, word", [({"b": 0.0}, "b=0.0"), ({"s": -1.0}, "s=-1.0"), ({"tau_s": -5e-8}, "tau_s=-5e-08"),
-                                          ({"t_study_s": 1e-8}, "t_study_s=1e-08")])
-@pytest.mark.parametrize("cmd", ["lle", "study", "short"])
+BAD_DESIGNS = [({"codes.3.b": 0.0}, "codes.3.b=0.0"), ({"codes.7.s": -1.0}, "codes.7.s=-1.0"),
+               ({"codes.5": None}, "codes lacks the code n=5"), ({"codes.8": {"a": 1}}, "n=8 outside 2..7"),
+               ({"tau_s": -5e-8}, "tau_s=-5e-08"), ({"t_bench_s": 4e-8}, "t_bench_s=4e-08 s is not longer than"),
+               ({"servo.T_tau": 0.0}, "servo.T_tau=0.0"), ({"servo.k": -0.7}, "servo.k=-0.7"),
+               ({"servo.x4_limit": 0}, "servo.x4_limit=0"), ({"servo": None}, "mapping 'servo'"),
+               ({"speed.pwl_lag_tau": -0.1}, "speed.pwl_lag_tau=-0.1"),
+               ({"speed.integrator_pole_tau": -1e-3}, "speed.integrator_pole_tau=-0.001"),
+               ({"errors.slope": -0.01}, "errors.slope=-0.01"), ({"errors.leak": None}, "errors lacks 'leak'"),
+               ({"errors.gain_a": 0.01}, "unknown key 'gain_a'")]
+
+
+@pytest.mark.parametrize("change, word", BAD_DESIGNS)
+@pytest.mark.parametrize("cmd", ["lle", "codes", "study", "short"])
 def test_cli_refuses_a_bad_design_and_writes_nothing(tmp_path, capsys, change, word, cmd):
     out = tmp_path / "out.json"
     argv = ["--design", str(_design(tmp_path, **change)), cmd] + (["--out", str(out)] if cmd != "short" else [])
@@ -76,40 +96,46 @@ def test_study_probability_against_the_exact_criterion():
 
 def test_model_doc_is_generated_from_its_committed_results():
     res = json.loads((ROOT / "tests" / "cases" / "model_results.json").read_text())
-    text = doc.render(res["lle"], res["study"], res["search"], dsg.load())
+    text = doc.render(res["lle"], res["study"], res["codes"], dsg.load())
     assert (ROOT / "docs" / "model.md").read_text() == text, "docs/model.md is stale: run python -m belay.model doc"
 
 
 def test_design_figures_are_the_studys():
     """spec/design.yaml quotes the study's figures that justify the choice: they are the committed
-    results' own numbers, and meet the Milestone-1 targets."""
+    results' own numbers; the study ran the design the file holds; its codes are the per-code pick."""
     d = dsg.load()
     res = json.loads((ROOT / "tests" / "cases" / "model_results.json").read_text())
-    by = {c["name"]: c for c in res["study"]["cases"]}
+    st = res["study"]
+    by = {c["name"]: c for c in st["cases"]}
     f = d["study"]
-    assert f["p7_design_errors"] == pytest.approx(by["design joint x1"]["p_all_bench"])
-    assert f["p7_design_errors_sow_bench"] == pytest.approx(by["design joint x1"]["p_all_sow"])
-    assert f["p_all_nominal_worst_code"] == pytest.approx(min(by[f"design nominal n={n}"]["p_all_bench"] for n in range(2, 8)))
-    assert res["study"]["t_study"] == pytest.approx(dsg.t_study(d))
-    assert res["study"]["t_sow"] == pytest.approx(dsg.t_sow(d)) == 2000.0  # the specification's 100 us at 50 ns
-    for k in ("lle", "study", "search"):  # each part names its run
+    for key, name in STUDY_KEYS.items():
+        assert f[key] == pytest.approx(by[name]["p_all_bench"]), key
+    assert f["p_all_nominal_worst_code"] == pytest.approx(min(by[f"code n={n} nominal servo"]["p_all_bench"]
+                                                              for n in range(2, 8)))
+    assert f["p_all_budget_worst_code"] == pytest.approx(min(by[f"code n={n} budget servo"]["p_all_bench"]
+                                                             for n in range(2, 8)))
+    assert f["draws"] == st["cases"][0]["draws"] >= 400
+    assert st["t_bench"] == pytest.approx(dsg.t_bench(d)) == pytest.approx(dsg.t_sow(d)) == 2000.0
+    for k in ("lle", "study", "codes"):  # each part names its run
         assert {"command", "commit", "date", "seeds"} <= set(res[k]["run"]), k
-    assert {k: res["study"]["design"][k] for k in dsg.KEYS} == {k: d[k] for k in dsg.KEYS}
+    for k in ("tau_s", "t_bench_s", "servo", "errors", "speed"):
+        assert st["design"][k] == d[k], k
+    assert {int(n): v for n, v in st["design"]["codes"].items()} == d["codes"]
+    picked = {int(n): {k: v for k, v in c.items() if k != "name"} for n, c in res["codes"]["chosen"].items()}
+    assert picked == d["codes"]
 
 
-def _cand(x1, x2, worst=1.0, lle=0.12, ok=True):
-    return {"coef": {"x1": x1, "x2": x2, "lle": lle}, "ok_all_codes": ok, "worst_p_ref": worst,
-            "p7_joint_x1": x1, "p7_joint_x2": x2, "lle": {n: (lle, 0.0) for n in range(2, 8)}}
+STUDY_KEYS = {"p7_budget_servo": "code n=7 budget servo", "p7_budget_no_servo": "code n=7 budget no servo",
+              "p7_as_built_servo": "code n=7 as built servo", "p7_as_built_no_servo": "code n=7 as built no servo",
+              "p7_nominal_servo": "code n=7 nominal servo"}
 
 
-def test_search_pick_rule_edges():
-    """P7 with the design's errors at 0.99 passes and just below fails; a set failing a code is out;
-    sets within two binomial sigmas of the best P7 at twice the errors tie and the larger smallest
-    exponent wins; a set past that noise loses whatever its exponent."""
-    assert cli.choose([_cand(0.99, 0.95)])["coef"]["x1"] == 0.99
-    assert cli.choose([_cand(0.9899, 0.95)]) is None
-    assert cli.choose([_cand(0.999, 0.999, ok=False)]) is None
-    tie = cli.choose([_cand(0.998, 0.990, lle=0.11), _cand(0.998, 0.983, lle=0.13)])
-    assert tie["coef"]["lle"] == 0.13  # 0.007 apart at 400 draws: inside 2 sigma (about 0.017)
-    far = cli.choose([_cand(0.998, 0.990, lle=0.11), _cand(0.998, 0.960, lle=0.13)])
-    assert far["coef"]["lle"] == 0.11  # 0.03 apart: past the noise
+@pytest.mark.parametrize("rows, pick", [
+    ([("M1", 0.99, 0.99), ("sow", 0.98, 0.98), ("fast", 0.995, 0.995)], "M1"),   # 0.005 apart: a tie, the earliest
+    ([("M1", 0.90, 0.90), ("sow", 0.98, 0.98), ("fast", 0.60, 0.60)], "sow"),    # 0.08 apart: past the noise
+    ([("M1", 0.98, 0.98), ("sow", 0.90, 0.90)], "M1"),                            # the other order
+    ([("M1", 0.50, 0.99), ("sow", 0.95, 0.10)], "sow"),                           # exact counts, not the waveform's
+    ([("M1", 0.95, 0.10), ("sow", 0.50, 0.99)], "M1"),                            # in both orders
+])
+def test_per_code_pick_rule(rows, pick):
+    assert cli.pick_set(rows, 400) == pick

@@ -1,5 +1,5 @@
 """docs/model.md and its plots from the JSON files that `python -m belay.model lle|study|search`
-wrote (build/model/*.json). Pure text from the JSON, plus three PNGs (matplotlib, Agg)."""
+wrote (build/model/*.json): lle, codes and study. Pure text from the JSON, plus three PNGs (matplotlib, Agg)."""
 import json
 from pathlib import Path
 
@@ -9,7 +9,7 @@ from .. import design as dsg
 from ..errors import BelayError
 from ..fileio import atomic_path, write_text
 from ..runinfo import describe
-from .study import SEARCH_GRID
+from .__main__ import ENVELOPE, SERVO_K, SERVO_LIMIT, SERVO_T, TAUS, TE, TP
 from .system import Batch, equilibria, initial_conditions, simulate
 
 
@@ -33,198 +33,180 @@ def _save(fig, path: Path):
 
 
 def plot_p_vs_t(st: dict, path: Path):
-    """P(all n scrolls within T) against T for both sets, one curve a code."""
+    """P(all n scrolls within T) against T for every code at the budget, with and without the servo."""
     plt = _plt()
-    grid, tb, tau = np.array(st["grid"]), st["t_study"], st["design"]["tau_s"]
+    grid, tb, tau = np.array(st["grid"]), st["t_bench"], st["design"]["tau_s"]
+    by = {c["name"]: c for c in st["cases"]}
     fig, axes = plt.subplots(1, 2, figsize=(12, 4.5), sharey=True)
-    for ax, name in zip(axes, ("sow", "design")):
-        for c in st["cases"]:
-            if c["name"].startswith(f"{name} nominal"):
-                ax.plot(grid[:len(c["curve"])], c["curve"], label=f"n={c['n']}")
-        for c in st["cases"]:
-            if c["name"].startswith(f"{name} joint"):
-                ax.plot(grid[:len(c["curve"])], c["curve"], "k", ls=(0, (2, int(c["name"][-1]))), lw=1,
-                        label=f"n=7, design errors {c['name'][-2:]}")
-        ax.axvline(tb, color="k", ls="--", lw=1)
-        ax.axvline(st["t_sow"], color="r", ls="--", lw=1)
+    for ax, servo in zip(axes, ("no servo", "servo")):
+        for n in range(2, 8):
+            c = by[f"code n={n} budget {servo}"]
+            ax.plot(grid[:len(c["curve"])], c["curve"], label=f"n={n}, budget")
+        c = by[f"code n=7 as built {servo}"]
+        ax.plot(grid[:len(c["curve"])], c["curve"], "k--", lw=1, label="n=7, as built")
         ax.axhline(0.99, color="r", ls=":", lw=1)
-        co = next(c["coef"] for c in st["cases"] if c["name"].startswith(name))
-        ax.set_title(f"{'statement of work' if name == 'sow' else name} set a={co['a']:g} b={co['b']:g} c={co['c']:g} d1={co['d1']:g} s={co['s']:g}")
-        ax.set_xlabel(f"T (tau); study horizon {tb:g} tau = {tb * tau * 1e6:g} us (black dashed); "
-                      f"specification {st['t_sow']:g} tau = {st['t_sow'] * tau * 1e6:g} us (red dashed)")
+        ax.set_title(f"{servo}: the design's sets at the budget (lags at their budget)")
+        ax.set_xlabel(f"T (tau); the specification's bench is {tb:g} tau = {tb * tau * 1e6:g} us")
         ax.grid(alpha=0.3)
-        ax.legend(loc="lower right", fontsize=8)
+        ax.legend(loc="upper left", fontsize=8)
     axes[0].set_ylabel("P(all n scrolls visited within T)")
     fig.tight_layout()
     _save(fig, path)
 
 
-def _swept(c: dict) -> bool:
-    """A case of the one-error-at-a-time sweep (design set, n = 7, one error kind)."""
-    return c["name"].startswith("design ") and len(c["sigma"]) == 1
-
-
 def plot_sensitivity(st: dict, path: Path):
-    """P(7 scrolls within the study's horizon) against each error magnitude alone (design set)."""
+    """P(7 within the bench) for each error alone at 1x and 4x its budget, servo on."""
     plt = _plt()
-    fig, ax = plt.subplots(figsize=(8, 4.5))
-    kinds = {}
-    for c in st["cases"]:
-        if _swept(c):
-            (k, v), = c["sigma"].items()
-            kinds.setdefault(k, []).append((v, c["p_all_bench"]))
-    for k, pts in kinds.items():
-        pts.sort()
-        ax.semilogx([p[0] for p in pts], [p[1] for p in pts], "o-", label=f"{k} (design {st['errors'].get(k, 0):.3g})")
+    fig, ax = plt.subplots(figsize=(9, 4.5))
+    kinds = list(st["design"]["errors"])
+    by = {c["name"]: c for c in st["cases"]}
+    x = np.arange(len(kinds))
+    for i, f in enumerate(("1", "4")):
+        ax.bar(x + (i - 0.5) * 0.38, [by[f"alone {k} x{f}"]["p_all_bench"] for k in kinds], 0.38, label=f"{f} x budget")
+    ax.set_xticks(x, kinds, rotation=30, fontsize=8)
     ax.axhline(0.99, color="r", ls=":", lw=1)
-    ax.set_xlabel("one-sigma error (relative, or x1 units for offsets)")
-    ax.set_ylabel("P(7 scrolls within the study's horizon)")
-    ax.grid(alpha=0.3, which="both")
-    ax.legend(fontsize=7)
+    ax.set_ylim(0, 1.02)
+    ax.set_ylabel("P(7 scrolls within the bench), servo on")
+    ax.legend(fontsize=8)
     fig.tight_layout()
     _save(fig, path)
 
 
 def plot_attractors(d: dict, path: Path, t_end: float = 700.0):
-    """x1-x2 portraits of the design's set, codes 2..7 (one start each, fixed seed)."""
+    """x1-x2 portraits of every code's set with the servo, codes 2..7 (one start each, fixed seed)."""
     plt = _plt()
     fig, axes = plt.subplots(2, 3, figsize=(13, 6))
-    coef = dsg.coefficients(d)
-    sys_ = Batch.concat([Batch.build(n, coef, 1) for n in range(2, 8)])
+    sys_ = Batch.concat([Batch.build(n, dsg.coefficients(d, n), 1, servo=dsg.servo(d)) for n in range(2, 8)])
     _, xs, _ = simulate(sys_, initial_conditions(np.random.default_rng(9), 6), t_end, states=(0, 1))
     for i, ax in enumerate(axes.flat):
         n = i + 2
+        cs = dsg.code_set(d, n)
         ax.plot(xs[i, 500::2, 0], xs[i, 500::2, 1], lw=0.4, antialiased=False)
-        ax.plot(equilibria(n), np.zeros(n), "r+")
-        ax.set_title(f"n={n}: x1 (x{d['x1_scale_v'] * 1e3:g} mV) vs x2", fontsize=9)
+        ax.plot(equilibria(n, cs["d1"] / cs["a"]), np.zeros(n), "r+")
+        ax.set_title(f"n={n}, servo on: x1 (x{d['x1_scale_v'] * 1e3:g} mV) vs x2", fontsize=9)
     fig.tight_layout()
     _save(fig, path)
 
 
-def _span(values) -> str:
-    return f"{min(values):g}..{max(values):g}"
-
-
 PAPER = "PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018)"
+UNITS = {"breakpoint": "fraction of the spacing 2", "height": "relative, each cell", "slope": "relative, each cell",
+         "gain_d1": "relative (d1/a)", "gain_b": "relative", "gain_c": "relative",
+         "offset_a": "x1 units, the loop against the PWL input", "offset_f": "x1 units, the PWL input (common)",
+         "offset_servo": "x1 units, the servo's input against the PWL input", "leak": "per tau, x1 and x2 integrators"}
 
 
-def render(lle: dict, st: dict, se: dict, d: dict) -> str:
+def render(lle: dict, st: dict, co: dict, d: dict) -> str:
     """The markdown of docs/model.md."""
-    grid = SEARCH_GRID
-    tb, ts, tau = st["t_study"], st["t_sow"], d["tau_s"]
+    tb, tau = st["t_bench"], d["tau_s"]
     by = {c["name"]: c for c in st["cases"]}
+    p = lambda name: by[name]["p_all_bench"]
     us = lambda t: f"{t * tau * 1e6:g} us"
-    L = ["# The model: LLE, robustness study and the chosen coefficient set", "",
-         "Generated by `python -m belay.model doc` from `python -m belay.model lle | study | search` "
+    sv, sp = d["servo"], d["speed"]
+    draws = st["cases"][0]["draws"]
+    L = ["# The model: the offset servo, the coefficient sets, the budgets", "",
+         "Generated by `python -m belay.model doc` from `python -m belay.model lle | codes | study` "
          "(build/model/*.json); the design choice is spec/design.yaml. Do not edit by hand. The runs:", "",
-         f"- exponents: {describe(lle.get('run'))}",
-         f"- study: {describe(st.get('run'))}",
-         f"- search: {describe(se.get('run'))}", "",
-         "## Equation and normalisation", "",
-         "x1' = x2, x2' = x3, x3' = -a x1 - b x2 - c x3 + d1 f(x1), with "
-         "f(x) = sum_j sat(s (x - c_j)), c_j = 2j - (n-2), j = 0..n-2: breakpoints 2 apart and centred on 0, "
-         "plateaus 2 apart, the n equilibria at the plateau centres when d1 = a. Time is in integrator time "
-         "constants tau (t = tau t').", "",
-         f"Slope: s = {d['s']:g}, the ratio Ioffin/(Isat c_j) of the programming currents in {PAPER}, Section 4 "
-         "(seven scrolls: Isat = 17.14 uA, Ioffin = 188.54, 565.73, 942.81 uA at c_j = 1, 3, 5, i.e. 11 Isat c_j; the "
-         "three- and four-scroll settings give 11 too). With it the model's exponents fall within about 10 % "
-         "of the published ones (below; the paper does not give its PWL convention in full, so they are "
-         "compared, not gated); s = 5 is not chaotic for n >= 3 (LLE ~ 0). The slope table further down "
-         "compares s = 8, 14 and 16 with the chosen coefficients.", "",
-         "## Largest Lyapunov exponent, a = b = c = d1 = 0.7 (printed, not gated)", "",
-         f"Variational equation with Gram-Schmidt renormalisation every 10 steps, RK4 step 0.02, "
-         f"{lle['ics']} fixed-seed starts, {lle['t_end']:g} tau after a 200 tau transient.", "",
-         f"| n | model (mean) | spread (std over starts) | published ({PAPER}, Section 2) | model/published |",
-         "|---|---|---|---|---|"]
+         f"- exponents and peaks: {describe(lle.get('run'))}",
+         f"- per-code sets: {describe(co.get('run'))}",
+         f"- study: {describe(st.get('run'))}", "",
+         "## Equation, servo and lags", "",
+         "x1' = x2, x2' = x3, x3' = -a x1 - b x2 - c x3 + d1 f(x1) - u, with f(x) = sum_j sat(s (x - c_j)), "
+         "c_j = 2j - (n-2): breakpoints and plateaus 2 apart, the n equilibria at the plateau centres when d1 = a. "
+         "Time is in integrator time constants tau (t = tau t').", "",
+         f"The offset servo: x4' = (x1 + of + v) / T and u = k x4 held within |u| <= x4_limit (T = {sv['T_tau']:g} tau, "
+         f"k = {sv['k']:g}, x4_limit = {sv['x4_limit']:g}). It reads x1 where the PWL series does (a copy of the PWL's "
+         "input transconductor, so it sees the PWL's input offset of), and drives the time average of x1 to the centre "
+         "of the breakpoints; v is its own input offset. Every offset of the loop (the integrators', the b and c OTAs', "
+         "the PWL's) then no longer biases the walk from scroll to scroll: only v does. The chip starts from rest "
+         "(x1..x3 uniform in |x_i| <= 0.5, x4 = 0).", "",
+         f"Lags: the PWL series' output reaches the x3 node through a first-order lag tp, and each integrator "
+         f"integrates its input through a first-order pole te (an OTA whose transconductance lags). The budget: "
+         f"tp <= {sp['pwl_lag_tau']:g} tau, te <= {sp['integrator_pole_tau']:g} tau.", "",
+         "Counting: every case counts scrolls on the known equilibria, moved by the servo's output "
+         "(belay.model.scrolls.count_exact); the waveform counter that reads x1 alone (scrolls.count, the one the "
+         "circuit benches use) is run on the same draws and its reading is given beside (\"waveform\"). With the "
+         "servo the walk jumps more often between scrolls and that counter, which takes its yardstick from the turns "
+         "around one scroll, undercounts: it must be made to read such waveforms before the oscillator's transient "
+         "rows are judged by it.", "",
+         f"A probability from {draws} draws carries a binomial noise of sqrt(p (1 - p) / {draws}) (0.005 at p = 0.99).", "",
+         "## Every code, with and without the servo", "",
+         f"P(all n scrolls within the specification's {us(tb)} = {tb:g} tau), {draws} draws a case. Budget: the "
+         "errors and lags of spec/design.yaml. As built: the errors measured on the PWL series and the OTA unit "
+         "(table below), with the lags at their budget.", "",
+         "| n | a | b | c | d1 | s | nominal, servo / none | budget, servo / none | as built, servo / none | "
+         "budget, servo, waveform counter |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for n in range(2, 8):
+        cs = d["codes"][n]
+        q = lambda kind: f"{p(f'code n={n} {kind} servo'):.4f} / {p(f'code n={n} {kind} no servo'):.4f}"
+        L.append(f"| {n} | {cs['a']:g} | {cs['b']:g} | {cs['c']:g} | {cs['d1']:g} | {cs['s']:g} | {q('nominal')} | "
+                 f"{q('budget')} | {q('as built')} | {by[f'code n={n} budget servo']['p_all_bench_waveform']:.4f} |")
+    L += ["", "![P vs T](model_p_vs_t.png)", "", f"*P(all n scrolls within T); {describe(st.get('run'))}.*", "",
+          "## Chaos with the servo: largest Lyapunov exponent and x1 peak at nominal", "",
+          f"Each code's set, {lle['ics']} fixed-seed starts, {lle['t_end']:g} tau after a 200 tau transient (exponent per "
+          "tau); the peak is the largest |x1| of the same number of starts over the same time.", "",
+          "| n | LLE, no servo | LLE, servo | x1 peak, no servo | x1 peak, servo |", "|---|---|---|---|---|"]
+    ds = lle["design"]
+    for n in range(2, 8):
+        a_, b_ = ds["no servo"][str(n)], ds["servo"][str(n)]
+        L.append(f"| {n} | {a_['lle']:.4f} | {b_['lle']:.4f} | {a_['x1_peak']:.2f} | {b_['x1_peak']:.2f} |")
+    L += ["", f"## Largest Lyapunov exponent at a = b = c = d1 = 0.7 against the published values (printed, not gated)", "",
+          f"s = {lle['rows'][0]['s']:g}, the ratio Ioffin/(Isat c_j) of the programming currents in {PAPER}, Section 4; "
+          "no servo.", "", f"| n | model | spread | published ({PAPER}, Section 2) | model/published |", "|---|---|---|---|---|"]
     for r in lle["rows"]:
-        L.append(f"| {r['n']} | {r['model']:.4f} | {r['spread']:.4f} | {r['published']} | "
-                 f"{r['model'] / r['published']:.2f} |")
-    dset = next(c["coef"] for c in st["cases"] if c["name"].startswith("design"))
-    L += ["", "## The search and the chosen set", "",
-          f"The specification's scroll bench is {us(ts)} = {ts:g} tau (rows B1a, B1b). The Milestone-1 study "
-          f"and search below chose the set at a horizon of {us(tb)} = {tb:g} tau, twice that bench; every "
-          "table therefore gives P within the study's horizon and, beside it, within the specification's "
-          "bench. The coefficient set, time constant and error budget are being re-derived for the "
-          "specification's bench.", "",
-          f"Fixed-seed grid around the statement of work's set (a in {_span(grid['a'])}, b {_span(grid['b'])}, c "
-          f"{_span(grid['c'])} in steps of 0.1 with bc < a, d1 = a so the equilibria stay on the plateau centres, "
-          f"s = {d['s']:g}): n = 7 screened with {se['draws']} starts "
-          f"for P(all 7 within {se['t_ref']:g} tau) with twice the design's errors, and n = 2 at nominal; the "
-          f"best {len(se['top']) - 1} then checked (with the statement of work's set) on every code at nominal "
-          f"({se['stage2_draws']} starts each), n = 7 with {2 * se['stage2_draws']} starts at the design's errors "
-          "and at twice them, and the exponents. The choice: every code shows all its scrolls in at least 99 % "
-          "of starts and P(7) >= 0.99 with the design's errors; then the most P(7) at twice the errors, sets "
-          "within two binomial sigmas of the best tying, and a tie going to the larger smallest exponent.", "",
-          f"| a | b | c | d1 | every code >= 99 %, bounded | worst code P (nominal) | P(7 within "
-          f"{se['t_ref']:g} tau), design errors | the same, twice the errors | min LLE over codes |",
-          "|---|---|---|---|---|---|---|---|---|"]
-    for r in se["top"]:
-        co = r["coef"]
-        L.append(f"| {co['a']:g} | {co['b']:g} | {co['c']:g} | {co['d1']:g} | {r['ok_all_codes']} | "
-                 f"{r['worst_p_ref']:.3f} | {r['p7_joint_x1']:.3f} | {r['p7_joint_x2']:.3f} | "
-                 f"{min(v[0] for v in r['lle'].values()):.3f} |")
-    j1 = by["design joint x1"]
-    L += ["", f"The search's pick: {se['chosen']}.", "", f"**Chosen: a = {dset['a']:g}, b = {dset['b']:g}, c = {dset['c']:g}, d1 = {dset['d1']:g}, "
-          f"s = {dset['s']:g}; tau = {tau * 1e9:g} ns; chosen at a {us(tb)} horizon. Within the specification's "
-          f"{us(ts)} it shows all seven scrolls in {j1['p_all_sow']:.4g} of the draws at the design's errors "
-          f"({j1['draws']} draws; {j1['p_all_bench']:.4g} within {us(tb)}).**", "",
-          d.get("reason", "").strip(), "",
-          "## P(all scrolls within T)", "", "![P vs T](model_p_vs_t.png)", "",
-          f"*P(all n scrolls within T); {describe(st.get('run'))}.*", "",
-          f"{st['cases'][0]['draws']} fixed-seed starts a code (uniform in |x_i| <= 0.5), no circuit errors; "
-          "the dashed lines: n = 7 with the design's errors times 1, 2, 3. A probability p from N draws "
-          "carries a binomial noise of sqrt(p (1 - p) / N) (0.005 at p = 0.99, N = 400); halving the RK4 "
-          "step moves none beyond it (tests/test_model.py).", "",
-          f"| set | n | P(all within {us(ts)}) | P(all within {us(tb)}) | t50 (tau) | t90 | t99 | unbounded | wrong count |",
-          "|---|---|---|---|---|---|---|---|---|"]
-    names = {"sow": "statement of work", "design": "design"}
-    for name in ("sow", "design"):
-        for n in range(2, 8):
-            c = by[f"{name} nominal n={n}"]
-            L.append(f"| {names[name]} | {n} | {c['p_all_sow']:.4f} | {c['p_all_bench']:.4f} | {c['t50']:.0f} | "
-                     f"{c['t90']:.0f} | {c['t99']:.0f} | {c['unbounded']} | {c['wrong_count']} |")
-    L += ["", "## Circuit errors", "", "The design's error budget (one sigma; spec/design.yaml): what the "
-          "oscillator is designed to. docs/sizing.md turns it into device areas from the kit's measured "
-          "mismatch, and shows the part the areas alone cannot meet (the loop's offsets: a per-chip trim). "
-          "offset_f is not budgeted: the a path and the breakpoints share one input transconductor, so only "
-          "their difference (offset_a) moves the equilibria.", "",
-          "| error | sigma | unit |", "|---|---|---|"]
-    units = {"breakpoint": "fraction of the spacing 2", "height": "relative", "slope": "relative",
-             "offset_a": "x1 units (a path against the breakpoints)", "offset_f": "x1 units (PWL input)",
-             "leak": "per tau, x1 and x2 integrators"}
-    for k, v in st["errors"].items():
-        L.append(f"| {k} | {v:.4g} | {units.get(k, 'relative gain')} |")
-    L += ["", f"Each error alone, n = 7, P(7 within {us(tb)}) (the study's horizon):", "",
-          "![sensitivity](model_sensitivity.png)", "",
-          f"*P(7 scrolls within {us(tb)}) against each error alone; {describe(st.get('run'))}.*", "",
-          f"Each cell: the error's one-sigma magnitude: P(7 within {us(ts)}) / P(7 within {us(tb)}).", "",
-          "| error | " + " | ".join(f"m{i + 1}" for i in range(4)) + " |", "|---|---|---|---|---|"]
-    rows = {}
-    for c in st["cases"]:
-        if _swept(c):
-            (k, v), = c["sigma"].items()
-            rows.setdefault(k, []).append(f"{v:g}: {c['p_all_sow']:.3f} / {c['p_all_bench']:.3f}")
-    for k, cells in rows.items():
-        L.append(f"| {k} | " + " | ".join(cells) + " |")
-    L += ["", "All errors at once (n = 7, design magnitudes times a factor):", "",
-          f"| set | factor | P(7 within {us(ts)}) | P(7 within {us(tb)}) | t99 (tau) | unbounded | wrong count |",
-          "|---|---|---|---|---|---|---|"]
-    for name in ("sow", "design"):
-        for f in (1, 2, 3):
-            c = by[f"{name} joint x{f}"]
-            L.append(f"| {names[name]} | x{f} | {c['p_all_sow']:.4f} | {c['p_all_bench']:.4f} | {c['t99']:.0f} | "
-                     f"{c['unbounded']} | {c['wrong_count']} |")
-    L += ["", f"The slope, with the chosen a, b, c, d1 (n = 7 with the design's errors; n = 2 at nominal), "
-          f"against s = {d['s']:g} above:", "", f"| s | P(7 within {us(ts)}) / within {us(tb)}, design errors | "
-          f"P(2 within {us(tb)}), nominal | n = 2 draws stuck on one scroll |", "|---|---|---|---|"]
-    for c in st["cases"]:
-        if c["name"].startswith("design slope") and c["name"].endswith("joint x1"):
-            s = c["coef"]["s"]
-            two = by[f"design slope s={s:g} nominal n=2"]
-            L.append(f"| {s:g} | {c['p_all_sow']:.3f} / {c['p_all_bench']:.3f} | {two['p_all_bench']:.3f} | "
-                     f"{two['counts'][1]} |")
-    L += ["", "## Attractors of the chosen set", "", "![attractors](model_attractors.png)", "",
-          "*x1-x2 portraits of codes 2..7, one start each (seed 9, 700 tau), drawn by `python -m belay.model doc`.*", "",
+        L.append(f"| {r['n']} | {r['model']:.4f} | {r['spread']:.4f} | {r['published']} | {r['model'] / r['published']:.2f} |")
+    L += ["", "## The coefficient set of each code", "",
+          f"Candidates at {co['factor']:g} x the budget, servo and lags on, {co['draws']} draws a case; each cell P exact / "
+          "P as the waveform counter reads it. The pick: the most of the lower of the two (a set the bench cannot read "
+          "fails row B1a however the chip behaves), sets within two binomial sigmas of the best tying, the tie going to "
+          "the earliest listed.", "", "| n | " + " | ".join(
+              f"{r['set']} ({r['coef']['a']:g}, {r['coef']['b']:g}, {r['coef']['c']:g}, {r['coef']['d1']:g})"
+              for r in co["rows"] if r["n"] == 2) + " | pick |", "|---|" + "---|" * (len(co["rows"]) // 6 + 1)]
+    for n in range(2, 8):
+        cells = [f"{r['p_exact']:.3f} / {r['p_waveform']:.3f}" for r in co["rows"] if r["n"] == n]
+        L.append(f"| {n} | " + " | ".join(cells) + f" | {co['chosen'][str(n)]['name']} |")
+    L += ["", "## The servo's T and k", "", f"n = 7 at twice the budget, lags at their budget, x4_limit {sv['x4_limit']:g}: "
+          f"P(7 within {us(tb)}).", "", "| T (tau) \\ k | " + " | ".join(f"{k:g}" for k in SERVO_K) + " |",
+          "|---|" + "---|" * len(SERVO_K)]
+    for T in SERVO_T:
+        L.append(f"| {T:g} | " + " | ".join(f"{p(f'servo T={T:g} k={k:g}'):.3f}" for k in SERVO_K) + " |")
+    L += ["", "x4_limit at the design's T and k (twice the budget): " + ", ".join(
+        f"{lim:g}: {p(f'servo limit={lim:g}'):.3f}" for lim in SERVO_LIMIT) + ".", "",
+          "## The time constant tau (row LI2: 50..200 ns)", "",
+          "n = 7 at the budget, servo on, within the specification's 100 us: " + ", ".join(
+              [f"{tau * 1e9:g} ns ({tb:g} tau): {p('code n=7 budget servo'):.3f}"] +
+              [f"{t * 1e9:g} ns ({by[f'tau={t * 1e9:g} ns']['t_end']:g} tau): {p(f'tau={t * 1e9:g} ns'):.3f}" for t in TAUS]) + ".", "",
+          "## Each error alone, and the envelope", "", "![sensitivity](model_sensitivity.png)", "",
+          f"*Each error alone at 1x and 4x its budget, n = 7, servo on, no lags; {describe(st.get('run'))}.*", "",
+          "| error | unit | budget (1 sigma) | P at 1x | P at 4x |", "|---|---|---|---|---|"]
+    for k, v in d["errors"].items():
+        L.append(f"| {k} | {UNITS.get(k, '')} | {v:g} | {p(f'alone {k} x1'):.3f} | {p(f'alone {k} x4'):.3f} |")
+    env = [("1", p("code n=7 budget servo"))] + [(f"{f:g}", p(f"envelope x{f:g}")) for f in ENVELOPE]
+    env.sort(key=lambda e: float(e[0]))
+    L += ["", "The whole budget (errors and lags) times a factor, n = 7, servo on: " +
+          ", ".join(f"x{f}: {v:.3f}" for f, v in env) + f". P(7) >= 0.99 holds up to x"
+          f"{max((float(f) for f, v in env if v >= 0.99), default=0):g} of the factors run.", "",
+          "## Lags", "", "n = 7 at the budget's errors, servo on, one lag alone:", "",
+          "| lag | " + " | ".join(f"{t:g} tau" for t in TP) + " |", "|---|" + "---|" * len(TP),
+          "| PWL tp | " + " | ".join(f"{p(f'tp={t:g}'):.3f}" for t in TP) + " |", "",
+          "| lag | " + " | ".join(f"{t:g} tau" for t in TE + (round(st['as_built']['te'], 3),)) + " |",
+          "|---|" + "---|" * (len(TE) + 1),
+          "| integrator te | " + " | ".join(f"{p(f'te={t:g}'):.3f}" for t in TE + (round(st['as_built']['te'], 3),)) + " |", "",
+          "## The errors as built against the budget", "",
+          f"As built: the PWL series' Monte Carlo ({st['as_built']['samples']} seeds; {describe(st['as_built'].get('pwl_run'))}) "
+          f"and the oscillator's OTA unit ({describe(st['as_built'].get('ota_run'))}); belay.sizing.as_built says how "
+          "each is made. docs/sizing.md turns the budget into device areas and currents.", "",
+          "| error | unit | budget | as built | as built / budget |", "|---|---|---|---|---|"]
+    ab = st["as_built"]["sigma"]
+    for k in sorted(set(ab) | set(d["errors"]), key=lambda k: list(UNITS).index(k) if k in UNITS else 99):
+        b_, m_ = d["errors"].get(k), ab.get(k)
+        ratio = f"{m_ / b_:.1f}" if b_ and m_ is not None else "-"
+        L.append(f"| {k} | {UNITS.get(k, '')} | {b_ if b_ is not None else 'not budgeted (the servo reads through the PWL input)'} | "
+                 f"{m_:.4g} | {ratio} |")
+    L += ["", f"The integrators' pole as built: te = {st['as_built']['te']:.3f} tau (the unit's Gm phase at 1/(2 pi tau)); "
+          f"with the as-built errors and that pole P(7 within {us(tb)}) = {p('as built with te'):.3f}.", "",
+          "## The choice", "", d.get("reason", "").strip(), "",
+          "## Attractors of the chosen sets with the servo", "", "![attractors](model_attractors.png)", "",
+          "*x1-x2 portraits of codes 2..7, servo on, one start each (seed 9, 700 tau), drawn by `python -m belay.model doc`.*", "",
           f"Study wall time: {st['wall_s']:.0f} s for {len(st['cases'])} cases (side by side); "
           "`python -m belay.model bench` prints the one-core speed.", ""]
     return "\n".join(L)
@@ -233,19 +215,19 @@ def render(lle: dict, st: dict, se: dict, d: dict) -> str:
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "model_results.json"
 
 
-def compact(lle: dict, st: dict, se: dict) -> dict:
+def compact(lle: dict, st: dict, co: dict) -> dict:
     """What docs/model.md's text is made of (the study without its curves): committed as
     tests/cases/model_results.json so a test can hold the doc against it."""
     st = dict(st, cases=[{k: v for k, v in c.items() if k != "curve"} for c in st["cases"]])
     st.pop("grid", None)
-    return {"lle": lle, "study": st, "search": se}
+    return {"lle": lle, "study": st, "codes": co}
 
 
 def write(build: Path, out: Path, d: dict, cases: Path = CASES) -> Path:
-    lle, st, se = (_load(build / f"{k}.json") for k in ("lle", "study", "search"))
-    write_text(cases, json.dumps(compact(lle, st, se), separators=(",", ":")))
+    lle, st, co = (_load(build / f"{k}.json") for k in ("lle", "study", "codes"))
+    write_text(cases, json.dumps(compact(lle, st, co), separators=(",", ":")))
     out.mkdir(parents=True, exist_ok=True)
     plot_p_vs_t(st, out / "model_p_vs_t.png")
     plot_sensitivity(st, out / "model_sensitivity.png")
     plot_attractors(d, out / "model_attractors.png")
-    return write_text(out / "model.md", render(lle, st, se, d))
+    return write_text(out / "model.md", render(lle, st, co, d))

@@ -22,10 +22,8 @@ def _gram_schmidt(q: np.ndarray):
 
 
 def _tangent(sys: Batch, x, q):
-    """J(x) @ q for tangent vectors q (B, 3, k), written out (J is a companion matrix)."""
-    j31 = (-sys.a + sys.d1 * sys.df(x[:, 0]))[:, None]
-    return np.stack([q[:, 1] - sys.l1[:, None] * q[:, 0], q[:, 2] - sys.l2[:, None] * q[:, 1],
-                     j31 * q[:, 0] - sys.b[:, None] * q[:, 1] - sys.c[:, None] * q[:, 2]], axis=1)
+    """J(x) @ q for tangent vectors q (B, dim, k) (Batch.jvp)."""
+    return sys.jvp(x, q)
 
 
 def _step(sys: Batch, x, q, dt):
@@ -36,18 +34,19 @@ def _step(sys: Batch, x, q, dt):
     k2x, k2q = f(x + 0.5 * dt * k1x, q + 0.5 * dt * k1q)
     k3x, k3q = f(x + 0.5 * dt * k2x, q + 0.5 * dt * k2q)
     k4x, k4q = f(x + dt * k3x, q + dt * k3q)
-    return (x + dt / 6 * (k1x + 2 * k2x + 2 * k3x + k4x), q + dt / 6 * (k1q + 2 * k2q + 2 * k3q + k4q))
+    return (sys.hold(x + dt / 6 * (k1x + 2 * k2x + 2 * k3x + k4x)), q + dt / 6 * (k1q + 2 * k2q + 2 * k3q + k4q))
 
 
 def spectrum(sys: Batch, x0: np.ndarray, t_end: float, t_discard: float = 100.0, dt: float = 0.01,
              renorm: int = 10, k: int = 3) -> np.ndarray:
-    """The k largest Lyapunov exponents (B, k) of every member of the batch, from x0 (B, 3):
-    integrate to t_discard (state and tangents, not summed), then sum log stretches to t_end."""
+    """The k largest Lyapunov exponents (B, k) of every member of the batch, from x0 (B, 3, the
+    other states at rest; or B, dim): integrate to t_discard (state and tangents, not summed), then
+    sum log stretches to t_end."""
     check_positive(t_end=t_end, dt=dt, renorm=renorm)
     if not 0 <= t_discard < t_end:
         raise BelayError(f"t_discard={t_discard} must be in 0..t_end={t_end}")
-    x = np.array(x0, dtype=float)
-    q = np.repeat(np.eye(3)[None, :, :k], len(x), axis=0)
+    x = sys.start(x0)
+    q = np.repeat(np.eye(sys.dim)[None, :, :k], len(x), axis=0)
     n_skip, n_all = int(round(t_discard / dt)), int(round(t_end / dt))
     acc = np.zeros((len(x), k))
     for i in range(1, n_all + 1):

@@ -133,16 +133,23 @@ def count(t, x1) -> Scrolls:
 
 
 def count_exact(t, x1, x2, eq, spacing: float = 2.0) -> Scrolls:
-    """The reference criterion on a model trajectory with known equilibria `eq` (x1 values)."""
+    """The reference criterion on a model trajectory with known equilibria `eq` (x1 values): (n,)
+    fixed, or (K, n) one row a sample (the servo moves every equilibrium with its output)."""
     t, x1 = _check(t, x1)
     x2 = np.asarray(x2, dtype=float)
+    eq = np.asarray(eq, dtype=float)
+    moving = eq.ndim == 2
+    if moving and eq.shape[0] != len(t):
+        raise BelayError(f"scroll counter: equilibria for {eq.shape[0]} samples, x1 has {len(t)}")
     idx = np.flatnonzero(np.sign(x2[1:]) != np.sign(x2[:-1])) + 1
     first, last = {}, None
     for i0, i1 in zip(idx[:-1], idx[1:]):
         lo, hi = sorted((x1[i0], x1[i1]))
-        around = [k for k, e in enumerate(eq) if lo < e < hi and e - lo < 0.65 * spacing and hi - e < 0.65 * spacing]
+        row = eq[i1] if moving else eq
+        around = [k for k, e in enumerate(row) if lo < e < hi and e - lo < 0.65 * spacing and hi - e < 0.65 * spacing]
         k = around[0] if around else None
         if k is not None and k == last:
             first.setdefault(k, t[i1])
         last = k
-    return _visits(first, lambda k: float(eq[k]))
+    centre = eq.mean(axis=0) if moving else eq
+    return _visits(first, lambda k: float(centre[k]))

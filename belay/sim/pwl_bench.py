@@ -356,23 +356,39 @@ def mc_stats(samples: list) -> dict:
                 mc_samples=len(samples))
 
 
-def p7(sigma: dict, draws: int, design: dict) -> float:
+def p7(sigma: dict, draws: int, design: dict, speed=None) -> float:
     """The model's P(all seven scrolls within the specification's scroll bench, rows B1a and B1b)
-    with one-sigma errors `sigma`."""
+    with one-sigma errors `sigma`: the design's code-7 set, its offset servo and (unless given) its
+    lags, counted on the known equilibria."""
     from .. import design as dsg
     from ..model import study
 
-    case = study.Case("pwl measured errors", MC_CODE, dsg.coefficients(design), sigma, draws=draws, seed=P7_SEED)
+    case = study.Case("pwl measured errors", MC_CODE, dsg.coefficients(design, MC_CODE), sigma, draws=draws,
+                      seed=P7_SEED, servo=dsg.servo(design), speed=speed or dsg.speed(design), counter="exact")
     tb = dsg.t_sow(design)
     return study.run(case, tb).p_all(tb)
 
 
+def measured_sigma(st: dict, samples: list, design: dict) -> dict:
+    """The model's error magnitudes with this block's Monte Carlo in place of the budget's: per-cell
+    breakpoint, height and slope, the common height (gain_d1: the spread of a sample's mean cell
+    height) and the common offset of its input (offset_f); the loop's and the servo's offsets and
+    the OTA gains from the oscillator unit's measured Monte Carlo (belay.sizing.as_built); the
+    leak at the design's budget (a property of the integrators, not of this block)."""
+    from ..sizing import as_built
+
+    ht = np.array([[s[f"ht{MC_CODE}_{j}"] for j in range(MC_CODE - 1)] for s in samples])
+    ota = as_built(design)["sigma"]
+    return dict(design["errors"], breakpoint=st["mc_bp_sigma"], height=st["mc_height_sigma"],
+                slope=st["mc_slope_sigma"], gain_d1=float(ht.mean(axis=1).std(ddof=1)), offset_f=st["mc_offset_sigma"],
+                offset_a=ota["offset_a"], offset_servo=ota["offset_servo"], gain_b=ota["gain_b"], gain_c=ota["gain_c"])
+
+
 def derive(res: dict) -> dict:
     """Figures over the schematic's Monte Carlo set (counts 'pre'): mc_stats, and the model's
-    P(7 scrolls within the specification's bench) at the design's errors (p7_design), with the
-    measured per-cell errors in place of the design's (offsets at the design's trimmed budget:
-    p7_measured) and with the measured common offset untrimmed too (p7_untrimmed), all from the
-    same fixed-seed draws.
+    P(7 scrolls within the specification's bench) at the design's budget (p7_design) and with the
+    measured errors in place of it (p7_measured_errors, row PM4; measured_sigma says which), from the
+    same fixed-seed draws, the design's servo and lags.
     Drops the stored transfer curves of every corner but the typical one (the datasheet's plot)."""
     from .. import design as dsg
 
@@ -387,17 +403,17 @@ def derive(res: dict) -> dict:
         if len(samples) < 2:
             continue
         st = mc_stats(samples)
-        sig = dict(d["errors"], breakpoint=st["mc_bp_sigma"], height=st["mc_height_sigma"], slope=st["mc_slope_sigma"])
+        sig = measured_sigma(st, samples, d)
         draws = P7_DRAWS.get(res.get("mode"), 100)
         st.update(p7_design=p7(d["errors"], draws, d), p7_draws=draws, p7_bench_s=dsg.t_sow(d) * d["tau_s"],
-                  p7_measured=p7(sig, draws, d), p7_untrimmed=p7(dict(sig, offset_f=st["mc_offset_sigma"]), draws, d))
+                  p7_measured_errors=p7(sig, draws, d), p7_sigma=sig)
         out[view] = st
-        print(f"  {res['block']} {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma against the study's budget: "
+        print(f"  {res['block']} {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma against the design's budget: "
               f"breakpoint {st['mc_bp_sigma']:.4f} ({e_['breakpoint']}), height {st['mc_height_sigma']:.4f} "
               f"({e_['height']}), slope {st['mc_slope_sigma']:.4f} ({e_['slope']}), common offset "
               f"{st['mc_offset_sigma']:.3f} units; the model's P(7 scrolls within {st['p7_bench_s'] * 1e6:g} us) "
-              f"with them: {st['p7_measured']:.3f} (untrimmed offset {st['p7_untrimmed']:.3f}; design errors "
-              f"{st['p7_design']:.3f}; {draws} draws)", flush=True)
+              f"with them and the servo: {st['p7_measured_errors']:.3f} (the budget: {st['p7_design']:.3f}; "
+              f"{draws} draws)", flush=True)
     return out
 
 
@@ -487,20 +503,21 @@ def datasheet_extra(res: dict, sz) -> str:
     for view, st in sorted(res.get("counts", {}).items()):
         if "mc_bp_sigma" not in st:
             continue
+        sg = st.get("p7_sigma", {})
         rows = [("breakpoint (fraction of spacing), per cell after the common offset", st["mc_bp_sigma"], e["breakpoint"]),
                 ("cell height (relative)", st["mc_height_sigma"], e["height"]),
                 ("cell slope (relative)", st["mc_slope_sigma"], e["slope"]),
-                ("common offset of the PWL input (x1 units; trimmed in the oscillator)", st["mc_offset_sigma"],
-                 e["offset_a"])]
-        out += [f"## Monte Carlo against the Milestone-1 study ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
+                ("common height (relative: d1's spread)", sg.get("gain_d1", float("nan")), e["gain_d1"])]
+        out += [f"## Monte Carlo against the design's budget ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
                 "| error (one sigma) | measured | design budget | measured / budget |", "|---|---|---|---|"]
         out += [f"| {k} | {m:.4g} | {b:.4g} | {m / b:.1f} |" for k, m, b in rows]
-        out += ["", f"The model's P(all 7 scrolls within the specification's {st['p7_bench_s'] * 1e6:g} us), "
-                f"{st['p7_draws']} fixed-seed model draws (seed {P7_SEED}): "
-                f"{st['p7_design']:.4g} at the design's errors; {st['p7_measured']:.4g} with the measured per-cell "
-                f"errors (offsets at the design's trimmed budget); {st['p7_untrimmed']:.4g} with the measured common "
-                "offset left untrimmed as well. Worst B2 figure of any sample: "
-                f"{100 * st['mc_pwl_error_max']:.2f} %.", ""]
+        out += ["", f"Common offset of the PWL input: {st['mc_offset_sigma']:.3f} x1 units (one sigma); the offset servo "
+                "reads x1 through the same input, so it is not budgeted (docs/model.md).", "",
+                f"The model's P(all 7 scrolls within the specification's {st['p7_bench_s'] * 1e6:g} us), "
+                f"{st['p7_draws']} fixed-seed model draws (seed {P7_SEED}), the design's servo and lags: "
+                f"{st['p7_design']:.4g} at the design's budget; {st['p7_measured_errors']:.4g} with the measured errors "
+                "(row PM4: this block's per-cell and common errors and the oscillator unit's measured offsets and gains). "
+                f"Worst B2 figure of any sample: {100 * st['mc_pwl_error_max']:.2f} %.", ""]
     out += ["## Decoder (every code word at every corner)", "",
             "| A B C | scrolls | EN0..EN5 (Table 7; 111 off) | corners with an error |", "|---|---|---|---|"]
     from ..cells.decoder import table7
