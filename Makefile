@@ -13,11 +13,14 @@ JOBS ?= $(shell nproc)
 all: venv model
 	$(PYTHON) -m belay.flow full --jobs $(JOBS)
 
-# Milestone 1: the model's exponents, the search, the robustness study, docs/model.md, docs/sizing.md
+# The model behind spec/design.yaml: the kit's mismatch, the oscillator's OTA unit (tests/cases/ota_unit_results.json),
+# the exponents, the per-code sets, the study, docs/model.md, docs/sizing.md
 model: venv
 	$(PYTHON) -m belay.sim.mismatch --out build/model/mismatch.json
+	$(PYTHON) -m belay.sim.ota_unit_bench --out build/model/ota_unit.json --seeds 100 --jobs $(JOBS)
+	cp build/model/ota_unit.json tests/cases/ota_unit_results.json
 	$(PYTHON) -m belay.model lle
-	$(PYTHON) -m belay.model search --jobs $(JOBS)
+	$(PYTHON) -m belay.model codes --jobs $(JOBS)
 	$(PYTHON) -m belay.model study --jobs $(JOBS)
 	$(PYTHON) -m belay.model doc
 	$(PYTHON) -m belay.sizing

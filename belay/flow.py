@@ -6,6 +6,9 @@
     python -m belay.flow mc        CI corners, the full Monte Carlo count
     python -m belay.flow full      full corners and Monte Carlo: datasheets to docs/, results to tests/cases/ (make all)
     python -m belay.flow check     judge build/<block>/results.json again (no simulation)
+    python -m belay.flow rederive  the derived figures of the stored full runs (tests/cases/<block>_results.json)
+                                   computed again by today's code, no simulation; the results keep their
+                                   run's record and gain `derive_run`; datasheets to docs/
     [--block NAME ...]             only these blocks (default: every declared block)
 
 Corner lists and seed counts come from spec/spec.yaml (`conditions`, `modes`). Stages per
@@ -36,7 +39,7 @@ from .sim.ngspice import parallel
 from .spec import check as spec
 
 ROOT = Path(__file__).resolve().parents[1]
-MODES = ("short", "corners", "mc", "full", "check")
+MODES = ("short", "corners", "mc", "full", "check", "rederive")
 MC_CHUNK = 25  # seeds per ngspice process at most: a progress line per chunk, cores kept busy to the end
 TIMES = []
 
@@ -134,6 +137,25 @@ def run_block(b: bl.Block, mode: str, out: Path, workers: int, command: str | No
     return res
 
 
+def rederive(b: bl.Block) -> dict:
+    """The block's stored full run with its derived figures computed again (views the derive step
+    returns replace their counts whole), and the record of this step as `derive_run`."""
+    p = ROOT / "tests" / "cases" / f"{b.name}_results.json"
+    if not p.is_file():
+        raise BelayError(f"stored results {p} not found: run `python -m belay.flow full --block {b.name}` first")
+    res = spec.read_results(p)
+    if not b.derive:
+        raise BelayError(f"block {b.name} has no derived figures to compute again")
+    with stage(f"{b.name}: derived figures again"):
+        res["derive_run"] = record()
+        derived = b.derive(res)
+        if not derived or not all(isinstance(v, dict) for v in derived.values()):
+            raise BelayError(f"block {b.name}: derive returned no per-view figures")
+        for where, figs in derived.items():
+            res["counts"][where] = figs
+    return res
+
+
 def write_datasheets(results: dict, rr, out_dir: Path, gds_dir: Path | None):
     from . import datasheet
 
@@ -157,6 +179,9 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
             if not p.is_file():
                 raise BelayError(f"results file {p} not found: run the flow first")
             results[b.name] = spec.read_results(p)
+    elif mode == "rederive":
+        for b in chosen:
+            results[b.name] = rederive(b)
     else:
         for b in chosen:
             results[b.name] = run_block(b, mode, out, workers)
@@ -166,12 +191,13 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
     if mode == "short" and skipped:  # CI: every declared block runs, or the run fails
         print(f"flow short: blocks not run: {', '.join(skipped)} (CI runs every declared block)")
         code = 1
-    if mode in ("short", "full"):
+    if mode in ("short", "full", "rederive"):
         with stage("datasheets"):
-            if mode == "full":  # the committed datasheet and the results it is written from
+            if mode in ("full", "rederive"):  # the committed datasheet and the results it is written from
                 for name, res in results.items():
                     write_text(ROOT / "tests" / "cases" / f"{name}_results.json", json.dumps(res, separators=(",", ":")))
-            write_datasheets(results, rr, ROOT / "docs" if mode == "full" else out / "datasheet", out)
+            write_datasheets(results, rr, ROOT / "docs" if mode != "short" else out / "datasheet",
+                             out if mode != "rederive" else None)
     print("stage times: " + ", ".join(f"{n} {t:.1f} s" for n, t in TIMES))
     print(f"flow {mode}: {'PASS' if code == 0 else 'FAIL'} in {time.monotonic() - t0:.1f} s")
     return code

@@ -113,19 +113,20 @@ def as_built(d: dict, pwl=PWL, ota=OTA_UNIT) -> dict:
     samples = r.get("mc", {}).get("pre")
     if not samples:
         raise BelayError(f"PWL series results {pwl} hold no Monte Carlo samples of the schematic")
-    st = mc_stats(samples)
-    ht = np.array([[x[f"ht7_{j}"] for j in range(6)] for x in samples])
-    rows = {(row["units"], row["vdd"]): row for row in o["offset"]["rows"]}
-    low = min(v for _, v in rows)
     try:
+        st = mc_stats(samples)
+        ht = np.array([[x[f"ht7_{j}"] for j in range(6)] for x in samples])
+    except (KeyError, TypeError) as e:
+        raise BelayError(f"PWL series results {pwl}: a Monte Carlo sample lacks {e}") from None
+    try:
+        rows = {(row["units"], row["vdd"]): row for row in o["offset"]["rows"]}
+        low = min(v for _, v in rows)
         off10, gm10 = rows[(10, low)]["sigma"], rows[(10, low)]["gm_sigma_rel"]
-    except KeyError:
-        raise BelayError(f"OTA unit results {ota} lack the 10-unit offset row") from None
-    ac = o.get("ac", {}).get("corners")
-    if not ac:
-        raise BelayError(f"OTA unit results {ota} lack the AC corners")
-    te = max(c["te_tau"] for c in ac.values())
-    gain = min(c["dc_gain"] for c in ac.values())
+        ac = o["ac"]["corners"]
+        te = max(c["te_tau"] for c in ac.values())
+        gain = min(c["dc_gain"] for c in ac.values())
+    except (KeyError, TypeError, ValueError, AttributeError) as e:
+        raise BelayError(f"OTA unit results {ota} lack the 10-unit offset row or the AC corners ({e!r})") from None
     cs = {k: float(v) for k, v in d["codes"][7].items()}
     nb, nc = max(1, round(10 * cs["b"])), max(1, round(10 * cs["c"]))
     os_n = lambda n: off10 * np.sqrt(10 / n)

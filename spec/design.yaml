@@ -4,7 +4,7 @@
 tau_s: 5.0e-8          # integrator time constant C/gm_u (row LI2: 50..200 ns)
 t_bench_s: 1.0e-4      # the specification's scroll bench (rows B1a, B1b): 2000 tau at tau_s
 codes:                 # one coefficient set a code n (the decoder switches the unit counts)
-  2: {a: 0.8, b: 0.7, c: 0.7, d1: 0.8, s: 11.0}
+  2: {a: 0.7, b: 0.7, c: 0.7, d1: 0.7, s: 11.0}
   3: {a: 0.8, b: 0.7, c: 0.7, d1: 0.8, s: 11.0}
   4: {a: 0.8, b: 0.7, c: 0.7, d1: 0.8, s: 11.0}
   5: {a: 0.8, b: 0.7, c: 0.7, d1: 0.8, s: 11.0}

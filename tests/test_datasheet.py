@@ -93,7 +93,7 @@ def test_pwl_datasheet_columns_agree():
 def test_pwl_datasheet_shows_the_study_and_the_decoder():
     md = (ROOT / "docs" / "belay_pwl.md").read_text()
     assert re.search(r"Monte Carlo \(500 fixed seeds", md)
-    assert "## Monte Carlo against the Milestone-1 study (pre, 500 seeds, 7 scrolls)" in md
+    assert "## Monte Carlo against the design's budget (pre, 500 seeds, 7 scrolls)" in md
     assert re.search(r"P\(all 7 scrolls within the specification's 100 us\)", md)
     for w in range(8):
         assert f"| {w:03b} |" in md

@@ -184,3 +184,28 @@ def test_mc_stats_recover_the_planted_sigmas():
     assert st["mc_pwl_error_max"] == pytest.approx(0.06) and st["mc_samples"] == 400
     with pytest.raises(BelayError, match="1 Monte Carlo samples"):
         pb.mc_stats(samples[:1])
+
+
+def test_measured_sigma_puts_this_blocks_errors_in_place_of_the_budget():
+    """Per-cell sigmas, the common height (spread of each sample's mean height) and the common offset
+    from the samples; the OTA offsets and gains from the oscillator unit's run; the leak stays the
+    budget's. Planted: a common height of 0.01 on top of 0.002 per cell."""
+    from belay import design as dsg
+    from belay.sizing import as_built
+    d = dsg.load()
+    rng = np.random.default_rng(4)
+    samples = []
+    for s in range(400):
+        c = rng.normal(0, 0.01)
+        d_ = {f"bp7_{j}": rng.normal(0, 0.004) for j in range(6)}
+        d_.update({f"ht7_{j}": c + rng.normal(0, 0.002) for j in range(6)})
+        d_.update({f"sl7_{j}": rng.normal(0, 0.03) for j in range(6)})
+        samples.append(dict(d_, pwl_error=0.0, seed=s))
+    st = pb.mc_stats(samples)
+    sig = pb.measured_sigma(st, samples, d)
+    assert sig["gain_d1"] == pytest.approx(np.hypot(0.01, 0.002 / np.sqrt(6)), rel=0.1)
+    assert sig["breakpoint"] == st["mc_bp_sigma"] and sig["offset_f"] == st["mc_offset_sigma"]
+    ota = as_built(d)["sigma"]
+    for k in ("offset_a", "offset_servo", "gain_b", "gain_c"):
+        assert sig[k] == ota[k], k
+    assert sig["leak"] == d["errors"]["leak"]

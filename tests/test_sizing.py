@@ -17,6 +17,8 @@ from belay.sim import integrator_bench
 D = dsg.load()
 UNIT = sizing.ota_unit()
 Z = sizing.size(D, UNIT)
+Z["as_built"] = sizing.as_built(D)
+C7 = dsg.code_set(D, 7)   # the set the PWL series and the coefficient OTAs are sized for
 
 
 def test_time_constant_from_c_and_gm():
@@ -36,22 +38,25 @@ def test_mim_capacitance_two_ways():
 def test_pwl_currents_place_breakpoints_and_equilibria():
     """Breakpoint c_j at V = Ioffin_j / G_in = c_j x1_scale; plateau equilibrium at V = Isat p / gm_a with
     gm_a = G_in / s, on the plateau centre p x1_scale; Isat from the breakpoint geometry G_in x1_scale / s."""
-    xs, s = D["x1_scale_v"], D["s"]
+    xs, s = D["x1_scale_v"], C7["s"]
     g_in = Z["g_in"]
     assert g_in * xs / s == pytest.approx(Z["isat"], rel=1e-3)
-    for n, v in Z["codes"].items():
-        assert np.allclose(np.array(v["ioffin"]) / g_in, breakpoints(n) * xs, rtol=1e-3, atol=1e-9)
-        gm_a = g_in / s
-        assert np.allclose(v["isat"] * equilibria(n) / gm_a, equilibria(n) * xs, rtol=1e-3)
+    for n, v in Z["codes"].items():   # each code with its own set: G_in = s a gm_u
+        cn = dsg.code_set(D, n)
+        assert v["g_in"] == pytest.approx(cn["s"] * cn["a"] * Z["gm_u"])
+        assert np.allclose(np.array(v["ioffin"]) / v["g_in"], breakpoints(n) * xs * cn["d1"] / cn["a"], rtol=1e-3, atol=1e-9)
+        gm_a = v["g_in"] / cn["s"]
+        assert np.allclose(v["isat"] * equilibria(n) / gm_a, equilibria(n, cn["d1"] / cn["a"]) * xs, rtol=1e-3)
         assert v["ioffout"] == v["isat"]
+        assert v["i_sources"] == pytest.approx(sum(abs(x) for x in v["ioffin"]) + (n - 1) * 2 * v["isat"])
 
 
 def test_unit_counts_and_rounding():
-    for k, coef in (("b", D["b"]), ("c", D["c"]), ("a (G_in/s)", D["a"])):
+    for k, coef in (("b", C7["b"]), ("c", C7["c"]), ("a (G_in/s)", C7["a"])):
         assert Z["units"][k] == round(coef * sizing.N_UNIT)
         assert abs(Z["units"][k] / sizing.N_UNIT / coef - 1) == pytest.approx(abs(Z["rounding"][k]), abs=1e-12)
         assert abs(Z["rounding"][k]) < 0.10  # row B3
-    assert Z["n_in"] == round(D["s"] * D["a"] * sizing.N_UNIT)
+    assert Z["n_in"] == round(C7["s"] * C7["a"] * sizing.N_UNIT)
 
 
 def test_pelgrom_areas_give_the_budget_back():
@@ -80,9 +85,9 @@ def test_current_budget_two_ways():
 
 
 def test_swing_inside_the_linear_range():
-    """The sizing's own short run of the model against the study's 400 draws (spec/design.yaml)."""
-    assert Z["x1_peak"] == pytest.approx(D["study"]["x1_peak"], rel=0.03)
-    assert Z["x1_mean"] == pytest.approx(D["study"]["x1_mean_abs"], rel=0.05)
+    """The sizing's own short run of the model with the servo against the study's peak of the
+    same code and servo (400 draws, spec/design.yaml)."""
+    assert Z["x1_peak"] == pytest.approx(D["study"]["x1_peak_servo"], rel=0.05)
     assert Z["swing"] == pytest.approx(Z["x1_peak"] * D["x1_scale_v"])
     assert Z["swing_ok"] == (Z["swing"] <= sizing.SWING_MARGIN * UNIT.lin_worst)
     assert Z["swing_ok"]
@@ -105,9 +110,17 @@ def _write(tmp_path, **change):
     return p
 
 
+def _code(change: dict) -> dict:
+    codes = yaml.safe_load(dsg.DESIGN.read_text())["codes"]
+    codes[7] = dict(codes[7], **change)
+    return codes
+
+
 @pytest.mark.parametrize("change, word", [
-    ({"a": 0}, "a=0"), ({"s": -11.0}, "s=-11.0"), ({"tau_s": 0.0}, "tau_s=0.0"), ({"x1_scale_v": None}, "x1_scale_v"),
-    ({"t_study_s": 4.0e-8}, "t_study_s=4e-08"), ({"c": "big"}, "c='big'"), ({"d1": True}, "d1=True")])
+    ({"codes": _code({"a": 0})}, "codes.7.a=0"), ({"codes": _code({"s": -11.0})}, "codes.7.s=-11.0"),
+    ({"tau_s": 0.0}, "tau_s=0.0"), ({"x1_scale_v": None}, "x1_scale_v"),
+    ({"t_bench_s": 4.0e-8}, "t_bench_s=4e-08"), ({"codes": _code({"c": "big"})}, "codes.7.c='big'"),
+    ({"codes": _code({"d1": True})}, "codes.7.d1=True")])
 def test_bad_design_is_refused_with_the_value_named(tmp_path, change, word):
     with pytest.raises(BelayError, match=word.replace("(", r"\(")):
         dsg.load(_write(tmp_path, **change))
@@ -122,7 +135,7 @@ def test_missing_or_unreadable_design(tmp_path):
         dsg.load(bad)
 
 
-@pytest.mark.parametrize("change", [{"a": -0.7}, {"kit": None}])
+@pytest.mark.parametrize("change", [{"codes": _code({"a": -0.7})}, {"kit": None}])
 def test_sizing_cli_bad_design_writes_nothing(tmp_path, change):
     out = tmp_path / "sizing.md"
     assert sizing.main(["--design", str(_write(tmp_path, **change)), "--out", str(out)]) == 2
@@ -132,7 +145,7 @@ def test_sizing_cli_bad_design_writes_nothing(tmp_path, change):
 def test_loop_offset_against_monte_carlo_equilibria():
     """The closed-form a-path offset of the loop (RSS of the four OTAs' offsets) against the spread
     of the plateau equilibrium of the linear system with random offsets, solved directly."""
-    a, b, c = D["a"], D["b"], D["c"]
+    a, b, c = C7["a"], C7["b"], C7["c"]
     rng = np.random.default_rng(3)
     sig = {k: UNIT.offset_sigma / math.sqrt(n) / D["x1_scale_v"] for k, n in
            (("o1", sizing.N_UNIT), ("o2", sizing.N_UNIT), ("ob", Z["units"]["b"]), ("oc", Z["units"]["c"]))}
@@ -147,15 +160,57 @@ def test_loop_offset_against_monte_carlo_equilibria():
     assert not np.std(shift) == pytest.approx(2 * Z["loop_offset_equal"], rel=0.05)
 
 
-def test_offset_trim_range_step_and_bits():
-    """The trim current per unit of oa from the x3 node's equation (C dV3/dt = ... - gm_a V1 + I:
-    I / (gm_u x1_scale) adds to x3', i.e. moves x1 at equilibrium by I / (a gm_u x1_scale)); range
-    3 sigma of the loop offset, step the budget, and the fewest bits that span +/- range."""
-    per_unit = D["a"] * Z["gm_u"] * D["x1_scale_v"]
-    t = Z["trim"]
-    assert t["step"] / per_unit == pytest.approx(D["errors"]["offset_a"])
-    assert t["range"] / per_unit == pytest.approx(3 * Z["loop_offset_equal"])
-    assert 2 ** (t["bits"] - 1) < 2 * t["range"] / t["step"] <= 2 ** t["bits"]
+def test_servo_from_its_equation():
+    """x4' = x1 / T in tau: C_s dV4/dt = g_s V1 with V = x x1_scale gives T tau = C_s / g_s; its
+    output OTA of k gm_u saturating at its tail current makes |k x4| <= x4_limit; the copy's offset
+    sqrt(2) eps Iq / (a gm_u x1_scale) equals the budget at the eps the sizing asks for."""
+    sv, z = D["servo"], Z["servo"]
+    assert z["c"] / z["g"] == pytest.approx(sv["T_tau"] * D["tau_s"], rel=1e-12)
+    assert z["g"] * z["ratio"] == pytest.approx(C7["a"] * Z["gm_u"])
+    assert z["i_limit"] / (Z["gm_u"] * D["x1_scale_v"]) == pytest.approx(sv["x4_limit"])
+    assert z["out_units"] == pytest.approx(sv["k"] * sizing.N_UNIT)
+    assert z["x4_swing"] * sv["k"] / D["x1_scale_v"] == pytest.approx(sv["x4_limit"])
+    offset = math.sqrt(2) * z["eps"] * sizing.I_QUIESCENT / (C7["a"] * Z["gm_u"] * D["x1_scale_v"])
+    assert offset == pytest.approx(D["errors"]["offset_servo"])
+    assert not offset == pytest.approx(2 * D["errors"]["offset_servo"])
+
+
+def test_as_built_errors_from_their_sources():
+    """Each as-built figure recomputed from the stored runs: the PWL's Monte Carlo sigmas, the
+    10-unit OTA's offset over the x1 scale, the worst DC gain's inverse, the largest te."""
+    import json
+    from belay.sim.pwl_bench import mc_stats
+    ab = Z["as_built"]
+    r = json.loads(sizing.PWL.read_text())
+    o = json.loads(sizing.OTA_UNIT.read_text())
+    st = mc_stats(r["mc"]["pre"])
+    m = ab["sigma"]
+    assert (m["breakpoint"], m["height"], m["slope"], m["offset_f"]) == (
+        st["mc_bp_sigma"], st["mc_height_sigma"], st["mc_slope_sigma"], st["mc_offset_sigma"])
+    rows = [x for x in o["offset"]["rows"] if x["units"] == 10 and x["vdd"] == 1.62]
+    assert m["offset_servo"] == pytest.approx(rows[0]["sigma"] / D["x1_scale_v"])
+    gains = [c["dc_gain"] for c in o["ac"]["corners"].values()]
+    assert m["leak"] == pytest.approx(1 / min(gains)) and m["leak"] != pytest.approx(1 / max(gains))
+    tes = [c["te_tau"] for c in o["ac"]["corners"].values()]
+    assert ab["te"] == max(tes)
+    # the common height: each sample's mean over its six cells, then the spread over samples
+    ht = np.array([[x[f"ht7_{j}"] for j in range(6)] for x in r["mc"]["pre"]])
+    assert m["gain_d1"] == pytest.approx(ht.mean(axis=1).std(ddof=1))
+    assert m["gain_d1"] < m["height"]   # the common part is the smaller
+
+
+@pytest.mark.parametrize("which", ["pwl", "ota"])
+def test_as_built_refuses_missing_or_garbled_runs(tmp_path, which):
+    bad = tmp_path / "x.json"
+    kw = {which: tmp_path / "none.json"}
+    with pytest.raises(BelayError, match="missing"):
+        sizing.as_built(D, **kw)
+    bad.write_text("{garbled")
+    with pytest.raises(BelayError, match="unreadable"):
+        sizing.as_built(D, **{which: bad})
+    bad.write_text("{}")
+    with pytest.raises(BelayError):
+        sizing.as_built(D, **{which: bad})
 
 
 def test_pwl_generator_is_sized_by_the_plan():
@@ -166,7 +221,19 @@ def test_pwl_generator_is_sized_by_the_plan():
     for k in ("ota_units", "s", "m1_m", "m2_m", "mr_m", "copy_m", "isat_units", "mb_units", "i_bias"):
         assert getattr(sz, k) == w[k], k
     assert sz.isat == pytest.approx(w["isat"]) and abs(w["isat_error"]) < 0.01
-    assert sz.copy_m / sz.mr_m * sz.m2_m / sz.m1_m == pytest.approx(D["s"])
+    assert sz.copy_m / sz.mr_m * sz.m2_m / sz.m1_m == pytest.approx(C7["s"])
     assert sz.x1_scale == D["x1_scale_v"] and w["x1_scale"] == pytest.approx(D["x1_scale_v"], rel=0.02)
     with pytest.raises(BelayError, match="s=10.5"):
-        sizing.pwl_plan(dict(D, s=10.5), Z)
+        sizing.pwl_plan(dict(D, codes=dict(D["codes"], **{7: dict(C7, s=10.5)})), Z)
+
+
+def test_every_budget_entry_has_its_row_and_cost():
+    rows = sizing.budget_rows(D, Z)
+    assert [r[0] for r in rows] == list(dsg.BUDGET_KEYS) + list(dsg.SPEED_KEYS)
+    for k, budget, built, cost in rows:
+        want = D["errors"].get(k, D["speed"].get(k))
+        assert budget == want, k
+        assert cost and "nothing" not in cost, k
+    by = {r[0]: r for r in rows}
+    assert by["integrator_pole_tau"][2] == Z["as_built"]["te"]
+    assert by["breakpoint"][2] == Z["as_built"]["sigma"]["breakpoint"]

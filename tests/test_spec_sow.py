@@ -289,3 +289,16 @@ def test_no_revision_machinery_is_left():
     for p in list((root / "belay").rglob("*.py")) + [root / "spec" / "spec.yaml", root / "spec" / "design.yaml"]:
         text = p.read_text()
         assert not re.search(r"revised|revision_text", text), f"{p} still revises a limit"
+
+
+def test_the_pwl_budget_rows_carry_the_designs_budget():
+    """PM1-PM3 are the design's budget (spec/design.yaml errors), said so in their basis; PM4 the
+    model's forecast from the block's measured errors, at least 0.99."""
+    from belay import design
+    e = design.load()["errors"]
+    for rid, key in (("PM1", "breakpoint"), ("PM2", "height"), ("PM3", "slope")):
+        r = _row(SPEC, rid)
+        assert r["max"] == e[key], rid
+        assert "not a limit of the specification" in r["basis"] and f"errors.{key}" in r["basis"], rid
+    pm4 = _row(SPEC, "PM4")
+    assert pm4["min"] == 0.99 and pm4["figure"] == "p7_measured_errors" and pm4["scope"]["views"] == ["pre"]

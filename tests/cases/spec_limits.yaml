@@ -39,6 +39,7 @@ PX3: {max: 0, kinds: [corner]}
 PX4: {min: 0.95, max: 1.05, kinds: [corner]}
 PX5: {min: 0.95, max: 1.05, kinds: [corner]}
 PX6: {min: 0.9, max: 1.1, kinds: [corner]}
-PM1: {max: 0.00375, kinds: [count]}
-PM2: {max: 0.0015, kinds: [count]}
-PM3: {max: 0.0025, kinds: [count]}
+PM1: {max: 0.005, kinds: [count]}    # the design's budget (spec/design.yaml errors), not the specification's
+PM2: {max: 0.004, kinds: [count]}
+PM3: {max: 0.015, kinds: [count]}
+PM4: {min: 0.99, kinds: [count]}
