@@ -5,17 +5,18 @@
 # it is taken off; a row or deliverable that is neither passing nor listed fails CI too.
 unmet:
   # --- rows -------------------------------------------------------------------------------------
-  - {id: B1a, reason: "the oscillator (three integrators, PWL series, decoder) is not built yet. In the model, the present design (a = 0.8, b = 0.7, c = 0.7, d1 = 0.8, s = 11, tau = 50 ns) was chosen for a 200 us horizon that the specification does not allow; within the specification's 100 us (2000 tau) the seven-scroll code at nominal shows all its scrolls in 0.9525 of 400 starts and codes 2..6 in 0.995 to 1 (docs/model.md, run `python -m belay.model study --jobs 8` at commit 64f11c0229 on 2026-12-17). The coefficient set, time constant and error budget are being re-derived for 100 us."}
-  - {id: B1b, reason: "the oscillator is not built yet. In the model, P(all seven scrolls within the specification's 100 us) with the present design is 0.975 at the design's error budget (400 draws, seed 201, docs/model.md, run `python -m belay.model study --jobs 8` at commit 64f11c0229 on 2026-12-17; 0.96 with other draws, seed 700) and 0.075 with the PWL series' measured per-cell errors (0.0275 with its measured common offset untrimmed too; 400 draws, seed 700, docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500): far below the 95 % the row asks once the PWL series' mismatch is in. The coefficient set, time constant and error budget are being re-derived for 100 us."}
+  - {id: B1a, reason: "the oscillator (three integrators, the PWL series with its decoder, the offset servo) is not built yet. In the model (docs/model.md: run `python -m belay.model study --jobs 2` at commit b5450a9660 on 2026-12-17, 400 draws a case, seeds as the doc lists) every code 2..7 shows all its scrolls within 100 us in 1.0 of the draws at the design's budget with the servo (without it 0.9975, 0.52, 0.4175, 0.3575, 0.24, 0.1725), and 1.0, 0.9875, 0.9175, 0.7625, 0.6175, 0.4625 with the errors as built (the PWL series' and the oscillator OTA unit's Monte Carlo, the lags at their budget); with the OTA unit's measured integrator pole (te = 0.556 tau) every seven-scroll draw diverges. The scroll counter that will read the circuit's transients (belay.model.scrolls.count) undercounts waveforms with the servo and the lags: for code 7 at the budget it reads 0.5825 where the count on the known equilibria gives 1.0; it must read them before this row is judged"}
+  - {id: B1b, reason: "the oscillator is not built yet. In the model (docs/model.md: run `python -m belay.model study --jobs 2` at commit b5450a9660 on 2026-12-17, 400 draws a case, seeds as the doc lists), P(all seven scrolls within 100 us) is 1.0 at the design's budget with the servo (0.1725 without), 0.4625 with every error as built, 0.5425 with the PWL series' measured errors and the OTA unit's offsets (row PM4, 400 draws, seed 700), and 0 with the OTA unit's measured integrator pole: far below the 38 of 40 samples the row asks until the PWL series and the OTA unit meet the budget (docs/sizing.md)"}
   - {id: B2, reason: "measured on the schematic of belay_pwl only (worst 5.1 % of a breakpoint spacing at hh -20 C 1.62 V, plateaus within 0.21 %, over the 25 corners of the full list; docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500); the row holds only when it also holds after extraction of the oscillator's layout, which does not exist yet"}
   - {id: B3, reason: "only the integrator's a = 0.70 exists (row LI1); b, c, d1 need the oscillator"}
   - {id: B4, reason: "the oscillator and bias block are not built yet (the integrator alone: row LI3; the PWL series alone: row PW4)"}
   - {id: B5a, reason: "the beta-multiplier bias block is not built yet"}
   - {id: B5b, reason: "the bias mirror tree is not built yet"}
   - {id: B6, reason: "the bias start-up leg is not built yet"}
-  - {id: PM1, reason: "per-cell breakpoint sigma 3.17 % of the spacing (500 seeds, docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 8.5x the study's 0.375 %; the M1:M2 gain mirror dominates. The budget needs about 70x the gate area or a per-cell trim; with the measured per-cell errors the model's P(7 scrolls within the specification's 100 us) is 0.075 (400 draws), and 0.0275 with the measured common offset (0.21 x1 units) untrimmed; the PWL series is being rebuilt to a new budget"}
-  - {id: PM2, reason: "cell height sigma 3.05 % (500 seeds, docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 20x the study's 0.15 %: sub-uA sources in weak inversion copy with about 1.5 % per 100 um2 of gate; needs a per-cell trim or a larger Isat (the current and the x1 scale with it); P(7) as in PM1"}
-  - {id: PM3, reason: "cell slope sigma 4.12 % (500 seeds, docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 16x the study's 0.25 %: the copy and M1:M2 gains of each cell; P(7) as in PM1"}
+  - {id: PM1, reason: "per-cell breakpoint sigma 3.17 % of the spacing (500 seeds; docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 6.3x the design's budget of 0.5 %; the M1:M2 gain mirror dominates. The budget needs about 620 um2 of pfet gate a copy and Ioffin device (docs/sizing.md) or a per-cell trim; the PWL series is to be rebuilt to it"}
+  - {id: PM2, reason: "cell height sigma 3.05 % (500 seeds; docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 7.6x the design's budget of 0.4 %: sub-uA sources in weak inversion; needs a larger Isat or device area (docs/sizing.md) or a per-cell trim"}
+  - {id: PM3, reason: "cell slope sigma 4.12 % (500 seeds; docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 2.7x the design's budget of 1.5 %: the copy and M1:M2 gains of each cell"}
+  - {id: PM4, reason: "0.5425 against 0.99: the model's P(all seven scrolls within 100 us) with this block's measured errors (per cell: breakpoint 3.17 %, height 3.05 %, slope 4.12 %; common height 2.76 %, common offset 0.21 x1 units) and the oscillator OTA unit's measured offsets and gains, the design's servo and lags, 400 draws, seed 700 (docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500; derived figures computed again by `python -m belay.flow rederive --block belay_pwl` at commit b5450a9660 on 2026-12-17). With the servo the offsets cost little; the per-cell breakpoints and heights and the common height do (docs/model.md, each error alone)"}
   # --- cells ------------------------------------------------------------------------------------
   - {id: pnp_array, reason: "the pnp_05v5 3x3 array has no generator yet (belay/layout/pnp_array.py)"}
   - {id: oscillator_layout, reason: "the oscillator is not assembled: only its lossy integrator (laid out) and its PWL series (schematic) exist"}

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from belay.errors import BelayError
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -53,3 +55,32 @@ def test_one_code_to_csv(tools, tmp_path):
     assert "3 scrolls at tt_27C_1.8V: breakpoints" in p.stdout and "missing" not in p.stdout
     i = [float(l.split(",")[1]) for l in lines[1:]]
     assert i[0] == pytest.approx(-2 * 0.5714e-6, rel=0.02) and i[-1] == pytest.approx(2 * 0.5714e-6, rel=0.02)
+
+
+def test_rederive_recomputes_the_stored_runs_figures(tmp_path, monkeypatch):
+    """`python -m belay.flow rederive`: the stored full run's derived figures computed again (few
+    model draws here), its run record kept, `derive_run` added, the old derived keys gone; a
+    missing stored run is an error naming the file, with nothing written."""
+    import json
+    import shutil
+
+    from belay import blocks as bl
+    from belay import flow
+    from belay.sim import pwl_bench as pb
+
+    root = tmp_path / "repo"
+    (root / "tests" / "cases").mkdir(parents=True)
+    src = Path(__file__).parents[1] / "tests" / "cases" / "belay_pwl_results.json"
+    shutil.copy(src, root / "tests" / "cases" / src.name)
+    stored = json.loads(src.read_text())
+    monkeypatch.setattr(flow, "ROOT", root)
+    monkeypatch.setattr(pb, "P7_DRAWS", {"full": 8})
+    res = flow.rederive(bl.blocks(["belay_pwl"])[0])
+    assert res["run"] == stored["run"] and {"command", "commit", "date"} <= set(res["derive_run"])
+    pre = res["counts"]["pre"]
+    assert pre["p7_draws"] == 8 and 0 <= pre["p7_measured_errors"] <= 1
+    assert pre["mc_bp_sigma"] == pytest.approx(pb.mc_stats(stored["mc"]["pre"])["mc_bp_sigma"])
+    assert not {"p7_measured", "p7_untrimmed"} & set(pre)
+    (root / "tests" / "cases" / src.name).unlink()
+    with pytest.raises(BelayError, match="belay_pwl_results.json not found"):
+        flow.rederive(bl.blocks(["belay_pwl"])[0])

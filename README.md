@@ -58,50 +58,59 @@ kit's LL, HH (res_xhigh_po and MiM move) at -20 and 100 C and 1.62 and 1.8 V, pl
 corners); Monte Carlo at tt_mm 27 C 1.62 V. A spec file with an unknown key or a limit that is not a
 number, and an unmet entry naming nothing that exists, stop the check with exit 2 and no report.
 
-## Milestone 1: the model, the chosen set and the hand sizing
+## The model, the chosen design and the hand sizing
 `make model` (part of `make all`) runs `python -m belay.sim.mismatch` (the kit's threshold mismatch
-of nfet/pfet pairs and 1:1 mirrors at tt_mm, eight sizes, Pelgrom fits), `python -m belay.model lle`,
-`search`, `study` and `doc` (docs/model.md with its PNGs), and `python -m belay.sizing`
+of nfet/pfet pairs and 1:1 mirrors at tt_mm, eight sizes, Pelgrom fits), `python -m
+belay.sim.ota_unit_bench` (the oscillator's OTA unit: input offset in Monte Carlo, Gm's phase at
+the scroll frequency, DC gain; tests/cases/ota_unit_results.json), `python -m belay.model lle`,
+`codes`, `study` and `doc` (docs/model.md with its PNGs), and `python -m belay.sizing`
 (docs/sizing.md). `python -m belay.model bench` prints the model's speed.
-- `belay/model/system.py`: x1' = x2, x2' = x3, x3' = -a x1 - b x2 - c x3 + d1 f(x1) with
-  f(x) = sum_j sat(s (x - c_j)), c_j = 2j - (n-2), in integrator time constants; per-draw errors
-  (each cell's breakpoint, height and slope, a gain on each coefficient, an offset on each x1 path,
-  a leak of the first two integrators); fixed-step RK4 over a whole batch of draws at once.
+- `belay/model/system.py`: x1' = x2, x2' = x3, x3' = -a x1 - b x2 - c x3 + d1 f(x1) - k x4 with
+  f(x) = sum_j sat(s (x - c_j)), c_j = 2j - (n-2), in integrator time constants; the offset servo
+  x4' = (x1 + of + v)/T held within |k x4| <= x4_limit; a first-order lag tp of the PWL output and
+  a pole te on each integrator's input; per-draw errors (each cell's breakpoint, height and slope, a
+  gain on each coefficient, an offset on each x1 path and on the servo, a leak of the first two
+  integrators); fixed-step RK4 over a whole batch of draws at once. With the servo off and no lags
+  it gives the earlier model's figures bit for bit (tests/test_model.py).
 - `belay/model/lyapunov.py`: the variational equation with Gram-Schmidt renormalisation.
 - `belay/model/scrolls.py`: the scroll counter for a sampled x1(t) of unknown offset and gain (it
-  will read the circuit's transients) and the exact criterion it is tested against.
-- `belay/model/study.py`: P(all n scrolls visited within T), against T and each error.
-- `spec/design.yaml`: the design choice (a, b, c, d1, s, tau, the study's horizon, x1 scale, the
-  error budget, the kit's A_vt) with the study's figures that justify it; `belay/design.py` reads it.
-- `belay/sizing.py`: unit counts, MiM, x1 swing, PWL currents per code, Pelgrom areas, current
-  budget and area, each recomputed a second way in `tests/test_sizing.py`.
+  will read the circuit's transients) and the exact criterion on known equilibria, which the servo
+  moves; the study counts with the exact one and reports the waveform counter's reading beside.
+- `belay/model/study.py`: P(all n scrolls visited within T) for a case (code, set, errors, servo,
+  lags).
+- `spec/design.yaml`: the design choice (tau, the 100 us bench, a set a, b, c, d1, s per code, the
+  servo, the one-sigma error budget, the lags allowed, the x1 scale, the kit's A_vt) with the
+  study's figures behind it; `belay/design.py` reads and checks it.
+- `belay/sizing.py`: unit counts, MiM, x1 swing, PWL currents per code, Pelgrom areas, the servo,
+  the errors as built against the budget and what the budget costs, current and area, each
+  recomputed a second way in `tests/test_sizing.py`.
 
-Results (docs/model.md, from the runs `python -m belay.model lle`, `search --jobs 6` and `study
---jobs 8` at commit 64f11c0229 on 2026-12-17, seeds as the doc lists; docs/sizing.md from
-`python -m belay.sizing`): the model's largest Lyapunov exponents at a = b = c = d1 = 0.7 with
-s = 11 (the Ioffin/Isat ratio of the programming currents in PVT-Robust CMOS Programmable Chaotic
-Oscillator (Electronics 2018), Section 4) are 0.099, 0.129, 0.143, 0.149, 0.153, 0.153 for 2..7
-scrolls against the published 0.105, 0.138, 0.142, 0.135, 0.148, 0.148 (Section 2; printed, not
-gated). The seven-scroll code visits its scrolls by a chaotic walk, and errors that move the
-equilibria off the plateau centres bias or cut it. The search picked a = 0.8, b = 0.7, c = 0.7,
-d1 = 0.8, s = 11 and tau = 50 ns at a study horizon of 200 us (4000 tau), twice the specification's
-100 us bench. Within the specification's 100 us (2000 tau) this set shows all seven scrolls in
-0.975 of 400 draws at the design's error budget (0.9975 within 200 us) and 0.9525 at nominal; the
-statement of work's own set a = b = c = d1 = 0.7 in 0.8125 at the budget. The error budget (one
-sigma): breakpoints 0.375 % of the spacing, plateaus 0.15 %, d1/a 0.15 %, b and c 0.2 %, offsets
-0.0025 x1 units, integrator leak 0.05 %/tau. The sizing turns it into Pelgrom areas (mirrors of
-330-1100 um2 a device), 531 uA at 1.8 V and about 0.2 mm2, and shows the hardest number: the
-OTAs' offsets around the loop move the equilibria by about 0.15 x1 units, sixty times the budget,
-so the oscillator needs a per-chip offset trim (9 bits into the x3 node) and cascoded integrators
-(>= 66 dB). The coefficient set, time constant and error budget are being re-derived for the
-specification's 100 us; until the oscillator shows its scrolls, rows B1a and B1b stand on the
-unmet list with these figures.
+Results (docs/model.md, from `python -m belay.model codes --jobs 2` at commit 4811511d90 and
+`study --jobs 2` and `lle` at commit b5450a9660, on 2026-12-17, 400 draws a case, seeds as the doc
+lists; docs/sizing.md from `python -m belay.sizing`): tau = 50 ns, so the specification's 100 us
+is 2000 tau. Without help the seven-scroll walk is biased by every error that moves the equilibria:
+at the design's budget P(all 7 within 100 us) is 0.1725. The offset servo (T = 400 tau, k = 0.7,
+|k x4| <= 0.5), reading x1 through the PWL series' input, lifts it to 1.0, and every code 2..7 to
+1.0; the whole budget holds P(7) >= 0.99 up to 1.5 times itself. Codes 3..7 keep a = 0.8, b = c =
+0.7, d1 = 0.8; code 2 takes the statement of work's 0.7 (the other lets 25 of 400 draws escape at
+twice the budget); s = 11 (the Ioffin/Isat ratio of PVT-Robust CMOS Programmable Chaotic
+Oscillator (Electronics 2018), Section 4). The budget (one sigma): breakpoints 0.5 % of the spacing,
+heights 0.4 %, slopes 1.5 %, d1/a 0.3 %, b and c 0.5 %, the loop's offset 0.1 x1 units, the
+servo's 0.05, integrator leak 0.15 %/tau; lags: PWL 0.05 tau (2.5 ns), integrator pole 0.05 tau.
+As built, the PWL series' Monte Carlo errors are 3 to 11 times the budget and the OTA unit's pole
+is 0.556 tau (its 64/2 um pMOS load): with the servo, P(7) with the built matching is 0.4625
+(0.005 without), and with the built pole every draw diverges. The largest Lyapunov exponents at
+a = b = c = d1 = 0.7 with s = 11 are 0.099, 0.129, 0.143, 0.149, 0.153, 0.153 for 2..7 scrolls
+against the published 0.105, 0.138, 0.142, 0.135, 0.148, 0.148 (Section 2; printed, not gated);
+docs/model.md gives each code's exponent and x1 peak with and without the servo. The sizing: 534 uA
+at 1.8 V and about 0.14 mm2 with the servo's 20 pF. Until the oscillator shows its scrolls, rows
+B1a and B1b stand on the unmet list with these figures.
 
-CI runs `python -m belay.model short` first: of 100 fixed-seed draws (seed 500) of the chosen set
-at the design's error magnitudes, at least 95 must show seven scrolls within the specification's
-100 us (98 of 100 do; `python -m belay.model short` at commit 64f11c0229 on 2026-12-17, one core).
-scipy (the second, adaptive solver the RK4 is tested against) and matplotlib (the plots) join the
-venv.
+CI runs `python -m belay.model short` first: of 100 fixed-seed draws (seed 500) of code 7 at the
+design's budget, with the servo and the lags at their budget, at least 95 must show seven scrolls
+within the specification's 100 us (98 of 100 do; `python -m belay.model short` at commit
+9f55361 on 2026-12-17, one core, 24 s). scipy (the second, adaptive solver the RK4 is tested
+against) and matplotlib (the plots) join the venv.
 
 ## The flow
 `python -m belay.flow short|corners|mc|full|check [--block NAME]` takes every block declared in
@@ -238,15 +247,18 @@ commit 64f11c0229 on 2026-12-17 12:12 UTC (25 corners, Monte Carlo seeds 1..500 
 | PX1, PX2 DC against a 0.5 mV/us transient (rising edge) | <= 2 % | 0.73 %, 0.13 % | +63 %, +93 % |
 | PX4, PX5 supply current / hand sum at x1 = 0 and at the sweep's end | 0.95..1.05 | 1.012, 1.032 | +3.7 %, +1.7 % |
 | PX6 x1 scale from positions / from the ramps' widths (same sweep) | 0.9..1.1 | 0.962, sf 100 C 1.62 V | +6.9 % |
-| PM1 Monte Carlo breakpoint sigma per cell | <= 0.375 % | 3.17 % (unmet) | 8.5x over |
-| PM2 cell height sigma | <= 0.15 % | 3.05 % (unmet) | 20x over |
-| PM3 cell slope sigma | <= 0.25 % | 4.12 % (unmet) | 16x over |
+| PM1 Monte Carlo breakpoint sigma per cell (the design's budget) | <= 0.5 % | 3.17 % (unmet) | 6.3x over |
+| PM2 cell height sigma (the design's budget) | <= 0.4 % | 3.05 % (unmet) | 7.6x over |
+| PM3 cell slope sigma (the design's budget) | <= 1.5 % | 4.12 % (unmet) | 2.7x over |
+| PM4 the model's P(7 scrolls within 100 us) with the measured errors | >= 0.99 | 0.5425 (unmet) | -45 % |
 
-Under mismatch the per-cell errors are 8-20x what the Milestone-1 study budgeted and the common
-offset of the breakpoints is 0.21 x1 units one sigma, so the model's P(all 7 scrolls within the
-specification's 100 us) falls from 0.96 at the design's errors to 0.075 with the measured per-cell
-errors (offsets trimmed to the budget) and 0.0275 untrimmed (400 draws, seed 700, same run); a
-sample's worst B2 figure averages 14.3 % and reaches 35.2 %. The PWL is also slow: the replication
+PM1-PM3 are the design's error budget (spec/design.yaml), not limits of the specification. The
+derived figures PM1-PM4 were computed again from the same run's 500 samples by `python -m
+belay.flow rederive --block belay_pwl` at commit b5450a9660 on 2026-12-17 (the model's draws: 400,
+seed 700). With the offset servo the block's common offset (0.21 x1 units) costs little; the
+per-cell breakpoints and heights and the common height (2.76 %) keep the model's P(all 7 scrolls
+within the specification's 100 us) at 0.5425, where the design's budget gives 0.99. A sample's
+worst B2 figure averages 14.3 % and reaches 35.2 %. The PWL is also slow: the replication
 node carries about 18 pF of gate at Isat..8 uA and recovers in microseconds once x1 passes n - 1
 units, where the scrolls turn in tens of nanoseconds (docs/belay_pwl.md, Dynamics). Both are for
 the PWL series' rebuild to the new budget.
