@@ -364,7 +364,13 @@ def render(d: dict, z: dict) -> str:
           f"{z['x1_mean']:.2f}): {z['swing'] * 1e3:.0f} mV at "
           f"{d['x1_scale_v'] * 1e3:g} mV/unit, against {SWING_MARGIN:.0%} of the OTA's worst-corner linear range "
           f"({SWING_MARGIN * z['lin_worst'] * 1e3:.0f} mV; the corners include 1.62 V): "
-          f"{'inside' if z['swing_ok'] else 'OUTSIDE'}.", "",
+          + ("inside." if z["swing_ok"] else
+             f"OUTSIDE: it uses {z['swing'] / z['lin_worst']:.0%} of the range. The servo widens the attractor (the "
+             f"peak without it is 7.28 units, docs/model.md); the oscillator's OTA unit, redesigned anyway for its "
+             f"pole, needs a linear range of at least {z['swing'] / SWING_MARGIN * 1e3:.0f} mV at every corner "
+             f"(its degeneration {z['swing'] / SWING_MARGIN / z['lin_worst'] - 1:.0%} longer), or the x1 scale "
+             f"must fall to {SWING_MARGIN * z['lin_worst'] / z['x1_peak'] * 1e3:.1f} mV/unit (the PWL series' "
+             "currents with it)."), "",
           "## PWL currents per code", "",
           "Each code's own set (spec/design.yaml `codes`): Isat = Ioffout = d1 gm_u x1_scale; Ioffin_j = s Isat c_j; "
           "G_in = s a gm_u (the breakpoint c_j sits at V = Ioffin_j / G_in = c_j x1_scale). The sources' sum is what "

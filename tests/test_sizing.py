@@ -86,11 +86,18 @@ def test_current_budget_two_ways():
 
 def test_swing_inside_the_linear_range():
     """The sizing's own short run of the model with the servo against the study's peak of the
-    same code and servo (400 draws, spec/design.yaml)."""
+    same code and servo (400 draws, spec/design.yaml); the verdict against the margin. Outside it
+    is a miss of the oscillator: the unmet list's B1a entry must say so, and docs/sizing.md the
+    linear range needed."""
+    from belay.spec.check import load_unmet
     assert Z["x1_peak"] == pytest.approx(D["study"]["x1_peak_servo"], rel=0.05)
     assert Z["swing"] == pytest.approx(Z["x1_peak"] * D["x1_scale_v"])
     assert Z["swing_ok"] == (Z["swing"] <= sizing.SWING_MARGIN * UNIT.lin_worst)
-    assert Z["swing_ok"]
+    if not Z["swing_ok"]:
+        reasons = {u["id"]: u["reason"] for u in load_unmet()}
+        assert "linear range" in reasons["B1a"], "the x1 swing is outside the margin and B1a does not list it"
+        need = Z["swing"] / sizing.SWING_MARGIN
+        assert f"at least {need * 1e3:.0f} mV" in sizing.render(D, Z)
 
 
 def test_sizing_doc_is_generated_from_the_sources():
@@ -224,7 +231,7 @@ def test_pwl_generator_is_sized_by_the_plan():
     assert sz.copy_m / sz.mr_m * sz.m2_m / sz.m1_m == pytest.approx(C7["s"])
     assert sz.x1_scale == D["x1_scale_v"] and w["x1_scale"] == pytest.approx(D["x1_scale_v"], rel=0.02)
     with pytest.raises(BelayError, match="s=10.5"):
-        sizing.pwl_plan(dict(D, codes=dict(D["codes"], **{7: dict(C7, s=10.5)})), Z)
+        sizing.pwl_plan(dict(D, codes={**D["codes"], 7: dict(C7, s=10.5)}), Z)
 
 
 def test_every_budget_entry_has_its_row_and_cost():

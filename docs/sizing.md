@@ -27,7 +27,7 @@ C = tau gm_u = 1.072 pF per integrator; parasitic allowance 0.200 pF (junctions 
 
 ## x1 scale
 
-The seven-scroll attractor with the servo reaches |x1| = 7.79 units (mean |x1| 3.06): 257 mV at 33 mV/unit, against 85% of the OTA's worst-corner linear range (246 mV; the corners include 1.62 V): OUTSIDE.
+The seven-scroll attractor with the servo reaches |x1| = 7.79 units (mean |x1| 3.06): 257 mV at 33 mV/unit, against 85% of the OTA's worst-corner linear range (246 mV; the corners include 1.62 V): OUTSIDE: it uses 89% of the range. The servo widens the attractor (the peak without it is 7.28 units, docs/model.md); the oscillator's OTA unit, redesigned anyway for its pole, needs a linear range of at least 303 mV at every corner (its degeneration 4% longer), or the x1 scale must fall to 31.6 mV/unit (the PWL series' currents with it).
 
 ## PWL currents per code
 
