@@ -43,7 +43,7 @@ One list, printed by CI (`make test`, at the end of the flow's spec check): ever
 `spec/spec.yaml` that does not pass, and every cell, fault, view and milestone of the statement of
 work not built yet (`belay/spec/deliverables.py` says what "built" means for each). An entry that is
 built or passes fails CI until it is taken off; a row or deliverable neither passing nor listed fails
-CI too. No release is cut while the list holds an entry. Today it holds 28 entries: 11 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1, PM2, PM3), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), the 5 named faults, 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
+CI too. No release is cut while the list holds an entry. Today it holds 29 entries: 12 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1, PM2, PM3, PM4), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), the 5 named faults, 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
 
 ## The specification
 `spec/spec.yaml` holds the statement of work's rows B1a..B6 and S1, S2 with its own figures and its
@@ -108,12 +108,14 @@ B1a and B1b stand on the unmet list with these figures.
 
 CI runs `python -m belay.model short` first: of 100 fixed-seed draws (seed 500) of code 7 at the
 design's budget, with the servo and the lags at their budget, at least 95 must show seven scrolls
-within the specification's 100 us (98 of 100 do; `python -m belay.model short` at commit
-9f55361 on 2026-12-17, one core, 24 s). scipy (the second, adaptive solver the RK4 is tested
+within the specification's 100 us (100 of 100 do; `python -m belay.model short` at commit
+7e21142 on 2026-12-17, one core, 31 s). `python -m belay.model bench` at the same commit: 0.77
+million trajectory-steps a second on one core with the servo and the lags, 49 s for a 400-draw case
+over 2000 tau; the study's 83 cases took 1419 s on two processes. scipy (the second, adaptive solver the RK4 is tested
 against) and matplotlib (the plots) join the venv.
 
 ## The flow
-`python -m belay.flow short|corners|mc|full|check [--block NAME]` takes every block declared in
+`python -m belay.flow short|corners|mc|full|check|rederive [--block NAME]` takes every block declared in
 `belay/blocks.py` (one entry each: schematic writer, layout writer, bench, reference views, layout
 and derived figures, datasheet columns) through the same stages: netlist, layout, Magic drc(full)
 and KLayout DRC side by side, extraction (LVS and parasitic), strict LVS, layout figures, benches
@@ -122,7 +124,9 @@ progress line per finished job), derived figures, then the spec check of all blo
 datasheets. Each block writes `build/<block>/results.json` with the record of its run (command,
 commit, date, seeds), which its datasheet prints; the spec check writes `build/spec_report.json`
 (every row's id, block, status, limit, worst value, where, margin, and the unmet list). `check`
-judges stored results again without simulating. With `--block`, the other blocks' rows print as
+judges stored results again without simulating; `rederive` computes the derived figures of the
+stored full runs (tests/cases/<block>_results.json) again with today's code, keeps the run's record
+and adds the record of this step (`derive_run`, printed by the datasheet). With `--block`, the other blocks' rows print as
 "not run"; `short` (CI) fails when a declared block was not run. Any FAIL exits 1, bad input 2.
 
 ## How the gates are held
