@@ -87,10 +87,10 @@ rows:
      text: "supply current incl. IBIAS at 1.8 V TT", basis: "row B4: a tenth of its 1 mA"}
   - {id: LI4a, kind: binding, block: lossy_integrator, figure: lin_in, min: 0.2, unit: V,
      scope: {corners: all, views: [pre, post]},
-     text: "OTA_in linear range (gm within 10 %), differential half-width", basis: "the x1 swing of spec/design.yaml (7.28 units of 33 mV) stays linear"}
+     text: "OTA_in linear range (gm within 10 %), differential half-width", basis: "the x1 swing the design had when the row was set (7.28 units of 33 mV); with the offset servo it swings 7.79 units (257 mV) and the oscillator's unit needs a wider range (docs/sizing.md)"}
   - {id: LI4b, kind: binding, block: lossy_integrator, figure: lin_fb, min: 0.2, unit: V,
      scope: {corners: all, views: [pre, post]},
-     text: "OTA_fb linear range as used (OUT moving, VREF fixed)", basis: "the x1 swing of spec/design.yaml (7.28 units of 33 mV) stays linear"}
+     text: "OTA_fb linear range as used (OUT moving, VREF fixed)", basis: "the x1 swing the design had when the row was set (7.28 units of 33 mV); with the offset servo it swings 7.79 units (257 mV) and the oscillator's unit needs a wider range (docs/sizing.md)"}
   - {id: LI5a, kind: binding, block: lossy_integrator, figure: drc_magic, max: 0, unit: errors,
      scope: {count: true}, text: "Magic drc(full) errors", basis: "the statement of work: zero errors on the kit's full DRC deck"}
   - {id: LI5b, kind: binding, block: lossy_integrator, figure: drc_klayout, max: 0, unit: errors,
@@ -178,7 +178,7 @@ rows:
      basis: "codes 000 and 111 switch the PWL series off"}
   - {id: PW7, kind: binding, block: belay_pwl, figure: x1_scale, min: 0.0264, max: 0.0396, unit: V,
      scope: {corners: all, views: [pre]},
-     text: "x1 scale the block realises (V per unit): the design's 33 mV within 20 %; 7.28 units of swing stay in the OTA's 0.29 V range",
+     text: "x1 scale the block realises (V per unit): the design's 33 mV within 20 % (the swing it gives against the OTA's range: docs/sizing.md)",
      basis: "Milestone 1: the x1 scale of spec/design.yaml"}
   - {id: PX1, kind: binding, block: belay_pwl, figure: xc_bp_tran, max: 0.02, unit: "",
      scope: {corners: all, views: [pre]},

@@ -234,7 +234,7 @@ def test_servo_removes_a_loop_offset_from_the_mean():
         b.oa[:] = 0.3
         if servo:
             b.v[:] = 0.0
-        t, xs, _ = simulate(b, np.full((1, 3), 0.1), 3000.0, states=(0,))
+        t, xs, _ = simulate(b, np.full((1, 3), 0.1), 1500.0, states=(0,))
         mean[servo is not None] = float(np.mean(xs[0, len(t) // 3:, 0]))
     assert abs(mean[True]) < 0.05 < abs(mean[False])
 

@@ -30,9 +30,9 @@ error that starts `nokit`. Other targets: `make corners` (the full corner list, 
 (CI corners, 500 seeds), `make fixtures` (copy the statement of work and the paper's extracts again).
 `JOBS=N` sets the number of parallel ngspice and sign-off jobs (default: `nproc`).
 
-CI time: 1594 s (26.6 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
-2135490 on a 2-core machine, as the project's CI reported it on 2026-12-17 (fixed seeds: the model's
-short gate seed 500, Monte Carlo seeds 1..40).
+CI time: 1643 s (27.4 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
+af4075c under `taskset -c 0,1` with an empty HOME, 2026-12-17: the model's short gate 28 s (seed
+500), the short flow 1000 s (Monte Carlo seeds 1..40; the PWL series' 657 s of it), pytest 570 s.
 
 Every package the statement of work names is served here: the netlists come from Hdl21 with
 sky130-hdl21 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The

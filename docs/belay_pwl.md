@@ -26,7 +26,7 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 | PW4 largest supply current over the 7-scroll sweep, IBIAS included | pass | <= 500 uA | 470 uA (pre ll_m20C_1.8V; 25 values) | +6.0% | row B4: 1 mA in all; the sizing gives the PWL half of it (docs/sizing.md) |
 | PW5 decoder enables EN0..EN5 of all 8 code words against Table 7 (111 off), each within 10 % of its rail | pass | <= 0 errors | 0 errors (pre tt_27C_1.8V; 525 values) | +0.0% | the 3-to-8 decoder selects 2..7 scrolls (PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018), Section 4, Table 7) |
 | PW6 largest |IOUT| with code 000 or 111 (the series off): 1 % of Isat | pass | <= 5.7 nA | 275.9 pA (pre sf_100C_1.62V; 25 values) | +95.2% | codes 000 and 111 switch the PWL series off |
-| PW7 x1 scale the block realises (V per unit): the design's 33 mV within 20 %; 7.28 units of swing stay in the OTA's 0.29 V range | pass | >= 26.4 mV <= 39.6 mV | 38.23 mV (pre hh_100C_1.62V; 25 values) | +3.5% | Milestone 1: the x1 scale of spec/design.yaml |
+| PW7 x1 scale the block realises (V per unit): the design's 33 mV within 20 % (the swing it gives against the OTA's range: docs/sizing.md) | pass | >= 26.4 mV <= 39.6 mV | 38.23 mV (pre hh_100C_1.62V; 25 values) | +3.5% | Milestone 1: the x1 scale of spec/design.yaml |
 | PX1 breakpoint figures of the DC sweep against the rising edge of a 0.5 mV/us transient triangle (largest difference) | pass | <= 0.02 | 0.007349 (pre ll_100C_1.62V; 25 values) | +63.3% | second route |
 | PX2 plateau figures of the DC sweep against the rising edge of the transient triangle (largest difference) | pass | <= 0.02 | 0.00133 (pre tt_m20C_1.62V; 25 values) | +93.4% | second route |
 | PX3 codes whose IOUT(x1) rises by other than n - 1 steps (0 for 000 and 111): the enables seen through the transfer | pass | <= 0 errors | 0 errors (pre tt_27C_1.8V; 25 values) | +0.0% | second route |

@@ -19,8 +19,8 @@ Pins: VDD VSS IBIAS VINP VINN VREF OUT. Bias: IBIAS = 2 uA sunk by the cell; VRE
 | LI1 gm_fb/gm_in (a = 0.70) within 10 % | pass | >= 0.63 <= 0.77 | 0.7398 (post mc seed 70; 1050 values) | +3.9% | row B3 (gm ratios within 10% of target), for the a coefficient |
 | LI2 integrator time constant C/gm_in | pass | >= 50 ns <= 200 ns | 114.6 ns (post tt_27C_1.8V; 2 values) | +42.7% | Milestone 1: an integrator time constant near 0.1 us |
 | LI3 supply current incl. IBIAS at 1.8 V TT | pass | <= 100 uA | 67.67 uA (pre tt_27C_1.8V; 2 values) | +32.3% | row B4: a tenth of its 1 mA |
-| LI4a OTA_in linear range (gm within 10 %), differential half-width | pass | >= 0.2 V | 0.285 V (post sf_m20C_1.62V; 50 values) | +42.5% | the x1 swing of spec/design.yaml (7.28 units of 33 mV) stays linear |
-| LI4b OTA_fb linear range as used (OUT moving, VREF fixed) | pass | >= 0.2 V | 0.23 V (pre ss_m20C_1.62V; 50 values) | +15.0% | the x1 swing of spec/design.yaml (7.28 units of 33 mV) stays linear |
+| LI4a OTA_in linear range (gm within 10 %), differential half-width | pass | >= 0.2 V | 0.285 V (post sf_m20C_1.62V; 50 values) | +42.5% | the x1 swing the design had when the row was set (7.28 units of 33 mV); with the offset servo it swings 7.79 units (257 mV) and the oscillator's unit needs a wider range (docs/sizing.md) |
+| LI4b OTA_fb linear range as used (OUT moving, VREF fixed) | pass | >= 0.2 V | 0.23 V (pre ss_m20C_1.62V; 50 values) | +15.0% | the x1 swing the design had when the row was set (7.28 units of 33 mV); with the offset servo it swings 7.79 units (257 mV) and the oscillator's unit needs a wider range (docs/sizing.md) |
 | LI5a Magic drc(full) errors | pass | <= 0 errors | 0 errors (layout; 1 values) | +0.0% | the statement of work: zero errors on the kit's full DRC deck |
 | LI5b KLayout sky130A_mr.drc (feol, beol, offgrid) errors | pass | <= 0 errors | 0 errors (layout; 1 values) | +0.0% | the statement of work: zero errors on the kit's full DRC deck |
 | LI6 Netgen LVS: unique match, no property errors, equal counts and pins | pass | >= 1 | 1 (layout; 1 values) | +0.0% | the statement of work: matches its schematic in LVS with pins and device sizes |
