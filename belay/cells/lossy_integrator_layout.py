@@ -48,7 +48,6 @@ from ..layout.mim_cap import draw_mim_cap
 from .lossy_integrator import CELL, IntegratorSizing
 from .ota import PAIR_PATTERN
 
-FAULTS = (None, "fb_units", "met1_spacing", "out_short", "out_open")
 PIN_X = 0.0  # left edge of the pins
 X0 = 2.0  # left edge of the blocks
 GAP = 1.0  # between blocks of a row
@@ -107,11 +106,6 @@ class Block:
         return self.d.ports[name][0].box.transformed(self.t)
 
 
-def _check_fault(fault):
-    if fault not in FAULTS:
-        raise BelayError(f"fault={fault!r} is not one of {FAULTS}")
-
-
 def _mirror(ly, name: str, kind: str, w: float, l: float, counts: dict, diode: str, dummies: int) -> list:
     """The two common-centroid rows of current_mirror, each drawn as its own single-row array
     in its own guard ring (a 16 um row pair under one ring breaks latch-up rule LU.2/LU.3).
@@ -142,15 +136,8 @@ def res_order(n_in: int, n_fb: int) -> list:
     return ["f" if k in fb else "i" for k in range(n)]
 
 
-def draw_lossy_integrator(ly: kdb.Layout, sz: IntegratorSizing = IntegratorSizing(), fault=None) -> Drawn:
-    """Draw cell `belay_lossy_integrator` into `ly` (dbu 0.001); ports VDD VSS IBIAS VINP VINN VREF OUT.
-
-    fault: None, or a planted fault for sign-off tests: 'fb_units' (OTA_fb with 2 units
-    fewer), 'met1_spacing' (two met1 shapes of VSS and IBIAS 0.1 um apart), 'out_short'
-    (OUT shorted to the in-OTA's d1), 'out_open' (a 1 um gap in the met2 OUT bus between
-    the two OTAs: OTA_fb's output, its OUT gate and the MiM top plate are no longer on OUT).
-    """
-    _check_fault(fault)
+def draw_lossy_integrator(ly: kdb.Layout, sz: IntegratorSizing = IntegratorSizing()) -> Drawn:
+    """Draw cell `belay_lossy_integrator` into `ly` (dbu 0.001); ports VDD VSS IBIAS VINP VINN VREF OUT."""
     if not isinstance(sz, IntegratorSizing):
         raise BelayError(f"sz={sz!r} is not an IntegratorSizing")
     sz.check()
@@ -160,13 +147,9 @@ def draw_lossy_integrator(ly: kdb.Layout, sz: IntegratorSizing = IntegratorSizin
         raise BelayError(f"the layout already has a cell {CELL!r}")
     u = sz.unit
     n_in, n_fb = sz.in_units, sz.fb_units
-    if fault == "fb_units":
-        if n_fb <= 2:
-            raise BelayError(f"fault 'fb_units' needs fb_units > 2, got fb_units={n_fb}")
-        n_fb -= 2
     before = set(c.cell_index() for c in ly.each_cell())
     try:
-        return _draw(ly, sz, u, n_in, n_fb, fault)
+        return _draw(ly, sz, u, n_in, n_fb)
     except Exception:
         for c in list(ly.each_cell()):
             if c.cell_index() not in before and ly.is_valid_cell_index(c.cell_index()):
@@ -174,7 +157,7 @@ def draw_lossy_integrator(ly: kdb.Layout, sz: IntegratorSizing = IntegratorSizin
         raise
 
 
-def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
+def _draw(ly, sz, u, n_in, n_fb) -> Drawn:
     # ---- primitives
     nt = u.nf_tail
     tail = _mirror(ly, f"{CELL}_tail", "n", u.w_tail / nt, u.l_tail,
@@ -290,12 +273,7 @@ def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
     li_g, li_o, lf_g, lf_o = LI.port("g"), LI.port("OUT"), LF.port("g"), LF.port("OUT")
     pi_da, pi_db, pf_da, pf_db = PI.port("da"), PI.port("db"), PF.port("da"), PF.port("db")
     x_lfo = g(min(lf_o.right, pf_db.right + 3.0) - 1.0)
-    if fault == "out_open":  # planted: a 1 um gap in the bus, between OTA_in's and OTA_fb's OUT verticals
-        x_cut = g(PI.bbox.right + 0.2)
-        top.hwire(y_out, PIN_X, x_cut)
-        top.hwire(y_out, x_cut + 1.0, x_lfo + 0.2)
-    else:
-        top.hwire(y_out, PIN_X, x_lfo + 0.2)
+    top.hwire(y_out, PIN_X, x_lfo + 0.2)
     add_pin(ly, out, "OUT", tech.MET2, kdb.DBox(PIN_X, y_out - W2 / 2, PIN_X + 0.6, y_out + W2 / 2))
     top.vert(x_outg, yg, y_out)
     top.vert(g(pi_da.left + 3.0), pi_da.center().y, li_g.center().y)  # d1 (in)
@@ -337,16 +315,6 @@ def _draw(ly, sz, u, n_in, n_fb, fault) -> Drawn:
     y_vdd = g((LI.tap.bottom + LI.tap.top) / 2)
     top.rect(tech.MET1, PIN_X, y_vdd - 0.3, LI.tap.left + 0.2, y_vdd + 0.3)
     add_pin(ly, out, "VDD", tech.MET1, kdb.DBox(PIN_X, y_vdd - 0.3, PIN_X + 0.6, y_vdd + 0.3))
-
-    # ---- planted faults
-    if fault == "met1_spacing":  # an IBIAS met1 pad 0.1 um above a VSS met1 finger
-        yc = gb.center().y
-        top.cut(tech.VIA1, PIN_X + 0.3, yc, V1)
-        top.rect(tech.MET1, PIN_X + 0.1, yc - 0.3, PIN_X + 0.5, yc + 0.3)
-        top.rect(tech.MET1, PIN_X + 0.1, y_vss, PIN_X + 0.5, yc - 0.4)
-    if fault == "out_short":  # met2 bridge from the in-load OUT track to its d1 track
-        x = li_o.left + 0.5
-        top.rect(tech.MET2, x, min(li_o.bottom, li_g.bottom), x + 0.5, max(li_o.top, li_g.top))
     return out
 
 
@@ -372,12 +340,11 @@ def _track_to_ring(top: _Top, B: Block, name: str):
     top.cut(tech.VIA1, xr, t.center().y, V1)
 
 
-def write_gds(path, sz: IntegratorSizing = IntegratorSizing(), fault=None) -> Path:
+def write_gds(path, sz: IntegratorSizing = IntegratorSizing()) -> Path:
     """Write the cell (top `belay_lossy_integrator`) to GDS `path` atomically; return the path."""
-    _check_fault(fault)
     ly = kdb.Layout()
     ly.dbu = tech.DBU
-    draw_lossy_integrator(ly, sz, fault)  # raises before any file exists
+    draw_lossy_integrator(ly, sz)  # raises before any file exists
     path = Path(path)
     with atomic_path(path) as tmp:
         opt = kdb.SaveLayoutOptions()
@@ -386,4 +353,4 @@ def write_gds(path, sz: IntegratorSizing = IntegratorSizing(), fault=None) -> Pa
     return path
 
 
-__all__ = ["draw_lossy_integrator", "write_gds", "res_order", "FAULTS"]
+__all__ = ["draw_lossy_integrator", "write_gds", "res_order"]

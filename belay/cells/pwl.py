@@ -66,10 +66,6 @@ from .ota import MAX_L, MIN_L, MIN_W, OtaUnit, mos, ota
 
 CELL = "belay_pwl"
 PINS = ("VDD", "VSS", "IBIAS", "X1", "VREF", "IOUT", "A", "B", "C")
-FAULTS = ("m2_mult", "en_short")
-M2_FAULT_M = 4  # 'm2_mult': M2 at multiplicity 4 instead of 12
-SHORTED_ENABLE = 3  # the enable the 'en_short' fault ties to VDD
-R_SHORT = 1.0  # Ohm, the planted metal short
 # The oscillator's OTA unit: half the lossy integrator's unit current, degeneration twice as long, and a
 # pair of the same area at W/L = 2 (a higher Vgs leaves the pair saturated at sf -20 C 1.62 V)
 HALF_UNIT = OtaUnit(w_pair=4.0, l_pair=2.0, w_tail=16.0, nf_tail=1, r_deg_l=100.0, i_tail=1e-6)
@@ -167,9 +163,9 @@ def _cascoded(mod, kind, unit: Dev, casc: Dev, m: int, top, gate, cgate, rail, n
     return mid
 
 
-def cell(sz: PwlSizing, k: int, fault=None) -> h.Module:
+def cell(sz: PwlSizing, k: int) -> h.Module:
     """Hdl21 module of saturated cell k (pins VDD VSS R VCN VCP PB ENB IOUT), see the module docstring."""
-    m2_m = M2_FAULT_M if fault == "m2_mult" else sz.m2_m
+    m2_m = sz.m2_m
     iu = sz.isat_units
 
     @h.module
@@ -198,10 +194,8 @@ def cell(sz: PwlSizing, k: int, fault=None) -> h.Module:
     return c
 
 
-def pwl(sz: PwlSizing = PwlSizing(), fault=None) -> h.Module:
+def pwl(sz: PwlSizing = PwlSizing()) -> h.Module:
     """Hdl21 module of belay_pwl (pins: PINS)."""
-    if fault is not None and fault not in FAULTS:
-        raise BelayError(f"PWL fault={fault!r} is not one of {FAULTS}")
     sz.check()
     u, iu = sz.unit, sz.isat_units
     dec = decoder()
@@ -235,24 +229,19 @@ def pwl(sz: PwlSizing = PwlSizing(), fault=None) -> h.Module:
     p.add(dec(VDD=p.VDD, VSS=p.VSS, A=p.A, B=p.B, C=p.C, **{f"EN{k}": en[k] for k in range(CELLS)},
               **{f"ENB{k}": enb[k] for k in range(CELLS)}), name="xdec")
     for k in range(CELLS):
-        p.add(cell(sz, k, fault)(VDD=p.VDD, VSS=p.VSS, R=p.R, VCN=p.VCN, VCP=p.VCP, PB=p.PB, ENB=enb[k], IOUT=p.IOUT),
+        p.add(cell(sz, k)(VDD=p.VDD, VSS=p.VSS, R=p.R, VCN=p.VCN, VCP=p.VCP, PB=p.PB, ENB=enb[k], IOUT=p.IOUT),
               name=f"xcell{k}")
     p.name = CELL
     return p
 
 
-def netlist_text(sz: PwlSizing = PwlSizing(), fault=None) -> str:
+def netlist_text(sz: PwlSizing = PwlSizing()) -> str:
     """The schematic SPICE netlist (every subckt, belay_pwl last) as text."""
     buf = io.StringIO()
-    h.netlist(pwl(sz, fault), buf, fmt="spice")
-    text = clean_spice(buf.getvalue())
-    if fault == "en_short":  # a metal short from EN3 to VDD inside belay_pwl
-        head = re.search(rf"^\.SUBCKT {CELL}\s*$", text, re.M | re.I)
-        end = text.upper().index(".ENDS", head.end())
-        text = text[:end] + f"rshort en{SHORTED_ENABLE} VDD {R_SHORT}\n" + text[end:]
-    return text
+    h.netlist(pwl(sz), buf, fmt="spice")
+    return clean_spice(buf.getvalue())
 
 
-def write_netlist(path, sz: PwlSizing = PwlSizing(), fault=None) -> Path:
+def write_netlist(path, sz: PwlSizing = PwlSizing()) -> Path:
     """Write the schematic netlist to `path` (whole, or not at all on bad input)."""
-    return write_text(path, netlist_text(sz, fault))
+    return write_text(path, netlist_text(sz))

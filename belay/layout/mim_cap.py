@@ -8,8 +8,7 @@ limits the size; the kit's Magic generator allows at most 30 x 30, so does this.
 
 All units share one met3 bottom plate (so capm.2b bottom-plate spacing does not
 apply), extended by BOT_TAB on the left for the c1 pin; one met4 sheet over the
-capm array is the top plate (c0 pin). cut_spacing=True draws the units 0.5 apart
-(a planted capm.2a fault).
+capm array is the top plate (c0 pin).
 """
 import klayout.db as kdb
 
@@ -20,7 +19,6 @@ from .common import Drawn, add_pin, at_least, box, on_grid
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 MIN_W, MAX_W = 1.0, 30.0
 SPACE = 0.84  # capm.2a
-BAD_SPACE = 0.5  # for cut_spacing
 M3_ENC = 0.14  # capm.3
 V3, V3_SPACE, V3_ENC = 0.2, 0.2, 0.14  # via3.1, via3.2, capm.4
 BOT_TAB = 1.0  # met3 beyond the capm array on the left, for the c1 pin
@@ -50,14 +48,11 @@ def _vias(ly, cell, c: kdb.DBox):
             box(ly, cell, tech.VIA3, kdb.DBox(x, y, x + V3, y + V3))
 
 
-def draw_mim_cap(ly: kdb.Layout, name: str, w: float, l: float, array=(1, 1),
-                 cut_spacing: bool = False) -> Drawn:
+def draw_mim_cap(ly: kdb.Layout, name: str, w: float, l: float, array=(1, 1)) -> Drawn:
     """Draw nx x ny parallel MiM units of w x l um; ports c0 (met4 top) and c1 (met3 bottom)."""
     _check(w, l, array)
     nx, ny = array
-    if cut_spacing and nx * ny < 2:
-        raise BelayError(f"cut_spacing needs at least 2 units, array={array!r}")
-    sp = BAD_SPACE if cut_spacing else SPACE
+    sp = SPACE
     cell = ly.create_cell(name)
     d = Drawn(cell)
     for i in range(nx):
