@@ -20,6 +20,7 @@ class Block:
     bench: Callable  # (netlist, corner, run_dir, seeds=None) -> figures, or a list per seed
     figures: tuple  # datasheet columns: (key, label, unit, scale)
     layout: Callable | None = None  # (path) -> path of the GDS
+    pins: tuple = ()  # the declared interface, in order: the extracted layout's subckt line lists its ports so
     references: dict = field(default_factory=dict)  # view -> (path) -> netlist, typical corner only
     layout_figures: Callable | None = None  # (pex netlist, run_dir) -> {figure: value}
     derive: Callable | None = None  # (results) -> {figure: value} at "layout", or {view: {figure: value}}
@@ -49,7 +50,7 @@ def _lossy_integrator() -> Block:
             f"Pins: {' '.join(li.PINS)}. Bias: IBIAS = {sz.i_bias * 1e6:g} uA sunk by the cell; "
             f"VREF = {sz.vref:g} V."),
         schematic=lambda p: li.write_netlist(p, sz),
-        layout=lambda p: lil.write_gds(p, sz),
+        layout=lambda p: lil.write_gds(p, sz), pins=tuple(li.PINS),
         bench=bench,
         references={"bare": lambda p: li.write_netlist(p, sz, junctions=False)},
         layout_figures=lambda pex, run_dir: ib.layout_figures(pex, li.CELL, sz, run_dir),

@@ -60,8 +60,9 @@ def signoff(b: bl.Block, gds: Path, schematic: Path, run_dir: Path, workers: int
     dm, dk = parallel([("magic drc", lambda: magic_drc(gds, top, run_dir / "magic_drc")),
                        ("klayout drc", lambda: klayout_drc(gds, top, run_dir / "klayout_drc"))],
                       min(2, workers), "drc")
-    ext, pex = parallel([("extract lvs", lambda: magic_extract(gds, top, run_dir / "extract")),
-                         ("extract pex", lambda: magic_extract(gds, top, run_dir / "pex", parasitics=True))],
+    pins = b.pins or None
+    ext, pex = parallel([("extract lvs", lambda: magic_extract(gds, top, run_dir / "extract", pins=pins)),
+                         ("extract pex", lambda: magic_extract(gds, top, run_dir / "pex", parasitics=True, pins=pins))],
                         min(2, workers), "extract")
     lv = lvs(ext, top, schematic, top, run_dir / "lvs")
     for r in (dm, dk, lv):

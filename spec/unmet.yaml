@@ -22,10 +22,9 @@ unmet:
   - {id: oscillator_layout, reason: "the oscillator is not assembled: only its lossy integrator (laid out) and its PWL series (schematic) exist"}
   - {id: bias_layout, reason: "the bias block exists neither as a schematic nor as a layout"}
   # --- faults -----------------------------------------------------------------------------------
-  - {id: fault_m2_mult, reason: "M2 at multiplicity 4 exists only as a generator option of the PWL schematic, where it fails rows PW1 and B2's limit; neither the scroll row (no oscillator) nor LVS (no PWL layout) can catch it yet, and it is not a patch in tests/faults/"}
-  - {id: fault_en_short, reason: "EN3 shorted to VDD exists only as a generator option of the PWL schematic (rows PW5 and B2 catch it there); the short is not in a layout, the scroll row and LVS of the oscillator do not exist, and it is not a patch in tests/faults/"}
+  - {id: fault_m2_mult, reason: "M2 at multiplicity 4 is a patch (tests/faults/m2_mult.patch) applied to a copy of the PWL schematic's source, where rows PW1 and B2's limit catch it; the scroll row (no oscillator) and LVS (no PWL layout) the statement of work names cannot catch it yet"}
+  - {id: fault_en_short, reason: "EN3 shorted to VDD is a patch (tests/faults/en_short.patch) applied to a copy of the PWL schematic's source, where row PW5 (and B2 for codes 2..4) catches it; the statement of work asks for the short in the layout, caught by the scroll row and LVS, and neither the oscillator nor its layout exists yet"}
   - {id: fault_rref_half, reason: "the bias block and its reference resistor do not exist yet"}
-  - {id: fault_mim_spacing, reason: "a cut MiM spacing exists only as an option of belay/layout/mim_cap.py, not as a patch in tests/faults/ applied to a copy"}
   - {id: fault_pnp_guard_ring, reason: "the pnp_05v5 3x3 array and its guard ring do not exist yet"}
   # --- views (Milestone 4) ----------------------------------------------------------------------
   - {id: view_symbol, reason: "the oscillator is not built: no xschem symbol"}

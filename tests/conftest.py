@@ -11,6 +11,7 @@ from belay.layout.common import Drawn, add_pin, box
 from belay.layout.guard_ring import RING_W, add_guard_ring
 from belay.signoff.klayout_drc import klayout_drc
 from belay.signoff.lvs import lvs
+from belay.spice import subckt_pins
 from belay.signoff.magic import magic_drc, magic_extract
 
 
@@ -64,8 +65,8 @@ def signoff(tmp_path, ly: kdb.Layout, top: str, schematic: str):
     assert m.clean, m.summary()
     k = klayout_drc(gds, top, tmp_path / "klayout")
     assert k.clean, k.summary()
-    ext = magic_extract(gds, top, tmp_path / "extract")
     sch = write_text(tmp_path / f"{top}_sch.spice", schematic)
+    ext = magic_extract(gds, top, tmp_path / "extract", pins=subckt_pins(sch, top))  # the primitive's interface
     r = lvs(ext, top, sch, top, tmp_path / "lvs")
     assert r.ok, r.summary()
     return r

@@ -1,7 +1,7 @@
 """Layout of the lossy integrator: clean sign-off (both DRC decks, strict LVS with the dummies
 on both sides, parasitic extraction without floating nodes, an op of it without a singular
-matrix), each planted fault (a short, an open, a missing unit, a spacing) caught by its check,
-bad input refused with nothing written."""
+matrix), each planted fault (a short, an open, a missing unit, a spacing: patches in tests/faults/
+applied to a copy of the sources) caught by its check, bad input refused with nothing written."""
 import re
 
 import klayout.db as kdb
@@ -17,13 +17,22 @@ from belay.signoff.lvs import lvs
 from belay.signoff.magic import magic_drc, magic_extract
 from belay.sim import corners, ngspice
 from belay.spice import subckt_pins
+from faults.apply import patched_copy, run_in
 
 TOP = li.CELL
 C_HAND = 4 * 2e-15 * 23.15 ** 2  # F: 4 plates, 2 fF/um2, (w + 0.15) x (l + 0.15) um
 
 
 def _gds_and_schematic(tmp_path, fault=None):
-    return lil.write_gds(tmp_path / "li.gds", fault=fault), li.write_netlist(tmp_path / "sch.spice")
+    """The layout (drawn by the sources with the planted fault `fault` applied to a copy of them,
+    or by the clean sources) and the clean schematic."""
+    gds = tmp_path / "li.gds"
+    if fault:
+        copy = patched_copy(fault, tmp_path / "repo")
+        run_in(copy, f"from belay.cells import lossy_integrator_layout as l; l.write_gds({str(gds)!r})")
+    else:
+        lil.write_gds(gds)
+    return gds, li.write_netlist(tmp_path / "sch.spice")
 
 
 def _devices(netlist) -> list:
@@ -36,12 +45,12 @@ def test_clean_signoff(tools, tmp_path):
     for drc in (magic_drc, klayout_drc):
         r = drc(gds, TOP, tmp_path / drc.__name__)
         assert r.clean, r.summary()
-    ext = magic_extract(gds, TOP, tmp_path / "ext")
+    ext = magic_extract(gds, TOP, tmp_path / "ext", pins=li.PINS)
     r = lvs(ext, TOP, sch, TOP, tmp_path / "lvs")
     assert r.ok, r.summary()
-    assert sorted(r.pins_layout) == sorted(li.PINS)
+    assert r.pins_layout == list(li.PINS)  # in the declared order
     # parasitic extraction runs; the MiM is 4 x 23 x 23 um on OUT/VSS; OUT's ground cap is small
-    pex = magic_extract(gds, TOP, tmp_path / "pex", parasitics=True)
+    pex = magic_extract(gds, TOP, tmp_path / "pex", parasitics=True, pins=li.PINS)
     mims = [x for x in _devices(pex) if "cap_mim_m3_1" in x]
     assert len(mims) == 4 and all(x.split()[1:3] == ["OUT", "VSS"] and "l=23 w=23" in x for x in mims), mims
     vals = re.findall(r"^C\d+ (?:OUT VSS|VSS OUT) ([\d.]+)([fp])", pex.read_text(), re.M)
@@ -69,7 +78,7 @@ def test_clean_signoff(tools, tmp_path):
 
 def test_fb_units_fault_fails_lvs(tools, tmp_path):
     gds, sch = _gds_and_schematic(tmp_path, "fb_units")
-    ext = magic_extract(gds, TOP, tmp_path / "ext")
+    ext = magic_extract(gds, TOP, tmp_path / "ext", pins=li.PINS)
     r = lvs(ext, TOP, sch, TOP, tmp_path / "lvs")
     assert not r.ok, r.summary()
     clean = magic_extract(lil.write_gds(tmp_path / "ok.gds"), TOP, tmp_path / "ext_ok")
@@ -86,7 +95,7 @@ def test_met1_spacing_fault_fails_both_drc(tools, tmp_path):
 
 def test_out_short_fault_fails_lvs(tools, tmp_path):
     gds, sch = _gds_and_schematic(tmp_path, "out_short")
-    r = lvs(magic_extract(gds, TOP, tmp_path / "ext"), TOP, sch, TOP, tmp_path / "lvs")
+    r = lvs(magic_extract(gds, TOP, tmp_path / "ext", pins=li.PINS), TOP, sch, TOP, tmp_path / "lvs")
     assert not r.ok, r.summary()
 
 
@@ -96,7 +105,7 @@ def test_out_open_fault_fails_lvs_only(tools, tmp_path):
     for drc in (magic_drc, klayout_drc):
         d = drc(gds, TOP, tmp_path / drc.__name__)
         assert d.clean, f"out_open must be an open only, not a DRC fault: {d.summary()}"
-    ext = magic_extract(gds, TOP, tmp_path / "ext")
+    ext = magic_extract(gds, TOP, tmp_path / "ext", pins=li.PINS)
     mims = [x.split() for x in _devices(ext) if "cap_mim_m3_1" in x]
     assert len(mims) == 4 and all(m[1] not in ("OUT", "VSS") for m in mims), f"MiM top plate still on OUT: {mims}"
     r = lvs(ext, TOP, sch, TOP, tmp_path / "lvs")
@@ -109,8 +118,6 @@ def test_out_open_fault_fails_lvs_only(tools, tmp_path):
 @pytest.mark.parametrize("kw, word", [
     (dict(sz=li.IntegratorSizing(c_w=0.5)), "c_w=0.5"),
     (dict(sz=li.IntegratorSizing(fb_units=0)), "fb_units=0"),
-    (dict(fault="bogus"), "fault='bogus'"),
-    (dict(sz=li.IntegratorSizing(fb_units=2), fault="fb_units"), "fb_units=2"),
     (dict(sz=li.IntegratorSizing(dummies=2)), "dummies=2"),
 ])
 def test_bad_input(tmp_path, kw, word):

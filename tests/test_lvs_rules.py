@@ -47,6 +47,12 @@ def _schematic_extra_pin(c):
     c["pins_s"] = c["pins_s"] + ["sub"]
 
 
+def _schematic_pins_swapped(c):
+    p = list(c["pins_s"])
+    p[0], p[1] = p[1], p[0]   # bb and g exchanged in the subckt line: same set, other order
+    c["pins_s"] = p
+
+
 def _one_more_schematic_device(c):
     top_entry(c)["devices"][1] = [["sky130_fd_pr__nfet_01v8", 6]]
 
@@ -68,14 +74,18 @@ FAULTS = {
     "JSON badnets": (_json("badnets", BADNETS), "JSON badnets not empty"),
     "JSON badelements": (_json("badelements", BADELEMENTS), "JSON badelements not empty"),
     "JSON properties": (_json("properties", PROPERTIES), "JSON properties not empty"),
-    "pin sets equal": (_schematic_extra_pin, "pins differ: layout ['b', 'bb', 'g', 's'] vs schematic "
-                                             "['b', 'bb', 'g', 's', 'sub']"),
+    "pin sets equal": (_schematic_extra_pin, "pins differ: layout ['bb', 'g', 's', 'b'] vs schematic "
+                                             "['bb', 'g', 's', 'b', 'sub'] (in order)"),
+    "pin order equal": (_schematic_pins_swapped, "pins differ: layout ['bb', 'g', 's', 'b'] vs schematic "
+                                                 "['g', 'bb', 's', 'b'] (in order)"),
 }
 
 
 @pytest.mark.parametrize("cell, devices, nets", [("cm_min", (5, 5), (4, 4)), ("gr_p_min", (0, 0), (1, 1))])
 def test_real_reports_pass(cell, devices, nets):
-    r = judge(**case(cell))
+    c = case(cell)
+    assert c["pins_l"] == c["pins_s"], "the committed case's two subckt lines must list the same pins in order"
+    r = judge(**c)
     assert r.ok and r.reasons == [], f"the real passing report of {cell} was judged: {r.summary()}"
     assert (r.devices, r.nets) == (devices, nets), r.summary()
 

@@ -9,6 +9,7 @@ from belay.layout import tech
 from belay.layout.mim_cap import draw_mim_cap, mim_cap_spice
 from belay.signoff.klayout_drc import klayout_drc
 from belay.signoff.magic import magic_drc
+from faults.apply import patched_copy, run_in
 
 SIZES = [(1.0, 1.0, (1, 1)), (5.0, 3.0, (1, 1)), (4.0, 4.0, (2, 2))]
 
@@ -32,7 +33,11 @@ def test_signoff_clean(tools, tmp_path, w, l, array):
 
 
 def test_cut_spacing_fails_both_decks(tools, tmp_path):
-    gds = _gds(tmp_path / "cap.gds", 2.0, 2.0, (2, 1), cut_spacing=True)
+    """tests/faults/mim_cut_spacing.patch applied to a copy of the sources: a 2 x 1 array drawn there."""
+    gds = tmp_path / "cap.gds"
+    copy = patched_copy("mim_cut_spacing", tmp_path / "repo")
+    run_in(copy, "import klayout.db as kdb\nfrom belay.layout import tech\nfrom belay.layout.mim_cap import draw_mim_cap\n"
+           f"ly = kdb.Layout(); ly.dbu = tech.DBU; draw_mim_cap(ly, 'cap', 2.0, 2.0, (2, 1)); ly.write({str(gds)!r})")
     m = magic_drc(gds, "cap", tmp_path / "m")
     k = klayout_drc(gds, "cap", tmp_path / "k")
     # measured: Magic counts 1 error (4 error tiles), KLayout 1 edge pair, both capm.2a only

@@ -67,15 +67,24 @@ def test_the_ratios_that_set_the_slope_and_the_thresholds(text):
     assert sz.isat == pytest.approx(2e-6 * 2 / 7) and sz.u == pytest.approx(11 * sz.isat)
 
 
-def test_fault_m2_mult_draws_m2_at_4_in_every_cell():
-    t = pwl.netlist_text(fault="m2_mult")
+def _patched_netlist(fault, tmp_path) -> str:
+    from faults.apply import patched_copy, run_in
+    copy = patched_copy(fault, tmp_path / "repo")
+    return run_in(copy, "from belay.cells import pwl; print(pwl.netlist_text(), end='')")
+
+
+def test_fault_m2_mult_draws_m2_at_4_in_every_cell(text, tmp_path):
+    """tests/faults/m2_mult.patch applied to a copy: every cell's M2 at 4; the clean netlist keeps 12."""
+    t = _patched_netlist("m2_mult", tmp_path)
     for k in range(6):
         inst = {n.lower(): p for n, _, _, p in _instances(_subckt(t, f"belay_pwl_cell{k}"))}
-        assert int(inst["xm2"]["m"].strip("'")) == pwl.M2_FAULT_M == 4
+        assert int(inst["xm2"]["m"].strip("'")) == 4
+        clean = {n.lower(): p for n, _, _, p in _instances(_subckt(text, f"belay_pwl_cell{k}"))}
+        assert int(clean["xm2"]["m"].strip("'")) == 12
 
 
-def test_fault_en_short_ties_en3_to_vdd_inside_the_block(text):
-    t = pwl.netlist_text(fault="en_short")
+def test_fault_en_short_ties_en3_to_vdd_inside_the_block(text, tmp_path):
+    t = _patched_netlist("en_short", tmp_path)
     body = _subckt(t, "belay_pwl")
     assert re.search(r"^rshort en3 VDD 1\.0$", body, re.M)
     assert "rshort" not in text
@@ -116,8 +125,3 @@ def test_bad_sizing_is_named_and_nothing_is_written(change, named, tmp_path):
         pwl.write_netlist(tmp_path / "pwl.spice", sz)
     assert not list(tmp_path.iterdir())
 
-
-def test_unknown_fault_is_named(tmp_path):
-    with pytest.raises(BelayError, match="'nope'"):
-        pwl.write_netlist(tmp_path / "pwl.spice", fault="nope")
-    assert not list(tmp_path.iterdir())

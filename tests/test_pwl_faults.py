@@ -1,4 +1,5 @@
-"""The statement of work's planted PWL faults, as generator options, must be caught by the rows
+"""The statement of work's planted PWL faults, as patches (tests/faults/m2_mult.patch,
+en_short.patch) applied to a copy of the sources, must be caught by the rows
 that should catch them when the schematic is simulated (one ngspice run each, TT 27 C 1.8 V):
   * 'm2_mult' (every cell's M2 at multiplicity 4 instead of 12): the breakpoint rows fail: PW1
     and B2's own limit (B2 stays in the unmet list until the layout exists, so its values are held);
@@ -11,11 +12,14 @@ from belay.cells import pwl
 from belay.sim import corners
 from belay.sim import pwl_bench as pb
 from belay.spec import check as spec
+from faults.apply import patched_copy, run_in
 
 
 def _judge(fault, tmp_path):
     sz = pwl.PwlSizing()
-    nl = pwl.write_netlist(tmp_path / "pwl.spice", sz, fault=fault)
+    nl = tmp_path / "pwl.spice"
+    copy = patched_copy(fault, tmp_path / "repo")
+    run_in(copy, f"from belay.cells import pwl; pwl.write_netlist({str(nl)!r})")
     fig = pb.measure(nl, pwl.CELL, corners.TYPICAL, tmp_path / "sim", sz, extras=False)
     res = {"block": "belay_pwl", "typical": corners.TYPICAL.name, "views": ["pre"],
            "corners": {"pre": {corners.TYPICAL.name: fig}}, "mc": {}, "counts": {}}

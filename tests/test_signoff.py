@@ -9,6 +9,7 @@ from belay.layout.mim_cap import draw_mim_cap, mim_cap_spice
 from belay.signoff import run
 from belay.signoff.klayout_drc import klayout_drc
 from belay.signoff.lvs import lvs
+from belay.spice import subckt_pins
 from belay.signoff.magic import magic_drc, magic_extract
 
 
@@ -91,3 +92,19 @@ def test_nokit(tmp_path, monkeypatch):
     for call in calls:
         with pytest.raises(KitError, match="^nokit"):
             call()
+
+
+def test_extraction_takes_the_declared_pin_order(tools, tmp_path):
+    """pins= numbers the ports in the declared order (the other order comes out as asked); a declared
+    pin the layout lacks, or a port left undeclared, is an error naming both lists."""
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU
+    draw_mim_cap(ly, "cap", 3, 2)
+    ly.write(str(tmp_path / "cap.gds"))
+    for order in (["c0", "c1"], ["c1", "c0"]):
+        net = magic_extract(tmp_path / "cap.gds", "cap", tmp_path / f"ext_{order[0]}", pins=order)
+        assert subckt_pins(net, "cap") == order
+    with pytest.raises(BelayError, match=r"not the declared order \['c0', 'c1', 'nokit'\]"):
+        magic_extract(tmp_path / "cap.gds", "cap", tmp_path / "ext_bad", pins=["c0", "c1", "nokit"])
+    with pytest.raises(BelayError, match=r"not the declared order \['c0'\]"):
+        magic_extract(tmp_path / "cap.gds", "cap", tmp_path / "ext_short", pins=["c0"])

@@ -2,10 +2,11 @@
 
 ok only if: "Circuits match uniquely", no "Property errors", no "do not match" or
 "mismatch" lines, equal device and net counts (from the JSON entry of the top pair),
-empty bad nets / bad elements / property errors in that entry, and equal pin sets
-of the two top subckts (read from the netlists themselves). A device-less cell
-(netgen: "has no elements", no circuit comparison in the JSON) passes on netgen's
-pin-list check and the equal pin sets.
+empty bad nets / bad elements / property errors in that entry, and equal ordered pin
+lists of the two top subckts (read from the netlists themselves: the order is the
+interface a parent connects to by position, so two pins swapped in either subckt
+line fail). A device-less cell (netgen: "has no elements", no circuit comparison in
+the JSON) passes on netgen's pin-list check and the equal ordered pin lists.
 """
 import json
 import re
@@ -15,6 +16,27 @@ from ..errors import BelayError
 from ..kit import kit
 from ..spice import subckt_pins
 from . import LvsResult, run
+
+
+def tolerance(device: str, prop: str, setup=None) -> float:
+    """The relative tolerance the kit's Netgen setup (sky130A_setup.tcl) gives property `prop`
+    (w, l) of `device` (e.g. sky130_fd_pr__nfet_01v8): read from the `property ... tolerance`
+    line of the block whose device list holds it. BelayError if the setup does not say."""
+    path = Path(setup) if setup else kit().netgen_setup
+    if not Path(path).is_file():
+        raise BelayError(f"netgen setup {path} not found")
+    text = Path(path).read_text()
+    for block in re.split(r"^set devices \{\}\s*$", text, flags=re.M)[1:]:
+        names = re.findall(r"^lappend devices (.+)$", block, re.M)
+        if device not in " ".join(names).split():
+            continue
+        m = re.search(r'property "-circuit1 \$dev" tolerance ((?:\{\w+ [\d.]+\}\s*)+)', block)
+        if m:
+            tol = dict(re.findall(r"\{(\w+) ([\d.]+)\}", m.group(1)))
+            if prop in tol:
+                return float(tol[prop])
+        break
+    raise BelayError(f"netgen setup {path} gives no tolerance for {prop!r} of {device}")
 
 
 def _top_entry(data: list, lcell: str, scell: str) -> dict:
@@ -60,8 +82,8 @@ def judge(text: str, data: list, pins_l: list, pins_s: list, layout_cell: str, s
         for key in ("badnets", "badelements", "properties"):
             if any(entry.get(key, [])):
                 reasons.append(f"JSON {key} not empty")
-    if sorted(pins_l) != sorted(pins_s):
-        reasons.append(f"pins differ: layout {sorted(pins_l)} vs schematic {sorted(pins_s)}")
+    if list(pins_l) != list(pins_s):
+        reasons.append(f"pins differ: layout {list(pins_l)} vs schematic {list(pins_s)} (in order)")
     return LvsResult(not reasons, reasons, devices, nets, pins_l, pins_s)
 
 

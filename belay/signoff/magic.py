@@ -59,9 +59,12 @@ foreach {{why boxes}} [drc listall why] {{ puts "BELAY_WHY [llength $boxes] $why
     return DrcResult("magic", top, int(m.group(1)), cats, report)
 
 
-def magic_extract(gds, top: str, run_dir, parasitics: bool = False) -> Path:
+def magic_extract(gds, top: str, run_dir, parasitics: bool = False, pins=None) -> Path:
     """Extract `top` to SPICE (kit device names, W/L in um, scale off); return the netlist path.
 
+    pins: the cell's declared pin order (its interface, e.g. a block's PINS): the ports are
+    numbered in that order before extraction, so the subckt line lists them so; every name must
+    be a port of the layout and every port named (BelayError otherwise). None: Magic's own order.
     parasitics=False: devices only, for LVS (<top>.spice).
     parasitics=True: devices plus each net's capacitance to substrate (area and
     perimeter/fringe), lumped per net, kept when >= 0.01 fF (<top>_pex.spice).
@@ -80,11 +83,12 @@ def magic_extract(gds, top: str, run_dir, parasitics: bool = False) -> Path:
         opts = "extract no capacitance\nextract no coupling\nextract no resistance"
         post = ""
     out.unlink(missing_ok=True)
+    order = "".join(f"port {{{p}}} index {i}\n" for i, p in enumerate(pins or (), 1))
     _magic(k, run_dir, "magic_extract_pex" if parasitics else "magic_extract", f"""
 gds read {{{flat}}}
 load {{{top}}}
 select top cell
-{opts}
+{order}{opts}
 extract all
 ext2spice lvs
 {post}
@@ -93,6 +97,11 @@ ext2spice -o {{{out}}}
     if not out.is_file() or f".subckt {top}" not in out.read_text():
         raise BelayError(f"magic extract: no subckt {top!r} in {out}")
     text = out.read_text()
+    if pins is not None:
+        got = [p for p in subckt_pins(out, top) if not (parasitics and p == "VSUBS")]
+        if got != list(pins):
+            raise BelayError(f"magic extract: {top}'s ports come out as {got}, not the declared order {list(pins)} "
+                             "(a declared pin the layout lacks, or a port not declared)")
     if parasitics and "VSUBS" not in subckt_pins(out, top):
         text = re.sub(r"(?<=\s)VSUBS(?=\s)", "0", text)
     write_text(out, undo_node_totals(text))

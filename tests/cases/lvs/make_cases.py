@@ -18,6 +18,7 @@ from belay.layout.current_mirror import current_mirror_spice, draw_current_mirro
 from belay.layout.guard_ring import draw_guard_ring, guard_ring_spice
 from belay.signoff.lvs import lvs
 from belay.signoff.magic import magic_extract
+from belay.spice import subckt_pins
 
 HERE = Path(__file__).resolve().parent
 CM = dict(kind="n", w=0.42, l=0.15, counts={"a": 1, "bb": 2}, diode="a")
@@ -30,8 +31,9 @@ with tempfile.TemporaryDirectory() as tmp:
     draw_guard_ring(ly, "gr_p_min", kdb.DBox(0, 0, 0.63, 0.63), "p")
     ly.write(str(tmp / "cells.gds"))
     for top, sch in (("cm_min", current_mirror_spice("cm_min", **CM)), ("gr_p_min", guard_ring_spice("gr_p_min"))):
-        ext = magic_extract(tmp / "cells.gds", top, tmp / "ext")
-        r = lvs(ext, top, write_text(HERE / f"{top}_sch.spice", sch), top, tmp / "lvs")
+        sch_path = write_text(HERE / f"{top}_sch.spice", sch)
+        ext = magic_extract(tmp / "cells.gds", top, tmp / "ext", pins=subckt_pins(sch_path, top))  # the interface's order
+        r = lvs(ext, top, sch_path, top, tmp / "lvs")
         if not r.ok:
             sys.exit(f"{top}: {r.summary()}")
         shutil.copy(ext, HERE / f"{top}.spice")

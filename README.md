@@ -43,7 +43,7 @@ One list, printed by CI (`make test`, at the end of the flow's spec check): ever
 `spec/spec.yaml` that does not pass, and every cell, fault, view and milestone of the statement of
 work not built yet (`belay/spec/deliverables.py` says what "built" means for each). An entry that is
 built or passes fails CI until it is taken off; a row or deliverable neither passing nor listed fails
-CI too. No release is cut while the list holds an entry. Today it holds 29 entries: 12 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1, PM2, PM3, PM4), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), the 5 named faults, 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
+CI too. No release is cut while the list holds an entry. Today it holds 28 entries: 12 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1, PM2, PM3, PM4), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), 4 of the 5 named faults (the cut MiM spacing is built), 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
 
 ## The specification
 `spec/spec.yaml` holds the statement of work's rows B1a..B6 and S1, S2 with its own figures and its
@@ -151,10 +151,30 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   the x1 scale from the breakpoints' positions against the ramps' widths of the same sweep), and
   `tests/test_pwl_bench.py` feeds the PWL figures transfers built by hand with planted errors (a
   factor of 2, a swapped sign, a min for a max each show).
-- `tests/test_pwl_faults.py`: the PWL faults as generator options (M2 at multiplicity 4 instead of
-  12; EN3 shorted to VDD) must fail PW1 and B2's limit, and the decoder row PW5. They are not yet the
-  patches the developers' guide asks for, nor caught by the scroll row and LVS the statement of work
-  names: they stand on the unmet list.
+- Planted faults are patches, `tests/faults/<name>.patch`, each opening with the words that it is a
+  deliberate test bug, what it damages and what must catch it; `tests/faults/apply.py` copies
+  belay/ and spec/ into a temporary folder, applies one patch with `git apply` there and runs the
+  generator of the copy (a patch that is not a diff, names a file the copy lacks or does not apply
+  stops it, naming the patch and the file). The product has no fault option (tests/test_faults.py
+  greps belay/ for one). The fixed list, run on every design:
+
+  | patch | damages | caught by (test) |
+  |---|---|---|
+  | fb_units | OTA_fb drawn with 5 units instead of 7 | LVS; row LI1 after extraction (test_lossy_integrator_layout, test_planted_fault_ratio) |
+  | met1_spacing | an IBIAS met1 pad 0.1 um from a VSS finger | both DRC decks, met1 spacing only (test_lossy_integrator_layout) |
+  | out_short | a met2 bridge from OUT to d1 | LVS (test_lossy_integrator_layout) |
+  | out_open | a 1 um gap in the OUT bus | LVS with the extra net named; both DRC decks clean (test_lossy_integrator_layout) |
+  | m2_mult | every PWL cell's M2 at multiplicity 4 instead of 12 | rows PW1 and B2's limit (test_pwl_faults) |
+  | en_short | EN3 shorted to VDD in the PWL schematic | row PW5 (5 wrong enables) and B2 (test_pwl_faults) |
+  | mim_cut_spacing | MiM units 0.5 um apart (capm.2a asks 0.84) | both DRC decks, capm.2a with its count (test_mim_cap) |
+
+  The statement of work's M2 and enable faults in the layout (caught by the scroll row and LVS),
+  the reference resistor halved and the PNP guard ring removed stand on the unmet list.
+- `tests/test_lvs_damage.py`: on every laid-out block, a copy of its schematic with one device's W
+  or L (a MOSFET's W and L, a resistor's L, a MiM's W, each with its parallel group) moved by 1.5
+  times the tolerance the kit's Netgen setup gives it (read from sky130A_setup.tcl: 1 %) fails LVS,
+  by 0.5 times passes; two ports exchanged in the top subckt line fail. LVS compares the two subckt
+  lines' pins in order, and the extraction lists the layout's ports in the block's declared order.
 - `tests/test_lvs_rules.py` gives each strict-LVS rule a fault only it catches; `tests/test_drc_rules.py`
   plants faults only Magic's full deck, KLayout's FEOL part, its BEOL part and its offgrid check catch.
 - `tests/test_datasheet.py` rewrites the committed datasheet from `tests/cases/<block>_results.json`
@@ -173,7 +193,7 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   Chaotic Oscillator (Electronics 2018), Section 4, Table 7).
 - `belay/signoff/`: Magic drc(full) and extraction (with Magic's junction double count on
   drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid), Netgen LVS with a
-  strict pass rule (`judge`: unique match, no property errors, equal device/net counts and pins).
+  strict pass rule (`judge`: unique match, no property errors, equal device/net counts and the two subckt lines' pins in the same order).
 - `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator
   bench, the PWL bench (`python -m belay.sim.pwl_bench --code N --out DIR`: one code's transfer as CSV).
 - `belay/blocks.py`, `belay/flow.py`: the blocks and the one flow; `belay/datasheet.py`;
