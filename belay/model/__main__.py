@@ -149,7 +149,9 @@ def study_plan(d: dict, draws: int, built: dict) -> list:
       alone {kind} x{f}: n = 7, one error kind at f x its budget, no lags;
       envelope x{f}: n = 7, the budget (and its lags) times f;
       tp={tp} / te={te}: n = 7 at the budget with that lag alone;
-      as built with te: n = 7, the as-built errors and the unit's measured integrator pole."""
+      as built with te: n = 7, the as-built errors and the unit's measured integrator pole;
+      code n={n} servo k=, tau=, alone {kind} x4, envelope x2, tp=0.1, te=0.1: the same sweeps' ends
+        for codes 2..6 (servo k at twice the budget, T the design's)."""
     tb, sv, sp, bud = dsg.t_bench(d), dsg.servo(d), dsg.speed(d), dsg.budget(d)
     c7 = dsg.coefficients(d, 7)
     plan = []
@@ -181,6 +183,18 @@ def study_plan(d: dict, draws: int, built: dict) -> list:
     for te in TE + (round(built["te"], 3),):
         C(f"te={te:g}", 7, c7, bud, 250, speed=Speed(0.0, te))
     C("as built with te", 7, c7, built["sigma"], 260, speed=Speed(sp.tp, built["te"]))
+    for n in range(2, 7):   # the same sweeps for the other codes, at their ends (code 7 above has them whole)
+        cn = dsg.coefficients(d, n)
+        for k in (SERVO_K[0], SERVO_K[-1]):
+            C(f"code n={n} servo k={k:g}", n, cn, twice, 410 + n, Servo(sv.T, k, sv.limit))
+        for tau in TAUS:
+            C(f"code n={n} tau={tau * 1e9:g} ns", n, cn, bud, 420 + n, t=round(dsg.t_sow(d) * d["tau_s"] / tau, 6))
+        for kind, v in bud.items():
+            C(f"code n={n} alone {kind} x{ALONE[-1]:g}", n, cn, {kind: ALONE[-1] * v}, 430 + n, speed=Speed())
+        C(f"code n={n} envelope x{ENVELOPE[2]:g}", n, cn, {k: ENVELOPE[2] * v for k, v in bud.items()}, 440 + n,
+          speed=Speed(sp.tp * ENVELOPE[2], sp.te * ENVELOPE[2]))
+        C(f"code n={n} tp={TP[1]:g}", n, cn, bud, 450 + n, speed=Speed(TP[1], 0.0))
+        C(f"code n={n} te={TE[1]:g}", n, cn, bud, 460 + n, speed=Speed(0.0, TE[1]))
     return plan
 
 

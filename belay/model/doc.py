@@ -9,7 +9,7 @@ from .. import design as dsg
 from ..errors import BelayError
 from ..fileio import atomic_path, write_text
 from ..runinfo import describe
-from .__main__ import ENVELOPE, SERVO_K, SERVO_LIMIT, SERVO_T, TAUS, TE, TP
+from .__main__ import ALONE, ENVELOPE, SERVO_K, SERVO_LIMIT, SERVO_T, TAUS, TE, TP
 from .system import Batch, equilibria, initial_conditions, simulate
 
 
@@ -185,7 +185,23 @@ def render(lle: dict, st: dict, co: dict, d: dict) -> str:
     L += ["", "The whole budget (errors and lags) times a factor, n = 7, servo on: " +
           ", ".join(f"x{f}: {v:.3f}" for f, v in env) + f". P(7) >= 0.99 holds up to x"
           f"{max((float(f) for f, v in env if v >= 0.99), default=0):g} of the factors run.", "",
-          "## Lags", "", "n = 7 at the budget's errors, servo on, one lag alone:", "",
+          "## The sweeps' ends for every code", "",
+          f"Each code with its own set, servo on, {us(tb)}: the servo's k at twice the budget (T = {sv['T_tau']:g} tau; "
+          f"k = {sv['k']:g} at twice the budget is the per-code comparison's, above), tau at the budget, the whole budget "
+          f"twice, one lag alone, and the error that costs the most when alone at {ALONE[-1]:g} times its budget.", "",
+          f"| n | k = {SERVO_K[0]:g} / {SERVO_K[-1]:g} | tau = {TAUS[0] * 1e9:g} / {TAUS[1] * 1e9:g} ns | budget x{ENVELOPE[2]:g} | "
+          f"tp = {TP[1]:g} | te = {TE[1]:g} | worst error alone at x{ALONE[-1]:g} |", "|---|---|---|---|---|---|---|"]
+    T_ = sv["T_tau"]
+    for n in range(2, 8):
+        pre = "" if n == 7 else f"code n={n} "
+        kname = (lambda k: f"servo T={T_:g} k={k:g}") if n == 7 else (lambda k: f"code n={n} servo k={k:g}")
+        alone = {k: p(f"{pre}alone {k} x{ALONE[-1]:g}") for k in d["errors"]}
+        wk = min(alone, key=alone.get)
+        L.append(f"| {n} | {p(kname(SERVO_K[0])):.3f} / {p(kname(SERVO_K[-1])):.3f} | "
+                 f"{p(f'{pre}tau={TAUS[0] * 1e9:g} ns'):.3f} / {p(f'{pre}tau={TAUS[1] * 1e9:g} ns'):.3f} | "
+                 f"{p(f'{pre}envelope x{ENVELOPE[2]:g}'):.3f} | {p(f'{pre}tp={TP[1]:g}'):.3f} | {p(f'{pre}te={TE[1]:g}'):.3f} | "
+                 f"{wk} {alone[wk]:.3f} |")
+    L += ["", "## Lags", "", "n = 7 at the budget's errors, servo on, one lag alone:", "",
           "| lag | " + " | ".join(f"{t:g} tau" for t in TP) + " |", "|---|" + "---|" * len(TP),
           "| PWL tp | " + " | ".join(f"{p(f'tp={t:g}'):.3f}" for t in TP) + " |", "",
           "| lag | " + " | ".join(f"{t:g} tau" for t in TE + (round(st['as_built']['te'], 3),)) + " |",
