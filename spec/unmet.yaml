@@ -5,8 +5,8 @@
 # it is taken off; a row or deliverable that is neither passing nor listed fails CI too.
 unmet:
   # --- rows -------------------------------------------------------------------------------------
-  - {id: B1a, reason: "the oscillator (three integrators, the PWL series with its decoder, the offset servo) is not built yet. In the model (docs/model.md: run `python -m belay.model study --jobs 2` at commit b5450a9660 on 2026-12-17, 400 draws a case, seeds as the doc lists) every code 2..7 shows all its scrolls within 100 us in 1.0 of the draws at the design's budget with the servo (without it 0.9975, 0.52, 0.4175, 0.3575, 0.24, 0.1725), and 1.0, 0.9875, 0.9175, 0.7625, 0.6175, 0.4625 with the errors as built (the PWL series' and the oscillator OTA unit's Monte Carlo, the lags at their budget); with the OTA unit's measured integrator pole (te = 0.556 tau) every seven-scroll draw diverges. The scroll counter that will read the circuit's transients (belay.model.scrolls.count) undercounts waveforms with the servo and the lags: for code 7 at the budget it reads 0.5825 where the count on the known equilibria gives 1.0; it must read them before this row is judged. The servo also widens the seven-scroll attractor (x1 peak 7.79 units against 7.28 without it): 257 mV at 33 mV/unit, 89 % of the OTA unit's worst-corner linear range, past the design's 85 % margin; the oscillator's unit needs a linear range of at least 303 mV (docs/sizing.md)"}
-  - {id: B1b, reason: "the oscillator is not built yet. In the model (docs/model.md: run `python -m belay.model study --jobs 2` at commit b5450a9660 on 2026-12-17, 400 draws a case, seeds as the doc lists), P(all seven scrolls within 100 us) is 1.0 at the design's budget with the servo (0.1725 without), 0.4625 with every error as built, 0.5425 with the PWL series' measured errors and the OTA unit's offsets (row PM4, 400 draws, seed 700), and 0 with the OTA unit's measured integrator pole: far below the 38 of 40 samples the row asks until the PWL series and the OTA unit meet the budget (docs/sizing.md)"}
+  - {id: B1a, reason: "the oscillator (three integrators, the PWL series with its decoder, the offset servo) is not built yet. In the model (docs/model.md: run `python -m belay.model study --jobs 2` at commit 781661bfe6 on 2026-12-17, 400 draws a case, seeds as the doc lists) every code 2..7 shows all its scrolls within 100 us in 1.0 of the draws at the design's budget with the servo (without it 0.9975, 0.52, 0.4175, 0.3575, 0.24, 0.1725), and 1.0, 0.9875, 0.9175, 0.7625, 0.6175, 0.4625 with the errors as built (the PWL series' and the oscillator OTA unit's Monte Carlo, the lags at their budget); with the OTA unit's measured integrator pole (te = 0.556 tau) every seven-scroll draw diverges. The scroll counter that will read the circuit's transients (belay.model.scrolls.count) undercounts waveforms with the servo and the lags: for code 7 at the budget it reads 0.5825 where the count on the known equilibria gives 1.0; it must read them before this row is judged. The servo also widens the seven-scroll attractor (x1 peak 7.79 units against 7.28 without it): 257 mV at 33 mV/unit, 89 % of the OTA unit's worst-corner linear range, past the design's 85 % margin; the oscillator's unit needs a linear range of at least 303 mV (docs/sizing.md)"}
+  - {id: B1b, reason: "the oscillator is not built yet. In the model (docs/model.md: run `python -m belay.model study --jobs 2` at commit 781661bfe6 on 2026-12-17, 400 draws a case, seeds as the doc lists), P(all seven scrolls within 100 us) is 1.0 at the design's budget with the servo (0.1725 without), 0.4625 with every error as built, 0.5425 with the PWL series' measured errors and the OTA unit's offsets (row PM4, 400 draws, seed 700), and 0 with the OTA unit's measured integrator pole: far below the 38 of 40 samples the row asks until the PWL series and the OTA unit meet the budget (docs/sizing.md)"}
   - {id: B2, reason: "measured on the schematic of belay_pwl only (worst 5.1 % of a breakpoint spacing at hh -20 C 1.62 V, plateaus within 0.21 %, over the 25 corners of the full list; docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500); the row holds only when it also holds after extraction of the oscillator's layout, which does not exist yet"}
   - {id: B3, reason: "only the integrator's a = 0.70 exists (row LI1); b, c, d1 need the oscillator"}
   - {id: B4, reason: "the oscillator and bias block are not built yet (the integrator alone: row LI3; the PWL series alone: row PW4)"}

@@ -85,8 +85,8 @@ the scroll frequency, DC gain; tests/cases/ota_unit_results.json), `python -m be
   the errors as built against the budget and what the budget costs, current and area, each
   recomputed a second way in `tests/test_sizing.py`.
 
-Results (docs/model.md, from `python -m belay.model codes --jobs 2` at commit 4811511d90 and
-`study --jobs 2` and `lle` at commit b5450a9660, on 2026-12-17, 400 draws a case, seeds as the doc
+Results (docs/model.md, from `python -m belay.model codes --jobs 2` at commit 4811511ae2, `lle` at
+18aece9057 and `study --jobs 2` at 781661bfe6, on 2026-12-17, 400 draws a case, seeds as the doc
 lists; docs/sizing.md from `python -m belay.sizing`): tau = 50 ns, so the specification's 100 us
 is 2000 tau. Without help the seven-scroll walk is biased by every error that moves the equilibria:
 at the design's budget P(all 7 within 100 us) is 0.1725. The offset servo (T = 400 tau, k = 0.7,
@@ -111,7 +111,8 @@ design's budget, with the servo and the lags at their budget, at least 95 must s
 within the specification's 100 us (100 of 100 do; `python -m belay.model short` at commit
 7e21142 on 2026-12-17, one core, 31 s). `python -m belay.model bench` at the same commit: 0.77
 million trajectory-steps a second on one core with the servo and the lags, 49 s for a 400-draw case
-over 2000 tau; the study's 83 cases took 1419 s on two processes. scipy (the second, adaptive solver the RK4 is tested
+over 2000 tau; the study's 163 cases took 2526 s on two processes (its first 25 minutes beside a CI
+run on the same two cores). scipy (the second, adaptive solver the RK4 is tested
 against) and matplotlib (the plots) join the venv.
 
 ## The flow
