@@ -30,9 +30,9 @@ error that starts `nokit`. Other targets: `make corners` (the full corner list, 
 (CI corners, 500 seeds), `make fixtures` (copy the statement of work and the paper's extracts again).
 `JOBS=N` sets the number of parallel ngspice and sign-off jobs (default: `nproc`).
 
-CI time: 1643 s (27.4 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
-af4075c under `taskset -c 0,1` with an empty HOME, 2026-12-17: the model's short gate 28 s (seed
-500), the short flow 1000 s (Monte Carlo seeds 1..40; the PWL series' 657 s of it), pytest 570 s.
+CI time: 1490 s (24.8 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
+2ef6f7a under `taskset -c 0,1` with an empty HOME, 2026-12-17: the model's short gate 25 s (seed
+500), the short flow 947 s (Monte Carlo seeds 1..40), pytest 479 s (664 tests).
 
 Every package the statement of work names is served here: the netlists come from Hdl21 with
 sky130-hdl21 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The
@@ -205,7 +205,8 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
 - `tests/`: pytest. Inputs the project writes itself in `tests/cases/` (cell limits, the stored
   results of `make all`, real Netgen reports), files taken from elsewhere in `tests/fixtures/` (the
   statement of work, and the published exponents and the decoder's Table 7 from PVT-Robust CMOS
-  Programmable Chaotic Oscillator (Electronics 2018)), each with the command that copied it.
+  Programmable Chaotic Oscillator (Electronics 2018)), each with the command that copied it; the
+  planted faults as patches in `tests/faults/` with their runner `apply.py`.
 
 ## The lossy integrator
 C dx/dt = gm_in (VINP - VINN) - gm_fb x, x = OUT - VREF. OTA unit: nMOS pair W=8 L=1 with a
