@@ -73,7 +73,7 @@ def render(res: dict, rr) -> str:
     """The datasheet markdown of the block whose results are `res` (rr: the spec check of them)."""
     b = bl.blocks([res["block"]])[0]
     so, lay = res.get("signoff", {}), res.get("counts", {}).get("layout", {})
-    seeds = max((len(s) for s in res["mc"].values()), default=0)
+    seeds = max([len(s) for s in res["mc"].values()] or [0])
     sign = ""
     if so:
         sign = (f"## Sign-off\n- Magic drc(full): {so['magic']['count']} errors; KLayout sky130A_mr.drc "

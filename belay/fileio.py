@@ -23,6 +23,16 @@ def atomic_path(path):
             os.unlink(tmp)
 
 
+def report(res: dict, text_lines: list, out=None):
+    """A bench CLI's ending: print its result lines and wall time (res['wall_s']), and write `res`
+    as JSON to `out` (atomically) when given."""
+    import json
+    print("\n".join(text_lines))
+    print(f"wall time {res['wall_s']} s")
+    if out:
+        print(write_text(out, json.dumps(res, indent=1) + "\n"))
+
+
 def write_text(path, text: str) -> Path:
     """Write `text` to `path` atomically."""
     with atomic_path(path) as tmp:

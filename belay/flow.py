@@ -209,8 +209,9 @@ def main(argv=None):
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("mode", choices=MODES)
     ap.add_argument("--block", action="append", help="only this block (repeatable)")
-    ap.add_argument("--out", default=str(ROOT / "build"), help="run folder (default build/)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count(), help="parallel jobs (default: nproc)")
+    ap.add_argument("--out", help="run folder (default build/)")
+    ap.add_argument("--jobs", type=int, help="parallel jobs (default: nproc)")
+    ap.set_defaults(out=str(ROOT / "build"), jobs=os.cpu_count())
     a = ap.parse_args(argv)
     try:
         return run(a.mode, Path(a.out), a.jobs, a.block)

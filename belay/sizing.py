@@ -444,8 +444,9 @@ def render(d: dict, z: dict) -> str:
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python -m belay.sizing", description=__doc__.splitlines()[0])
-    p.add_argument("--design", default=str(dsg.DESIGN))
-    p.add_argument("--out", default=str(ROOT / "docs" / "sizing.md"))
+    p.add_argument("--design")
+    p.add_argument("--out")
+    p.set_defaults(design=str(dsg.DESIGN), out=str(ROOT / "docs" / "sizing.md"))
     a = p.parse_args(argv)
     try:
         d = dsg.load(a.design)

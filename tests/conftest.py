@@ -15,6 +15,13 @@ from belay.spice import subckt_pins
 from belay.signoff.magic import magic_drc, magic_extract
 
 
+def need_ngspice(what: str):
+    """Fail (never skip) unless ngspice is on PATH; default PDK_ROOT to /opt/pdk."""
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    if not shutil.which("ngspice"):
+        pytest.fail(f"ngspice not on PATH: {what} needs it")
+
+
 def _need_tools():
     if not os.environ.get("PDK_ROOT"):
         os.environ["PDK_ROOT"] = "/opt/pdk"

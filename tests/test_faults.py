@@ -30,13 +30,12 @@ def test_each_patch_is_a_declared_test_bug_that_applies(name, tmp_path):
 
 
 def test_the_product_has_no_fault_option():
-    """No fault switch, constant or branch in belay/ (`default=` of argparse is not one; a line
-    naming a patch file under tests/faults/ is the deliverables' list, not a switch)."""
-    out = subprocess.run(["git", "grep", "-nE", r"\bfault=|FAULTS|cut_spacing|M2_FAULT_M|SHORTED_ENABLE|R_SHORT|"
-                          r"BAD_SPACE|fault ==", "--", "belay/"], cwd=ROOT, capture_output=True, text=True)
-    assert out.returncode in (0, 1), out.stderr
-    hits = [x for x in out.stdout.splitlines() if "tests/faults/" not in x]
-    assert hits == [], hits
+    """The issue's own check, word for word: `git grep -nE "fault=|FAULTS|cut_spacing" belay/`
+    finds nothing (so no argparse `default=` either: the CLIs declare theirs with set_defaults),
+    nor the other names the fault options had."""
+    for pattern in ("fault=|FAULTS|cut_spacing", "M2_FAULT_M|SHORTED_ENABLE|R_SHORT|BAD_SPACE|fault =="):
+        out = subprocess.run(["git", "grep", "-nE", pattern, "--", "belay/"], cwd=ROOT, capture_output=True, text=True)
+        assert out.returncode == 1 and out.stdout == "" and out.stderr == "", (pattern, out.stdout, out.stderr)
 
 
 def test_a_missing_patch_is_named(tmp_path):
@@ -51,14 +50,14 @@ def test_a_file_that_is_not_a_diff_is_named(tmp_path):
 
 
 def test_a_patch_naming_a_missing_file_is_named(tmp_path):
-    text = patch_path("mim_cut_spacing").read_text().replace("belay/layout/mim_cap.py", "belay/layout/nokit_cap.py")
+    text = patch_path("mim_spacing").read_text().replace("belay/layout/mim_cap.py", "belay/layout/nokit_cap.py")
     (tmp_path / "y.patch").write_text(text)
     with pytest.raises(PatchError, match=r"y\.patch: names belay/layout/nokit_cap\.py"):
         patched_copy("y", tmp_path / "repo", folder=tmp_path)
 
 
 def test_a_patch_that_does_not_apply_is_named(tmp_path):
-    text = patch_path("mim_cut_spacing").read_text().replace("-    sp = SPACE", "-    sp = SPACE * 3")
+    text = patch_path("mim_spacing").read_text().replace("-    sp = SPACE", "-    sp = SPACE * 3")
     (tmp_path / "z.patch").write_text(text)
     with pytest.raises(PatchError, match=r"z\.patch does not apply to belay/layout/mim_cap\.py"):
         patched_copy("z", tmp_path / "repo", folder=tmp_path)

@@ -33,9 +33,9 @@ def test_signoff_clean(tools, tmp_path, w, l, array):
 
 
 def test_cut_spacing_fails_both_decks(tools, tmp_path):
-    """tests/faults/mim_cut_spacing.patch applied to a copy of the sources: a 2 x 1 array drawn there."""
+    """tests/faults/mim_spacing.patch applied to a copy of the sources: a 2 x 1 array drawn there."""
     gds = tmp_path / "cap.gds"
-    copy = patched_copy("mim_cut_spacing", tmp_path / "repo")
+    copy = patched_copy("mim_spacing", tmp_path / "repo")
     run_in(copy, "import klayout.db as kdb\nfrom belay.layout import tech\nfrom belay.layout.mim_cap import draw_mim_cap\n"
            f"ly = kdb.Layout(); ly.dbu = tech.DBU; draw_mim_cap(ly, 'cap', 2.0, 2.0, (2, 1)); ly.write({str(gds)!r})")
     m = magic_drc(gds, "cap", tmp_path / "m")

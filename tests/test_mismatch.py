@@ -3,11 +3,10 @@ inputs whose answer is known; one short real run (40 pairs, three sizes, both ty
 15 s) checked against the hand formula of a mirror and against Pelgrom's area law."""
 import json
 import math
-import os
-import shutil
 
 import numpy as np
 import pytest
+from conftest import need_ngspice
 
 from belay.errors import BelayError
 from belay.sim import mismatch as mm
@@ -104,9 +103,7 @@ def test_decks_are_packed_and_seeded_apart():
 
 @pytest.fixture(scope="module")
 def short_run(tmp_path_factory):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice not on PATH: the mismatch bench needs it")
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    need_ngspice("the mismatch bench")
     d = tmp_path_factory.mktemp("mismatch")
     argv = ["--run-dir", str(d / "run"), "--out", str(d / "m.json"), "--pairs", str(SHORT["pairs"]),
             "--seed", str(SHORT["seed"]), "--sizes", ",".join(f"{w}/{l}" for w, l in SHORT["sizes"])]

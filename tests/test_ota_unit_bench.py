@@ -6,11 +6,11 @@ that must reproduce the stored run's first seeds and typical corner."""
 import json
 import math
 import os
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import need_ngspice
 
 from belay.errors import BelayError
 from belay.sim import ota_unit_bench as ob
@@ -334,9 +334,7 @@ def test_stored_figures_follow_from_its_samples(stored):
 
 @pytest.fixture(scope="module")
 def short_run(tmp_path_factory):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice not on PATH: the OTA unit bench needs it")
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    need_ngspice("the OTA unit bench")
     d = tmp_path_factory.mktemp("ota_unit")
     argv = ["--seeds", "5", "--jobs", "2", "--corner", "tt,27,1.8", "--run-dir", str(d / "run"),
             "--out", str(d / "o.json")]

@@ -108,3 +108,25 @@ def test_extraction_takes_the_declared_pin_order(tools, tmp_path):
         magic_extract(tmp_path / "cap.gds", "cap", tmp_path / "ext_bad", pins=["c0", "c1", "nokit"])
     with pytest.raises(BelayError, match=r"not the declared order \['c0'\]"):
         magic_extract(tmp_path / "cap.gds", "cap", tmp_path / "ext_short", pins=["c0"])
+
+
+def test_lvs_tolerance_is_read_from_the_kits_setup(tmp_path):
+    """1 % on W and L of the 1.8 V MOSFETs, the xhigh_po resistor and the MiM in sky130A today; a
+    setup that is missing, lacks the device, or gives no tolerance for the property is an error."""
+    from belay.signoff.lvs import tolerance
+    for dev in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_xhigh_po_0p35",
+                "sky130_fd_pr__cap_mim_m3_1"):
+        assert tolerance(dev, "w") == tolerance(dev, "l") == 0.01, dev
+    with pytest.raises(BelayError, match="not found"):
+        tolerance("sky130_fd_pr__nfet_01v8", "w", tmp_path / "none.tcl")
+    f = tmp_path / "setup.tcl"
+    f.write_text('set devices {}\nlappend devices sky130_fd_pr__nfet_01v8\nforeach dev $devices {\n'
+                 '    property "-circuit1 $dev" tolerance {w 0.02}\n}\n')
+    assert tolerance("sky130_fd_pr__nfet_01v8", "w", f) == 0.02
+    with pytest.raises(BelayError, match="no tolerance for 'l'"):
+        tolerance("sky130_fd_pr__nfet_01v8", "l", f)
+    with pytest.raises(BelayError, match="no tolerance for 'w' of nokit_fet"):
+        tolerance("nokit_fet", "w", f)
+    f.write_text("garbled {\n")
+    with pytest.raises(BelayError, match="no tolerance"):
+        tolerance("sky130_fd_pr__nfet_01v8", "w", f)

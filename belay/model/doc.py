@@ -149,7 +149,7 @@ def render(lle: dict, st: dict, co: dict, d: dict) -> str:
     for n in range(2, 8):
         a_, b_ = ds["no servo"][str(n)], ds["servo"][str(n)]
         L.append(f"| {n} | {a_['lle']:.4f} | {b_['lle']:.4f} | {a_['x1_peak']:.2f} | {b_['x1_peak']:.2f} |")
-    L += ["", f"## Largest Lyapunov exponent at a = b = c = d1 = 0.7 against the published values (printed, not gated)", "",
+    L += ["", "## Largest Lyapunov exponent at a = b = c = d1 = 0.7 against the published values (printed, not gated)", "",
           f"s = {lle['rows'][0]['s']:g}, the ratio Ioffin/(Isat c_j) of the programming currents in {PAPER}, Section 4; "
           "no servo.", "", f"| n | model | spread | published ({PAPER}, Section 2) | model/published |", "|---|---|---|---|---|"]
     for r in lle["rows"]:
@@ -184,7 +184,7 @@ def render(lle: dict, st: dict, co: dict, d: dict) -> str:
     env.sort(key=lambda e: float(e[0]))
     L += ["", "The whole budget (errors and lags) times a factor, n = 7, servo on: " +
           ", ".join(f"x{f}: {v:.3f}" for f, v in env) + f". P(7) >= 0.99 holds up to x"
-          f"{max((float(f) for f, v in env if v >= 0.99), default=0):g} of the factors run.", "",
+          f"{max([float(f) for f, v in env if v >= 0.99] or [0]):g} of the factors run.", "",
           "## The sweeps' ends for every code", "",
           f"Each code with its own set, servo on, {us(tb)}: the servo's k at twice the budget (T = {sv['T_tau']:g} tau; "
           f"k = {sv['k']:g} at twice the budget is the per-code comparison's, above), tau at the budget, the whole budget "

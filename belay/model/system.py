@@ -181,7 +181,7 @@ class Batch:
     of: np.ndarray
     l1: np.ndarray
     l2: np.ndarray
-    linear: bool = field(default=False)  # f = 0 (for the estimator's exact tests)
+    linear: bool = False  # f = 0 (for the estimator's exact tests)
     servo: Servo | None = None
     speed: Speed = field(default_factory=Speed)
     v: np.ndarray | None = None          # (B,) servo input offsets (x1 units)

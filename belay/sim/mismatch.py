@@ -32,7 +32,6 @@ which the sqrt(Id) line reads as a slope change (fully correlated with dVt), and
 error is gm/Id times the delvto difference.
 """
 import argparse
-import json
 import math
 import sys
 import time
@@ -41,7 +40,7 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import BelayError
-from ..fileio import write_text
+from ..fileio import report, write_text
 from . import ngspice
 from .corners import Corner
 
@@ -329,9 +328,10 @@ def _size(text: str):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m belay.sim.mismatch", description=__doc__.split("\n")[0])
     ap.add_argument("--out", help="write the results as JSON here")
-    ap.add_argument("--pairs", type=int, default=100)
-    ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--run-dir", default="build/mismatch")
+    ap.add_argument("--pairs", type=int)
+    ap.add_argument("--seed", type=int)
+    ap.add_argument("--run-dir")
+    ap.set_defaults(pairs=100, seed=1, run_dir="build/mismatch")
     ap.add_argument("--device", action="append", help="nfet or pfet (repeatable; default both)")
     ap.add_argument("--sizes", help="comma-separated W/L in um, such as 1/1,4/4 (default: the bench's eight)")
     a = ap.parse_args(argv)
@@ -342,10 +342,7 @@ def main(argv=None):
         t0 = time.monotonic()
         res = measure(a.run_dir, a.seed, a.pairs, sizes, devices)
         res["wall_s"] = round(time.monotonic() - t0, 1)
-        print("\n".join(lines(res)))
-        print(f"wall time {res['wall_s']} s")
-        if a.out:
-            print(write_text(a.out, json.dumps(res, indent=1) + "\n"))
+        report(res, lines(res), a.out)
     except BelayError as e:
         print(f"belay: {e}", file=sys.stderr)
         return 2

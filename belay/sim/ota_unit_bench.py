@@ -38,7 +38,6 @@ dc_gain and f45, the largest gm, each with its corner.
 """
 import argparse
 import io
-import json
 import math
 import re
 import sys
@@ -55,7 +54,7 @@ from ..cells.lossy_integrator import clean_spice
 from ..cells.ota import mos, ota
 from ..cells.pwl import HALF_UNIT, PwlSizing
 from ..errors import BelayError
-from ..fileio import write_text
+from ..fileio import report, write_text
 from ..kit import kit
 from ..runinfo import record
 from ..sizing import N_UNIT
@@ -482,11 +481,12 @@ def lines(res: dict) -> list:
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m belay.sim.ota_unit_bench", description=__doc__.split("\n")[0])
     ap.add_argument("--out", help="write the results as JSON here")
-    ap.add_argument("--seeds", type=int, default=100, help="Monte Carlo seeds 1..N (default 100)")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side (default 2)")
+    ap.add_argument("--seeds", type=int, help="Monte Carlo seeds 1..N (default 100)")
+    ap.add_argument("--jobs", type=int, help="ngspice processes side by side (default 2)")
     ap.add_argument("--corner", action="append", help="AC corner 'process,temp,vdd' (repeatable; default "
                     + ", ".join(f"{c.process},{c.temp:g},{c.vdd:g}" for c in AC_CORNERS) + ")")
-    ap.add_argument("--run-dir", default="build/ota_unit")
+    ap.add_argument("--run-dir")
+    ap.set_defaults(seeds=100, jobs=2, run_dir="build/ota_unit")
     a = ap.parse_args(argv)
     try:
         corners = check(a.seeds, a.jobs, a.corner or AC_CORNERS)
@@ -494,10 +494,7 @@ def main(argv=None):
         t0 = time.monotonic()
         res = measure(a.run_dir, a.seeds, a.jobs, corners)
         res = dict(run=run, **res, wall_s=round(time.monotonic() - t0, 1))
-        print("\n".join(lines(res)))
-        print(f"wall time {res['wall_s']} s")
-        if a.out:
-            print(write_text(a.out, json.dumps(res, indent=1) + "\n"))
+        report(res, lines(res), a.out)
     except BelayError as e:
         print(f"belay: {e}", file=sys.stderr)
         return 2

@@ -330,7 +330,7 @@ def measure(netlist, cell: str, corner: Corner, run_dir, sz, seeds=None, extras:
     return [dict(_sig(analyse(run_dir, out, sz, corner, f"_s{s}", extras=False)), seed=s) for s in seeds]
 
 
-# --- Monte Carlo against the Milestone-1 study (belay.model) --------------------------------
+# --- Monte Carlo against the design's budget and the model's forecast (belay.model) ----------
 MC_CODE = 7  # the model's error budget is the seven-scroll code's
 P7_DRAWS = {"short": 100, "corners": 100, "mc": 400, "full": 400}  # model draws for P(7 scrolls)
 P7_SEED = 700
@@ -555,9 +555,10 @@ def main(argv=None) -> int:
 
     ap = argparse.ArgumentParser(prog="python -m belay.sim.pwl_bench", description=main.__doc__.splitlines()[0])
     ap.add_argument("--code", type=int, required=True, help="scrolls, 2..7")
-    ap.add_argument("--corner", default="tt,27,1.8")
-    ap.add_argument("--ibias", type=float, default=pwl.PwlSizing().i_bias, help="IBIAS, A")
+    ap.add_argument("--corner", help="process,temp,vdd (default tt,27,1.8)")
+    ap.add_argument("--ibias", type=float, help="IBIAS, A (default: the sizing's)")
     ap.add_argument("--out", required=True)
+    ap.set_defaults(corner="tt,27,1.8", ibias=pwl.PwlSizing().i_bias)
     a = ap.parse_args(argv)
     try:
         word = code_word(a.code)

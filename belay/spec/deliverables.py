@@ -78,7 +78,7 @@ DELIVERABLES = (
     Deliverable("fault_rref_half", "fault", "The reference resistor halved: the current row must fail.",
                 f"tests/faults/rref_half.patch and block {BIAS!r} (row B5a)", _fault("rref_half", _laid_out(BIAS))),
     Deliverable("fault_mim_spacing", "fault", "A cut MiM spacing: DRC must fail.",
-                "tests/faults/mim_cut_spacing.patch", _fault("mim_cut_spacing")),
+                "tests/faults/mim_spacing.patch", _fault("mim_spacing")),
     Deliverable("fault_pnp_guard_ring", "fault", "A removed guard ring around the PNP array: a layout check must fail.",
                 "tests/faults/pnp_guard_ring.patch and belay/layout/pnp_array.py",
                 _fault("pnp_guard_ring", _file(*LAYOUT, "pnp_array.py"))),

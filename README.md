@@ -167,7 +167,7 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   | out_open | a 1 um gap in the OUT bus | LVS with the extra net named; both DRC decks clean (test_lossy_integrator_layout) |
   | m2_mult | every PWL cell's M2 at multiplicity 4 instead of 12 | rows PW1 and B2's limit (test_pwl_faults) |
   | en_short | EN3 shorted to VDD in the PWL schematic | row PW5 (5 wrong enables) and B2 (test_pwl_faults) |
-  | mim_cut_spacing | MiM units 0.5 um apart (capm.2a asks 0.84) | both DRC decks, capm.2a with its count (test_mim_cap) |
+  | mim_spacing | MiM units 0.5 um apart (capm.2a asks 0.84) | both DRC decks, capm.2a with its count (test_mim_cap) |
 
   The statement of work's M2 and enable faults in the layout (caught by the scroll row and LVS),
   the reference resistor halved and the PNP guard ring removed stand on the unmet list.
