@@ -30,9 +30,9 @@ error that starts `nokit`. Other targets: `make corners` (the full corner list, 
 (CI corners, 500 seeds), `make fixtures` (copy the statement of work and the paper's extracts again).
 `JOBS=N` sets the number of parallel ngspice and sign-off jobs (default: `nproc`).
 
-CI time: 1490 s (24.8 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
-2ef6f7a under `taskset -c 0,1` with an empty HOME, 2026-12-17: the model's short gate 25 s (seed
-500), the short flow 947 s (Monte Carlo seeds 1..40), pytest 479 s (664 tests).
+CI time: 1525 s (25.4 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
+ab58994 under `taskset -c 0,1` with an empty HOME, 2026-12-17: the model's short gate 23 s (seed
+500), the short flow 990 s (Monte Carlo seeds 1..40), pytest 475 s (665 tests).
 
 Every package the statement of work names is served here: the netlists come from Hdl21 with
 sky130-hdl21 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The
