@@ -12,6 +12,8 @@ JOBS ?= $(shell nproc)
 
 all: venv model
 	$(PYTHON) -m belay.flow full --jobs $(JOBS)
+	$(PYTHON) -m belay.sim.pwl_attempts --jobs $(JOBS)
+	$(PYTHON) -m belay.sizing
 
 # The model behind spec/design.yaml: the kit's mismatch, the oscillator's OTA unit (tests/cases/ota_unit_results.json),
 # the exponents, the per-code sets, the study, docs/model.md, docs/sizing.md

@@ -77,7 +77,7 @@ def _pwl() -> Block:
         figures=pb.FIGURES,
         extra=lambda res: pb.datasheet_extra(res, sz),
         plots=pb.plots,
-        pictures=(("IOUT(x1) per code", "belay_pwl_transfer.png"), ("Monte Carlo errors, 7 scrolls", "belay_pwl_mc.png")),
+        pictures=(("IOUT(x1) per code", "belay_pwl_transfer.png"),),
         views_note="pre = schematic (no layout yet: the oscillator's layout will give the post view)",
     )
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # What the runs write into the repository (datasheets, stored results): a run rewriting them does
 # not change the sources the next run is made from.
 OUTPUTS = ("docs/", "tests/cases/lossy_integrator_results.json", "tests/cases/belay_pwl_results.json",
-           "tests/cases/model_results.json", "tests/cases/ota_unit_results.json")
+           "tests/cases/model_results.json", "tests/cases/ota_unit_results.json", "tests/cases/pwl_attempts.json")
 
 
 def commit(root=ROOT) -> str:

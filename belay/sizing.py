@@ -98,7 +98,8 @@ def as_built(d: dict, pwl=PWL, ota=OTA_UNIT) -> dict:
     """The errors the circuit as built has, in the model's units (belay.model.system.SIGMA_KEYS),
     with where each comes from, and the integrators' measured excess phase as a pole te (tau):
       breakpoint, height, slope: the PWL series' Monte Carlo (tests/cases/belay_pwl_results.json,
-        7 scrolls, belay.sim.pwl_bench.mc_stats); offset_f: its common breakpoint offset;
+        7 scrolls, belay.sim.pwl_bench.mc_stats), one sigma per cell (a list of six; "worst" holds
+        the largest); offset_f: its common breakpoint offset;
       gain_d1: the spread of each sample's mean cell height (the common part of the heights);
       gain_b, gain_c: the ratio of an OTA of b (c) units to the integrator's 10 units, from the
         oscillator unit's measured gm spread (tests/cases/ota_unit_results.json, 10 units, 1.62 V)
@@ -115,7 +116,6 @@ def as_built(d: dict, pwl=PWL, ota=OTA_UNIT) -> dict:
         raise BelayError(f"PWL series results {pwl} hold no Monte Carlo samples of the schematic")
     try:
         st = mc_stats(samples)
-        ht = np.array([[x[f"ht7_{j}"] for j in range(6)] for x in samples])
     except (KeyError, TypeError) as e:
         raise BelayError(f"PWL series results {pwl}: a Monte Carlo sample lacks {e}") from None
     try:
@@ -133,11 +133,13 @@ def as_built(d: dict, pwl=PWL, ota=OTA_UNIT) -> dict:
     gm_n = lambda n: gm10 * np.sqrt(10 / n)
     xs = d["x1_scale_v"]
     loop = np.sqrt(cs["b"] ** 2 * (os_n(nb) ** 2 + os_n(10) ** 2) + cs["c"] ** 2 * (os_n(nc) ** 2 + os_n(10) ** 2)) / cs["a"]
-    sigma = dict(breakpoint=st["mc_bp_sigma"], height=st["mc_height_sigma"], slope=st["mc_slope_sigma"],
-                 offset_f=st["mc_offset_sigma"], gain_d1=float(ht.mean(axis=1).std(ddof=1)),
+    sigma = dict(breakpoint=st["mc_bp_sigma_cells"], height=st["mc_height_sigma_cells"], slope=st["mc_slope_sigma_cells"],
+                 offset_f=st["mc_offset_sigma"], gain_d1=st["mc_common_height_sigma"],
                  gain_b=float(np.hypot(gm_n(nb), gm_n(10))), gain_c=float(np.hypot(gm_n(nc), gm_n(10))),
                  offset_a=float(loop / xs), offset_servo=float(off10 / xs), leak=float(1 / gain))
-    return {"sigma": sigma, "te": float(te), "samples": st["mc_samples"], "pwl_run": r.get("run"), "ota_run": o.get("run")}
+    worst = {k: float(np.max(v)) for k, v in sigma.items()}
+    return {"sigma": sigma, "worst": worst, "te": float(te), "samples": st["mc_samples"], "pwl_run": r.get("run"),
+            "ota_run": o.get("run")}
 
 
 def pelgrom_area(a_vt: float, gm_id: float, eps: float) -> float:
@@ -259,8 +261,8 @@ def size(d: dict, unit: Unit) -> dict:
 def budget_rows(d: dict, z: dict) -> list:
     """(error, budget, as built (a number or a text), what the budget costs) for every budget key and
     lag, in docs/sizing.md's table."""
-    err, sp, ab = d["errors"], d["speed"], z.get("as_built") or {"sigma": {}, "te": "not measured"}
-    m = ab["sigma"]
+    err, sp, ab = d["errors"], d["speed"], z.get("as_built") or {"worst": {}, "te": "not measured"}
+    m = ab["worst"]  # the worst cell of the per-cell errors
     ar = z["areas"]
     mir = lambda k: (f"{k} mirror at {100 * ar[k]['eps']:.3g} %: {ar[k]['nfet_um2']:.0f} um2 (nfet) or "
                      f"{ar[k]['pfet_um2']:.0f} um2 (pfet) of gate each device" if k in ar else "nothing (budget 0)")
@@ -317,6 +319,50 @@ def pwl_plan(d: dict, z: dict) -> dict:
     return dict(ota_units=ota_units, s=int(round(s)), m1_m=M1_M, m2_m=M2_M, mr_m=M2_M // M1_M,
                 copy_m=int(round(s)), isat_units=p, mb_units=q, i_bias=I_BIAS, isat=isat,
                 isat_error=isat / z["isat"] - 1, x1_scale=isat / g_a, g_a=g_a)
+
+
+COX = 8.3e-15           # F/um2, gate oxide capacitance of the 1.8 V devices (4.15 nm; hand figure)
+CGS_SHARE = 2 / 3       # Cgs of a saturated device / (Cox W L)
+SIGNAL_NODES = 4        # nodes of the PWL series' signal path in series: R, M1/M2, M3/M4, M5/M6
+PWL_SHARE = 0.5e-3      # A, the PWL series' share of row B4's 1 mA (row PW4)
+
+
+def pwl_speed_cost(d: dict, z: dict) -> dict:
+    """Matching against speed on the PWL series' signal path, by hand: the replication node R holds
+    the diode and the six cells' copies (7 devices), each M1/M2 node two devices, all at the gate area
+    the error budget asks (z['areas'], Pelgrom at gm/Id = GM_ID); each of the SIGNAL_NODES nodes in series
+    may take tp / SIGNAL_NODES of the allowed lag tp = speed.pwl_lag_tau x tau. Returns per node its
+    capacitance (F), the gm (S) and current (A) its pole needs, and the total against PWL_SHARE; and the
+    reverse: the lag (s) the R node alone gives at the budget's area with all of PWL_SHARE in it."""
+    tp = d["speed"]["pwl_lag_tau"] * d["tau_s"]
+    ar = z["areas"]
+    nodes = {"R (diode + six copies, pfet)": 7 * ar["replication copy"]["pfet_um2"],
+             "M1/M2 (one cell, nfet)": 2 * ar["cell gain (slope)"]["nfet_um2"]}
+    out = {}
+    for name, area in nodes.items():
+        c = CGS_SHARE * COX * area
+        gm = c / (tp / SIGNAL_NODES)
+        out[name] = dict(area=area, c=c, gm=gm, current=gm / GM_ID)
+    total = out["R (diode + six copies, pfet)"]["current"] + 6 * out["M1/M2 (one cell, nfet)"]["current"]
+    c_r = out["R (diode + six copies, pfet)"]["c"]
+    return dict(nodes=out, tp=tp, total=total, share=PWL_SHARE, lag_at_share=c_r / (GM_ID * PWL_SHARE))
+
+
+def _speed_cost_lines(d: dict, z: dict) -> list:
+    w = pwl_speed_cost(d, z)
+    L = [f"The signal path (belay.sizing.pwl_speed_cost): the allowed lag tp = {d['speed']['pwl_lag_tau']:g} tau = "
+         f"{w['tp'] * 1e9:.3g} ns is shared by {SIGNAL_NODES} nodes in series; each node's pole gm / C must then sit at "
+         f"{SIGNAL_NODES} / tp, with C = {CGS_SHARE:.2f} Cox W L (Cox {COX * 1e15:g} fF/um2) of the gates the matching "
+         f"budget asks (the table above, gm/Id = {GM_ID:g}).", "",
+         "| node | gate area | C | gm for its pole | current at gm/Id |", "|---|---|---|---|---|"]
+    for k, v in w["nodes"].items():
+        L.append(f"| {k} | {v['area']:.0f} um2 | {v['c'] * 1e12:.2f} pF | {v['gm'] * 1e3:.2f} mS | {v['current'] * 1e3:.2f} mA |")
+    L += ["", f"R and six M1/M2 nodes need {w['total'] * 1e3:.1f} mA against the PWL series' share of "
+          f"{w['share'] * 1e3:g} mA ({w['total'] / w['share']:.0f} times it); with the whole share in R alone, R's pole "
+          f"gives a lag of {w['lag_at_share'] * 1e9:.2g} ns ({w['lag_at_share'] / w['tp']:.1f} tp). Matching and speed trade "
+          "through the gate area at a fixed current (eps ~ 1/sqrt(W L), lag ~ W L): the budget's matching and its lag "
+          "cannot both be met at this current by sizing; docs/belay_pwl.md gives the attempts.", ""]
+    return L
 
 
 def render(d: dict, z: dict) -> str:
@@ -417,6 +463,8 @@ def render(d: dict, z: dict) -> str:
           f"{100 * z['servo']['eps']:.3f} % (table above). Every other offset of the loop (the integrators', the b and c "
           f"OTAs', the PWL input's) the servo absorbs while |k x4| stays within its limit: the OTA unit's offset gives a "
           f"loop offset of {z['loop_offset_equal']:.3f} units (one sigma) at the x1 scale.", "",
+          "## Matching against speed in the PWL series' signal path", "",
+          *_speed_cost_lines(d, z),
           "## Integrator leak", "",
           f"The lossy integrator's OTA unit has an output conductance of {z['leak_now'] * 100:.2f} % of its gm "
           f"(its ratio sits that far above 7/10): as the x1 or x2 integrator it makes a leak of "

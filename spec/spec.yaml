@@ -206,17 +206,41 @@ rows:
      basis: "second route"}
   - {id: PM1, kind: binding, block: belay_pwl, figure: mc_bp_sigma, max: 0.005, unit: "",
      scope: {count: true, views: [pre]},
-     text: "Monte Carlo: one-sigma breakpoint error per cell (7 scrolls, common offset removed) / spacing",
+     text: "Monte Carlo: one-sigma breakpoint error of the worst cell (7 scrolls, each cell's own sigma, common offset removed) / spacing",
      basis: "the design's error budget (spec/design.yaml errors.breakpoint), not a limit of the specification: what the model needs for all seven scrolls within the specification's 100 us with the offset servo (docs/model.md)"}
   - {id: PM2, kind: binding, block: belay_pwl, figure: mc_height_sigma, max: 0.004, unit: "",
      scope: {count: true, views: [pre]},
-     text: "Monte Carlo: one-sigma relative error of each cell's height (7 scrolls)",
+     text: "Monte Carlo: one-sigma relative height error of the worst cell (7 scrolls, each cell's own sigma, common height removed: row PM6)",
      basis: "the design's error budget (spec/design.yaml errors.height), not a limit of the specification (docs/model.md)"}
   - {id: PM3, kind: binding, block: belay_pwl, figure: mc_slope_sigma, max: 0.015, unit: "",
      scope: {count: true, views: [pre]},
-     text: "Monte Carlo: one-sigma relative error of each cell's slope (7 scrolls)",
+     text: "Monte Carlo: one-sigma relative slope error of the worst cell (7 scrolls, each cell's own sigma)",
      basis: "the design's error budget (spec/design.yaml errors.slope), not a limit of the specification (docs/model.md)"}
   - {id: PM4, kind: binding, block: belay_pwl, figure: p7_measured_errors, min: 0.99, unit: "",
      scope: {count: true, views: [pre]},
      text: "the model's P(all seven scrolls within the specification's 100 us) with the block's measured Monte Carlo errors (per-cell breakpoint, height and slope, the common height and the common offset) and the oscillator unit's measured offsets, the design's servo and lags",
      basis: "the design's forecast of rows B1a and B1b from this block's mismatch (docs/model.md); the draws: 100 in CI, 400 in make mc and the full run"}
+  - {id: PM5, kind: binding, block: belay_pwl, figure: mc_offset_sigma, max: 0.1, unit: x1 units,
+     scope: {count: true, views: [pre]},
+     text: "Monte Carlo: one-sigma common offset of the seven breakpoints (their mean, 7 scrolls), in x1 units",
+     basis: "the design's error budget for the loop's offset against the PWL input (spec/design.yaml errors.offset_a), not a limit of the specification: the PWL input's own share held to it"}
+  - {id: PM6, kind: binding, block: belay_pwl, figure: mc_common_height_sigma, max: 0.003, unit: "",
+     scope: {count: true, views: [pre]},
+     text: "Monte Carlo: one-sigma common height error (the mean of the six cells' height errors: d1's spread, 7 scrolls)",
+     basis: "the design's error budget (spec/design.yaml errors.gain_d1), not a limit of the specification (docs/model.md)"}
+  - {id: PF1, kind: binding, block: belay_pwl, figure: fc_codes_missed, max: 0, unit: codes,
+     scope: {corners: all, views: [pre]},
+     text: "codes 2..7 whose model forecast at this corner (the corner's own breakpoint, height and slope errors in every cell, the design's set, servo and lags, 40 starts) shows all n scrolls within 100 us in fewer than 95 % of the starts",
+     basis: "the schematic's forecast of row B1a (the 2- to 7-scroll codes each show their scrolls in a 100 us transient at all corners)"}
+  - {id: PS1, kind: binding, block: belay_pwl, figure: t10_worst, max: 5.756e-9, unit: s,
+     scope: {corners: all, views: [pre]},
+     text: "IOUT's settling to within 10 % of a step of X1 (across a breakpoint both ways, on a ramp, out of and into the cut-off beyond the outer breakpoints; 7 scrolls): the slowest step, against ln(10) x the allowed lag (0.05 tau = 2.5 ns)",
+     basis: "the design's speed budget (spec/design.yaml speed.pwl_lag_tau), not a limit of the specification: the lag the model allows the PWL series"}
+  - {id: PS2, kind: binding, block: belay_pwl, figure: wrong_worst, max: 0.10, unit: "",
+     scope: {corners: all, views: [pre]},
+     text: "the largest excursion of IOUT against a step's direction, as a share of the step (the settling band of row PS1)",
+     basis: "the model's lag is first order: IOUT never moves the wrong way (spec/design.yaml speed.pwl_lag_tau)"}
+  - {id: PX7, kind: binding, block: belay_pwl, figure: xc_lag, min: 0.8, max: 1.25, unit: "",
+     scope: {corners: all, views: [pre]},
+     text: "the small step's effective lag (the integral of its shortfall) / the group delay of an AC analysis at the same point",
+     basis: "second route"}

@@ -125,6 +125,46 @@ def test_bad_error_magnitudes_are_refused():
         draw_errors(rng, 2, 7, {"height": -0.1})
 
 
+def test_per_cell_magnitudes_scale_each_cell_and_are_checked():
+    """breakpoint, height, slope may be given per cell: each cell's draws take its own sigma (a cell
+    at 0 stays exact, the others spread as given); a list of the wrong length, a negative entry or a
+    list for a common error is refused, naming it."""
+    rng = np.random.default_rng(3)
+    sig = [0.0, 0.01, 0.0, 0.0, 0.0, 0.04]
+    err = draw_errors(rng, 4000, 7, {"breakpoint": sig})
+    got = err.dc.std(axis=0)
+    assert got[0] == got[2] == 0.0
+    assert got[1] == pytest.approx(0.01, rel=0.05) and got[5] == pytest.approx(0.04, rel=0.05)
+    with pytest.raises(BelayError, match="breakpoint=.*one per cell"):
+        draw_errors(rng, 2, 7, {"breakpoint": [0.01] * 5})
+    with pytest.raises(BelayError, match="height=.*>= 0"):
+        draw_errors(rng, 2, 7, {"height": [0.01] * 5 + [-0.01]})
+    with pytest.raises(BelayError, match="gain_b=.*one number"):
+        draw_errors(rng, 2, 7, {"gain_b": [0.01] * 6})
+
+
+def test_for_code_takes_the_worst_cell_for_a_smaller_code():
+    from belay.model.system import for_code
+    sig = {"breakpoint": [0.01, 0.05, 0.02, 0.0, 0.0, 0.03], "gain_b": 0.004}
+    assert for_code(sig, 7) == sig
+    assert for_code(sig, 3) == {"breakpoint": 0.05, "gain_b": 0.004}
+    assert for_code({"breakpoint": list(reversed(sig["breakpoint"]))}, 4) == {"breakpoint": 0.05}
+
+
+def test_fixed_errors_are_added_to_every_draw_or_per_draw():
+    from belay.model.system import Errors, add_fixed
+    e = Errors.zero(3, 4)
+    out = add_fixed(e, {"dc": [0.1, 0.0, -0.2], "ds": [[0.0, 0.0, 0.1]] * 3})
+    assert np.allclose(out.dc, [[0.1, 0.0, -0.2]] * 3) and np.allclose(out.ds[:, 2], 0.1) and not out.dh.any()
+    assert add_fixed(e, None) is e
+    with pytest.raises(BelayError, match="unknown systematic error 'dx'"):
+        add_fixed(e, {"dx": [0, 0, 0]})
+    with pytest.raises(BelayError, match="dh=.*3 finite numbers"):
+        add_fixed(e, {"dh": [0.1, 0.2]})
+    with pytest.raises(BelayError, match="dc=.*3 finite numbers"):
+        add_fixed(e, {"dc": [0.1, float("nan"), 0.0]})
+
+
 def test_jacobian_and_tangent_against_finite_differences():
     """The analytic Jacobian (with errors and leaks) against central differences of rhs, away from
     the kinks; the tangent map of the estimator equals J @ q."""

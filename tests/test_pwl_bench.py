@@ -167,23 +167,43 @@ def test_code_words_are_table7s():
     assert [pb.code_word(n) for n in pb.CODES] == [1, 2, 3, 4, 5, 6]
 
 
-def test_mc_stats_recover_the_planted_sigmas():
-    rng = np.random.default_rng(3)
-    samples = []
-    for s in range(400):
-        common, resid = rng.normal(0, 0.01), rng.normal(0, 0.004, 6)
-        d = {f"bp7_{j}": common + resid[j] for j in range(6)}
-        d.update({f"ht7_{j}": rng.normal(0, 0.002) for j in range(6)})
+CELL_SIGMA = [0.003, 0.003, 0.003, 0.003, 0.003, 0.009]  # one cell three times the others
+
+
+def _samples(order, seed=3, n=600):
+    """Monte Carlo samples with a common breakpoint offset (0.01 of the spacing), per-cell breakpoint
+    and height errors of CELL_SIGMA in `order` (a permutation of the cells), a common height of 0.005
+    and slopes of 0.03 in every cell."""
+    rng = np.random.default_rng(seed)
+    sig = np.array(CELL_SIGMA)[list(order)]
+    out = []
+    for s in range(n):
+        common, ch = rng.normal(0, 0.01), rng.normal(0, 0.005)
+        d = {f"bp7_{j}": common + rng.normal(0, sig[j]) for j in range(6)}
+        d.update({f"ht7_{j}": ch + rng.normal(0, sig[j]) for j in range(6)})
         d.update({f"sl7_{j}": rng.normal(0, 0.03) for j in range(6)})
-        samples.append(dict(d, pwl_error=0.01 * (s % 7), seed=s))
-    st = pb.mc_stats(samples)
-    assert st["mc_bp_sigma"] == pytest.approx(0.004, rel=0.08)
-    assert st["mc_offset_sigma"] == pytest.approx(0.02, rel=0.1)  # x1 units: twice the fraction of spacing
-    assert st["mc_height_sigma"] == pytest.approx(0.002, rel=0.08)
-    assert st["mc_slope_sigma"] == pytest.approx(0.03, rel=0.08)
-    assert st["mc_pwl_error_max"] == pytest.approx(0.06) and st["mc_samples"] == 400
+        out.append(dict(d, pwl_error=0.01 * (s % 7), seed=s))
+    return out
+
+
+@pytest.mark.parametrize("order", [range(6), range(5, -1, -1)])
+def test_mc_stats_judge_the_worst_cell_in_either_order(order):
+    """The worst cell's own sigma, not the pool's: a cell of 0.9 % among cells of 0.3 % gives about
+    0.9 % wherever it sits (the common offset and common height taken out first; removing the mean of
+    unequal cells leaves the worst about 8 % low, hence the tolerance), and the pool stays near 0.45 %."""
+    st = pb.mc_stats(_samples(order))
+    worst = list(order).index(5)
+    for key in ("bp", "height"):
+        assert st[f"mc_{key}_sigma"] == pytest.approx(0.009, rel=0.12), key
+        assert st[f"mc_{key}_sigma_cell"] == worst, key
+        assert st[f"mc_{key}_sigma"] == pytest.approx(max(st[f"mc_{key}_sigma_cells"]), rel=1e-5), key
+        assert st[f"mc_{key}_sigma_pool"] < 0.6 * st[f"mc_{key}_sigma"], key
+    assert st["mc_slope_sigma"] == pytest.approx(0.03, rel=0.15)
+    assert st["mc_offset_sigma"] == pytest.approx(0.02, rel=0.12)  # x1 units: twice the fraction of spacing
+    assert st["mc_common_height_sigma"] == pytest.approx(0.005, rel=0.12)
+    assert st["mc_pwl_error_max"] == pytest.approx(0.06) and st["mc_samples"] == 600
     with pytest.raises(BelayError, match="1 Monte Carlo samples"):
-        pb.mc_stats(samples[:1])
+        pb.mc_stats(_samples(order, n=1))
 
 
 def test_measured_sigma_puts_this_blocks_errors_in_place_of_the_budget():
@@ -204,8 +224,37 @@ def test_measured_sigma_puts_this_blocks_errors_in_place_of_the_budget():
     st = pb.mc_stats(samples)
     sig = pb.measured_sigma(st, samples, d)
     assert sig["gain_d1"] == pytest.approx(np.hypot(0.01, 0.002 / np.sqrt(6)), rel=0.1)
-    assert sig["breakpoint"] == st["mc_bp_sigma"] and sig["offset_f"] == st["mc_offset_sigma"]
+    assert sig["gain_d1"] == st["mc_common_height_sigma"]
+    assert sig["breakpoint"] == st["mc_bp_sigma_cells"] and sig["offset_f"] == st["mc_offset_sigma"]
+    assert sig["height"] == st["mc_height_sigma_cells"] and sig["slope"] == st["mc_slope_sigma_cells"]
     ota = as_built(d)["sigma"]
     for k in ("offset_a", "offset_servo", "gain_b", "gain_c"):
         assert sig[k] == ota[k], k
     assert sig["leak"] == d["errors"]["leak"]
+
+
+def _corner_figs(n, dc=0.0, dh=0.0, ds=0.0):
+    return {**{f"bp{n}_{j}": dc for j in range(n - 1)}, **{f"ht{n}_{j}": dh for j in range(n - 1)},
+            **{f"sl{n}_{j}": ds for j in range(n - 1)}}
+
+
+@pytest.mark.parametrize("order", [("clean", "broken"), ("broken", "clean")])
+def test_the_forecast_judges_each_corner_by_its_own_errors_in_either_order(order):
+    """Two corners in one model batch: one without error shows both scrolls from every start, one whose
+    cell lost 95 % of its height (the equilibria fall onto the ramp) does not; the verdict follows the
+    corner, not its place in the batch."""
+    from belay import design as dsg
+    figs = {"clean": _corner_figs(2), "broken": _corner_figs(2, dh=-0.95)}
+    fc = pb.forecast({k: figs[k] for k in order}, dsg.load(), draws=8, codes=(2,))
+    assert fc["clean"]["fc_p2"] == 1.0 and fc["clean"]["fc_codes_missed"] == 0
+    assert fc["broken"]["fc_p2"] < pb.FC_MIN and fc["broken"]["fc_codes_missed"] == 1
+
+
+def test_the_forecast_names_a_missing_figure_and_refuses_no_corners():
+    from belay import design as dsg
+    figs = _corner_figs(3)
+    del figs["ht3_1"]
+    with pytest.raises(BelayError, match="code 3 at tt.*ht3_1"):
+        pb.forecast({"tt": figs}, dsg.load(), draws=2, codes=(3,))
+    with pytest.raises(BelayError, match="no corners"):
+        pb.forecast({}, dsg.load(), draws=2)

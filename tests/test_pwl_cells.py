@@ -1,5 +1,5 @@
 """The PWL series' netlists: pins, only kit devices, the ratios that set s and the thresholds,
-the planted faults as generator options, the decoder against Table 7 of PVT-Robust CMOS
+the 2-scroll code's set, the planted faults as patches, the decoder against Table 7 of PVT-Robust CMOS
 Programmable Chaotic Oscillator (Electronics 2018), Section 4 (copied into
 tests/fixtures/decoder_table7.txt by `make fixtures`), and bad input named with nothing written."""
 import re
@@ -44,7 +44,8 @@ def test_pins_and_only_kit_devices(text, tmp_path):
         assert not re.match(r"^[RCLEGFHBVI]\w*\s", line, re.I), line
     models = {m for n in ["belay_pwl", "belay_pwl_decoder"] + [f"belay_pwl_cell{k}" for k in range(6)]
               for _, _, m, _ in _instances(_subckt(text, n))}
-    assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "belay_ota_u8", "belay_pwl_decoder"} \
+    assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "belay_ota_u7", "belay_ota_u1",
+                      "belay_pwl_decoder"} \
         | {f"belay_pwl_cell{k}" for k in range(6)}, models
 
 
@@ -61,10 +62,36 @@ def test_the_ratios_that_set_the_slope_and_the_thresholds(text):
         assert (m("xmsat"), m("xmoff")) == (2 * isat_m, isat_m), k
         assert m("xmcopy") == 11, k
     top = {n.lower(): p for n, _, _, p in _instances(_subckt(text, "belay_pwl"))}
-    assert int(top["xmr"]["m"].strip("'")) == 3  # copy / I_R = 11/3, x 3 in M2: s = 11
-    assert [int(top[f"xmsh{b}"]["m"].strip("'")) for b in "abc"] == [4 * isat_m, 2 * isat_m, isat_m]
-    assert int(top["xmb"]["m"].strip("'")) == 7  # Isat = IBIAS x 2/7
+    mm = lambda n: int(top[n]["m"].strip("'"))
+    assert mm("xmr") == 3  # copy / I_R = 11/3, x 3 in M2: s = 11
+    feed = isat_m * sz.n_scale  # nMOS unit sinks per Isat
+    assert [mm("xmsha"), mm("xmshb")] == [4 * feed, 2 * feed]
+    assert mm("xmshc") + mm("xmshc2") == feed and mm("xmpbn") + mm("xmpbn2") == feed
+    assert mm("xmb") == 7 * sz.n_scale  # Isat = IBIAS x 2/7
     assert sz.isat == pytest.approx(2e-6 * 2 / 7) and sz.u == pytest.approx(11 * sz.isat)
+
+
+def test_the_two_scroll_code_switches_an_eighth_of_g_a_and_of_isat(text):
+    """spec/design.yaml: code 2 has a = d1 = 0.7 where every other code has 0.8 (s 11 everywhere). The
+    2-scroll select takes 1 of the input OTA's 8 units and 1 of the 8 sinks of each Isat made for it
+    (the feed into MP, the C code shift) onto NB2, so G_a and Isat both become 7/8 and the x1 scale stays."""
+    from belay import design
+    d = design.load()
+    sz = pwl.PwlSizing()
+    for n in range(2, 8):
+        cs = design.code_set(d, n)
+        assert cs["a"] / design.code_set(d, 7)["a"] == pytest.approx(sz.code_ratio(n)), n
+        assert cs["d1"] / cs["a"] == pytest.approx(1.0) and cs["s"] == sz.s, n
+    top = _subckt(text, "belay_pwl")
+    inst = {n.lower(): (nets, model, p) for n, nets, model, p in _instances(top)}
+    assert inst["xxgin"][1] == "belay_ota_u7" and inst["xxgsw"][1] == "belay_ota_u1"
+    assert inst["xxgsw"][0][2] == "NB2" and inst["xxgin"][0][2] == "IBIAS"  # NBIAS pins
+    for name in ("xmpbn2", "xmshc2"):
+        nets, _, p = inst[name]
+        assert nets[1] == "NB2" and int(p["m"].strip("'")) == 1, name
+    # NB2: IBIAS through an nMOS switch gated by SEL2B, VSS through one gated by SEL2
+    assert inst["xmnb2on"][0][:3] == ["NB2", "SEL2B", "IBIAS"] and inst["xmnb2off"][0][:3] == ["NB2", "SEL2", "VSS"]
+    assert sz.isat_code(2) == pytest.approx(7 / 8 * sz.isat) and sz.isat_code(7) == sz.isat
 
 
 def _patched_netlist(fault, tmp_path) -> str:
@@ -118,6 +145,9 @@ def test_decoder_netlist_has_its_gates(text):
     (dict(ns=pwl.Dev(0.3, 2.0)), "W=0.3"),
     (dict(n56=pwl.Dev(4.0, 0.1)), "L=0.1"),
     (dict(pr=pwl.Dev(32.0, 25.0)), "L=25.0"),
+    (dict(code2_units=8), "code2_units=8"),
+    (dict(n_scale=1), "code2_units=7"),
+    (dict(n_scale=0), "n_scale=0"),
 ])
 def test_bad_sizing_is_named_and_nothing_is_written(change, named, tmp_path):
     sz = replace(pwl.PwlSizing(), **change)

@@ -296,9 +296,13 @@ def test_the_pwl_budget_rows_carry_the_designs_budget():
     model's forecast from the block's measured errors, at least 0.99."""
     from belay import design
     e = design.load()["errors"]
-    for rid, key in (("PM1", "breakpoint"), ("PM2", "height"), ("PM3", "slope")):
+    for rid, key in (("PM1", "breakpoint"), ("PM2", "height"), ("PM3", "slope"), ("PM5", "offset_a"), ("PM6", "gain_d1")):
         r = _row(SPEC, rid)
         assert r["max"] == e[key], rid
         assert "not a limit of the specification" in r["basis"] and f"errors.{key}" in r["basis"], rid
+    d = design.load()
+    ps1 = _row(SPEC, "PS1")  # settling to 10 % of a first-order lag at the design's allowed PWL lag
+    assert ps1["max"] == pytest.approx(math.log(10) * d["speed"]["pwl_lag_tau"] * d["tau_s"], rel=1e-3)
+    assert "speed.pwl_lag_tau" in ps1["basis"] and "not a limit of the specification" in ps1["basis"]
     pm4 = _row(SPEC, "PM4")
     assert pm4["min"] == 0.99 and pm4["figure"] == "p7_measured_errors" and pm4["scope"]["views"] == ["pre"]

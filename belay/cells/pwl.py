@@ -37,17 +37,28 @@ the reason for each choice is given:
       the breakpoints of the model (mirrored in k). The threshold is compared after M2, so the
       M1:M2 ratio sets where each breakpoint falls.
   * Tuning mirrors (the paper's Section 4, Figures 10 and 11): IBIAS into the nMOS diode MB
-    (`mb_units` unit sinks; the OTA tails run at its density). Isat = IBIAS isat_units / mb_units.
-    One Isat-family copy feeds the pMOS diode MP; every cell source (Ioffin thresholds, 2 Isat,
-    Ioffout) is `ps` units on its gate, so the ratios s and d1/a = 2 s Isat / I_step hold as unit
-    counts. Every diode and precision copy is a low-voltage cascode (cascode gates VCN, VCP from
-    one Isat each), so copies work at their reference's drain voltage.
+    (mb_units x n_scale unit sinks; the OTA tails run at its density). Isat = IBIAS isat_units / mb_units.
+    One Isat (isat_units x n_scale unit sinks) feeds the pMOS diode MP; every cell source (Ioffin
+    thresholds, 2 Isat, Ioffout) is `ps` units on its gate, so the ratios s and d1/a = 2 s Isat / I_step
+    hold as unit counts. Every diode and precision copy is a low-voltage cascode (cascode gates VCN,
+    VCP from one Isat each), so copies work at their reference's drain voltage. The static sources
+    (ps, ns) are long devices (L = 20 um): at a fixed current the threshold mismatch of a copy
+    falls as 1/L in strong inversion, and the cells' heights and the common height (d1) are copies of
+    these; the signal path (MR and its copies, M1 to M6) keeps shorter devices, its node capacitance
+    being the block's lag (docs/sizing.md: matching against speed).
+  * Per-code programming: spec/design.yaml gives the 2-scroll code the set a = d1 = 0.7 and every
+    other code a = d1 = 0.8. The decoder's 2-scroll select SEL2 (EN0 and not EN1) takes
+    ota_units - code2_units of the input OTA's units off (their tails on NB2, pulled to VSS) and the
+    same share of Isat (the feed into MP and the C code shift, each feed_m unit sinks of which
+    ota_units - code2_units eighths sit on NB2): G_a and Isat fall together, the x1 scale Isat / G_a
+    stays, and d1/a = 1 holds for every code. The heights d1 Isat and the slope s (11 for every code)
+    need no other switch.
   * Decoder (belay.cells.decoder, the paper's Section 4, Table 7): ENB_k drives pMOS switches in
     series with the cell's three sources; a disabled cell has no Isat, 2 Isat or Ioffout and puts
     nothing on IOUT.
-Faults (planted, for the checks that must catch them): 'm2_mult' draws every cell's M2 at
-multiplicity 4 instead of 12 (row B2 fails); 'en_short' shorts EN3 to VDD with a 1 Ohm metal
-short in the netlist (the decoder row fails, and B2 for codes 2..4).
+Faults (planted as patches in tests/faults/, for the checks that must catch them): 'm2_mult'
+draws every cell's M2 at multiplicity 4 instead of 12 (the breakpoint rows and the code-7 forecast
+fail); 'en_short' shorts EN3 to VDD (the decoder row fails, and B2 for codes 2..4).
 
 Pins: VDD VSS IBIAS X1 VREF IOUT A B C. IBIAS is sunk by the block. Sizes in um, currents in A.
 """
@@ -60,7 +71,7 @@ import hdl21 as h
 
 from ..errors import BelayError
 from ..fileio import write_text
-from .decoder import CELLS, decoder
+from .decoder import CELLS, decoder, gate
 from .lossy_integrator import clean_spice
 from .ota import MAX_L, MIN_L, MIN_W, OtaUnit, mos, ota
 
@@ -90,27 +101,31 @@ class PwlSizing:
     m2_m: int = 12            # M2 = 3 x M1
     m34_m: int = 4            # M3, M4 units (carry up to the threshold current)
     m56_m: int = 2            # M5, M6 units (carry up to 2 Isat)
-    isat_units: int = 2       # unit sinks (and unit sources) per Isat
-    mb_units: int = 7         # unit sinks in the IBIAS diode: Isat = IBIAS x 2/7
+    isat_units: int = 2       # pMOS unit sources per Isat; Isat = IBIAS x isat_units / mb_units
+    mb_units: int = 7
+    n_scale: int = 4          # nMOS unit sinks per unit of that ratio: the IBIAS diode holds mb_units x n_scale of
+                              # them, one Isat takes isat_units x n_scale (whole eighths for the 2-scroll code)
     i_bias: float = 2e-6      # A, IBIAS
     vref: float = 0.975       # V, the common level of X1 and IOUT
     x1_scale: float = 0.033   # V per model unit of x1 (spec/design.yaml): Isat / G_a by design
     unit: OtaUnit = field(default_factory=lambda: HALF_UNIT)
-    ns: Dev = Dev(4.5, 2.0)   # nMOS unit sink: IBIAS / mb_units (the OTA tails run at its density)
-    nsc: Dev = Dev(4.5, 1.0)  # its cascode (twice its W/L; its mismatch does not matter)
-    ps: Dev = Dev(9.0, 2.0)   # pMOS unit source (one nMOS unit's current)
-    psc: Dev = Dev(9.0, 1.0)  # its cascode
+    ns: Dev = Dev(6.0, 20.0)  # nMOS unit sink: IBIAS / (mb_units n_scale); long (120 um2); its W/L sets the OTA
+                              # tails' current (they mirror it) so that the x1 scale Isat / G_a is the design's at TT
+    nsc: Dev = Dev(6.0, 1.0)  # its cascode (its mismatch does not matter)
+    ps: Dev = Dev(3.0, 20.0)  # pMOS unit source (Isat / isat_units): strong inversion at L = 20, 60 um2
+    psc: Dev = Dev(3.0, 4.0)  # its cascode
     pr: Dev = Dev(32.0, 1.0)  # replication unit (pMOS; MR at the OTA load's density)
     prc: Dev = Dev(32.0, 0.5)  # its cascode
-    n12: Dev = Dev(8.0, 2.0)  # M1, M2 unit (nMOS; 16 um2: their ratio sets every breakpoint)
-    n12c: Dev = Dev(16.0, 0.5)  # its cascode (wide: M2 stays saturated at the knee of node B)
-    n34: Dev = Dev(2.0, 2.0)  # M3, M4 unit (small W/L: node B sits high at the knee)
+    n12: Dev = Dev(16.0, 4.0)  # M1, M2 unit (nMOS; 64 um2: their ratio sets every breakpoint and slope)
+    n12c: Dev = Dev(32.0, 1.0)  # its cascode (wide: M2 stays saturated at the knee of node B)
+    n34: Dev = Dev(4.0, 8.0)  # M3, M4 unit (small W/L: node B sits high at the knee; 32 um2: their ratio is the slope)
     n56: Dev = Dev(8.0, 8.0)  # M5, M6 unit (the plateau mirror; 64 um2)
     n56c: Dev = Dev(8.0, 4.0)  # its cascode
     sw: Dev = Dev(2.0, 1.0)   # enable and shift switches (L = 1: no leakage at 100 C)
     sw_thr: Dev = Dev(16.0, 0.5)  # the threshold's enable switch (up to 70 uA)
     vcn: Dev = Dev(0.5, 5.0)  # nMOS diode setting VCN from one Isat
-    vcp: Dev = Dev(0.5, 2.0)  # pMOS diode setting VCP from one Isat
+    vcp: Dev = Dev(0.5, 8.0)  # pMOS diode setting VCP from one Isat (long: room for the L = 20 sources' Vdsat)
+    code2_units: int = 7      # the 2-scroll code's set (a = d1 = 0.7 against 0.8): OTA units and Isat feed eighths on
     dummies: int = 0          # no layout yet: no dummy devices
 
     @property
@@ -123,12 +138,27 @@ class PwlSizing:
         """A, the breakpoint half-spacing in current at node B: s Isat."""
         return self.s * self.isat
 
+    @property
+    def feed_m(self) -> int:
+        """nMOS unit sinks making one Isat (the feed into MP, the C code shift): the 2-scroll code takes
+        code2_units / ota_units of them."""
+        return self.n_scale * self.isat_units
+
+    def code_ratio(self, n: int) -> float:
+        """The share of G_a and Isat (both, so the x1 scale Isat / G_a stays) that code n switches on."""
+        return self.code2_units / self.ota_units if n == 2 else 1.0
+
+    def isat_code(self, n: int) -> float:
+        """A, Isat of code n."""
+        return self.isat * self.code_ratio(n)
+
     def threshold_m(self, k: int) -> int:
         """Unit sources of cell k's threshold: (2k + 1) u + Isat with u = s Isat."""
         return ((2 * k + 1) * self.s + 1) * self.isat_units
 
     def check(self):
-        for name in ("ota_units", "s", "mr_m", "copy_m", "m1_m", "m2_m", "m34_m", "m56_m", "isat_units", "mb_units"):
+        for name in ("ota_units", "s", "mr_m", "copy_m", "m1_m", "m2_m", "m34_m", "m56_m", "isat_units", "mb_units",
+                     "n_scale", "code2_units"):
             v = getattr(self, name)
             if isinstance(v, bool) or not isinstance(v, int) or v < 1:
                 raise BelayError(f"PWL sizing {name}={v!r} must be a positive integer")
@@ -136,6 +166,9 @@ class PwlSizing:
             v = getattr(self, name)
             if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
                 raise BelayError(f"PWL sizing {name}={v!r} must be a positive number")
+        if self.code2_units >= self.ota_units or self.code2_units * self.feed_m % self.ota_units:
+            raise BelayError(f"PWL sizing code2_units={self.code2_units}: must be below ota_units={self.ota_units} and "
+                             f"switch a whole number of the {self.feed_m} Isat feed sinks")
         if self.copy_m * self.m2_m != self.s * self.mr_m * self.m1_m:
             raise BelayError(f"PWL sizing: copy_m/mr_m x m2_m/m1_m = {self.copy_m}/{self.mr_m} x "
                              f"{self.m2_m}/{self.m1_m} is not the slope s={self.s}")
@@ -199,35 +232,50 @@ def pwl(sz: PwlSizing = PwlSizing()) -> h.Module:
     sz.check()
     u, iu = sz.unit, sz.isat_units
     dec = decoder()
-    gin = ota(sz.ota_units, u)
+    gin = ota(sz.code2_units, u)                     # on for every code
+    gsw = ota(sz.ota_units - sz.code2_units, u)      # off for the 2-scroll code (tails on NB2)
 
     @h.module
     class Pwl:
         VDD, VSS, IBIAS, X1, VREF, IOUT, A, B, C = h.Ports(9)
-        R, VCN, VCP, PB = h.Signals(4)
+        R, VCN, VCP, PB, NB2, SEL2, SEL2B = h.Signals(7)
         xgin = gin(VDD=VDD, VSS=VSS, NBIAS=IBIAS, INP=X1, INN=VREF, OUT=R)
+        xgsw = gsw(VDD=VDD, VSS=VSS, NBIAS=NB2, INP=X1, INN=VREF, OUT=R)
         # cascode gates: a long nMOS diode and a long pMOS diode, each carrying one Isat
         mvcn = _dev("n", sz.vcn, 1)(d=VCN, g=VCN, s=VSS, b=VSS)
         mvcp = _dev("p", sz.vcp, 1)(d=VCP, g=VCP, s=VDD, b=VDD)
 
     p = Pwl
     # IBIAS: low-voltage cascode diode (gate at the top), so MB works at the drain voltage of its copies
-    _cascoded(p, "n", sz.ns, sz.nsc, sz.mb_units, p.IBIAS, p.IBIAS, p.VCN, p.VSS, "b")
-    _cascoded(p, "n", sz.ns, sz.nsc, iu, p.PB, p.IBIAS, p.VCN, p.VSS, "pbn")     # one Isat into MP
+    _cascoded(p, "n", sz.ns, sz.nsc, sz.mb_units * sz.n_scale, p.IBIAS, p.IBIAS, p.VCN, p.VSS, "b")
+    # one Isat into MP: feed_m unit sinks, code2_units / ota_units of them on IBIAS, the rest on NB2
+    on = sz.code2_units * sz.feed_m // sz.ota_units
+    _cascoded(p, "n", sz.ns, sz.nsc, on, p.PB, p.IBIAS, p.VCN, p.VSS, "pbn")
+    _cascoded(p, "n", sz.ns, sz.nsc, sz.feed_m - on, p.PB, p.NB2, p.VCN, p.VSS, "pbn2")
     _cascoded(p, "p", sz.ps, sz.psc, iu, p.PB, p.PB, p.VCP, p.VDD, "p")          # MP: the pMOS reference
     # the cascode gates' feeds are not cascoded themselves: VCP's sink runs from IBIAS alone and VCN's
     # source copies VCP's diode, so no state with the cascodes off can hold (IBIAS then pulls VCP down)
-    p.add(_dev("n", sz.ns, iu)(d=p.VCP, g=p.IBIAS, s=p.VSS, b=p.VSS), name="mvcpn")
+    p.add(_dev("n", sz.ns, sz.feed_m)(d=p.VCP, g=p.IBIAS, s=p.VSS, b=p.VSS), name="mvcpn")
     p.add(_dev("p", sz.vcp, 1)(d=p.VCN, g=p.VCP, s=p.VDD, b=p.VDD), name="mvcnp")
     _cascoded(p, "p", sz.pr, sz.prc, sz.mr_m, p.R, p.R, p.VCP, p.VDD, "r")       # MR, the replication diode
     for bit, units in (("A", 4), ("B", 2), ("C", 1)):  # code shift: units x Isat out of R
         lo = p.add(h.Signal(), name=f"sh{bit.lower()}_s")
-        _cascoded(p, "n", sz.ns, sz.nsc, units * iu, lo, p.IBIAS, p.VCN, p.VSS, f"sh{bit.lower()}")
+        if bit == "C":  # C alone is the 2-scroll code: its Isat is made like the feed, so it follows Isat_2
+            _cascoded(p, "n", sz.ns, sz.nsc, on, lo, p.IBIAS, p.VCN, p.VSS, "shc")
+            _cascoded(p, "n", sz.ns, sz.nsc, sz.feed_m - on, lo, p.NB2, p.VCN, p.VSS, "shc2")
+        else:
+            _cascoded(p, "n", sz.ns, sz.nsc, units * sz.feed_m, lo, p.IBIAS, p.VCN, p.VSS, f"sh{bit.lower()}")
         p.add(_dev("n", sz.sw, 1)(d=p.R, g=getattr(p, bit), s=lo, b=p.VSS), name=f"sw{bit.lower()}")
     en = [p.add(h.Signal(), name=f"en{k}") for k in range(CELLS)]
     enb = [p.add(h.Signal(), name=f"enb{k}") for k in range(CELLS)]
     p.add(dec(VDD=p.VDD, VSS=p.VSS, A=p.A, B=p.B, C=p.C, **{f"EN{k}": en[k] for k in range(CELLS)},
               **{f"ENB{k}": enb[k] for k in range(CELLS)}), name="xdec")
+    # the 2-scroll code's select: SEL2 = EN0 and not EN1 = NOR2(ENB0, EN1); NB2 follows IBIAS through an
+    # nMOS pass switch (gate SEL2B) and is held at VSS (gate SEL2) for the 2-scroll code
+    gate(p, ("p", "ENB0", "EN1"), p.SEL2, {"ENB0": enb[0], "EN1": en[1]}, "sel2")
+    gate(p, "SEL2", p.SEL2B, {"SEL2": p.SEL2}, "sel2b")
+    p.add(_dev("n", sz.sw, 1)(d=p.NB2, g=p.SEL2B, s=p.IBIAS, b=p.VSS), name="mnb2on")
+    p.add(_dev("n", sz.sw, 1)(d=p.NB2, g=p.SEL2, s=p.VSS, b=p.VSS), name="mnb2off")
     for k in range(CELLS):
         p.add(cell(sz, k)(VDD=p.VDD, VSS=p.VSS, R=p.R, VCN=p.VCN, VCP=p.VCP, PB=p.PB, ENB=enb[k], IOUT=p.IOUT),
               name=f"xcell{k}")

@@ -32,7 +32,7 @@ from ..fileio import write_text
 from ..runinfo import record
 from . import published_lle, study
 from .lyapunov import spectrum
-from .system import Batch, Coefficients, Servo, Speed, initial_conditions
+from .system import Batch, Coefficients, Servo, Speed, for_code, initial_conditions
 
 BUILD = Path("build/model")
 SOW_SET = Coefficients(0.7, 0.7, 0.7, 0.7, 11.0)  # the statement of work's a = b = c = d1 = 0.7
@@ -162,7 +162,7 @@ def study_plan(d: dict, draws: int, built: dict) -> list:
         for i, kind in enumerate(KINDS):
             sig, speed = errs[kind]
             for servo in (sv, None):
-                C(f"code n={n} {kind} {'servo' if servo else 'no servo'}", n, dsg.coefficients(d, n), sig,
+                C(f"code n={n} {kind} {'servo' if servo else 'no servo'}", n, dsg.coefficients(d, n), for_code(sig, n),
                   100 + 10 * i + n, servo, speed)
     twice = {k: 2 * v for k, v in bud.items()}
     for T in SERVO_T:

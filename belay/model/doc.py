@@ -215,6 +215,7 @@ def render(lle: dict, st: dict, co: dict, d: dict) -> str:
     ab = st["as_built"]["sigma"]
     for k in sorted(set(ab) | set(d["errors"]), key=lambda k: list(UNITS).index(k) if k in UNITS else 99):
         b_, m_ = d["errors"].get(k), ab.get(k)
+        m_ = None if m_ is None else float(np.max(m_))  # per-cell lists: the worst cell
         ratio = f"{m_ / b_:.1f}" if b_ and m_ is not None else "-"
         L.append(f"| {k} | {UNITS.get(k, '')} | {b_ if b_ is not None else 'not budgeted (the servo reads through the PWL input)'} | "
                  f"{m_:.4g} | {ratio} |")

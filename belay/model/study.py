@@ -14,7 +14,7 @@ import numpy as np
 from ..errors import BelayError
 from . import scrolls
 from .system import SPACING as SPACING_X1
-from .system import (Batch, Coefficients, Servo, Speed, check_n, check_positive, draw_errors, draw_servo_offset,
+from .system import (Batch, Coefficients, Servo, Speed, add_fixed, check_n, check_positive, draw_errors, draw_servo_offset,
                      initial_conditions, simulate)
 
 DT = 0.02          # RK4 step (tau); halving it changes no figure beyond its noise (tests)
@@ -38,6 +38,7 @@ class Case:
     speed: Speed = field(default_factory=Speed)
     counter: str = "waveform"   # "waveform": scrolls.count on x1 alone (the circuit benches' counter);
                                 # "exact": scrolls.count_exact on the known equilibria, moved by the servo
+    fixed: dict | None = None   # systematic per-cell errors {dc, dh, ds} added to every draw (a corner's own)
 
     def __post_init__(self):
         check_n(self.n)
@@ -101,7 +102,7 @@ def run(case: Case, t_end: float, dt: float = DT, every: int = EVERY) -> Outcome
     rest (x1..x3 uniform in |x_i| <= IC_SPREAD; the servo, lag and pole states at 0)."""
     check_positive(t_end=t_end, dt=dt)
     rng = np.random.default_rng(case.seed)
-    err = draw_errors(rng, case.draws, case.n, case.sigma)
+    err = add_fixed(draw_errors(rng, case.draws, case.n, case.sigma), case.fixed)
     x0 = initial_conditions(rng, case.draws, IC_SPREAD)
     v = draw_servo_offset(case.seed, case.draws, case.sigma) if case.servo else None
     sys = Batch.build(case.n, case.coef, case.draws, err, servo=case.servo, speed=case.speed, v=v)

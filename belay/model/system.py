@@ -140,21 +140,59 @@ SIGMA_KEYS = ("breakpoint", "height", "slope", "gain_a", "gain_b", "gain_c", "ga
 # of its own, so that a case with and without the servo sees the same errors and starts
 
 
+PER_CELL = ("breakpoint", "height", "slope")  # magnitudes that may be given per cell (a list of n - 1)
+FIXED_KEYS = ("dc", "dh", "ds")  # systematic per-cell errors (Errors' units) added to every draw
+
+
 def draw_errors(rng: np.random.Generator, batch: int, n: int, sigma: dict) -> Errors:
-    """Gaussian errors with the one-sigma magnitudes `sigma` (keys from SIGMA_KEYS, missing = 0)."""
+    """Gaussian errors with the one-sigma magnitudes `sigma` (keys from SIGMA_KEYS, missing = 0);
+    breakpoint, height and slope may be one number or one per cell (n - 1 of them)."""
     unknown = set(sigma) - set(SIGMA_KEYS)
     if unknown:
         raise BelayError(f"unknown error magnitude {sorted(unknown)[0]!r} (known: {', '.join(SIGMA_KEYS)})")
-    for k, v in sigma.items():
-        if not np.isfinite(v) or v < 0:
-            raise BelayError(f"error magnitude {k}={v!r} must be >= 0")
     m = check_n(n) - 1
-    g = lambda k, shape: rng.standard_normal(shape) * sigma.get(k, 0.0)
+    for k, v in sigma.items():
+        a = np.asarray(v, dtype=float) if not isinstance(v, (str, bytes)) else np.array(np.nan)
+        if a.shape not in ((), (m,)) or (a.shape and k not in PER_CELL):
+            raise BelayError(f"error magnitude {k}={v!r} must be one number" + (f" or {m} (one per cell)" if k in PER_CELL else ""))
+        if not np.all(np.isfinite(a)) or np.any(a < 0):
+            raise BelayError(f"error magnitude {k}={v!r} must be >= 0")
+    g = lambda k, shape: rng.standard_normal(shape) * np.asarray(sigma.get(k, 0.0), dtype=float)
     # offset_servo is not drawn here (draw_servo_offset): the draws of every other error keep their order
     return Errors(dc=g("breakpoint", (batch, m)), dh=g("height", (batch, m)), ds=g("slope", (batch, m)),
                   ga=g("gain_a", batch), gb=g("gain_b", batch), gc=g("gain_c", batch), gd=g("gain_d1", batch),
                   oa=g("offset_a", batch), of=g("offset_f", batch),
                   l1=np.abs(g("leak", batch)), l2=np.abs(g("leak", batch)))
+
+
+def for_code(sigma: dict, n: int) -> dict:
+    """`sigma` for code n: a per-cell list whose length is not n - 1 (the seven-scroll code's six
+    cells, given for a smaller code) becomes its largest value."""
+    m = check_n(n) - 1
+    return {k: (float(np.max(v)) if np.ndim(v) and np.size(v) != m else v) for k, v in sigma.items()}
+
+
+def add_fixed(err: Errors, fixed: dict | None) -> Errors:
+    """`err` with the systematic per-cell errors `fixed` ({dc, dh, ds}: n - 1 numbers each, added to
+    every draw, or one row of n - 1 per draw; Errors' units); BelayError naming a wrong key, shape or value."""
+    if not fixed:
+        return err
+    unknown = set(fixed) - set(FIXED_KEYS)
+    if unknown:
+        raise BelayError(f"unknown systematic error {sorted(unknown)[0]!r} (known: {', '.join(FIXED_KEYS)})")
+    b, m = err.dc.shape
+    out = {}
+    for k in FIXED_KEYS:
+        try:
+            a = np.asarray(fixed.get(k, np.zeros(m)), dtype=float)
+        except (TypeError, ValueError):
+            a = np.array(np.nan)
+        if a.shape not in ((m,), (b, m)) or not np.all(np.isfinite(a)):
+            raise BelayError(f"systematic error {k}={fixed.get(k)!r} must be {m} finite numbers (one per cell) "
+                             f"or {b} rows of them (one per draw)")
+        out[k] = getattr(err, k) + (a[None, :] if a.ndim == 1 else a)
+    return Errors(dc=out["dc"], dh=out["dh"], ds=out["ds"], ga=err.ga, gb=err.gb, gc=err.gc, gd=err.gd,
+                  oa=err.oa, of=err.of, l1=err.l1, l2=err.l2)
 
 
 def draw_servo_offset(seed: int, batch: int, sigma: dict) -> np.ndarray:

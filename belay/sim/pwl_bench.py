@@ -13,7 +13,8 @@ VDD. Figures (SI units; errors are fractions of the breakpoint spacing or the pl
   sl{n}_{j}    slope of ramp j in model units over s, minus 1
   ht{n}_{j}    height of cell j: (I_{j+1} - I_j) / (2 Isat) - 1 (the model's per-cell height error)
   bp_err_n{n}, pl_err_n{n}  the worst |bp|, |pl| of code n;  bp_error, pl_error over all codes;
-  pwl_error    the worst of both: row B2
+  pwl_error    the worst of both: row B2 (x1 in the block's own scale, below)
+  pwl_error_design, bp_error_design  the same with x1 in the design's scale (spec/design.yaml x1_scale_v)
   x1_scale     V per model unit the block realises: least squares of (V_j - VREF) = x1_scale c_j
                over every breakpoint of every code (the scale only: offsets stay in bp)
   isup         supply current at x1 = 0 with 7 scrolls selected (IBIAS included) [A]
@@ -24,6 +25,8 @@ VDD. Figures (SI units; errors are fractions of the breakpoint spacing or the pl
   iout_off     the largest |IOUT| over the sweep with code 000 or 111 (the PWL off) [A]
   iout_range   output compliance: the largest d such that both outer plateaus of the 7-scroll
                code stay within 1 % of a step while V(IOUT) moves over VREF +/- d [V]
+Speed (corners only; belay.sim.pwl_speed): t10_worst, wrong_worst, t10_limit, the steps' t10_, wrong_,
+  area_ figures, ac_f3db, ac_delay (rows PS1, PS2) and xc_lag (row PX7).
 Second routes (corners only), held by the spec's cross-check rows:
   xc_bp_tran, xc_pl_tran  the largest |difference| between the bp (pl) figures of the DC sweep and
                those of the rising edge of a slow transient triangle of X1 (0.5 mV/us)
@@ -43,7 +46,7 @@ from ..cells.decoder import CELLS, table7
 from ..errors import BelayError
 from ..model.system import breakpoints
 from ..spice import subckt_pins
-from . import ngspice
+from . import ngspice, pwl_speed
 from .corners import Corner
 
 CODES = tuple(range(2, 8))     # scroll counts; the code word is n - 1
@@ -79,23 +82,28 @@ def _bits(word: int, vdd: float) -> str:
     return "".join(f"alter v{x} dc = {vdd * ((word >> s) & 1):g}\n" for x, s in (("a", 2), ("b", 1), ("c", 0)))
 
 
-def deck(netlist, cell: str, corner: Corner, sz, seeds=None, extras: bool = True, codes=CODES) -> str:
-    """Deck text. Per seed (or once): the decoder at every code word, the DC sweep of each scroll
-    code of `codes`; with `extras` also the off codes, the compliance sweeps and the transient triangles."""
+def bench_circuit(netlist, cell: str, corner: Corner, sz, title: str = "PWL series bench") -> str:
+    """The deck's circuit: the kit at `corner`, the block, its supplies, IBIAS, X1 (Vx), IOUT held at
+    VREF (Viout) and the code bits (Va Vb Vc at 0 V)."""
     netlist = Path(netlist).resolve()
     pins = subckt_pins(netlist, cell)
     missing = set(NETS) - {p.upper() for p in pins}
     if missing:
         raise BelayError(f"{netlist}: subckt {cell} lacks pins {sorted(missing)}")
+    vref = sz.vref
+    return (ngspice.header(corner, f"{title}, {corner.name}")
+            + f".include {netlist}\n"
+            + "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+            + f"Vref vref 0 {vref}\nVx x1 0 dc {vref}\n"
+            + f"Viout iout 0 {vref}\nIb vdd ib {sz.i_bias}\nVa a 0 0\nVb b 0 0\nVc c 0 0\n"
+            + f"X1 {' '.join(NETS[p.upper()] for p in pins)} {cell}\n")
+
+
+def deck(netlist, cell: str, corner: Corner, sz, seeds=None, extras: bool = True, codes=CODES) -> str:
+    """Deck text. Per seed (or once): the decoder at every code word, the DC sweep of each scroll
+    code of `codes`; with `extras` also the off codes, the compliance sweeps and the transient triangles."""
     v, vref = corner.vdd, sz.vref
-    circuit = (
-        ngspice.header(corner, f"PWL series bench, {corner.name}")
-        + f".include {netlist}\n"
-        + "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
-        + f"Vref vref 0 {vref}\nVx x1 0 dc {vref}\n"
-        + f"Viout iout 0 {vref}\nIb vdd ib {sz.i_bias}\nVa a 0 0\nVb b 0 0\nVc c 0 0\n"
-        + f"X1 {' '.join(NETS[p.upper()] for p in pins)} {cell}\n"
-    )
+    circuit = bench_circuit(netlist, cell, corner, sz)
     body = "set wr_singlescale\nset wr_vecnames\n"
     for s in seeds or [None]:
         sfx = "" if s is None else f"_s{s}"
@@ -194,10 +202,13 @@ def fit_scale(stairs: dict) -> float:
     return num / den
 
 
-def errors(stairs: dict, isat: float, s: float, x1_scale: float) -> dict:
-    """The signed error figures bp, pl, sl, ht of every code and their worst values (see the module doc)."""
+def errors(stairs: dict, isat, s: float, x1_scale: float) -> dict:
+    """The signed error figures bp, pl, sl, ht of every code and their worst values (see the module doc);
+    isat (A) one value or one per code ({n: Isat of code n})."""
     out, worst_bp, worst_pl = {}, 0.0, 0.0
+    per_code = isat
     for n, st in stairs.items():
+        isat = per_code[n] if isinstance(per_code, dict) else per_code
         c = breakpoints(n)
         bps = [MISSING if b is None else (b / x1_scale - cj) / 2 for b, cj in zip(st["bp"], c)]
         ideal = isat * (2 * np.arange(n) - (n - 1))
@@ -257,8 +268,9 @@ def compliance(v, i, vref: float, step: float) -> float:
 CURVE_EVERY = 4  # the stored transfer curves keep every 4th sweep point (2 mV)
 
 
-def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool = True) -> dict:
-    """Figures of one measurement set (see the module doc) from `run_dir` and ngspice's output."""
+def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool = True, codes=CODES) -> dict:
+    """Figures of one measurement set (see the module doc) from `run_dir` and ngspice's output, for
+    the scroll codes `codes` (the seven-scroll code among them)."""
     run_dir = Path(run_dir)
     rows = _results(out, f"RESULT{sfx} ")
     levels = {(int(w), int(k)): float(v) for tag, w, k, v in (r for r in rows if r[0] == "dec")}
@@ -266,18 +278,23 @@ def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool =
     if not isup:
         raise BelayError(f"{run_dir}: no supply current in ngspice's output")
     fig = dict(decoder_figures(levels, corner.vdd), isup=-isup[0])
+    if MC_CODE not in codes:
+        raise BelayError(f"the PWL figures need the {MC_CODE}-scroll code; codes {codes} lack it")
     stairs, curves, cells_bad = {}, {}, 0
-    for n in CODES:
+    for n in codes:
         x, y = _load(run_dir / f"dc{sfx}_w{code_word(n)}.txt")
         x = x - sz.vref
         iout, ivdd = y[:, 0], -y[:, 1]
-        stairs[n] = staircase(x, iout, n, sz.isat, sz.x1_scale)
+        stairs[n] = staircase(x, iout, n, sz.isat_code(n), sz.x1_scale)
         cells_bad += stairs[n]["cells"] != n - 1
         curves[n] = [x[::CURVE_EVERY].round(6).tolist(), iout[::CURVE_EVERY].tolist()]
         if n == 7:
             fig["isup_max"] = float(ivdd.max())
     scale = fit_scale(stairs)
-    fig.update(errors(stairs, sz.isat, sz.s, scale), x1_scale=scale)
+    isat = {n: sz.isat_code(n) for n in codes}
+    fig.update(errors(stairs, isat, sz.s, scale), x1_scale=scale)
+    at_design = errors(stairs, isat, sz.s, sz.x1_scale)  # B2 with the design's x1 scale as "ideal"
+    fig.update(pwl_error_design=at_design["pwl_error"], bp_error_design=at_design["bp_error"])
     # second routes: the x1 scale from the ramps' widths (each ramp spans 2/s units: X = s h / (2 slope)),
     # and the largest supply current against the hand sum at the sweep's most negative x1
     st = stairs[7]
@@ -303,13 +320,33 @@ def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool =
         top = int(np.argmax(vx))
         for edge, sel in (("rise", slice(0, top + 1)), ("fall", slice(top, None))):
             order = np.argsort(vx[sel], kind="stable")
-            e = errors({n: staircase(vx[sel][order], iout[sel][order], n, sz.isat, sz.x1_scale)}, sz.isat, sz.s, scale)
+            e = errors({n: staircase(vx[sel][order], iout[sel][order], n, sz.isat_code(n), sz.x1_scale)},
+                       sz.isat_code(n), sz.s, scale)
             d = diff[edge]
             d[0] = max([d[0]] + [abs(e[f"bp{n}_{j}"] - fig[f"bp{n}_{j}"]) for j in range(n - 1)])
             d[1] = max([d[1]] + [abs(e[f"pl{n}_{k}"] - fig[f"pl{n}_{k}"]) for k in range(n)])
     fig.update(xc_bp_tran=diff["rise"][0], xc_pl_tran=diff["rise"][1], lag_bp_fall=diff["fall"][0],
                lag_pl_fall=diff["fall"][1], curves=curves)
     return fig
+
+
+def speed(netlist, cell: str, corner: Corner, run_dir, sz, fig: dict) -> dict:
+    """The speed figures of belay.sim.pwl_speed at `corner` (a deck of its own, code 7): the ramp step and
+    the AC analysis sit on the ramp of the breakpoint at +1 where the DC sweep found it (fig's bp7_3
+    and x1_scale), so an offset does not move them onto a plateau. Adds step_curves for the plots."""
+    from .. import design as dsg
+
+    d = dsg.load()
+    j = MC_CODE // 2  # the ramp of the breakpoint at +1 (c_j = 2j - (n - 2))
+    c = float(breakpoints(MC_CODE)[j])
+    at = (c + 2 * fig[f"bp{MC_CODE}_{j}"]) * fig["x1_scale"] / sz.x1_scale  # model units of the design's scale
+    body = ("set wr_singlescale\nset wr_vecnames\noption numdgt=9\n" + _bits(code_word(MC_CODE), corner.vdd)
+            + pwl_speed.control(sz.s, sz.vref, sz.x1_scale, ramp_at=at))
+    ngspice.run(bench_circuit(netlist, cell, corner, sz, "PWL series speed") + ngspice.control(body), run_dir, "speed")
+    out = pwl_speed.analyse(run_dir, sz.s, sz.vref, sz.x1_scale, d["speed"]["pwl_lag_tau"] * d["tau_s"], ramp_at=at,
+                            isat=sz.isat_code(MC_CODE), own_scale=fig["x1_scale"])
+    out["step_curves"] = pwl_speed.curves(run_dir, sz.s, sz.vref, sz.x1_scale, ramp_at=at)
+    return out
 
 
 def _sig(fig: dict) -> dict:
@@ -322,38 +359,50 @@ def measure(netlist, cell: str, corner: Corner, run_dir, sz, seeds=None, extras:
     the scroll codes and the decoder only). extras=False: the corner without the off codes, the
     compliance and the transient route (the planted-fault tests)."""
     extras = extras and seeds is None
-    d = deck(netlist, cell, corner, sz, seeds, extras=extras)
+    codes = CODES if seeds is None else MC_CODES
+    d = deck(netlist, cell, corner, sz, seeds, extras=extras, codes=codes)
     name = "bench" if seeds is None else f"mc_{seeds[0]}_{seeds[-1]}"
     out = ngspice.run(d, run_dir, name)
     if seeds is None:
-        return _sig(analyse(run_dir, out, sz, corner, extras=extras))
-    return [dict(_sig(analyse(run_dir, out, sz, corner, f"_s{s}", extras=False)), seed=s) for s in seeds]
+        fig = analyse(run_dir, out, sz, corner, extras=extras)
+        if extras:
+            fig.update(speed(netlist, cell, corner, run_dir, sz, fig))
+        return _sig(fig)
+    return [dict(_sig(analyse(run_dir, out, sz, corner, f"_s{s}", extras=False, codes=codes)), seed=s) for s in seeds]
 
 
 # --- Monte Carlo against the design's budget and the model's forecast (belay.model) ----------
 MC_CODE = 7  # the model's error budget is the seven-scroll code's
+MC_CODES = (MC_CODE,)  # the codes each Monte Carlo seed sweeps (the decoder is read at every code word)
 P7_DRAWS = {"short": 100, "corners": 100, "mc": 400, "full": 400}  # model draws for P(7 scrolls)
 P7_SEED = 700
 
 
 def mc_stats(samples: list) -> dict:
     """One-sigma errors of the seven-scroll code over Monte Carlo samples, in the model's units
-    (belay.model.system.Errors): each sample's breakpoints split into their mean (a common offset
-    of the PWL input: offset_f, x1 units) and the rest (per-cell breakpoint error: fraction of the
-    spacing, corrected for the removed mean); cell heights and slopes relative."""
+    (belay.model.system.Errors), for each cell and the worst cell (rows PM1..PM3 judge the worst cell,
+    not the pool): each sample's breakpoints split into their mean (a common offset of the PWL input,
+    mc_offset_sigma, x1 units: row PM5) and the rest (per-cell breakpoint error, fraction of the spacing,
+    corrected by sqrt(m / (m - 1)) for the removed mean of m cells); each sample's cell heights split
+    the same way into their mean (the common height, d1's spread: mc_common_height_sigma, row PM6) and
+    the per-cell rest; slopes relative, as they are.
+    The pooled figures (*_pool) are kept beside them."""
     m = MC_CODE - 1
     if len(samples) < 2:
         raise BelayError(f"{len(samples)} Monte Carlo samples: at least 2 are needed for a sigma")
-    bp = np.array([[s[f"bp{MC_CODE}_{j}"] for j in range(m)] for s in samples])
-    common = bp.mean(axis=1)
-    resid = bp - common[:, None]
-    ht = np.array([[s[f"ht{MC_CODE}_{j}"] for j in range(m)] for s in samples])
-    sl = np.array([[s[f"sl{MC_CODE}_{j}"] for j in range(m)] for s in samples])
-    return dict(mc_bp_sigma=float(resid.std(ddof=1) * np.sqrt(m / (m - 1))),
-                mc_offset_sigma=float(2 * common.std(ddof=1)),
-                mc_height_sigma=float(ht.std(ddof=1)), mc_slope_sigma=float(sl.std(ddof=1)),
-                mc_pwl_error_max=float(max(s["pwl_error"] for s in samples)),
-                mc_samples=len(samples))
+    arr = lambda key: np.array([[s[f"{key}{MC_CODE}_{j}"] for j in range(m)] for s in samples], dtype=float)
+    bp, ht = arr("bp"), arr("ht")
+    common, common_ht = bp.mean(axis=1), ht.mean(axis=1)
+    resid = lambda a, c: (a - c[:, None]) * np.sqrt(m / (m - 1))
+    out = dict(mc_offset_sigma=float(2 * common.std(ddof=1)), mc_common_height_sigma=float(common_ht.std(ddof=1)),
+               mc_pwl_error_max=float(max(s["pwl_error"] for s in samples)), mc_samples=len(samples))
+    for name, a in (("bp", resid(bp, common)), ("height", resid(ht, common_ht)), ("slope", arr("sl"))):
+        cells = a.std(axis=0, ddof=1)
+        out[f"mc_{name}_sigma"] = float(cells.max())
+        out[f"mc_{name}_sigma_cell"] = int(np.argmax(cells))
+        out[f"mc_{name}_sigma_cells"] = [float(f"{v:.6g}") for v in cells]
+        out[f"mc_{name}_sigma_pool"] = float(a.std(ddof=1))
+    return out
 
 
 def p7(sigma: dict, draws: int, design: dict, speed=None) -> float:
@@ -369,6 +418,48 @@ def p7(sigma: dict, draws: int, design: dict, speed=None) -> float:
     return study.run(case, tb).p_all(tb)
 
 
+FC_DRAWS = 40    # model starts per code and corner in the forecast of row B1a (the same in every mode)
+FC_MIN = 0.95    # a code counts as shown when at least this share of the starts visits all n scrolls
+FC_SEED = 800
+
+
+def forecast(figs: dict, design: dict, draws: int = FC_DRAWS, codes=CODES) -> dict:
+    """The model's P(all n scrolls within the specification's scroll bench) for every code n and every
+    corner of `figs` (name -> figures), with that corner's own systematic PWL errors (its bp{n}_j,
+    ht{n}_j, sl{n}_j as the cells' breakpoint, height and slope errors; x1 in the block's own scale),
+    no random error, the design's code-n set, servo and lags: `draws` fixed-seed starts a corner (all
+    corners in one model batch a code). Returns {corner: {fc_p<n> for n of `codes`, fc_codes_missed}} with
+    fc_codes_missed the codes below FC_MIN (row PF1). BelayError if a figure is missing."""
+    from .. import design as dsg
+    from ..model import study
+
+    names = list(figs)
+    if not names:
+        raise BelayError("forecast: no corners")
+    out = {c: {} for c in names}
+    tb = dsg.t_sow(design)
+    for n in codes:
+        m = n - 1
+        fixed = {}
+        for k, key in (("dc", "bp"), ("dh", "ht"), ("ds", "sl")):
+            rows = []
+            for c in names:
+                try:
+                    rows += [[float(figs[c][f"{key}{n}_{j}"]) for j in range(m)]] * draws
+                except KeyError as e:
+                    raise BelayError(f"forecast of code {n} at {c}: figure {e} is missing") from None
+            fixed[k] = rows
+        case = study.Case(f"pwl forecast n={n}", n, dsg.coefficients(design, n), {}, draws=draws * len(names),
+                          seed=FC_SEED + n, servo=dsg.servo(design), speed=dsg.speed(design), counter="exact",
+                          fixed=fixed)
+        r = study.run(case, tb)
+        for i, c in enumerate(names):
+            out[c][f"fc_p{n}"] = float(np.mean(r.t_all[i * draws:(i + 1) * draws] <= tb))
+    for c in names:
+        out[c]["fc_codes_missed"] = int(sum(out[c][f"fc_p{n}"] < FC_MIN for n in codes))
+    return out
+
+
 def measured_sigma(st: dict, samples: list, design: dict) -> dict:
     """The model's error magnitudes with this block's Monte Carlo in place of the budget's: per-cell
     breakpoint, height and slope, the common height (gain_d1: the spread of a sample's mean cell
@@ -377,10 +468,9 @@ def measured_sigma(st: dict, samples: list, design: dict) -> dict:
     leak at the design's budget (a property of the integrators, not of this block)."""
     from ..sizing import as_built
 
-    ht = np.array([[s[f"ht{MC_CODE}_{j}"] for j in range(MC_CODE - 1)] for s in samples])
     ota = as_built(design)["sigma"]
-    return dict(design["errors"], breakpoint=st["mc_bp_sigma"], height=st["mc_height_sigma"],
-                slope=st["mc_slope_sigma"], gain_d1=float(ht.mean(axis=1).std(ddof=1)), offset_f=st["mc_offset_sigma"],
+    return dict(design["errors"], breakpoint=st["mc_bp_sigma_cells"], height=st["mc_height_sigma_cells"],
+                slope=st["mc_slope_sigma_cells"], gain_d1=st["mc_common_height_sigma"], offset_f=st["mc_offset_sigma"],
                 offset_a=ota["offset_a"], offset_servo=ota["offset_servo"], gain_b=ota["gain_b"], gain_c=ota["gain_c"])
 
 
@@ -389,15 +479,26 @@ def derive(res: dict) -> dict:
     P(7 scrolls within the specification's bench) at the design's budget (p7_design) and with the
     measured errors in place of it (p7_measured_errors, row PM4; measured_sigma says which), from the
     same fixed-seed draws, the design's servo and lags.
-    Drops the stored transfer curves of every corner but the typical one (the datasheet's plot)."""
+    Adds to every corner its forecast of row B1a (forecast: fc_p2..fc_p7, fc_codes_missed, row PF1).
+    Drops the stored transfer curves of every corner but the typical one, and the step responses of
+    every corner but the typical and the slowest (the datasheet's plots)."""
     from .. import design as dsg
 
     d = dsg.load()
     e_ = d["errors"]
-    for view, corners in res.get("corners", {}).items():  # the datasheet plots the typical corner's curves only
-        for name, fig in corners.items():
+    for view, corners in res.get("corners", {}).items():
+        if not corners:
+            continue
+        print(f"  {res['block']} {view}: the model's forecast of row B1a at {len(corners)} corners "
+              f"({FC_DRAWS} starts a code and corner)", flush=True)
+        for name, fc in forecast(corners, d).items():
+            corners[name].update(fc)
+        slowest = max(corners, key=lambda c: corners[c].get("t10_worst", -1.0))
+        for name, fig in corners.items():  # the datasheet plots the typical corner's curves only
             if name != res.get("typical"):
                 fig.pop("curves", None)
+            if name not in (res.get("typical"), slowest):
+                fig.pop("step_curves", None)
     out = {}
     for view, samples in res.get("mc", {}).items():
         if len(samples) < 2:
@@ -408,10 +509,11 @@ def derive(res: dict) -> dict:
         st.update(p7_design=p7(d["errors"], draws, d), p7_draws=draws, p7_bench_s=dsg.t_sow(d) * d["tau_s"],
                   p7_measured_errors=p7(sig, draws, d), p7_sigma=sig)
         out[view] = st
-        print(f"  {res['block']} {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma against the design's budget: "
-              f"breakpoint {st['mc_bp_sigma']:.4f} ({e_['breakpoint']}), height {st['mc_height_sigma']:.4f} "
-              f"({e_['height']}), slope {st['mc_slope_sigma']:.4f} ({e_['slope']}), common offset "
-              f"{st['mc_offset_sigma']:.3f} units; the model's P(7 scrolls within {st['p7_bench_s'] * 1e6:g} us) "
+        print(f"  {res['block']} {view} Monte Carlo ({st['mc_samples']} seeds, 7 scrolls), one sigma of the worst cell against "
+              f"the design's budget: breakpoint {st['mc_bp_sigma']:.4f} ({e_['breakpoint']}), height {st['mc_height_sigma']:.4f} "
+              f"({e_['height']}), slope {st['mc_slope_sigma']:.4f} ({e_['slope']}); common offset "
+              f"{st['mc_offset_sigma']:.3f} units ({e_['offset_a']}), common height {st['mc_common_height_sigma']:.4f} "
+              f"({e_['gain_d1']}); the model's P(7 scrolls within {st['p7_bench_s'] * 1e6:g} us) "
               f"with them and the servo: {st['p7_measured_errors']:.3f} (the budget: {st['p7_design']:.3f}; "
               f"{draws} draws)", flush=True)
     return out
@@ -446,19 +548,39 @@ def plots(res: dict, out_dir) -> list:
     paths.append(save(fig, out_dir / "belay_pwl_transfer.png"))
     samples = res.get("mc", {}).get("pre", [])
     if samples:
+        from .. import design as dsg
+        e = dsg.load()["errors"]
+        st = mc_stats(samples)
         m = MC_CODE - 1
-        fig, axs = plt.subplots(1, 2, figsize=(9, 3.4))
-        bp = [100 * s[f"bp{MC_CODE}_{j}"] for s in samples for j in range(m)]
-        pl = [100 * s[f"pl{MC_CODE}_{k}"] for s in samples for k in range(MC_CODE)]
-        axs[0].hist(bp, bins=30)
-        axs[0].set_xlabel("breakpoint error [% of spacing]")
-        axs[1].hist(pl, bins=30)
-        axs[1].set_xlabel("plateau error [% of step]")
-        for a in axs:
-            a.set_ylabel("count")
+        fig, axs = plt.subplots(1, 3, figsize=(12, 3.4))
+        cells = np.arange(m)
+        for a, key, budget, label in ((axs[0], "bp", e["breakpoint"], "breakpoint [% of spacing]"),
+                                      (axs[1], "height", e["height"], "height [%]"),
+                                      (axs[2], "slope", e["slope"], "slope [%]")):
+            a.bar(cells, 100 * np.array(st[f"mc_{key}_sigma_cells"]), color="tab:blue", label="measured")
+            a.axhline(100 * budget, color="tab:red", ls="--", label=f"budget {100 * budget:g} %")
+            a.set_xticks(cells, [f"{c:+g}" for c in breakpoints(MC_CODE)])
+            a.set_xlabel("cell (its breakpoint, x1 units)")
+            a.set_ylabel(f"one sigma, {label}")
             a.grid(True, alpha=0.3)
-        fig.suptitle(f"7 scrolls, {len(samples)} Monte Carlo seeds, {res['mc_corner']}")
+            a.legend(fontsize=8)
+        fig.suptitle(f"Per-cell Monte Carlo sigma, 7 scrolls, {len(samples)} seeds, {res['mc_corner']}")
         paths.append(save(fig, out_dir / "belay_pwl_mc.png"))
+    pre = res["corners"]["pre"]
+    steps = [(name, fig_["step_curves"]) for name, fig_ in pre.items() if "step_curves" in fig_]
+    if steps:
+        fig, axs = plt.subplots(1, len(steps), figsize=(6 * len(steps), 3.6), squeeze=False)
+        for a, (name, cv) in zip(axs[0], steps):
+            for step, (t, y) in cv.items():
+                a.plot(np.array(t) * 1e6, y, label=step)
+            a.axhspan(0.9, 1.1, color="tab:green", alpha=0.15, label="10 % band")
+            a.set_xlabel("time from the step [us]")
+            a.set_ylabel("(IOUT - start) / step")
+            a.set_title(f"{name}: t10 worst {1e9 * pre[name]['t10_worst']:.0f} ns (limit {1e9 * pre[name]['t10_limit']:.2f} ns)",
+                        fontsize=9)
+            a.grid(True, alpha=0.3)
+            a.legend(fontsize=7)
+        paths.append(save(fig, out_dir / "belay_pwl_steps.png"))
     return paths
 
 
@@ -473,7 +595,11 @@ FIGURES = (  # datasheet columns: key, label, unit, scale
     ("iout_range", "IOUT compliance", "V", 1),
     ("iout_off", "IOUT off", "nA", 1e9),
     ("dec_errors", "decoder errors", "", 1),
-    ("lag_pl_fall", "fall lag pl", "%", 100),
+    ("pwl_error_design", "B2 at design scale", "%", 100),
+    ("t10_worst", "settle 10 %", "ns", 1e9),
+    ("wrong_worst", "wrong way", "%", 100),
+    ("ac_f3db", "AC -3 dB", "MHz", 1e-6),
+    ("fc_codes_missed", "forecast codes missed", "", 1),
 )
 
 
@@ -484,40 +610,92 @@ def describe(sz) -> str:
         f"c_j = 2j - (n-2), s = {sz.s}, x = (V(X1) - V(VREF)) / x1_scale. A B C select n = 4A + 2B + C + 1 scrolls\n"
         "(PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018), Section 4, Table 7); 000 and 111 switch the series off (IOUT = 0).\n"
         f"Input OTA of {sz.ota_units} half-scale units (G_a = a gm_u), class-B replication into six saturated cells of\n"
+        f"cascaded mirrors; the 2-scroll code switches {sz.ota_units - sz.code2_units} of the {sz.ota_units} units and the same share "
+        "of Isat off (its set a = d1 = 0.7 against 0.8: the x1 scale Isat / G_a stays),\n"
         f"cascaded mirrors (M1:M2 = {sz.m1_m}:{sz.m2_m}), code shift of (n - 1) Isat at the replication node, every\n"
         "current source a low-voltage cascode. nfet_01v8 / pfet_01v8 only.\n"
         f"Pins: VDD VSS IBIAS X1 VREF IOUT A B C. Bias: IBIAS = {sz.i_bias * 1e6:g} uA sunk by the block; "
-        f"Isat = IBIAS x {sz.isat_units}/{sz.mb_units} = {sz.isat * 1e6:.4g} uA;\n"
+        f"Isat = IBIAS x {sz.isat_units}/{sz.mb_units} = {sz.isat * 1e6:.4g} uA ({sz.isat_code(2) * 1e6:.4g} uA for 2 scrolls);\n"
         f"VREF = {sz.vref:g} V; design x1 scale {sz.x1_scale * 1e3:g} mV per unit (Isat / G_a).\n"
-        "Errors: breakpoints as a fraction of the spacing (2 units), plateaus as a fraction of the step (2 Isat),\n"
-        "x1 in the block's own scale (x1 scale column: least squares over every breakpoint; offsets stay in).")
+        "Errors: breakpoints as a fraction of the spacing (2 units), plateaus as a fraction of the step (2 Isat of the code),\n"
+        "x1 in the block's own scale (x1 scale column: least squares over every breakpoint; offsets stay in); the column\n"
+        "'B2 at design scale' takes the design's 33 mV per unit instead (see 'Which x1 scale is ideal' below).")
 
 
 def datasheet_extra(res: dict, sz) -> str:
-    """The PWL datasheet's own sections: Monte Carlo against the study, the decoder, the dynamics."""
+    """The PWL datasheet's own sections: which x1 scale is ideal, Monte Carlo per cell against the
+    design's budget, the forecast of row B1a per corner, the speed, the decoder."""
     from .. import design as dsg
 
     d = dsg.load()
     e = d["errors"]
-    out = []
+    pre = res["corners"].get("pre", {})
+    out = ["## Which x1 scale is ideal", "",
+           "B2 is judged in the block's own x1 scale (the x1 scale column: the least-squares fit of every breakpoint "
+           "of every code): the breakpoints are I_threshold / G_a and the plateaus Isat, so the block's scale is "
+           "Isat / G_a as built. The oscillator takes its a term as a copy of the same input transconductor's "
+           "current (docs/sizing.md: the a copy), so its equilibria a x = d1 f(x) and the breakpoints both scale "
+           "with Isat / G_a: a common scale error moves the attractor's size (its x1 swing against the OTA's linear "
+           "range, row PW7) and not the scroll count. The column 'B2 at design scale' gives the same figure with the "
+           "design's 33 mV per unit as ideal; worst at any corner: "
+           + (f"{100 * max(f['pwl_error_design'] for f in pre.values()):.2f} %" if pre and all("pwl_error_design" in f for f in pre.values())
+              else "not measured") + ".", ""]
     for view, st in sorted(res.get("counts", {}).items()):
-        if "mc_bp_sigma" not in st:
+        if "mc_bp_sigma_cells" not in st:
             continue
-        sg = st.get("p7_sigma", {})
-        rows = [("breakpoint (fraction of spacing), per cell after the common offset", st["mc_bp_sigma"], e["breakpoint"]),
-                ("cell height (relative)", st["mc_height_sigma"], e["height"]),
-                ("cell slope (relative)", st["mc_slope_sigma"], e["slope"]),
-                ("common height (relative: d1's spread)", sg.get("gain_d1", float("nan")), e["gain_d1"])]
-        out += [f"## Monte Carlo against the design's budget ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
-                "| error (one sigma) | measured | design budget | measured / budget |", "|---|---|---|---|"]
-        out += [f"| {k} | {m:.4g} | {b:.4g} | {m / b:.1f} |" for k, m, b in rows]
-        out += ["", f"Common offset of the PWL input: {st['mc_offset_sigma']:.3f} x1 units (one sigma); the offset servo "
-                "reads x1 through the same input, so it is not budgeted (docs/model.md).", "",
+        m = MC_CODE - 1
+        heads = " | ".join(f"{c:+g}" for c in breakpoints(MC_CODE))
+        out += [f"## Monte Carlo per cell against the design's budget ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
+                "![per-cell sigma](belay_pwl_mc.png)", "",
+                f"| one sigma, cell at | {heads} | worst | pooled | budget | worst / budget |",
+                "|---|" + "---|" * (m + 4)]
+        for key, label, b in (("bp", "breakpoint (fraction of spacing, common offset removed)", e["breakpoint"]),
+                              ("height", "height (relative, common height removed)", e["height"]),
+                              ("slope", "slope (relative)", e["slope"])):
+            cells = st[f"mc_{key}_sigma_cells"]
+            out.append(f"| {label} | " + " | ".join(f"{100 * v:.2f} %" for v in cells)
+                       + f" | {100 * st[f'mc_{key}_sigma']:.2f} % | {100 * st[f'mc_{key}_sigma_pool']:.2f} % | "
+                       f"{100 * b:g} % | {st[f'mc_{key}_sigma'] / b:.1f} |")
+        out += ["", "| common error (one sigma) | measured | budget | measured / budget |", "|---|---|---|---|",
+                f"| offset of the seven breakpoints' mean (x1 units, row PM5) | {st['mc_offset_sigma']:.3f} | {e['offset_a']:g} | "
+                f"{st['mc_offset_sigma'] / e['offset_a']:.1f} |",
+                f"| height of the six cells' mean (relative: d1's spread, row PM6) | {100 * st['mc_common_height_sigma']:.2f} % | "
+                f"{100 * e['gain_d1']:g} % | {st['mc_common_height_sigma'] / e['gain_d1']:.1f} |", "",
                 f"The model's P(all 7 scrolls within the specification's {st['p7_bench_s'] * 1e6:g} us), "
                 f"{st['p7_draws']} fixed-seed model draws (seed {P7_SEED}), the design's servo and lags: "
                 f"{st['p7_design']:.4g} at the design's budget; {st['p7_measured_errors']:.4g} with the measured errors "
-                "(row PM4: this block's per-cell and common errors and the oscillator unit's measured offsets and gains). "
-                f"Worst B2 figure of any sample: {100 * st['mc_pwl_error_max']:.2f} %.", ""]
+                "(row PM4: this block's per-cell errors cell by cell, its common height and offset, and the oscillator "
+                f"unit's measured offsets and gains). Worst B2 figure of any sample: {100 * st['mc_pwl_error_max']:.2f} %.", ""]
+    fc = [(name, f) for name, f in pre.items() if "fc_codes_missed" in f]
+    if fc:
+        out += ["## Forecast of row B1a per corner (the schematic's systematic errors in the model)", "",
+                f"Each corner's own breakpoint, height and slope errors of every cell of code n (the DC sweep's bp, ht, "
+                f"sl figures) in the model with the design's code-n set, servo and lags, no random error, {FC_DRAWS} "
+                f"fixed-seed starts (seed {FC_SEED} + n): the share of starts that visit all n scrolls within the "
+                f"specification's 100 us. A code counts as missed below {FC_MIN:g} (row PF1).", "",
+                "| corner | " + " | ".join(f"n = {n}" for n in CODES) + " | codes missed |",
+                "|---|" + "---|" * (len(CODES) + 1)]
+        out += [f"| {name} | " + " | ".join(f"{f[f'fc_p{n}']:.3f}" for n in CODES) + f" | {f['fc_codes_missed']} |"
+                for name, f in fc]
+        out.append("")
+    sp = [(name, f) for name, f in pre.items() if "t10_worst" in f]
+    if sp:
+        from . import pwl_speed
+        steps = [n for n, _, _ in pwl_speed.STEPS]
+        out += ["## Speed (7 scrolls; belay.sim.pwl_speed)", "",
+                "![steps](belay_pwl_steps.png)", "",
+                "Steps of X1 (model units of the design's scale): " + ", ".join(
+                    f"{n} {a:+g} -> {b:+g}" if n != "ramp" else "ramp: a small step across the breakpoint at +1 where the DC "
+                    "sweep found it" for n, a, b in pwl_speed.levels(sz.s)) + f"; edges of {pwl_speed.T_EDGE * 1e9:g} ns, "
+                f"holds of {pwl_speed.T_HOLD * 1e6:g} us (a step still moving at the end of its hold counts as the whole hold). "
+                f"Limit (row PS1): ln(10) x the lag the model allows, {d['speed']['pwl_lag_tau']:g} tau = "
+                f"{d['speed']['pwl_lag_tau'] * d['tau_s'] * 1e9:g} ns. Row PS2: no excursion against the step beyond 10 % of it.", "",
+                "| corner | " + " | ".join(f"t10 {n} [ns]" for n in steps) + " | wrong way worst | small-step lag [ns] | "
+                "AC -3 dB [MHz] | AC group delay [ns] | lag / delay |", "|---|" + "---|" * (len(steps) + 5)]
+        out += [f"| {name} | " + " | ".join(f"{1e9 * f[f't10_{n}']:.0f}" for n in steps)
+                + f" | {100 * f['wrong_worst']:.0f} % | {1e9 * f['area_ramp']:.0f} | {1e-6 * f['ac_f3db']:.3g} | "
+                f"{1e9 * f['ac_delay']:.0f} | {f['xc_lag']:.2f} |" for name, f in sp]
+        out.append("")
     out += ["## Decoder (every code word at every corner)", "",
             "| A B C | scrolls | EN0..EN5 (Table 7; 111 off) | corners with an error |", "|---|---|---|---|"]
     from ..cells.decoder import table7
@@ -529,13 +707,9 @@ def datasheet_extra(res: dict, sz) -> str:
                    f"{', '.join(f'{v} {c}' for v, cs in bad.items() for c in cs) or 'none'} |")
     lag = [(f"{v} {k}", r["lag_bp_fall"], r["lag_pl_fall"]) for v, c in res["corners"].items() for k, r in c.items()]
     worst = max(lag, key=lambda x: x[2])
-    out += ["", "## Dynamics (measured, not yet a row: the oscillator's design sets the limit)", "",
-            "The second route (a transient triangle of X1 at 0.5 mV/us) agrees with the DC sweep on its rising edge "
-            "(rows PX1, PX2). On its falling edge the cells that leave their high plateau settle slowly: the worst "
-            f"difference is {100 * worst[2]:.2f} % of a step and {100 * worst[1]:.2f} % of a spacing ({worst[0]}). "
-            "The replication node R carries the gates of MR and 66 copy units (about 18 pF) at currents of Isat to "
-            "a few uA, and cut off above x1 = n - 1 it takes microseconds to return: fine for DC, far too slow for "
-            "tau = 50 ns. The oscillator's design must measure the PWL's delay and trade matching area for speed.", ""]
+    out += ["", f"The slow transient triangle's falling edge (0.5 mV/us) differs from the DC sweep by up to "
+            f"{100 * worst[2]:.2f} % of a step and {100 * worst[1]:.2f} % of a spacing ({worst[0]}): the cells that leave "
+            "their high plateau settle slowly (the speed section above).", ""]
     return "\n".join(out)
 
 
@@ -573,7 +747,7 @@ def main(argv=None) -> int:
             ngspice.run(d, tmp, "bench")
             x, y = _load(Path(tmp) / f"dc_w{word}.txt")
         x = x - sz.vref
-        st = staircase(x, y[:, 0], a.code, sz.isat, sz.x1_scale)
+        st = staircase(x, y[:, 0], a.code, sz.isat_code(a.code), sz.x1_scale)
         csv = "x1_V,iout_A\n" + "".join(f"{u:.6g},{v:.6g}\n" for u, v in zip(x, y[:, 0]))
         path = write_text(Path(a.out) / f"pwl_n{a.code}.csv", csv)
     except BelayError as e:
