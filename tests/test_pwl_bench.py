@@ -258,3 +258,10 @@ def test_the_forecast_names_a_missing_figure_and_refuses_no_corners():
         pb.forecast({"tt": figs}, dsg.load(), draws=2, codes=(3,))
     with pytest.raises(BelayError, match="no corners"):
         pb.forecast({}, dsg.load(), draws=2)
+
+
+@pytest.mark.parametrize("order", [("fast", "slow", "none"), ("none", "slow", "fast")])
+def test_the_slowest_corner_is_the_largest_settling_time_in_either_order(order):
+    figs = {"fast": {"t10_worst": 1e-7}, "slow": {"t10_worst": 3e-6}, "none": {}}
+    assert pb.slowest({k: figs[k] for k in order}) == "slow"
+    assert pb.slowest({"none": {}}) is None

@@ -31,7 +31,7 @@ RESULTS = ROOT / "tests" / "cases" / "pwl_attempts.json"
 DOC = ROOT / "docs" / "pwl_attempts.md"
 P_DRAWS = 100  # model draws for each attempt's P(7)
 ATTEMPTS = (  # (name, what changes against the generator's sizing, the changes)
-    ("long static sources", "the Isat sources (ps 3/20) and sinks (ns 3/8) long, the signal path's devices as the "
+    ("long static sources", "the Isat sources (ps 3/20) and sinks (ns 6/20) long, the signal path's devices as the "
      "previous design had them (M1/M2 8/2, M3/M4 2/2)",
      dict(n12=Dev(8.0, 2.0), n12c=Dev(16.0, 0.5), n34=Dev(2.0, 2.0))),
     ("the design", "as the generator draws it: long static sources, M1/M2 16/4, M3/M4 4/8", {}),
@@ -107,14 +107,17 @@ def render(res: dict, design: dict) -> str:
          f"| budget | spec/design.yaml | {100 * e['breakpoint']:g} % | {100 * e['height']:g} % | {100 * e['slope']:g} % | "
          f"{e['offset_a']:g} | {100 * e['gain_d1']:g} % | >= 0.99 | {tp * 1e9:g} ns | {1e-6 / (2 * 3.141592653589793 * tp):.0f} MHz | "
          f"{2.302585 * tp * 1e9:.2f} ns | >= 0.99 | 7.5 % (PW1) | 33 mV | 0.5 mA |"]
+    from .pwl_speed import T_HOLD
+    held = lambda v: (f"> {T_HOLD * 1e9:.0f} ns (not settled in its hold)" if v >= T_HOLD * (1 - 1e-3)
+                      else f"{v * 1e9:.0f} ns")
     for a in res["attempts"]:
         m, t = a["mc"], a["typical"]
         L.append(f"| {a['name']} | {a['what']} | {100 * m['mc_bp_sigma']:.2f} % | {100 * m['mc_height_sigma']:.2f} % | "
                  f"{100 * m['mc_slope_sigma']:.2f} % | {m['mc_offset_sigma']:.3f} | {100 * m['mc_common_height_sigma']:.2f} % | "
-                 f"{a['p7_measured_errors']:.2f} | {t['area_ramp'] * 1e9:.0f} ns ({a['lag_tau']:.1f} tau) | "
-                 f"{t['ac_f3db'] * 1e-6:.2f} MHz | {t['t10_worst'] * 1e9:.0f} ns | {a['p7_measured_errors_and_lag']:.2f} | "
+                 f"{a['p7_measured_errors']:.2f} | {held(t['area_ramp'])} ({a['lag_tau']:.1f} tau) | "
+                 f"{t['ac_f3db'] * 1e-6:.2f} MHz | {held(t['t10_worst'])} | {a['p7_measured_errors_and_lag']:.2f} | "
                  f"{100 * t['pwl_error']:.2f} % | {t['x1_scale'] * 1e3:.2f} mV | {t['isup_max'] * 1e6:.0f} uA |")
-    L += ["", "A step still moving at the end of its 3 us hold counts as 3 us. The attempts trade the signal path's gate "
+    L += ["", "A step still moving at the end of its 3 us hold counts as 3 us (a lower bound). The attempts trade the signal path's gate "
           "area (matching) against its node capacitance (lag) at a fixed current: docs/sizing.md computes what both "
           "at once would cost.", ""]
     return "\n".join(L)

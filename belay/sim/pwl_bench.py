@@ -474,6 +474,12 @@ def measured_sigma(st: dict, samples: list, design: dict) -> dict:
                 offset_a=ota["offset_a"], offset_servo=ota["offset_servo"], gain_b=ota["gain_b"], gain_c=ota["gain_c"])
 
 
+def slowest(corners: dict) -> str | None:
+    """The corner whose slowest step takes longest to settle (t10_worst); None if no corner has one."""
+    timed = {c: f["t10_worst"] for c, f in corners.items() if "t10_worst" in f}
+    return max(timed, key=timed.get) if timed else None
+
+
 def derive(res: dict) -> dict:
     """Figures over the schematic's Monte Carlo set (counts 'pre'): mc_stats, and the model's
     P(7 scrolls within the specification's bench) at the design's budget (p7_design) and with the
@@ -493,11 +499,11 @@ def derive(res: dict) -> dict:
               f"({FC_DRAWS} starts a code and corner)", flush=True)
         for name, fc in forecast(corners, d).items():
             corners[name].update(fc)
-        slowest = max(corners, key=lambda c: corners[c].get("t10_worst", -1.0))
+        slow = slowest(corners)
         for name, fig in corners.items():  # the datasheet plots the typical corner's curves only
             if name != res.get("typical"):
                 fig.pop("curves", None)
-            if name not in (res.get("typical"), slowest):
+            if name not in (res.get("typical"), slow):
                 fig.pop("step_curves", None)
     out = {}
     for view, samples in res.get("mc", {}).items():
@@ -566,6 +572,24 @@ def plots(res: dict, out_dir) -> list:
             a.legend(fontsize=8)
         fig.suptitle(f"Per-cell Monte Carlo sigma, 7 scrolls, {len(samples)} seeds, {res['mc_corner']}")
         paths.append(save(fig, out_dir / "belay_pwl_mc.png"))
+        arr = lambda key: np.array([[smp[f"{key}{MC_CODE}_{j}"] for j in range(m)] for smp in samples])
+        bp, ht = arr("bp"), arr("ht")
+        data = ((bp - bp.mean(axis=1, keepdims=True), e["breakpoint"], "breakpoint error, common offset removed [% of spacing]"),
+                (ht - ht.mean(axis=1, keepdims=True), e["height"], "height error, common height removed [%]"),
+                (arr("sl"), e["slope"], "slope error [%]"))
+        fig, axs = plt.subplots(1, 3, figsize=(12, 3.4))
+        for a, (v, budget, label) in zip(axs, data):
+            v = 100 * v.ravel()
+            a.hist(v, bins=40, density=True, color="tab:blue", alpha=0.7, label="measured, every cell")
+            g = np.linspace(v.min(), v.max(), 200)
+            b = 100 * budget
+            a.plot(g, np.exp(-0.5 * (g / b) ** 2) / (b * np.sqrt(2 * np.pi)), color="tab:red", label=f"budget: sigma {b:g} %")
+            a.set_xlabel(label, fontsize=8)
+            a.set_ylabel("density")
+            a.grid(True, alpha=0.3)
+            a.legend(fontsize=7)
+        fig.suptitle(f"Monte Carlo errors against the budget's normal law, 7 scrolls, {len(samples)} seeds, {res['mc_corner']}")
+        paths.append(save(fig, out_dir / "belay_pwl_mc_hist.png"))
     pre = res["corners"]["pre"]
     steps = [(name, fig_["step_curves"]) for name, fig_ in pre.items() if "step_curves" in fig_]
     if steps:
@@ -610,10 +634,10 @@ def describe(sz) -> str:
         f"c_j = 2j - (n-2), s = {sz.s}, x = (V(X1) - V(VREF)) / x1_scale. A B C select n = 4A + 2B + C + 1 scrolls\n"
         "(PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018), Section 4, Table 7); 000 and 111 switch the series off (IOUT = 0).\n"
         f"Input OTA of {sz.ota_units} half-scale units (G_a = a gm_u), class-B replication into six saturated cells of\n"
-        f"cascaded mirrors; the 2-scroll code switches {sz.ota_units - sz.code2_units} of the {sz.ota_units} units and the same share "
-        "of Isat off (its set a = d1 = 0.7 against 0.8: the x1 scale Isat / G_a stays),\n"
         f"cascaded mirrors (M1:M2 = {sz.m1_m}:{sz.m2_m}), code shift of (n - 1) Isat at the replication node, every\n"
-        "current source a low-voltage cascode. nfet_01v8 / pfet_01v8 only.\n"
+        "current source a low-voltage cascode. nfet_01v8 / pfet_01v8 only. The 2-scroll code switches "
+        f"{sz.ota_units - sz.code2_units} of the {sz.ota_units} units\n"
+        "and the same share of Isat off (its set a = d1 = 0.7 against 0.8 for the others; the x1 scale Isat / G_a stays).\n"
         f"Pins: VDD VSS IBIAS X1 VREF IOUT A B C. Bias: IBIAS = {sz.i_bias * 1e6:g} uA sunk by the block; "
         f"Isat = IBIAS x {sz.isat_units}/{sz.mb_units} = {sz.isat * 1e6:.4g} uA ({sz.isat_code(2) * 1e6:.4g} uA for 2 scrolls);\n"
         f"VREF = {sz.vref:g} V; design x1 scale {sz.x1_scale * 1e3:g} mV per unit (Isat / G_a).\n"
@@ -646,7 +670,7 @@ def datasheet_extra(res: dict, sz) -> str:
         m = MC_CODE - 1
         heads = " | ".join(f"{c:+g}" for c in breakpoints(MC_CODE))
         out += [f"## Monte Carlo per cell against the design's budget ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
-                "![per-cell sigma](belay_pwl_mc.png)", "",
+                "![per-cell sigma](belay_pwl_mc.png)", "", "![histograms](belay_pwl_mc_hist.png)", "",
                 f"| one sigma, cell at | {heads} | worst | pooled | budget | worst / budget |",
                 "|---|" + "---|" * (m + 4)]
         for key, label, b in (("bp", "breakpoint (fraction of spacing, common offset removed)", e["breakpoint"]),
