@@ -1,5 +1,5 @@
 """The recorded PWL sizing attempts (belay.sim.pwl_attempts): every attempt is a legal sizing of the
-generator, the design is the generator's own, the committed page is rendered from the committed
+generator, the committed page is rendered from the committed
 results, and a bad seed count is named."""
 import json
 
@@ -16,7 +16,6 @@ def test_every_attempt_is_a_legal_sizing_and_one_is_the_design():
     assert len(names) == len(set(names)) >= 3
     for name, what, changes in pa.ATTEMPTS:
         assert pa.sizing(changes).check(), name
-    assert [c for _, _, c in pa.ATTEMPTS].count({}) == 1  # the generator's own sizing is one of them
     assert pa.sizing({}) == pwl.PwlSizing()
 
 

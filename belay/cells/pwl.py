@@ -42,8 +42,8 @@ the reason for each choice is given:
     thresholds, 2 Isat, Ioffout) is `ps` units on its gate, so the ratios s and d1/a = 2 s Isat / I_step
     hold as unit counts. Every diode and precision copy is a low-voltage cascode (cascode gates VCN,
     VCP from one Isat each), so copies work at their reference's drain voltage. The static sources
-    (ps, ns) are long devices (L = 20 um): at a fixed current the threshold mismatch of a copy
-    falls as 1/L in strong inversion, and the cells' heights and the common height (d1) are copies of
+    (ps, ns) are long devices (L = 10 and 20 um): at a fixed current the threshold mismatch of a
+    copy falls as 1/L in strong inversion, and the cells' heights and the common height (d1) are copies of
     these; the signal path (MR and its copies, M1 to M6) keeps shorter devices, its node capacitance
     being the block's lag (docs/sizing.md: matching against speed).
   * Per-code programming: spec/design.yaml gives the 2-scroll code the set a = d1 = 0.7 and every
@@ -112,8 +112,9 @@ class PwlSizing:
     ns: Dev = Dev(6.0, 20.0)  # nMOS unit sink: IBIAS / (mb_units n_scale); long (120 um2); its W/L sets the OTA
                               # tails' current (they mirror it) so that the x1 scale Isat / G_a is the design's at TT
     nsc: Dev = Dev(6.0, 1.0)  # its cascode (its mismatch does not matter)
-    ps: Dev = Dev(3.0, 20.0)  # pMOS unit source (Isat / isat_units): strong inversion at L = 20, 60 um2
-    psc: Dev = Dev(3.0, 4.0)  # its cascode
+    ps: Dev = Dev(6.0, 10.0)  # pMOS unit source (Isat / isat_units): long (60 um2); at L = 20 (3/20) the largest
+                              # thresholds ran out of headroom at sf -20 C 1.62 V (breakpoints 12 % off)
+    psc: Dev = Dev(6.0, 2.0)  # its cascode
     pr: Dev = Dev(32.0, 1.0)  # replication unit (pMOS; MR at the OTA load's density)
     prc: Dev = Dev(32.0, 0.5)  # its cascode
     n12: Dev = Dev(16.0, 4.0)  # M1, M2 unit (nMOS; 64 um2: their ratio sets every breakpoint and slope)
@@ -124,7 +125,7 @@ class PwlSizing:
     sw: Dev = Dev(2.0, 1.0)   # enable and shift switches (L = 1: no leakage at 100 C)
     sw_thr: Dev = Dev(16.0, 0.5)  # the threshold's enable switch (up to 70 uA)
     vcn: Dev = Dev(0.5, 5.0)  # nMOS diode setting VCN from one Isat
-    vcp: Dev = Dev(0.5, 8.0)  # pMOS diode setting VCP from one Isat (long: room for the L = 20 sources' Vdsat)
+    vcp: Dev = Dev(0.5, 8.0)  # pMOS diode setting VCP from one Isat (long: room for the long sources' Vdsat)
     code2_units: int = 7      # the 2-scroll code's set (a = d1 = 0.7 against 0.8): OTA units and Isat feed eighths on
     dummies: int = 0          # no layout yet: no dummy devices
 
