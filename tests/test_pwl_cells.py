@@ -73,8 +73,9 @@ def test_the_ratios_that_set_the_slope_and_the_thresholds(text):
 
 def test_the_two_scroll_code_switches_an_eighth_of_g_a_and_of_isat(text):
     """spec/design.yaml: code 2 has a = d1 = 0.7 where every other code has 0.8 (s 11 everywhere). The
-    2-scroll select takes 1 of the input OTA's 8 units and 1 of the 8 sinks of each Isat made for it
-    (the feed into MP, the C code shift) onto NB2, so G_a and Isat both become 7/8 and the x1 scale stays."""
+    2-scroll select turns 1 of the input OTA's 8 units from X1 to VREF and puts 1 of the 8 sinks of each
+    Isat made for it (the feed into MP, the C code shift) onto NB2, so G_a and Isat both become 7/8 and the
+    x1 scale stays."""
     from belay import design
     d = design.load()
     sz = pwl.PwlSizing()
@@ -85,7 +86,11 @@ def test_the_two_scroll_code_switches_an_eighth_of_g_a_and_of_isat(text):
     top = _subckt(text, "belay_pwl")
     inst = {n.lower(): (nets, model, p) for n, nets, model, p in _instances(top)}
     assert inst["xxgin"][1] == "belay_ota_u7" and inst["xxgsw"][1] == "belay_ota_u1"
-    assert inst["xxgsw"][0][2] == "NB2" and inst["xxgin"][0][2] == "IBIAS"  # NBIAS pins
+    assert inst["xxgsw"][0][2] == inst["xxgin"][0][2] == "IBIAS"  # NBIAS pins: both stay biased
+    assert inst["xxgsw"][0][3] == "X1S" and inst["xxgin"][0][3] == "X1"  # INP
+    # X1S: X1 through a transmission gate on SEL2B, VREF through one on SEL2
+    assert inst["xmtgx1n"][0][:3] == ["X1S", "SEL2B", "X1"] and inst["xmtgx1p"][0][:3] == ["X1S", "SEL2", "X1"]
+    assert inst["xmtgvrefn"][0][:3] == ["X1S", "SEL2", "VREF"] and inst["xmtgvrefp"][0][:3] == ["X1S", "SEL2B", "VREF"]
     for name in ("xmpbn2", "xmshc2"):
         nets, _, p = inst[name]
         assert nets[1] == "NB2" and int(p["m"].strip("'")) == 1, name

@@ -47,11 +47,11 @@ the reason for each choice is given:
     these; the signal path (MR and its copies, M1 to M6) keeps shorter devices, its node capacitance
     being the block's lag (docs/sizing.md: matching against speed).
   * Per-code programming: spec/design.yaml gives the 2-scroll code the set a = d1 = 0.7 and every
-    other code a = d1 = 0.8. The decoder's 2-scroll select SEL2 (EN0 and not EN1) takes
-    ota_units - code2_units of the input OTA's units off (their tails on NB2, pulled to VSS) and the
-    same share of Isat (the feed into MP and the C code shift, each feed_m unit sinks of which
-    ota_units - code2_units eighths sit on NB2): G_a and Isat fall together, the x1 scale Isat / G_a
-    stays, and d1/a = 1 holds for every code. The heights d1 Isat and the slope s (11 for every code)
+    other code a = d1 = 0.8. The decoder's 2-scroll select SEL2 (EN0 and not EN1) turns the input of
+    ota_units - code2_units of the input OTA's units from X1 to VREF (transmission gates; the units stay
+    biased and balanced) and takes the same share of Isat off (the feed into MP and the C code shift,
+    each feed_m unit sinks of which ota_units - code2_units eighths sit on NB2, pulled to VSS): G_a and
+    Isat fall together, the x1 scale Isat / G_a stays, and d1/a = 1 holds for every code. The heights d1 Isat and the slope s (11 for every code)
     need no other switch.
   * Decoder (belay.cells.decoder, the paper's Section 4, Table 7): ENB_k drives pMOS switches in
     series with the cell's three sources; a disabled cell has no Isat, 2 Isat or Ioffout and puts
@@ -233,15 +233,15 @@ def pwl(sz: PwlSizing = PwlSizing()) -> h.Module:
     sz.check()
     u, iu = sz.unit, sz.isat_units
     dec = decoder()
-    gin = ota(sz.code2_units, u)                     # on for every code
-    gsw = ota(sz.ota_units - sz.code2_units, u)      # off for the 2-scroll code (tails on NB2)
+    gin = ota(sz.code2_units, u)                     # reads X1 for every code
+    gsw = ota(sz.ota_units - sz.code2_units, u)      # reads X1S: X1, or VREF for the 2-scroll code
 
     @h.module
     class Pwl:
         VDD, VSS, IBIAS, X1, VREF, IOUT, A, B, C = h.Ports(9)
-        R, VCN, VCP, PB, NB2, SEL2, SEL2B = h.Signals(7)
+        R, VCN, VCP, PB, NB2, SEL2, SEL2B, X1S = h.Signals(8)
         xgin = gin(VDD=VDD, VSS=VSS, NBIAS=IBIAS, INP=X1, INN=VREF, OUT=R)
-        xgsw = gsw(VDD=VDD, VSS=VSS, NBIAS=NB2, INP=X1, INN=VREF, OUT=R)
+        xgsw = gsw(VDD=VDD, VSS=VSS, NBIAS=IBIAS, INP=X1S, INN=VREF, OUT=R)
         # cascode gates: a long nMOS diode and a long pMOS diode, each carrying one Isat
         mvcn = _dev("n", sz.vcn, 1)(d=VCN, g=VCN, s=VSS, b=VSS)
         mvcp = _dev("p", sz.vcp, 1)(d=VCP, g=VCP, s=VDD, b=VDD)
@@ -277,6 +277,12 @@ def pwl(sz: PwlSizing = PwlSizing()) -> h.Module:
     gate(p, "SEL2", p.SEL2B, {"SEL2": p.SEL2}, "sel2b")
     p.add(_dev("n", sz.sw, 1)(d=p.NB2, g=p.SEL2B, s=p.IBIAS, b=p.VSS), name="mnb2on")
     p.add(_dev("n", sz.sw, 1)(d=p.NB2, g=p.SEL2, s=p.VSS, b=p.VSS), name="mnb2off")
+    # the switched OTA units stay biased; their input X1S is X1 (transmission gate on SEL2B) or VREF (on
+    # SEL2): balanced, they put no signal current on R. (Their tails switched off instead, the idle pMOS
+    # load's gate fell to VSS at tt 100 C 1.62 V and its output pulled R to VDD: the cells saw no input.)
+    for name, src, on, off in (("x1", p.X1, p.SEL2B, p.SEL2), ("vref", p.VREF, p.SEL2, p.SEL2B)):
+        p.add(_dev("n", sz.sw, 1)(d=p.X1S, g=on, s=src, b=p.VSS), name=f"mtg{name}n")
+        p.add(_dev("p", sz.sw, 1)(d=p.X1S, g=off, s=src, b=p.VDD), name=f"mtg{name}p")
     for k in range(CELLS):
         p.add(cell(sz, k)(VDD=p.VDD, VSS=p.VSS, R=p.R, VCN=p.VCN, VCP=p.VCP, PB=p.PB, ENB=enb[k], IOUT=p.IOUT),
               name=f"xcell{k}")
