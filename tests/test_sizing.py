@@ -193,7 +193,8 @@ def test_as_built_errors_from_their_sources():
     st = mc_stats(r["mc"]["pre"])
     m = ab["sigma"]
     assert (m["breakpoint"], m["height"], m["slope"], m["offset_f"]) == (
-        st["mc_bp_sigma"], st["mc_height_sigma"], st["mc_slope_sigma"], st["mc_offset_sigma"])
+        st["mc_bp_sigma_cells"], st["mc_height_sigma_cells"], st["mc_slope_sigma_cells"], st["mc_offset_sigma"])
+    assert ab["worst"]["breakpoint"] == max(st["mc_bp_sigma_cells"]) == pytest.approx(st["mc_bp_sigma"], rel=1e-5)
     rows = [x for x in o["offset"]["rows"] if x["units"] == 10 and x["vdd"] == 1.62]
     assert m["offset_servo"] == pytest.approx(rows[0]["sigma"] / D["x1_scale_v"])
     gains = [c["dc_gain"] for c in o["ac"]["corners"].values()]
@@ -203,7 +204,7 @@ def test_as_built_errors_from_their_sources():
     # the common height: each sample's mean over its six cells, then the spread over samples
     ht = np.array([[x[f"ht7_{j}"] for j in range(6)] for x in r["mc"]["pre"]])
     assert m["gain_d1"] == pytest.approx(ht.mean(axis=1).std(ddof=1))
-    assert m["gain_d1"] < m["height"]   # the common part is the smaller
+    assert m["gain_d1"] < max(m["height"])   # the common part is the smaller
 
 
 @pytest.mark.parametrize("which", ["pwl", "ota"])
@@ -243,4 +244,4 @@ def test_every_budget_entry_has_its_row_and_cost():
         assert cost and "nothing" not in cost, k
     by = {r[0]: r for r in rows}
     assert by["integrator_pole_tau"][2] == Z["as_built"]["te"]
-    assert by["breakpoint"][2] == Z["as_built"]["sigma"]["breakpoint"]
+    assert by["breakpoint"][2] == Z["as_built"]["worst"]["breakpoint"] == max(Z["as_built"]["sigma"]["breakpoint"])
