@@ -43,7 +43,7 @@ One list, printed by CI (`make test`, at the end of the flow's spec check): ever
 `spec/spec.yaml` that does not pass, and every cell, fault, view and milestone of the statement of
 work not built yet (`belay/spec/deliverables.py` says what "built" means for each). An entry that is
 built or passes fails CI until it is taken off; a row or deliverable neither passing nor listed fails
-CI too. No release is cut while the list holds an entry. Today it holds 28 entries: 12 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1, PM2, PM3, PM4), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), 4 of the 5 named faults (the cut MiM spacing is built), 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
+CI too. No release is cut while the list holds an entry. Today it holds 33 entries: 17 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1 to PM6, PS1, PS2, PX7), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), 4 of the 5 named faults (the cut MiM spacing is built), 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
 
 ## The specification
 `spec/spec.yaml` holds the statement of work's rows B1a..B6 and S1, S2 with its own figures and its
@@ -97,7 +97,7 @@ twice the budget); s = 11 (the Ioffin/Isat ratio of PVT-Robust CMOS Programmable
 Oscillator (Electronics 2018), Section 4). The budget (one sigma): breakpoints 0.5 % of the spacing,
 heights 0.4 %, slopes 1.5 %, d1/a 0.3 %, b and c 0.5 %, the loop's offset 0.1 x1 units, the
 servo's 0.05, integrator leak 0.15 %/tau; lags: PWL 0.05 tau (2.5 ns), integrator pole 0.05 tau.
-As built, the PWL series' Monte Carlo errors are 3 to 11 times the budget and the OTA unit's pole
+As built at the study's commit (the PWL series before its rebuild; `docs/belay_pwl.md` has today's), the PWL series' Monte Carlo errors are 3 to 11 times the budget and the OTA unit's pole
 is 0.556 tau (its 64/2 um pMOS load): with the servo, P(7) with the built matching is 0.4625
 (0.005 without), and with the built pole every draw diverges. The largest Lyapunov exponents at
 a = b = c = d1 = 0.7 with s = 11 are 0.099, 0.129, 0.143, 0.149, 0.153, 0.153 for 2..7 scrolls
@@ -149,7 +149,8 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   Kirchhoff's law on one operating point, LX2 a hand sum, LX3..LX10 other analyses of the same
   netlist); the PWL's by the PX rows (a slow transient triangle against the DC sweep, the enables
   seen through the transfer's step count, the supply current against the hand sum of its branches,
-  the x1 scale from the breakpoints' positions against the ramps' widths of the same sweep), and
+  the x1 scale from the breakpoints' positions against the ramps' widths of the same sweep, the small
+  step's effective lag against an AC analysis's group delay at the same point: row PX7), and
   `tests/test_pwl_bench.py` feeds the PWL figures transfers built by hand with planted errors (a
   factor of 2, a swapped sign, a min for a max each show).
 - Planted faults are patches, `tests/faults/<name>.patch`, each opening with the words that it is a
@@ -165,7 +166,7 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   | met1_spacing | an IBIAS met1 pad 0.1 um from a VSS finger | both DRC decks, met1 spacing only (test_lossy_integrator_layout) |
   | out_short | a met2 bridge from OUT to d1 | LVS (test_lossy_integrator_layout) |
   | out_open | a 1 um gap in the OUT bus | LVS with the extra net named; both DRC decks clean (test_lossy_integrator_layout) |
-  | m2_mult | every PWL cell's M2 at multiplicity 4 instead of 12 | rows PW1 and B2's limit (test_pwl_faults) |
+  | m2_mult | every PWL cell's M2 at multiplicity 4 instead of 12 | rows PW1, B2's limit and PF1, the code-7 forecast (test_pwl_faults) |
   | en_short | EN3 shorted to VDD in the PWL schematic | row PW5 (5 wrong enables) and B2 (test_pwl_faults) |
   | mim_spacing | MiM units 0.5 um apart (capm.2a asks 0.84) | both DRC decks, capm.2a with its count (test_mim_cap) |
 
@@ -196,7 +197,9 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid), Netgen LVS with a
   strict pass rule (`judge`: unique match, no property errors, equal device/net counts and the two subckt lines' pins in the same order).
 - `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator
-  bench, the PWL bench (`python -m belay.sim.pwl_bench --code N --out DIR`: one code's transfer as CSV).
+  bench, the PWL bench (`python -m belay.sim.pwl_bench --code N --out DIR`: one code's transfer as CSV),
+  its speed bench (`pwl_speed.py`: steps of X1 and an AC analysis) and the recorded sizing attempts
+  (`python -m belay.sim.pwl_attempts`: `docs/pwl_attempts.md`).
 - `belay/blocks.py`, `belay/flow.py`: the blocks and the one flow; `belay/datasheet.py`;
   `belay/runinfo.py` (the record of a run); `belay/spec/check.py` and `belay/spec/deliverables.py`.
 - `spec/spec.yaml`: the one specification table and its run conditions; `spec/unmet.yaml`: the one
@@ -244,47 +247,60 @@ scrolls after PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018)
 and 000 and 111 switch it off (IOUT = 0). Pins: VDD VSS IBIAS X1 VREF IOUT A B C. The topology is the
 project's own, after the paper's Figures 5-7 and 10-11; each choice with its reason in
 `belay/cells/pwl.py`:
-- input OTA of 8 half-scale units (G_a = a gm_u, the a coefficient itself) into a pMOS diode MR at
-  the OTA load's density (R sits at the OTA's internal diode level: small systematic offset);
-- the per-code programming is one shift of (n - 1) Isat at R (three sinks switched by A, B, C), so
-  the six cells keep fixed thresholds (2k + 1) s Isat + Isat; class-B replication (a copy of
-  11/3 I_R per cell: no quiescent current to cancel);
+- input OTA of 8 half-scale units (G_a = a gm_u) into a pMOS diode MR; a code shift of (n - 1) Isat
+  at R (sinks switched by A, B, C) so the six cells keep fixed thresholds (2k + 1) s Isat + Isat;
+  class-B replication (a copy of 11/3 I_R per cell);
 - cell k after the paper's Figure 5 (Section 3): M1:M2 = 4:12 (the statement of work's "M2 at 12"),
-  the threshold compared after M2, two rectifying nMOS diodes for the two clips, M6 into IOUT
-  against Ioffout = Isat;
-- every current source and precision mirror a low-voltage cascode; enable switches of L = 1 um;
-- Isat = IBIAS x 2/7 = 0.5714 uA, so x1_scale = Isat / G_a = 33.3 mV by hand (`docs/sizing.md`,
-  section "The PWL series as built", derives every ratio from `spec/design.yaml`).
+  M1/M2 16/4 um, M3/M4 4/8 um, the threshold compared after M2, M6 into IOUT against Ioffout = Isat;
+- the static sources long for matching: the Isat family in pMOS 6/10 um, the nMOS sinks 6/20 um
+  (IBIAS diode 28 of them, one Isat 8); every source and precision mirror a low-voltage cascode;
+- per-code programming (spec/design.yaml): the 2-scroll code's set a = d1 = 0.7 against 0.8 for
+  codes 3..7 by one of the 8 OTA units and one of the 8 sinks of each Isat (the feed, the C shift)
+  switched by the decoder's 2-scroll select, so G_a and Isat fall together and the x1 scale stays;
+- Isat = IBIAS x 2/7 = 0.5714 uA, x1_scale = Isat / G_a (33 mV by design).
 
-The figures below come from the run `python -m belay.flow full --block belay_pwl --jobs 8` at
-commit 64f11c0229 on 2026-12-17 12:12 UTC (25 corners, Monte Carlo seeds 1..500 at tt_mm 27 C
-1.62 V); `docs/belay_pwl.md` holds every figure:
+The figures below come from the run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17 22:26 UTC, seeds 1..500 (500), corners 25 (Monte Carlo at tt_mm 27 C 1.62 V, seven scrolls);
+`docs/belay_pwl.md` holds every figure. That run's generator switched the 2-scroll code's OTA unit by
+its tails; at ll_100C_1.62V, tt_100C_1.62V the idle unit's load then pulled the replication node to VDD and
+code 2 lost its breakpoint (rows B2, PW1, PW2, PX1-PX3 and PF1 below). The generator now keeps that unit biased and
+turns its input to VREF (commit 28af378); `tests/test_pwl_codes.py` runs code 2 at tt 100 C 1.62 V
+(it fails on the run's generator and passes now) and CI's corners check the rest; the full run was not
+repeated on it (82 minutes on the two cores).
 
-| row | limit | worst, where | margin |
-|---|---|---|---|
-| B2 breakpoints and plateaus (schematic only: listed until the layout exists) | <= 10 % | 5.1 %, hh -20 C 1.62 V, 7 scrolls | +49 % |
-| PW1 breakpoint error, any code | <= 7.5 % | 5.1 % (per code 2..7 at TT: 2.9 2.7 2.4 2.2 1.9 2.5 %) | +32 % |
-| PW2 plateau error, any code | <= 2 % | 0.21 %, ff 100 C 1.8 V | +90 % |
-| PW3 IOUT compliance | >= 0.2 V | >= 0.4 V (the sweep's edge) at every corner | +100 % |
-| PW4 supply current, largest over the 7-scroll sweep | <= 0.5 mA | 470 uA, ll -20 C 1.8 V | +6 % |
-| PW5 decoder, 8 codes x 6 enables, levels within 10 % of the rails | 0 errors | 0 at every corner and seed | - |
-| PW6 IOUT with 000 or 111 | <= 5.7 nA | 0.28 nA, sf 100 C 1.62 V | +95 % |
-| PW7 x1 scale | 26.4..39.6 mV | 38.2 mV, hh 100 C 1.62 V (28.0 mV at ll -20 C) | +3.5 % |
-| PX1, PX2 DC against a 0.5 mV/us transient (rising edge) | <= 2 % | 0.73 %, 0.13 % | +63 %, +93 % |
-| PX4, PX5 supply current / hand sum at x1 = 0 and at the sweep's end | 0.95..1.05 | 1.012, 1.032 | +3.7 %, +1.7 % |
-| PX6 x1 scale from positions / from the ramps' widths (same sweep) | 0.9..1.1 | 0.962, sf 100 C 1.62 V | +6.9 % |
-| PM1 Monte Carlo breakpoint sigma per cell (the design's budget) | <= 0.5 % | 3.17 % (unmet) | 6.3x over |
-| PM2 cell height sigma (the design's budget) | <= 0.4 % | 3.05 % (unmet) | 7.6x over |
-| PM3 cell slope sigma (the design's budget) | <= 1.5 % | 4.12 % (unmet) | 2.7x over |
-| PM4 the model's P(7 scrolls within 100 us) with the measured errors | >= 0.99 | 0.5425 (unmet) | -45 % |
+| row | limit | worst, where | margin | status |
+|---|---|---|---|---|
+| B2 breakpoints and plateaus (10 %; listed until the layout exists) | <= 0.1  | 1 , tt_100C_1.62V | -900.0 % | unmet |
+| PW1 breakpoint error, any code | <= 0.075  | 1 , tt_100C_1.62V | -1233.3 % | FAIL |
+| PW2 plateau error, any code | <= 0.02  | 1 , tt_100C_1.62V | -4900.0 % | FAIL |
+| PW3 IOUT compliance | >= 0.2 V | 0.288 V, ss_100C_1.62V | +44.0 % | pass |
+| PW4 largest supply current | <= 500 uA | 459 uA, ll_100C_1.8V | +8.2 % | pass |
+| PW5 decoder errors (every corner and seed) | <= 0  | 0 , tt_27C_1.8V | +0.0 % | pass |
+| PW6 IOUT with 000 or 111 | <= 5.7 nA | 0.276 nA, sf_100C_1.62V | +95.2 % | pass |
+| PW7 x1 scale | >= 26.4 <= 39.6 mV | 37.7 mV, hh_100C_1.62V | +4.7 % | pass |
+| PX1 DC against a 0.5 mV/us triangle, breakpoints | <= 0.02  | 0.952 , ll_100C_1.62V | -4660.2 % | FAIL |
+| PX2 the same, plateaus | <= 0.02  | 1 , ll_100C_1.62V | -4901.5 % | FAIL |
+| PX4 supply / hand sum at x1 = 0 | >= 0.95 <= 1.05  | 1.02 , ff_100C_1.8V | +3.3 % | pass |
+| PX5 largest supply / hand sum | >= 0.95 <= 1.05  | 0.99 , sf_m20C_1.62V | +4.2 % | pass |
+| PX6 x1 scale from positions / from widths | >= 0.9 <= 1.1  | 0.982 , sf_100C_1.62V | +9.1 % | pass |
+| PX7 small step's lag / AC group delay | >= 0.8 <= 1.25  | 1.53 , ll_m20C_1.62V | -22.8 % | unmet |
+| PF1 codes the model's forecast misses at a corner | <= 0  | 1 , tt_100C_1.62V | -100.0 % | FAIL |
+| PS1 settling to 10 % of a step, slowest step | <= 5.756 ns | 3e+03 ns, tt_27C_1.8V | -52010.8 % | unmet |
+| PS2 wrong-way excursion / step | <= 0.1  | 0.546 , ll_m20C_1.8V | -445.9 % | unmet |
+| PM1 breakpoint sigma, worst cell | <= 0.005  | 0.0283 , pre | -466.8 % | unmet |
+| PM2 height sigma, worst cell | <= 0.004  | 0.00991 , pre | -147.8 % | unmet |
+| PM3 slope sigma, worst cell | <= 0.015  | 0.017 , pre | -13.6 % | unmet |
+| PM4 P(7 within 100 us) with the measured errors | >= 0.99  | 0.84 , pre | -15.2 % | unmet |
+| PM5 common offset sigma | <= 0.1 x1 units | 0.142 x1 units, pre | -41.6 % | unmet |
+| PM6 common height sigma | <= 0.003  | 0.00898 , pre | -199.4 % | unmet |
 
-PM1-PM3 are the design's error budget (spec/design.yaml), not limits of the specification. The
-derived figures PM1-PM4 were computed again from the same run's 500 samples by `python -m
-belay.flow rederive --block belay_pwl` at commit b5450a9660 on 2026-12-17 (the model's draws: 400,
-seed 700). With the offset servo the block's common offset (0.21 x1 units) costs little; the
-per-cell breakpoints and heights and the common height (2.76 %) keep the model's P(all 7 scrolls
-within the specification's 100 us) at 0.5425, where the design's budget gives 0.99. A sample's
-worst B2 figure averages 14.3 % and reaches 35.2 %. The PWL is also slow: the replication
-node carries about 18 pF of gate at Isat..8 uA and recovers in microseconds once x1 passes n - 1
-units, where the scrolls turn in tens of nanoseconds (docs/belay_pwl.md, Dynamics). Both are for
-the PWL series' rebuild to the new budget.
+PM1-PM6 and PS1-PS2 hold the design's budget (spec/design.yaml), not limits of the specification.
+Per cell (500 seeds), breakpoint sigma at -5..+5: 2.45 %, 2.83 %, 2.51 %, 1.78 %, 1.03 %, 1.13 %; height 0.97 %, 0.96 %, 0.97 %, 0.94 %, 0.99 %, 0.94 %; slope 1.44 %, 1.53 %, 1.57 %, 1.70 %, 1.65 %, 1.64 % (the previous design: 3.17 %, 3.05 %, 4.12 % pooled). The model's P(all seven scrolls within
+100 us) with these errors is 0.84 (400 draws; 0.5425 before). Every corner's own systematic errors in the model
+(row PF1, 40 starts a code and corner) miss only code 2 where it lost its breakpoint (tt_100C_1.62V, ll_100C_1.62V); every other code and corner has at least 0.975 of its starts show all its scrolls.
+Speed at tt 27 C 1.8 V: small-step lag 537 ns (AC group delay 460 ns, -3 dB at 0.6 MHz);
+the slowest step, out of the cut-off beyond the outer breakpoint, does not settle within its 3 us hold at
+22 of 25 corners (those tie at the hold). The design allows 2.5 ns of lag. `docs/sizing.md`
+computes why sizing cannot close the gap (the budget's matching on the replication node is 24 pF of gate,
+whose pole at 1.6 ns asks 7.7 mA), and `docs/pwl_attempts.md` records four sizings that trade one for the
+other (`python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17).
+Supply current: 340 uA at x1 = 0 and 459 uA at most (row PW4).
