@@ -93,12 +93,13 @@ def test_pwl_datasheet_columns_agree():
 def test_pwl_datasheet_shows_the_study_and_the_decoder():
     md = (ROOT / "docs" / "belay_pwl.md").read_text()
     assert re.search(r"Monte Carlo \(500 fixed seeds", md)
-    assert "## Monte Carlo against the design's budget (pre, 500 seeds, 7 scrolls)" in md
+    assert "## Monte Carlo per cell against the design's budget (pre, 500 seeds, 7 scrolls)" in md
     assert re.search(r"P\(all 7 scrolls within the specification's 100 us\)", md)
     for w in range(8):
         assert f"| {w:03b} |" in md
     assert "![IOUT(x1) per code](belay_pwl_transfer.png)" in md and (ROOT / "docs" / "belay_pwl_transfer.png").is_file()
-    assert (ROOT / "docs" / "belay_pwl_mc.png").is_file()
+    for png in ("belay_pwl_mc.png", "belay_pwl_mc_hist.png", "belay_pwl_steps.png"):
+        assert f"]({png})" in md and (ROOT / "docs" / png).is_file(), png
 
 
 @pytest.mark.parametrize("block", BLOCKS)

@@ -650,10 +650,12 @@ def datasheet_extra(res: dict, sz) -> str:
     """The PWL datasheet's own sections: which x1 scale is ideal, Monte Carlo per cell against the
     design's budget, the forecast of row B1a per corner, the speed, the decoder."""
     from .. import design as dsg
+    from ..runinfo import describe as run_line
 
     d = dsg.load()
     e = d["errors"]
     pre = res["corners"].get("pre", {})
+    cap = lambda what: f"*{what}; {run_line(res.get('run'))}.*"
     out = ["## Which x1 scale is ideal", "",
            "B2 is judged in the block's own x1 scale (the x1 scale column: the least-squares fit of every breakpoint "
            "of every code): the breakpoints are I_threshold / G_a and the plateaus Isat, so the block's scale is "
@@ -670,7 +672,8 @@ def datasheet_extra(res: dict, sz) -> str:
         m = MC_CODE - 1
         heads = " | ".join(f"{c:+g}" for c in breakpoints(MC_CODE))
         out += [f"## Monte Carlo per cell against the design's budget ({view}, {st['mc_samples']} seeds, 7 scrolls)", "",
-                "![per-cell sigma](belay_pwl_mc.png)", "", "![histograms](belay_pwl_mc_hist.png)", "",
+                "![per-cell sigma](belay_pwl_mc.png)", "", cap("Per-cell Monte Carlo sigma against the budget"), "",
+                "![histograms](belay_pwl_mc_hist.png)", "", cap("Monte Carlo errors against the budget's normal law"), "",
                 f"| one sigma, cell at | {heads} | worst | pooled | budget | worst / budget |",
                 "|---|" + "---|" * (m + 4)]
         for key, label, b in (("bp", "breakpoint (fraction of spacing, common offset removed)", e["breakpoint"]),
@@ -707,7 +710,7 @@ def datasheet_extra(res: dict, sz) -> str:
         from . import pwl_speed
         steps = [n for n, _, _ in pwl_speed.STEPS]
         out += ["## Speed (7 scrolls; belay.sim.pwl_speed)", "",
-                "![steps](belay_pwl_steps.png)", "",
+                "![steps](belay_pwl_steps.png)", "", cap("IOUT's response to the steps at the typical and the slowest corner"), "",
                 "Steps of X1 (model units of the design's scale): " + ", ".join(
                     f"{n} {a:+g} -> {b:+g}" if n != "ramp" else "ramp: a small step across the breakpoint at +1 where the DC "
                     "sweep found it" for n, a, b in pwl_speed.levels(sz.s)) + f"; edges of {pwl_speed.T_EDGE * 1e9:g} ns, "

@@ -20,7 +20,7 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 | row | status | limit | worst value (where) | margin | statement of work / basis |
 |---|---|---|---|---|---|
 | COV:belay_pwl results cover the corners, Monte Carlo seeds and scoped figures of their mode | pass | - | - | - |  |
-| B2 PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step | unmet (measured on the schematic of belay_pwl only (worst 5.1 % of a breakpoint spacing at hh -20 C 1.62 V, plateaus within 0.21 %, over the 25 corners of the full list; docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500); the row holds only when it also holds after extraction of the oscillator's layout, which does not exist yet) | <= 0.1 | 1 (pre tt_100C_1.62V; 25 values) | -900.0% | PWL breakpoints and plateaus are within 10% of ideal at the corners. |
+| B2 PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step | unmet (measured on the schematic of belay_pwl only: worst 100.00 % at tt_100C_1.62V over the 25 corners of the full list (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); there code 2 lost its breakpoint at ll_100C_1.62V, tt_100C_1.62V (the switched OTA unit's idle load pulled the replication node to VDD; fixed at commit 28af378, tests/test_pwl_codes.py, the full run not repeated), codes 3..7 stay within 4.88 %, plateaus within 0.17 %; the row holds only when it also holds after extraction of the oscillator's layout, which does not exist yet) | <= 0.1 | 1 (pre tt_100C_1.62V; 25 values) | -900.0% | PWL breakpoints and plateaus are within 10% of ideal at the corners. |
 | PW1 worst breakpoint error of any code on the schematic: B2's 10 % less 2.5 % kept for the layout's DC effects (IR drops on rails, IOUT and R) | FAIL | <= 0.075 | 1 (pre tt_100C_1.62V; 25 values) | -1233.3% | row B2 (within 10% of ideal at the corners) |
 | PW2 worst plateau error of any code: the design target, a fifth of B2 (plateaus are ratios of one mirror) | FAIL | <= 0.02 | 1 (pre tt_100C_1.62V; 25 values) | -4900.0% | row B2 (within 10% of ideal at the corners) |
 | PW3 IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this (0.4 V is the sweep's edge: at least that) | pass | >= 0.2 V | 0.288 V (pre ss_100C_1.62V; 25 values) | +44.0% | the x3 node swings within the integrators' +/-0.2 V linear range (rows LI4) |
@@ -34,16 +34,16 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 | PX4 supply current at x1 = 0, 7 scrolls / the hand sum of its branches (belay.sim.pwl_bench.isup_hand) | pass | >= 0.95 <= 1.05 | 1.015 (pre ff_100C_1.8V; 25 values) | +3.3% | second route |
 | PX5 largest supply current over the 7-scroll sweep / the hand sum of its branches at the sweep's most negative x1 | pass | >= 0.95 <= 1.05 | 0.9903 (pre sf_m20C_1.62V; 25 values) | +4.2% | second route |
 | PX6 x1 scale from the breakpoints' positions / from the 7-scroll ramps' widths (s x step / (2 x slope), median) | pass | >= 0.9 <= 1.1 | 0.9821 (pre sf_100C_1.62V; 25 values) | +9.1% | second route |
-| PM1 Monte Carlo: one-sigma breakpoint error of the worst cell (7 scrolls, each cell's own sigma, common offset removed) / spacing | unmet (per-cell breakpoint sigma 3.17 % of the spacing (500 seeds; docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 6.3x the design's budget of 0.5 %; the M1:M2 gain mirror dominates. The budget needs about 620 um2 of pfet gate a copy and Ioffin device (docs/sizing.md) or a per-cell trim; the PWL series is to be rebuilt to it) | <= 0.005 | 0.02834 (pre; 1 values) | -466.8% | the design's error budget (spec/design.yaml errors.breakpoint), not a limit of the specification: what the model needs for all seven scrolls within the specification's 100 us with the offset servo (docs/model.md) |
-| PM2 Monte Carlo: one-sigma relative height error of the worst cell (7 scrolls, each cell's own sigma, common height removed: row PM6) | unmet (cell height sigma 3.05 % (500 seeds; docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 7.6x the design's budget of 0.4 %: sub-uA sources in weak inversion; needs a larger Isat or device area (docs/sizing.md) or a per-cell trim) | <= 0.004 | 0.009912 (pre; 1 values) | -147.8% | the design's error budget (spec/design.yaml errors.height), not a limit of the specification (docs/model.md) |
-| PM3 Monte Carlo: one-sigma relative slope error of the worst cell (7 scrolls, each cell's own sigma) | unmet (cell slope sigma 4.12 % (500 seeds; docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500), 2.7x the design's budget of 1.5 %: the copy and M1:M2 gains of each cell) | <= 0.015 | 0.01704 (pre; 1 values) | -13.6% | the design's error budget (spec/design.yaml errors.slope), not a limit of the specification (docs/model.md) |
-| PM4 the model's P(all seven scrolls within the specification's 100 us) with the block's measured Monte Carlo errors (per-cell breakpoint, height and slope, the common height and the common offset) and the oscillator unit's measured offsets, the design's servo and lags | unmet (0.5425 against 0.99: the model's P(all seven scrolls within 100 us) with this block's measured errors (per cell: breakpoint 3.17 %, height 3.05 %, slope 4.12 %; common height 2.76 %, common offset 0.21 x1 units) and the oscillator OTA unit's measured offsets and gains, the design's servo and lags, 400 draws, seed 700 (docs/belay_pwl.md: run `python -m belay.flow full --block belay_pwl --jobs 8` at commit 64f11c0229 on 2026-12-17, seeds 1..500; derived figures computed again by `python -m belay.flow rederive --block belay_pwl` at commit b5450a9660 on 2026-12-17). With the servo the offsets cost little; the per-cell breakpoints and heights and the common height do (docs/model.md, each error alone)) | >= 0.99 | 0.84 (pre; 1 values) | -15.2% | the design's forecast of rows B1a and B1b from this block's mismatch (docs/model.md); the draws: 100 in CI, 400 in make mc and the full run |
-| PM5 Monte Carlo: one-sigma common offset of the seven breakpoints (their mean, 7 scrolls), in x1 units | FAIL | <= 0.1 x1 units | 0.1416 x1 units (pre; 1 values) | -41.6% | the design's error budget for the loop's offset against the PWL input (spec/design.yaml errors.offset_a), not a limit of the specification: the PWL input's own share held to it |
-| PM6 Monte Carlo: one-sigma common height error (the mean of the six cells' height errors: d1's spread, 7 scrolls) | FAIL | <= 0.003 | 0.008983 (pre; 1 values) | -199.4% | the design's error budget (spec/design.yaml errors.gain_d1), not a limit of the specification (docs/model.md) |
+| PM1 Monte Carlo: one-sigma breakpoint error of the worst cell (7 scrolls, each cell's own sigma, common offset removed) / spacing | unmet (worst cell 2.83 % of the spacing against the design's 0.5 % (cells at -5..+5: 2.45 %, 2.83 %, 2.51 %, 1.78 %, 1.03 %, 1.13 %; pooled 2.24 %; 500 seeds; docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners). The outer cells at -5 and -3 carry the most: their breakpoint moves by (2k + 1)/2 times the copy's and M1:M2's relative error. Attempts (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17)): copies four times larger bring the worst cell to 2.31 % and the lag to more than 3 us; small signal devices give 9.89 % at a 73 ns lag. The budget needs about 4300 um2 of pMOS gate on the replication node (docs/sizing.md), 24 pF that the lag row PS1 cannot carry) | <= 0.005 | 0.02834 (pre; 1 values) | -466.8% | the design's error budget (spec/design.yaml errors.breakpoint), not a limit of the specification: what the model needs for all seven scrolls within the specification's 100 us with the offset servo (docs/model.md) |
+| PM2 Monte Carlo: one-sigma relative height error of the worst cell (7 scrolls, each cell's own sigma, common height removed: row PM6) | unmet (worst cell 0.99 % against 0.4 % (cells 0.97 %, 0.96 %, 0.97 %, 0.94 %, 0.99 %, 0.94 %; 500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); the Isat sources at 60 um2 (pMOS 6/10) took it from the previous design's 3.05 % (that figure with the common part in); the budget needs about four times that area again, or a per-cell trim (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | <= 0.004 | 0.009912 (pre; 1 values) | -147.8% | the design's error budget (spec/design.yaml errors.height), not a limit of the specification (docs/model.md) |
+| PM3 Monte Carlo: one-sigma relative slope error of the worst cell (7 scrolls, each cell's own sigma) | unmet (worst cell 1.70 % against 1.5 % (cells 1.44 %, 1.53 %, 1.57 %, 1.70 %, 1.65 %, 1.64 %; 500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); M1:M2 at 16/4 and M3:M4 larger took it from 4.12 %; copies four times larger give 1.43 % at more than 3 us of lag (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | <= 0.015 | 0.01704 (pre; 1 values) | -13.6% | the design's error budget (spec/design.yaml errors.slope), not a limit of the specification (docs/model.md) |
+| PM4 the model's P(all seven scrolls within the specification's 100 us) with the block's measured Monte Carlo errors (per-cell breakpoint, height and slope, the common height and the common offset) and the oscillator unit's measured offsets, the design's servo and lags | unmet (0.84 against 0.99: the model's P(all seven scrolls within 100 us) with this block's per-cell errors cell by cell, its common height (0.90 %) and common offset (0.142 x1 units), the oscillator OTA unit's offsets and gains, the design's servo and lags (400 draws, seed 700; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); the previous design gave 0.5425. With the block's measured lag in place of the design's (PS1) the attempts give 0 to 0.14 (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | >= 0.99 | 0.84 (pre; 1 values) | -15.2% | the design's forecast of rows B1a and B1b from this block's mismatch (docs/model.md); the draws: 100 in CI, 400 in make mc and the full run |
+| PM5 Monte Carlo: one-sigma common offset of the seven breakpoints (their mean, 7 scrolls), in x1 units | unmet (0.142 x1 units against 0.1 (500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): the input OTA's own offset (8 half-scale units, about 3.7 mV one sigma from the OTA unit's Monte Carlo, 0.11 x1 units) is most of it; the offset servo reads x1 through the same input and absorbs it within its limit (docs/model.md), so the row holds the PWL input to the loop's budget, which the OTA unit's area sets, not this block's sizing) | <= 0.1 x1 units | 0.1416 x1 units (pre; 1 values) | -41.6% | the design's error budget for the loop's offset against the PWL input (spec/design.yaml errors.offset_a), not a limit of the specification: the PWL input's own share held to it |
+| PM6 Monte Carlo: one-sigma common height error (the mean of the six cells' height errors: d1's spread, 7 scrolls) | unmet (0.90 % against 0.3 % (500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): the Isat feed (8 nMOS sinks of 6/20) against the IBIAS diode (28 of them) in weak inversion; from 2.76 % in the previous design. The budget needs about five times the feed's area again) | <= 0.003 | 0.008983 (pre; 1 values) | -199.4% | the design's error budget (spec/design.yaml errors.gain_d1), not a limit of the specification (docs/model.md) |
 | PF1 codes 2..7 whose model forecast at this corner (the corner's own breakpoint, height and slope errors in every cell, the design's set, servo and lags, 40 starts) shows all n scrolls within 100 us in fewer than 95 % of the starts | FAIL | <= 0 codes | 1 codes (pre tt_100C_1.62V; 25 values) | -100.0% | the schematic's forecast of row B1a (the 2- to 7-scroll codes each show their scrolls in a 100 us transient at all corners) |
-| PS1 IOUT's settling to within 10 % of a step of X1 (across a breakpoint both ways, on a ramp, out of and into the cut-off beyond the outer breakpoints; 7 scrolls): the slowest step, against ln(10) x the allowed lag (0.05 tau = 2.5 ns) | FAIL | <= 5.756 ns | 2.999 us (pre tt_27C_1.8V; 25 values) | -52010.8% | the design's speed budget (spec/design.yaml speed.pwl_lag_tau), not a limit of the specification: the lag the model allows the PWL series |
-| PS2 the largest excursion of IOUT against a step's direction, as a share of the step (the settling band of row PS1) | FAIL | <= 0.1 | 0.5459 (pre ll_m20C_1.8V; 25 values) | -445.9% | the model's lag is first order: IOUT never moves the wrong way (spec/design.yaml speed.pwl_lag_tau) |
-| PX7 the small step's effective lag (the integral of its shortfall) / the group delay of an AC analysis at the same point | FAIL | >= 0.8 <= 1.25 | 1.535 (pre ll_m20C_1.62V; 25 values) | -22.8% | second route |
+| PS1 IOUT's settling to within 10 % of a step of X1 (across a breakpoint both ways, on a ramp, out of and into the cut-off beyond the outer breakpoints; 7 scrolls): the slowest step, against ln(10) x the allowed lag (0.05 tau = 2.5 ns) | unmet (the slowest step does not settle within its 3 us hold at 22 of 25 corners (at tt 27 C 1.8 V: small-step lag 537 ns, AC -3 dB 0.6 MHz) against 5.76 ns (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners). Out of reach by sizing: docs/sizing.md computes that the budget's matching on the replication node alone needs 24 pF of gate, whose pole at 1.6 ns asks 7.7 mA against the block's 0.5 mA; the attempts (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17)) trade one for the other (73 ns at a 9.9 % breakpoint sigma, more than 3 us at 2.3 %). The step out of the cut-off beyond the outer breakpoint (the replication node at zero current) does not settle in 3 us at 22 of 25 corners. The budget's tau = 50 ns needs a different signal path (a class-AB replication with a quiescent current, or a voltage-mode comparator per cell)) | <= 5.756 ns | 2.999 us (pre tt_27C_1.8V; 25 values) | -52010.8% | the design's speed budget (spec/design.yaml speed.pwl_lag_tau), not a limit of the specification: the lag the model allows the PWL series |
+| PS2 the largest excursion of IOUT against a step's direction, as a share of the step (the settling band of row PS1) | unmet (worst 54.59 % of a step at ll_m20C_1.8V against 10 % (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): IOUT first moves the wrong way by up to about half a step while a cell switches (its cause not analysed yet); the small-signal-path attempt still shows about a third of a step (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | <= 0.1 | 0.5459 (pre ll_m20C_1.8V; 25 values) | -445.9% | the model's lag is first order: IOUT never moves the wrong way (spec/design.yaml speed.pwl_lag_tau) |
+| PX7 the small step's effective lag (the integral of its shortfall) / the group delay of an AC analysis at the same point | unmet (1.53 at ll_m20C_1.62V against 0.8..1.25 (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): at -20 C the small step's response is not linear (it waits about 300 ns, dips a few per cent the wrong way, then rises), so its effective lag exceeds the AC group delay at the ramp's centre; at 27 and 100 C it lies within 1..1.26. The step is plus or minus half the ramp's half-width) | >= 0.8 <= 1.25 | 1.535 (pre ll_m20C_1.62V; 25 values) | -22.8% | second route |
 
 ## Figures at each corner (pre = schematic (no layout yet: the oscillator's layout will give the post view))
 | view | corner | B2 worst (%) | bp 2 (%) | bp 3 (%) | bp 4 (%) | bp 5 (%) | bp 6 (%) | bp 7 (%) | pl 2 (%) | pl 3 (%) | pl 4 (%) | pl 5 (%) | pl 6 (%) | pl 7 (%) | x1 scale (mV) | I supply x1=0 (uA) | I supply max (uA) | IOUT compliance (V) | IOUT off (nA) | decoder errors | B2 at design scale (%) | settle 10 % (ns) | wrong way (%) | AC -3 dB (MHz) | forecast codes missed |
@@ -94,7 +94,11 @@ B2 is judged in the block's own x1 scale (the x1 scale column: the least-squares
 
 ![per-cell sigma](belay_pwl_mc.png)
 
+*Per-cell Monte Carlo sigma against the budget; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17 22:26 UTC, seeds 1..500 (500), corners 25.*
+
 ![histograms](belay_pwl_mc_hist.png)
+
+*Monte Carlo errors against the budget's normal law; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17 22:26 UTC, seeds 1..500 (500), corners 25.*
 
 | one sigma, cell at | -5 | -3 | -1 | +1 | +3 | +5 | worst | pooled | budget | worst / budget |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -144,6 +148,8 @@ Each corner's own breakpoint, height and slope errors of every cell of code n (t
 ## Speed (7 scrolls; belay.sim.pwl_speed)
 
 ![steps](belay_pwl_steps.png)
+
+*IOUT's response to the steps at the typical and the slowest corner; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17 22:26 UTC, seeds 1..500 (500), corners 25.*
 
 Steps of X1 (model units of the design's scale): cross_up +0 -> +2, cross_dn +2 -> +0, ramp: a small step across the breakpoint at +1 where the DC sweep found it, cutoff_hi +7.5 -> +4, cutoff_lo -7.5 -> -4, into_cutoff +4 -> +7.5; edges of 1 ns, holds of 3 us (a step still moving at the end of its hold counts as the whole hold). Limit (row PS1): ln(10) x the lag the model allows, 0.05 tau = 2.5 ns. Row PS2: no excursion against the step beyond 10 % of it.
 
