@@ -43,3 +43,9 @@ PM1: {max: 0.005, kinds: [count]}    # the design's budget (spec/design.yaml err
 PM2: {max: 0.004, kinds: [count]}
 PM3: {max: 0.015, kinds: [count]}
 PM4: {min: 0.99, kinds: [count]}
+PM5: {max: 0.1, kinds: [count]}      # the design's budget errors.offset_a (x1 units)
+PM6: {max: 0.003, kinds: [count]}    # the design's budget errors.gain_d1
+PF1: {max: 0, kinds: [corner]}       # codes the model's forecast misses at a corner
+PS1: {max: 5.756e-9, kinds: [corner]}  # ln(10) x the design's speed.pwl_lag_tau x tau_s
+PS2: {max: 0.10, kinds: [corner]}
+PX7: {min: 0.8, max: 1.25, kinds: [corner]}
