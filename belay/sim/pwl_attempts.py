@@ -30,19 +30,16 @@ ROOT = Path(__file__).resolve().parents[2]
 RESULTS = ROOT / "tests" / "cases" / "pwl_attempts.json"
 DOC = ROOT / "docs" / "pwl_attempts.md"
 P_DRAWS = 100  # model draws for each attempt's P(7)
-L20 = dict(ps=Dev(3.0, 20.0), psc=Dev(3.0, 4.0))  # the pMOS sources the attempts were run with (the generator now
-                                                 # draws 6/10: at 3/20 the largest thresholds ran out of headroom
-                                                 # at sf -20 C 1.62 V, docs/belay_pwl.md)
 ATTEMPTS = (  # (name, what changes against the generator's sizing, the changes)
-    ("long static sources", "the Isat sources (ps 3/20) and sinks (ns 6/20) long, the signal path's devices as the "
-     "previous design had them (M1/M2 8/2, M3/M4 2/2)",
-     dict(L20, n12=Dev(8.0, 2.0), n12c=Dev(16.0, 0.5), n34=Dev(2.0, 2.0))),
-    ("the design", "long static sources (ps 3/20, ns 6/20), M1/M2 16/4, M3/M4 4/8", dict(L20)),
+    ("short signal path", "the generator's long static sources (ps 6/10, ns 6/20) with the signal path's devices as "
+     "the previous design had them (M1/M2 8/2, M3/M4 2/2)",
+     dict(n12=Dev(8.0, 2.0), n12c=Dev(16.0, 0.5), n34=Dev(2.0, 2.0))),
+    ("the design", "the generator's sizing as drawn: ps 6/10, ns 6/20, M1/M2 16/4, M3/M4 4/8", dict()),
     ("copies four times larger", "the design with MR and its copies at 64/2 (four times the gate area on node R)",
-     dict(L20, pr=Dev(64.0, 2.0), prc=Dev(64.0, 1.0))),
+     dict(pr=Dev(64.0, 2.0), prc=Dev(64.0, 1.0))),
     ("small signal path", "the design with every signal-path device small: MR and copies 8/0.5, M1/M2 4/1, "
      "M3/M4 1/1, M5/M6 4/2",
-     dict(L20, pr=Dev(8.0, 0.5), prc=Dev(8.0, 0.5), n12=Dev(4.0, 1.0), n12c=Dev(8.0, 0.5), n34=Dev(1.0, 1.0),
+     dict(pr=Dev(8.0, 0.5), prc=Dev(8.0, 0.5), n12=Dev(4.0, 1.0), n12c=Dev(8.0, 0.5), n34=Dev(1.0, 1.0),
           n56=Dev(4.0, 2.0), n56c=Dev(4.0, 1.0))),
 )
 KEEP = ("pwl_error", "bp_error", "pl_error", "x1_scale", "isup", "isup_max", "t10_worst", "wrong_worst", "area_ramp",
