@@ -265,48 +265,43 @@ project's own, after the paper's Figures 5-7 and 10-11; each choice with its rea
   switched by the decoder's 2-scroll select, so G_a and Isat fall together and the x1 scale stays;
 - Isat = IBIAS x 2/7 = 0.5714 uA, x1_scale = Isat / G_a (33 mV by design).
 
-The figures below come from the run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17 22:26 UTC, seeds 1..500 (500), corners 25 (Monte Carlo at tt_mm 27 C 1.62 V, seven scrolls);
-`docs/belay_pwl.md` holds every figure. That run's generator switched the 2-scroll code's OTA unit by
-its tails; at ll_100C_1.62V, tt_100C_1.62V the idle unit's load then pulled the replication node to VDD and
-code 2 lost its breakpoint (rows B2, PW1, PW2, PX1-PX3 and PF1 below). The generator now keeps that unit biased and
-turns its input to VREF (commit 28af378); `tests/test_pwl_codes.py` runs code 2 at tt 100 C 1.62 V
-(it fails on the run's generator and passes now) and CI's corners check the rest; the full run was not
-repeated on it (82 minutes on the two cores).
+The figures below come from the run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18 00:41 UTC, seeds 1..500 (500), corners 25 (Monte Carlo at tt_mm 27 C 1.62 V, seven scrolls);
+`docs/belay_pwl.md` holds every figure.
 
 | row | limit | worst, where | margin | status |
 |---|---|---|---|---|
-| B2 breakpoints and plateaus (10 %; listed until the layout exists) | <= 0.1  | 1 , tt_100C_1.62V | -900.0 % | unmet |
-| PW1 breakpoint error, any code | <= 0.075  | 1 , tt_100C_1.62V | -1233.3 % | FAIL |
-| PW2 plateau error, any code | <= 0.02  | 1 , tt_100C_1.62V | -4900.0 % | FAIL |
+| B2 breakpoints and plateaus (10 %; listed until the layout exists) | <= 0.1  | 0.0488 , sf_m20C_1.62V | +51.2 % | unmet |
+| PW1 breakpoint error, any code | <= 0.075  | 0.0488 , sf_m20C_1.62V | +34.9 % | pass |
+| PW2 plateau error, any code | <= 0.02  | 0.00166 , ff_m20C_1.8V | +91.7 % | pass |
 | PW3 IOUT compliance | >= 0.2 V | 0.288 V, ss_100C_1.62V | +44.0 % | pass |
 | PW4 largest supply current | <= 500 uA | 459 uA, ll_100C_1.8V | +8.2 % | pass |
 | PW5 decoder errors (every corner and seed) | <= 0  | 0 , tt_27C_1.8V | +0.0 % | pass |
 | PW6 IOUT with 000 or 111 | <= 5.7 nA | 0.276 nA, sf_100C_1.62V | +95.2 % | pass |
 | PW7 x1 scale | >= 26.4 <= 39.6 mV | 37.7 mV, hh_100C_1.62V | +4.7 % | pass |
-| PX1 DC against a 0.5 mV/us triangle, breakpoints | <= 0.02  | 0.952 , ll_100C_1.62V | -4660.2 % | FAIL |
-| PX2 the same, plateaus | <= 0.02  | 1 , ll_100C_1.62V | -4901.5 % | FAIL |
+| PX1 DC against a 0.5 mV/us triangle, breakpoints | <= 0.02  | 0.01 , ll_100C_1.8V | +49.9 % | pass |
+| PX2 the same, plateaus | <= 0.02  | 0.00209 , tt_m20C_1.62V | +89.6 % | pass |
 | PX4 supply / hand sum at x1 = 0 | >= 0.95 <= 1.05  | 1.02 , ff_100C_1.8V | +3.3 % | pass |
 | PX5 largest supply / hand sum | >= 0.95 <= 1.05  | 0.99 , sf_m20C_1.62V | +4.2 % | pass |
 | PX6 x1 scale from positions / from widths | >= 0.9 <= 1.1  | 0.982 , sf_100C_1.62V | +9.1 % | pass |
-| PX7 small step's lag / AC group delay | >= 0.8 <= 1.25  | 1.53 , ll_m20C_1.62V | -22.8 % | unmet |
-| PF1 codes the model's forecast misses at a corner | <= 0  | 1 , tt_100C_1.62V | -100.0 % | FAIL |
+| PX7 small step's lag / AC group delay | >= 0.8 <= 1.25  | 1.53 , ll_m20C_1.62V | -22.7 % | unmet |
+| PF1 codes the model's forecast misses at a corner | <= 0  | 0 , tt_27C_1.8V | +0.0 % | pass |
 | PS1 settling to 10 % of a step, slowest step | <= 5.756 ns | 3e+03 ns, tt_27C_1.8V | -52010.8 % | unmet |
-| PS2 wrong-way excursion / step | <= 0.1  | 0.546 , ll_m20C_1.8V | -445.9 % | unmet |
-| PM1 breakpoint sigma, worst cell | <= 0.005  | 0.0283 , pre | -466.8 % | unmet |
-| PM2 height sigma, worst cell | <= 0.004  | 0.00991 , pre | -147.8 % | unmet |
-| PM3 slope sigma, worst cell | <= 0.015  | 0.017 , pre | -13.6 % | unmet |
-| PM4 P(7 within 100 us) with the measured errors | >= 0.99  | 0.84 , pre | -15.2 % | unmet |
-| PM5 common offset sigma | <= 0.1 x1 units | 0.142 x1 units, pre | -41.6 % | unmet |
-| PM6 common height sigma | <= 0.003  | 0.00898 , pre | -199.4 % | unmet |
+| PS2 wrong-way excursion / step | <= 0.1  | 0.546 , ll_m20C_1.8V | -446.1 % | unmet |
+| PM1 breakpoint sigma, worst cell | <= 0.005  | 0.0265 , pre | -430.3 % | unmet |
+| PM2 height sigma, worst cell | <= 0.004  | 0.00949 , pre | -137.4 % | unmet |
+| PM3 slope sigma, worst cell | <= 0.015  | 0.0171 , pre | -14.0 % | unmet |
+| PM4 P(7 within 100 us) with the measured errors | >= 0.99  | 0.858 , pre | -13.4 % | unmet |
+| PM5 common offset sigma | <= 0.1 x1 units | 0.141 x1 units, pre | -41.0 % | unmet |
+| PM6 common height sigma | <= 0.003  | 0.0089 , pre | -196.7 % | unmet |
 
 PM1-PM6 and PS1-PS2 hold the design's budget (spec/design.yaml), not limits of the specification.
-Per cell (500 seeds), breakpoint sigma at -5..+5: 2.45 %, 2.83 %, 2.51 %, 1.78 %, 1.03 %, 1.13 %; height 0.97 %, 0.96 %, 0.97 %, 0.94 %, 0.99 %, 0.94 %; slope 1.44 %, 1.53 %, 1.57 %, 1.70 %, 1.65 %, 1.64 % (the previous design: 3.17 %, 3.05 %, 4.12 % pooled). The model's P(all seven scrolls within
-100 us) with these errors is 0.84 (400 draws; 0.5425 before). Every corner's own systematic errors in the model
-(row PF1, 40 starts a code and corner) miss only code 2 where it lost its breakpoint (tt_100C_1.62V, ll_100C_1.62V); every other code and corner has at least 0.975 of its starts show all its scrolls.
+Per cell (500 seeds), breakpoint sigma at -5..+5: 2.24 %, 2.65 %, 2.61 %, 1.89 %, 1.12 %, 1.05 %; height 0.93 %, 0.91 %, 0.91 %, 0.95 %, 0.90 %, 0.94 %; slope 1.56 %, 1.52 %, 1.57 %, 1.71 %, 1.64 %, 1.66 % (the previous design: 3.17 %, 3.05 %, 4.12 % pooled). The model's P(all seven scrolls within
+100 us) with these errors is 0.8575 (400 draws; 0.5425 before). Every corner's own systematic errors in the model
+(row PF1, 40 starts a code and corner) miss no code at any corner: every code and corner has at least 0.975 of its starts show all its scrolls.
 Speed at tt 27 C 1.8 V: small-step lag 537 ns (AC group delay 460 ns, -3 dB at 0.6 MHz);
 the slowest step, out of the cut-off beyond the outer breakpoint, does not settle within its 3 us hold at
 22 of 25 corners (those tie at the hold). The design allows 2.5 ns of lag. `docs/sizing.md`
 computes why sizing cannot close the gap (the budget's matching on the replication node is 24 pF of gate,
 whose pole at 1.6 ns asks 7.7 mA), and `docs/pwl_attempts.md` records four sizings that trade one for the
-other (`python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17).
+other (`python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18).
 Supply current: 340 uA at x1 = 0 and 459 uA at most (row PW4).
