@@ -28,6 +28,7 @@ model: venv
 	$(PYTHON) -m belay.sizing
 
 test: venv
+	@bash .ci/check_tools
 	@echo "== stage: model short"; time $(PYTHON) -m belay.model short
 	@echo "== stage: flow short"; time $(PYTHON) -m belay.flow short --jobs $(JOBS)
 	@echo "== stage: pytest"; time $(PYTHON) -m pytest -q tests --durations=15 -p no:cacheprovider
@@ -41,6 +42,7 @@ mc: venv
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
+	@bash .ci/check_tools
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@

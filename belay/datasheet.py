@@ -76,8 +76,10 @@ def render(res: dict, rr) -> str:
     seeds = max([len(s) for s in res["mc"].values()] or [0])
     sign = ""
     if so:
+        # a run stored before the switches were recorded ran the deck with feol, beol and offgrid on
+        checks = ", ".join(so["klayout"].get("checks", ("feol", "beol", "offgrid")))
         sign = (f"## Sign-off\n- Magic drc(full): {so['magic']['count']} errors; KLayout sky130A_mr.drc "
-                f"(feol, beol, offgrid): {so['klayout']['count']} errors\n- {so['lvs']}\n"
+                f"({checks}): {so['klayout']['count']} errors\n- {so['lvs']}\n"
                 f"- Area (bounding box): {lay['area_um2']:.0f} um2 = {lay['area_um2'] * 1e-6:.4f} mm2\n\n")
     run = describe(res.get("run"))
     pic = f"## Layout\n![layout]({res['block']}.png)\n\n*Layout of {b.cell}; {run}.*\n\n" if so else ""

@@ -71,7 +71,7 @@ def signoff(b: bl.Block, gds: Path, schematic: Path, run_dir: Path, workers: int
     if b.layout_figures:
         counts.update(b.layout_figures(pex, run_dir / "figures"))
     info = dict(magic=dict(count=dm.count, categories=dm.categories),
-                klayout=dict(count=dk.count, categories=dk.categories), lvs=lv.summary())
+                klayout=dict(count=dk.count, categories=dk.categories, checks=list(dk.checks)), lvs=lv.summary())
     return dict(pex=pex, counts=counts, info=info)
 
 

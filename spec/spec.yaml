@@ -94,7 +94,7 @@ rows:
   - {id: LI5a, kind: binding, block: lossy_integrator, figure: drc_magic, max: 0, unit: errors,
      scope: {count: true}, text: "Magic drc(full) errors", basis: "the statement of work: zero errors on the kit's full DRC deck"}
   - {id: LI5b, kind: binding, block: lossy_integrator, figure: drc_klayout, max: 0, unit: errors,
-     scope: {count: true}, text: "KLayout sky130A_mr.drc (feol, beol, offgrid) errors", basis: "the statement of work: zero errors on the kit's full DRC deck"}
+     scope: {count: true}, text: "KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) errors", basis: "the statement of work: zero errors on the kit's full DRC deck"}
   - {id: LI6, kind: binding, block: lossy_integrator, figure: lvs_ok, min: 1, unit: "",
      scope: {count: true}, text: "Netgen LVS: unique match, no property errors, equal counts and pins",
      basis: "the statement of work: matches its schematic in LVS with pins and device sizes"}

@@ -25,14 +25,14 @@ def need_ngspice(what: str):
 def _need_tools():
     if not os.environ.get("PDK_ROOT"):
         os.environ["PDK_ROOT"] = "/opt/pdk"
-    for t in ("magic", "netgen", "klayout"):
+    for t in ("ngspice", "magic", "netgen", "klayout"):
         if not shutil.which(t):
             pytest.fail(f"{t} not on PATH: the sign-off tests need it")
 
 
 @pytest.fixture
 def tools():
-    """Fail unless magic/netgen/klayout exist; default PDK_ROOT to /opt/pdk."""
+    """Fail unless ngspice/magic/netgen/klayout exist; default PDK_ROOT to /opt/pdk."""
     _need_tools()
 
 

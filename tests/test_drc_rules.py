@@ -1,6 +1,8 @@
 """Each part of DRC sign-off catches a planted fault that the others let through:
 Magic's drc(full) (not drc(fast)) a lone n-well, the KLayout deck's FEOL part a poly
-spacing, its BEOL part a met2 spacing, its offgrid check a met1 edge off the 5 nm grid.
+spacing, its BEOL part a met2 spacing, its offgrid check a met1 edge off the 5 nm grid, its
+floating_met check a met1 strip that no contact or via touches. The floating_met check also
+counts the lone strips of the met2 and offgrid cases.
 Exact error counts and rule names of both decks (counts measured with Magic 8.3.629 and
 KLayout 0.30; Magic's count is `drc list count total`, its categories count error tiles)."""
 import klayout.db as kdb
@@ -22,10 +24,13 @@ FAULTS = {
     "met2_spacing": ("the KLayout deck's BEOL part (beol=1)",
                      [(tech.MET2, (0, 0, 5, 0.5)), (tech.MET2, (0, 0.6, 5, 1.1))],
                      (2, {"Metal2 spacing < 0.14um (met2.2)": 2}),
-                     (1, {"m2.2 : min. m2 spacing : 0.14um": 1})),
+                     (3, {"m2.2 : min. m2 spacing : 0.14um": 1,
+                          "floating met2, must interact with via1 or via2": 2})),
     "offgrid": ("the KLayout deck's offgrid check (offgrid=1); Magic snaps it to its grid",
                 [(tech.MET1, (0, 0, 5.001, 0.5))],
-                (0, {}), (2, {"x.1b : OFFGRID vertex on m1": 2})),
+                (0, {}), (3, {"x.1b : OFFGRID vertex on m1": 2, "floating met1, must interact with via1": 1})),
+    "floating_met1": ("the KLayout deck's floating_met check (floating_met=1)", [(tech.MET1, (0, 0, 5, 0.5))],
+                      (0, {}), (1, {"floating met1, must interact with via1": 1})),
 }
 
 

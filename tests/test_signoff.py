@@ -5,6 +5,7 @@ import pytest
 from belay.errors import BelayError, KitError
 from belay.layout import tech
 from belay.layout.common import Drawn, add_pin, box
+from belay.layout.via_stack import add_via_stack
 from belay.layout.mim_cap import draw_mim_cap, mim_cap_spice
 from belay.signoff import run
 from belay.signoff.klayout_drc import klayout_drc
@@ -14,15 +15,19 @@ from belay.signoff.magic import magic_drc, magic_extract
 
 
 def strip_gds(path, gap=None) -> str:
-    """A 5 x 0.5 um met1 strip with pin `a`; with `gap`, a second strip `gap` um above it."""
+    """A 5 x 0.5 um met1 strip with pin `a`; with `gap`, a second strip `gap` um above it.
+    Each strip has an li-mcon-met1 stack at one end (0.5 x 0.5 um) so the deck's floating-metal check has
+    nothing to flag."""
     ly = kdb.Layout()
     ly.dbu = tech.DBU
     d = Drawn(ly.create_cell("strip"))
     s = kdb.DBox(0, 0, 5, 0.5)
-    box(ly, d.cell, tech.MET1, s)
+    strips = [s] if gap is None else [s, s.moved(0, 0.5 + gap)]
+    for i, st in enumerate(strips):  # the stacks at opposite ends, so only the met1 gap is ever close
+        box(ly, d.cell, tech.MET1, st)
+        x = st.right - 0.5 if i == 0 else st.left
+        add_via_stack(ly, d.cell, "li", "met1", kdb.DBox(x, st.bottom, x + 0.5, st.top))
     add_pin(ly, d, "a", tech.MET1, kdb.DBox(0, 0, 1, 0.5))
-    if gap is not None:
-        box(ly, d.cell, tech.MET1, s.moved(0, 0.5 + gap))
     ly.write(str(path))
     return "strip"
 

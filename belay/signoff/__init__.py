@@ -20,6 +20,7 @@ class DrcResult:
     count: int
     categories: dict = field(default_factory=dict)
     report: Path | None = None
+    checks: tuple = ()  # the deck's switches that were on (KLayout)
 
     @property
     def clean(self) -> bool:

@@ -1,4 +1,4 @@
-"""KLayout DRC with the kit's sky130A_mr.drc deck (feol, beol, offgrid on; one thread)."""
+"""KLayout DRC with the kit's sky130A_mr.drc deck (feol, beol, offgrid and floating_met on; one thread)."""
 from pathlib import Path
 
 import klayout.rdb as rdb
@@ -6,6 +6,10 @@ import klayout.rdb as rdb
 from ..errors import BelayError
 from ..kit import kit
 from . import DrcResult, check_gds, run
+
+
+# The deck's switches this project runs: the statement of work asks for the kit's full deck.
+CHECKS = ("feol", "beol", "offgrid", "floating_met")
 
 
 def klayout_drc(gds, top: str, run_dir) -> DrcResult:
@@ -18,7 +22,7 @@ def klayout_drc(gds, top: str, run_dir) -> DrcResult:
     report.unlink(missing_ok=True)
     cmd = ["klayout", "-b", "-r", str(k.klayout_drc),
            "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
-           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", "thr=1"]
+           *[a for c in CHECKS for a in ("-rd", f"{c}=1")], "-rd", "thr=1"]
     run(cmd, run_dir, run_dir / "klayout_drc.log", "klayout drc")
     if not report.is_file():
         raise BelayError(f"klayout drc wrote no report {report}; see {run_dir / 'klayout_drc.log'}")
@@ -29,4 +33,4 @@ def klayout_drc(gds, top: str, run_dir) -> DrcResult:
         cat = db.category_by_id(item.category_id())
         key = cat.description or cat.name()
         cats[key] = cats.get(key, 0) + 1
-    return DrcResult("klayout", top, sum(cats.values()), cats, report)
+    return DrcResult("klayout", top, sum(cats.values()), cats, report, CHECKS)
