@@ -47,7 +47,7 @@ def _mc_table(res, figs):
     lines = ["| view | figure | mean | sigma | min | max |", "|---|---|---|---|---|---|"]
     for view, samples in res["mc"].items():
         if len(samples) < 2:
-            continue
+            raise BelayError(f"Monte Carlo view {view!r}: {len(samples)} samples, at least 2 are needed for a sigma")
         for k, label, unit, s in figs:
             if k not in samples[0]:  # a figure the benches measure at the corners only
                 continue

@@ -70,10 +70,13 @@ def ota_unit(path=INTEGRATOR) -> Unit:
     path = Path(path)
     if not path.is_file():
         raise BelayError(f"integrator results {path} are missing")
-    r = json.loads(path.read_text())
+    r = _json(path, "integrator results")
     corners = r["corners"]["pre"]
     tt = corners["tt_27C_1.8V"]
     lin = min(c["lin_in"] for c in corners.values())
+    if len(r["mc"]["pre"]) < 2:
+        raise BelayError(f"integrator results {path}: {len(r['mc']['pre'])} Monte Carlo samples, at least 2 are "
+                         "needed for a sigma")
     off = np.std([s["vout_offset"] for s in r["mc"]["pre"]])
     a = tt["ratio"]
     sigma1 = off / np.sqrt(1 / (10 * a * a) + 1 / 7)

@@ -154,7 +154,6 @@ def test_compliance_is_the_half_width_inside_the_tolerance():
     v = np.linspace(0.575, 1.375, 401)
     i = np.where(np.abs(v - 0.975) < 0.3, 1e-6, 2e-6)
     assert pb.compliance(v, i, 0.975, 0.01e-6) == pytest.approx(0.3, abs=0.003)
-    assert pb.compliance(v, np.full_like(v, 1e-6), 0.975, 0.01e-6) == pb.COMPLY
 
 
 @pytest.mark.parametrize("n", [1, 8, 0, True, 2.5, "7"])

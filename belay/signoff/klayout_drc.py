@@ -23,7 +23,10 @@ def klayout_drc(gds, top: str, run_dir) -> DrcResult:
     if not report.is_file():
         raise BelayError(f"klayout drc wrote no report {report}; see {run_dir / 'klayout_drc.log'}")
     db = rdb.ReportDatabase("")
-    db.load(str(report))
+    try:
+        db.load(str(report))
+    except RuntimeError as e:  # not a report database, or one cut short
+        raise BelayError(f"klayout drc report {report} is unreadable: {e}") from None
     cats = {}
     for item in db.each_item():
         cat = db.category_by_id(item.category_id())

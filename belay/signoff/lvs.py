@@ -106,8 +106,11 @@ def lvs(layout_spice, layout_cell: str, schematic_spice, schematic_cell: str, ru
         raise BelayError(f"netgen wrote no report/JSON in {run_dir}; see {run_dir / 'netgen.log'}")
     try:
         data = json.loads(js.read_text())
-    except json.JSONDecodeError as e:
-        raise BelayError(f"netgen JSON {js} unreadable: {e}") from e
-    res = judge(report.read_text(), data, pins_l, pins_s, layout_cell, schematic_cell)
+        text = report.read_text()
+    except (OSError, ValueError) as e:  # JSONDecodeError and UnicodeDecodeError are ValueErrors
+        raise BelayError(f"netgen JSON {js} or report {report} unreadable: {e}") from None
+    if not isinstance(data, list) or not all(isinstance(e, dict) for e in data):
+        raise BelayError(f"netgen JSON {js} is not a list of circuit comparisons")
+    res = judge(text, data, pins_l, pins_s, layout_cell, schematic_cell)
     res.report = report
     return res

@@ -115,7 +115,7 @@ def deck(netlist, cell: str, corner: Corner, i_bias: float, vref: float, seeds=N
 
 
 def _load(path):
-    a = np.loadtxt(path, skiprows=1)
+    a = ngspice.table(path)
     return a[:, 0], a[:, 1]
 
 
@@ -183,7 +183,13 @@ def _result(out: str, run_dir, tag: str) -> float:
     line = next((l for l in out.splitlines() if l.startswith(tag)), None)
     if line is None:
         raise BelayError(f"{run_dir}: no '{tag}' in ngspice output")
-    return float(line.split("=", 1)[1])
+    try:
+        v = float(line.split("=", 1)[1])
+    except (IndexError, ValueError):
+        v = math.nan
+    if not math.isfinite(v):
+        raise BelayError(f"{run_dir}: {line!r} in ngspice output is not '{tag}<number>'")
+    return v
 
 
 def analyse(run_dir, out: str, vref: float, sfx: str = "", lin_ac: bool = False) -> dict:
@@ -222,8 +228,12 @@ def analyse(run_dir, out: str, vref: float, sfx: str = "", lin_ac: bool = False)
     lin = {"in": [], "fb": []}
     for line in out.splitlines():
         if line.startswith(f"RESULT{sfx}_LIN "):
-            _, which, v, gval = line.split()
-            lin[which].append((float(v), float(gval)))
+            try:
+                _, which, v, gval = line.split()
+                lin[which].append((float(v), float(gval)))
+            except (KeyError, ValueError):
+                raise BelayError(f"{run_dir}: {line!r} in ngspice output is not "
+                                 f"'RESULT{sfx}_LIN in|fb <V> <A/V>'") from None
     if lin_ac:
         for which in ("in", "fb"):
             if not lin[which]:

@@ -102,8 +102,21 @@ def pair_sigmas(vt, beta):
 
 
 def mirror_sigma(i_out, i_in: float) -> float:
-    """Standard deviation of Iout/Iin - 1 over the mirrors [fraction]."""
-    return float(np.std(np.asarray(i_out, float) / i_in - 1, ddof=1))
+    """Standard deviation of Iout/Iin - 1 over the mirrors [fraction]; BelayError with fewer than 2."""
+    i_out = np.asarray(i_out, float).ravel()
+    if len(i_out) < 2:
+        raise BelayError(f"mirror_sigma: {len(i_out)} mirrors, at least 2 are needed for a sigma")
+    return float(np.std(i_out / i_in - 1, ddof=1))
+
+
+def vgs_sigma(v_dio) -> float:
+    """Standard deviation of the |Vgs| difference of mirrors (0,1), (2,3), ... [V]; BelayError with
+    fewer than 2 such pairs."""
+    v = np.abs(np.asarray(v_dio, float).ravel())
+    n = len(v) // 2
+    if n < 2:
+        raise BelayError(f"vgs_sigma: {len(v)} diodes make {n} pairs, at least 2 are needed for a sigma")
+    return float(np.std(v[0:2 * n:2] - v[1:2 * n:2], ddof=1))
 
 
 def fit_pelgrom(w, l, sigma):
@@ -230,8 +243,16 @@ def deck(dev: str, sizes, pairs: int, seed: int, circuit) -> str:
 
 
 def _gmid(out: str, k: int, where) -> float:
-    vals = [float(gm) / float(i_d) for _, _, kk, j, gm, i_d in
-            (l.split() for l in out.splitlines() if l.startswith("RESULT gmid ")) if int(kk) == k]
+    vals = []
+    for line in out.splitlines():
+        if line.startswith("RESULT gmid "):
+            try:
+                _, _, kk, j, gm, i_d = line.split()
+                if int(kk) == k:
+                    vals.append(float(gm) / float(i_d))
+            except (ValueError, ZeroDivisionError):
+                raise BelayError(f"{where}: {line!r} in ngspice output is not "
+                                 "'RESULT gmid <size> <diode> <gm> <id>'") from None
     if not vals:
         raise BelayError(f"{where}: no 'RESULT gmid {k}' lines in ngspice output")
     return float(np.mean(vals))
@@ -239,10 +260,7 @@ def _gmid(out: str, k: int, where) -> float:
 
 def analyse(dev: str, w: float, l: float, pairs: int, data, gm_id: float) -> dict:
     """Figures of one device type and size from its sweep file `data`; `gm_id` [1/V] of its diodes."""
-    data = Path(data)
-    if not data.is_file():
-        raise BelayError(f"{data} not written by ngspice")
-    a = np.loadtxt(data, skiprows=1, ndmin=2)
+    a = ngspice.table(data)
     if a.shape[1] != 1 + 4 * pairs:
         raise BelayError(f"{data}: {a.shape[1]} columns, expected {1 + 4 * pairs}")
     vg, i_d = a[:, 0], a[:, 1:1 + 2 * pairs]
@@ -253,10 +271,8 @@ def analyse(dev: str, w: float, l: float, pairs: int, data, gm_id: float) -> dic
         raise BelayError(f"{dev} W={w:g} L={l:g}: fit window reaches {window[1]:.2f} V, past the sweep end {vg[-1]:g} V")
     vt, beta = fit_vt_beta(vg, i_d, window)
     s_vt, s_beta = pair_sigmas(vt, beta)
-    n = pairs // 2
-    s_vgs = float(np.std(v_dio[0:2 * n:2] - v_dio[1:2 * n:2], ddof=1))
     return dict(w=w, l=l, sigma_vt=s_vt, sigma_beta=s_beta, sigma_mirror=mirror_sigma(i_out, I_MIRROR),
-                sigma_vgs=s_vgs, gm_id=gm_id, id=I_MIRROR,
+                sigma_vgs=vgs_sigma(v_dio), gm_id=gm_id, id=I_MIRROR,
                 vt=float(np.median(vt)), beta=float(np.median(beta)), window=[window[0], window[1]])
 
 

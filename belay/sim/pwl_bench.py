@@ -55,7 +55,8 @@ SWEEP_UNITS = 0.5              # the X1 sweep of code n spans +/-(n - 1 + SWEEP_
 SWEEP_SCALE = 1.25             # ... of SWEEP_SCALE x the design's x1 scale (the corners move it by 15 %)
 STEP = 0.0005                  # V, DC sweep step
 RATE, T_MAX = 500.0, 0.5e-6    # V/s and s: the transient triangle's slope (0.5 mV/us) and maximum time step
-COMPLY = 0.4                   # V, half-width of the IOUT sweep of the compliance figure
+COMPLY = 0.9                   # V, half-width of the IOUT sweep of the compliance figure: from near VSS to past
+                               # VDD, so the range ends inside it (a range clipped by the sweep raises)
 COMPLY_X = 8.0                 # model units of x1 at which the outer plateaus are read
 COMPLY_TOL = 0.01              # a plateau may move by this share of a step
 LEVEL_TOL = 0.10               # enable levels within this share of VDD of their rail
@@ -136,8 +137,8 @@ def deck(netlist, cell: str, corner: Corner, sz, seeds=None, extras: bool = True
     return circuit + ngspice.control(body)
 
 
-def _load(path):
-    a = np.loadtxt(path, skiprows=1)
+def _load(path, cols: int = 2):
+    a = ngspice.table(path, cols)
     return a[:, 0], a[:, 1:]
 
 
@@ -188,6 +189,12 @@ def staircase(x, i, n: int, isat: float, x1_scale: float) -> dict:
         q1, q3 = _cross(x, i, lo + 0.25 * (hi - lo)), _cross(x, i, lo + 0.75 * (hi - lo))
         slopes.append(None if q1 is None or q3 is None or q3 <= q1 else 0.5 * (hi - lo) / (q3 - q1))
     return dict(bp=bps, levels=levels, slopes=slopes, cells=int(round((i[-1] - i[0]) / (2 * isat))))
+
+
+def not_found(st: dict) -> list:
+    """The breakpoints and plateaus of a staircase() result that were not found, named."""
+    return ([f"breakpoint {j}" for j, b in enumerate(st["bp"]) if b is None]
+            + [f"plateau {k}" for k, lv in enumerate(st["levels"]) if lv is None])
 
 
 def fit_scale(stairs: dict) -> float:
@@ -252,17 +259,32 @@ def isup_hand(sz, word: int, x: float = 0.0) -> float:
             + sum((2 * k + 1) * sz.u + 4 * sz.isat for k in range(cells)))
 
 
+def _finite(text: str) -> float:
+    v = float(text)
+    if not np.isfinite(v):
+        raise ValueError(f"{text} is not finite")
+    return v
+
+
 def _results(out: str, tag: str) -> list:
     return [l[len(tag):].split() for l in out.splitlines() if l.startswith(tag)]
 
 
 def compliance(v, i, vref: float, step: float) -> float:
-    """Half-width (V) around vref over which |i - i(vref)| stays within `step` (capped at the sweep)."""
+    """Half-width (V) around vref over which |i - i(vref)| stays within `step`. A range that reaches
+    an end of the sweep on its narrow side is a clipped measurement, not a figure: BelayError."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
     i0 = float(np.interp(vref, v, i))
-    ok = np.abs(i - i0) <= step
-    d = np.abs(v - vref)
-    bad = d[~ok]
-    return float(min(bad.min() if len(bad) else COMPLY, COMPLY))
+    bad = np.abs(i - i0) > step
+    below = (vref - v)[bad & (v < vref)]
+    above = (v - vref)[bad & (v >= vref)]
+    lo = below.min() if len(below) else None
+    hi = above.min() if len(above) else None
+    edge_lo, edge_hi = vref - v.min(), v.max() - vref
+    if (lo is None and (hi is None or edge_lo < hi)) or (hi is None and edge_hi < lo):
+        raise BelayError(f"IOUT compliance: IOUT stays within {step:.3g} A of its value at {vref:g} V up to the "
+                         f"sweep edge ({v.min():.3g}..{v.max():.3g} V): widen the sweep")
+    return float(min(d for d in (lo, hi) if d is not None))
 
 
 CURVE_EVERY = 4  # the stored transfer curves keep every 4th sweep point (2 mV)
@@ -273,16 +295,28 @@ def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool =
     the scroll codes `codes` (the seven-scroll code among them)."""
     run_dir = Path(run_dir)
     rows = _results(out, f"RESULT{sfx} ")
-    levels = {(int(w), int(k)): float(v) for tag, w, k, v in (r for r in rows if r[0] == "dec")}
-    isup = [float(r[0].split("=", 1)[1]) for r in rows if r[0].startswith("isup=")]
+    levels, isup = {}, []
+    for r in rows:
+        try:
+            if r[:1] == ["dec"]:
+                _, w, k, v = r
+                levels[int(w), int(k)] = _finite(v)
+            elif r and r[0].startswith("isup="):
+                isup.append(_finite(r[0].split("=", 1)[1]))
+        except ValueError:
+            raise BelayError(f"{run_dir}: 'RESULT{sfx} {' '.join(r)}' in ngspice's output does not parse") from None
+    lost = [f"{w} {k}" for w in range(8) for k in range(CELLS) if (w, k) not in levels]
+    if lost:
+        raise BelayError(f"{run_dir}: no decoder level 'RESULT{sfx} dec <word> <enable>' in ngspice's output for "
+                         f"{', '.join(lost[:4])}{' ...' if len(lost) > 4 else ''}")
     if not isup:
-        raise BelayError(f"{run_dir}: no supply current in ngspice's output")
+        raise BelayError(f"{run_dir}: no supply current 'RESULT{sfx} isup=' in ngspice's output")
     fig = dict(decoder_figures(levels, corner.vdd), isup=-isup[0])
     if MC_CODE not in codes:
         raise BelayError(f"the PWL figures need the {MC_CODE}-scroll code; codes {codes} lack it")
     stairs, curves, cells_bad = {}, {}, 0
     for n in codes:
-        x, y = _load(run_dir / f"dc{sfx}_w{code_word(n)}.txt")
+        x, y = _load(run_dir / f"dc{sfx}_w{code_word(n)}.txt", 3)
         x = x - sz.vref
         iout, ivdd = y[:, 0], -y[:, 1]
         stairs[n] = staircase(x, iout, n, sz.isat_code(n), sz.x1_scale)
@@ -307,7 +341,7 @@ def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool =
         return fig
     off = 0.0
     for word in OFF_CODES:
-        x, y = _load(run_dir / f"dc{sfx}_w{word}.txt")
+        x, y = _load(run_dir / f"dc{sfx}_w{word}.txt", 3)
         off = max(off, float(np.abs(y[:, 0]).max()))
         cells_bad += int(round((y[-1, 0] - y[0, 0]) / (2 * sz.isat))) != 0
     fig.update(iout_off=off, xc_cells=cells_bad, xc_isup=fig["isup"] / isup_hand(sz, code_word(7)))
@@ -315,7 +349,7 @@ def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool =
                                        sz.vref, COMPLY_TOL * 2 * sz.isat) for side in ("lo", "hi"))
     diff = {"rise": [0.0, 0.0], "fall": [0.0, 0.0]}  # largest |bp|, |pl| difference to the DC sweep
     for n in CODES:
-        t, y = _load(run_dir / f"tran{sfx}_w{code_word(n)}.txt")
+        t, y = _load(run_dir / f"tran{sfx}_w{code_word(n)}.txt", 3)
         vx, iout = y[:, 0] - sz.vref, y[:, 1]
         top = int(np.argmax(vx))
         for edge, sel in (("rise", slice(0, top + 1)), ("fall", slice(top, None))):
@@ -507,8 +541,6 @@ def derive(res: dict) -> dict:
                 fig.pop("step_curves", None)
     out = {}
     for view, samples in res.get("mc", {}).items():
-        if len(samples) < 2:
-            continue
         st = mc_stats(samples)
         sig = measured_sigma(st, samples, d)
         draws = P7_DRAWS.get(res.get("mode"), 100)
@@ -743,7 +775,8 @@ def datasheet_extra(res: dict, sz) -> str:
 def main(argv=None) -> int:
     """python -m belay.sim.pwl_bench --code N [--corner P,T,V] [--ibias A] --out DIR: the DC transfer
     of one code (DIR/pwl_n<N>.csv: x1 in V from VREF, IOUT in A) and its breakpoints and plateaus.
-    Bad input (a code outside 2..7, IBIAS <= 0, an unknown corner) exits 2 naming it, writing nothing."""
+    Bad input (a code outside 2..7, IBIAS <= 0, an unknown corner) exits 2 naming it, writing nothing;
+    a breakpoint or plateau not found in the transfer exits 2 naming it (the CSV is written, to show why)."""
     import argparse
     import sys
     import tempfile
@@ -772,7 +805,7 @@ def main(argv=None) -> int:
             nl = pwl.write_netlist(Path(tmp) / "pwl.spice", sz)
             d = deck(nl, pwl.CELL, corner, sz, extras=False, codes=(a.code,))
             ngspice.run(d, tmp, "bench")
-            x, y = _load(Path(tmp) / f"dc_w{word}.txt")
+            x, y = _load(Path(tmp) / f"dc_w{word}.txt", 3)
         x = x - sz.vref
         st = staircase(x, y[:, 0], a.code, sz.isat_code(a.code), sz.x1_scale)
         csv = "x1_V,iout_A\n" + "".join(f"{u:.6g},{v:.6g}\n" for u, v in zip(x, y[:, 0]))
@@ -783,6 +816,11 @@ def main(argv=None) -> int:
     fmt = lambda v, s, u: "missing" if v is None else f"{v * s:.4g} {u}"
     print(f"{a.code} scrolls at {corner.name}: breakpoints " + ", ".join(fmt(b, 1e3, "mV") for b in st["bp"])
           + "; plateaus " + ", ".join(fmt(lv, 1e6, "uA") for lv in st["levels"]) + f" -> {path}")
+    lost = not_found(st)
+    if lost:
+        print(f"belay: {a.code} scrolls at {corner.name}: {', '.join(lost)} not found in the transfer ({path})",
+              file=sys.stderr)
+        return 2
     return 0
 
 
