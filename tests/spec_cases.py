@@ -85,3 +85,22 @@ def as_listed(res: dict, block: str) -> dict:
                 for c in res["corners"][view].values():
                     c[r["figure"]] = past(r)
     return res
+
+
+SECOND = cn.SHORT[1]  # a corner of every mode other than the typical one
+
+
+def plant(res: dict, row: dict, value, view: str, corner: str | None = None) -> str:
+    """Set the figure of `row` to `value` at one place of `res`: a count row's `view` (corner None),
+    else `view` at `corner`, or in the view's first Monte Carlo sample (corner 'mc'). Returns the
+    place as the checker names it."""
+    fig = row["figure"]
+    if row.get("scope", {}).get("count"):
+        res["counts"].setdefault(view, {})[fig] = value
+        return view
+    if corner == "mc":
+        sample = res["mc"][view][0]
+        sample[fig] = value
+        return f"{view} mc seed {sample['seed']}"
+    res["corners"][view][corner][fig] = value
+    return f"{view} {corner}"
