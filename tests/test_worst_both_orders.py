@@ -247,7 +247,7 @@ def test_the_slowest_corner_of_two(flip):
     assert pb.slowest(corners) == next(c for c, f in corners.items() if f["t10_worst"] == 90e-9)
 
 
-# ---- the datasheets' Monte Carlo table
+# ---- the datasheets' Monte Carlo table and the PWL datasheet's falling-edge lags
 
 @pytest.mark.parametrize("flip", BOTH)
 def test_the_datasheets_monte_carlo_min_and_max(flip):
@@ -256,6 +256,19 @@ def test_the_datasheets_monte_carlo_min_and_max(flip):
     row = datasheet._mc_table(res, [("ratio", "ratio", "", 1)]).splitlines()[2]
     view, label, mean, sigma, lo, hi = [c.strip() for c in row.strip("|").split("|")]
     assert (view, label, float(mean), float(lo), float(hi)) == ("pre", "ratio", 0.7, 0.65, 0.75)
+
+
+@pytest.mark.parametrize("flip", BOTH)
+def test_the_pwl_datasheets_worst_b2_at_design_scale_and_worst_lags(flip):
+    """The B2 figure at the design's scale, worst at any corner; the falling edge against the DC sweep:
+    the worst breakpoint and the worst plateau difference, each with the corner it was found at (they
+    need not be one corner)."""
+    c1, c2 = both(("ll_100C_1.62V", "tt_100C_1.62V"), flip)
+    pre = {c1: dict(lag_bp_fall=0.97, lag_pl_fall=0.50, pwl_error_design=0.05, dec_errors=0),
+           c2: dict(lag_bp_fall=0.01, lag_pl_fall=0.99, pwl_error_design=0.02, dec_errors=0)}
+    text = pb.datasheet_extra({"corners": {"pre": pre}, "counts": {}}, SZ)
+    assert "design's 33 mV per unit as ideal; worst at any corner: 5.00 %." in text
+    assert f"up to 99.00 % of a step (pre {c2}) and 97.00 % of a spacing (pre {c1})" in text
 
 
 # ---- the sizing's OTA unit and as-built errors (belay.sizing)

@@ -733,10 +733,10 @@ def datasheet_extra(res: dict, sz) -> str:
         out.append(f"| {w:03b} | {n} | {''.join(str(t7[f'EN{k}']) for k in range(CELLS))} | "
                    f"{', '.join(f'{v} {c}' for v, cs in bad.items() for c in cs) or 'none'} |")
     lag = [(f"{v} {k}", r["lag_bp_fall"], r["lag_pl_fall"]) for v, c in res["corners"].items() for k, r in c.items()]
-    worst = max(lag, key=lambda x: x[2])
+    bp, pl = max(lag, key=lambda x: x[1]), max(lag, key=lambda x: x[2])  # each worst at its own corner
     out += ["", f"The slow transient triangle's falling edge (0.5 mV/us) differs from the DC sweep by up to "
-            f"{100 * worst[2]:.2f} % of a step and {100 * worst[1]:.2f} % of a spacing ({worst[0]}): the cells that leave "
-            "their high plateau settle slowly (the speed section above).", ""]
+            f"{100 * pl[2]:.2f} % of a step ({pl[0]}) and {100 * bp[1]:.2f} % of a spacing ({bp[0]}): the cells that "
+            "leave their high plateau settle slowly (the speed section above).", ""]
     return "\n".join(out)
 
 
