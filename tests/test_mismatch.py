@@ -3,6 +3,7 @@ inputs whose answer is known; one short real run (40 pairs, three sizes, both ty
 15 s) checked against the hand formula of a mirror and against Pelgrom's area law."""
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -98,6 +99,79 @@ def test_decks_are_packed_and_seeded_apart():
     assert len(seeds) == 32
 
 
+def _sweep_file(path, vt, beta, i_out, v_dio):
+    """A wrdata-like sweep file as a deck writes it: |Vgs|, the square-law pair currents of
+    devices with `vt` [V] and `beta` [A/V^2], the mirror outputs `i_out` [A] and the diode
+    voltages `v_dio` [V] (constant over the sweep)."""
+    vg = np.arange(mm.VG_START, mm.VG_STOP + mm.VG_STEP / 2, mm.VG_STEP)
+    i_d = np.clip(vg[:, None] - np.asarray(vt), 0, None) ** 2 * np.asarray(beta) / 2
+    rows = np.column_stack([vg, i_d, np.tile(i_out, (len(vg), 1)), np.tile(v_dio, (len(vg), 1))])
+    names = ["v-sweep"] + [f"c{k}" for k in range(rows.shape[1] - 1)]
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+    return path
+
+
+def _hand_set(pairs, seed=5):
+    """Vt, beta, mirror outputs and diode voltages of `pairs` pairs and mirrors, every column distinct."""
+    rng = np.random.default_rng(seed)
+    vt = 0.5 + 0.004 * rng.standard_normal(2 * pairs)
+    beta = 2e-4 * (1 + 0.01 * rng.standard_normal(2 * pairs))
+    i_out = mm.I_MIRROR * (1 + 0.02 * rng.standard_normal(pairs))
+    v_dio = 0.7 + 0.005 * rng.standard_normal(pairs)
+    return vt, beta, i_out, v_dio
+
+
+def test_the_sweep_columns_are_read_as_pairs_mirror_outputs_and_diodes(tmp_path):
+    """Columns of known, distinct values: each figure is the one of its own columns (a slice
+    shifted by one column would mix a pair current into the mirrors or a mirror into the diodes)."""
+    pairs = 12
+    vt, beta, i_out, v_dio = _hand_set(pairs)
+    data = _sweep_file(tmp_path / "nfet_W1_L1.txt", vt, beta, i_out, v_dio)
+    r = mm.analyse("nfet", 1.0, 1.0, pairs, data, 9.5)
+    assert r["sigma_mirror"] == pytest.approx(np.std(i_out / mm.I_MIRROR - 1, ddof=1), rel=1e-9)
+    assert r["sigma_vgs"] == pytest.approx(np.std(v_dio[0::2] - v_dio[1::2], ddof=1), rel=1e-9)
+    assert r["sigma_vt"] == pytest.approx(np.std(vt[0::2] - vt[1::2], ddof=1), rel=1e-6)
+    db = (beta[0::2] - beta[1::2]) / ((beta[0::2] + beta[1::2]) / 2)
+    assert r["sigma_beta"] == pytest.approx(np.std(db, ddof=1), rel=1e-6)
+    assert r["vt"] == pytest.approx(np.median(vt), abs=1e-9) and r["gm_id"] == 9.5
+    with pytest.raises(BelayError, match="columns, expected"):
+        mm.analyse("nfet", 1.0, 1.0, pairs + 1, data, 9.5)
+
+
+def test_each_deck_runs_in_its_own_folder(tmp_path, monkeypatch):
+    """Four decks (two sizes of 100 pairs a device), run two side by side by a stand-in for ngspice
+    that writes the deck's sweep files where it is asked to run: every deck gets its own folder
+    under the run folder, holding its circuit, and the figures come from that folder's files."""
+    pairs, sizes = 100, ((1, 1), (2, 2))
+    sets, folders = {}, []
+
+    def fake_run(deck, run_dir, name):
+        run_dir = Path(run_dir)
+        folders.append(run_dir)
+        assert (run_dir / f"{name}.cir").is_file()
+        (run_dir / f"{name}.sp").write_text(deck)
+        out = []
+        for k, line in enumerate(l for l in deck.splitlines() if l.startswith("wrdata ")):
+            tag = line.split()[1]
+            sets[run_dir, tag] = _hand_set(pairs, seed=len(sets))
+            _sweep_file(run_dir / tag, *sets[run_dir, tag])
+            out += [f"RESULT gmid {k} {j} 1e-4 1e-5" for j in range(mm.N_GMID)]
+        return "\n".join(out)
+
+    monkeypatch.setattr(mm.ngspice, "run", fake_run)
+    res = mm.measure(tmp_path / "run", pairs=pairs, sizes=sizes)
+    assert len(folders) == 4 and len(set(folders)) == 4
+    assert all(f.parent == tmp_path / "run" for f in folders)
+    assert {f.name for f in folders} == {f"{d}_{k}" for d in mm.DEVICES for k in range(2)}
+    for f in folders:
+        assert sorted(p.suffix for p in f.iterdir()) == [".cir", ".sp", ".txt"], sorted(f.iterdir())
+    for dev in mm.DEVICES:
+        for k, s in enumerate(res[dev]["sizes"]):
+            i_out = sets[mm.deck_dir(tmp_path / "run", dev, k), f"{mm._tag(dev, *sizes[k])}.txt"][2]
+            assert s["sigma_mirror"] == pytest.approx(np.std(i_out / mm.I_MIRROR - 1, ddof=1), rel=1e-9)
+            assert s["gm_id"] == pytest.approx(10.0)
+
+
 # ---------------------------------------------------------------- a real run
 
 
@@ -108,7 +182,7 @@ def short_run(tmp_path_factory):
     argv = ["--run-dir", str(d / "run"), "--out", str(d / "m.json"), "--pairs", str(SHORT["pairs"]),
             "--seed", str(SHORT["seed"]), "--sizes", ",".join(f"{w}/{l}" for w, l in SHORT["sizes"])]
     assert mm.main(argv) == 0
-    return json.loads((d / "m.json").read_text())
+    return dict(json.loads((d / "m.json").read_text()), run_dir=str(d / "run"))
 
 
 def _log_ratios(res, scale=1.0):
@@ -127,6 +201,16 @@ def _hand_agrees(res, scale=1.0) -> bool:
     r = _log_ratios(res, scale)
     pooled = abs(np.mean(list(r.values()))) <= math.log(1 + HAND_TOL)
     return pooled and all(abs(v) < math.log(2) for v in r.values())
+
+
+def test_short_run_decks_each_have_their_own_folder(short_run):
+    """The short run's two decks (one a device) ran side by side, each in its own folder."""
+    run = Path(short_run["run_dir"])
+    for dev in mm.DEVICES:
+        own = mm.deck_dir(run, dev, 0)
+        assert (own / f"{dev}_0.sp").is_file() and (own / f"{dev}_0.log").is_file()
+        assert {p.name for p in own.glob("*.txt")} == {f"{mm._tag(dev, w, l)}.txt" for w, l in SHORT["sizes"]}
+    assert not list(run.glob("*.sp"))
 
 
 def test_short_run_shape(short_run):

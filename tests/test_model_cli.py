@@ -22,6 +22,106 @@ def test_short_gate_edges(shown, ok):
     assert cli.short_gate(shown) is ok
 
 
+def _yaml(name: str) -> dict:
+    return yaml.safe_load((ROOT / "spec" / name).read_text())
+
+
+def _b1b() -> dict:
+    return next(r for r in _yaml("spec.yaml")["rows"] if r["id"] == "B1b")
+
+
+def _short_threshold(draws: int) -> int:
+    """The least count of `draws` that meets row B1b's share (38 of 40), from spec/spec.yaml."""
+    r = _b1b()
+    return -(-draws * r["min"] // r["of"])
+
+
+def _short_bench() -> float:
+    """Row B1b's bench (spec/spec.yaml, s) in tau of spec/design.yaml."""
+    return _b1b()["bench"] / _yaml("design.yaml")["tau_s"]
+
+
+def _short(monkeypatch, capsys, late=0, fewer=0, unbounded=0, shown=None, argv=()):
+    """`python -m belay.model short` (cli.main) with the simulation replaced by hand-made draws: of
+    the case's draws, `late` show all seven scrolls only after the bench (1.5 x row B1b's), `fewer`
+    stay bounded but show five, `unbounded` leave, and the rest (or `shown`) show all seven at half
+    the bench. Returns the exit code, the printed line and the (Case, t_end) the command ran."""
+    ran = []
+    tb = _short_bench()
+
+    def fake_run(case, t_end, **kw):
+        ran.append((case, t_end))
+        n = case.draws
+        k = n - late - fewer - unbounded if shown is None else shown
+        t_all = np.array([0.5 * tb] * k + [1.5 * tb] * late + [np.inf] * (n - k - late))
+        counts = np.array([7] * (k + late) + [5] * (n - k - late))
+        bounded = np.array([True] * (n - unbounded) + [False] * unbounded)
+        return study.Outcome(case, t_end, counts, t_all, bounded, counts_other=counts, t_all_other=t_all)
+
+    monkeypatch.setattr(cli.study, "run", fake_run)
+    rc = cli.main(["short", *argv])
+    return rc, capsys.readouterr().out, ran
+
+
+def test_the_short_gate_runs_the_designs_case_over_the_specifications_bench(monkeypatch, capsys):
+    """The case the CI gate simulates: code 7's set, the error budget, the servo and the lags as
+    spec/design.yaml holds them, over row B1b's bench (spec/spec.yaml) in the design's tau."""
+    rc, out, ran = _short(monkeypatch, capsys)
+    d = _yaml("design.yaml")
+    [(case, t_end)] = ran
+    assert t_end == pytest.approx(_short_bench(), rel=1e-9)
+    assert case.n == 7 and case.coef.as_dict() == d["codes"][7]
+    assert case.sigma == d["errors"] and case.sigma  # the whole budget, not nominal draws
+    sv = d["servo"]
+    assert (case.servo.T, case.servo.k, case.servo.limit) == (sv["T_tau"], sv["k"], sv["x4_limit"])
+    assert (case.speed.tp, case.speed.te) == (d["speed"]["pwl_lag_tau"], d["speed"]["integrator_pole_tau"])
+    assert case.counter == "exact" and case.draws == cli.SHORT_DRAWS
+    assert rc == 0 and out.startswith(f"MODEL-SHORT PASS: {cli.SHORT_DRAWS} of {cli.SHORT_DRAWS} draws")
+
+
+def test_the_short_gates_default_threshold_is_row_b1bs_share(monkeypatch, capsys):
+    """With the command's own defaults: the least count meeting row B1b's share passes, one fewer fails."""
+    need = _short_threshold(cli.SHORT_DRAWS)
+    assert 0 < need <= cli.SHORT_DRAWS
+    rc, out, _ = _short(monkeypatch, capsys, shown=need)
+    assert rc == 0 and f"PASS: {need} of {cli.SHORT_DRAWS}" in out and f"need >= {need}" in out
+    rc, out, _ = _short(monkeypatch, capsys, shown=need - 1)
+    assert rc == 1 and out.startswith(f"MODEL-SHORT FAIL: {need - 1} of {cli.SHORT_DRAWS}")
+
+
+@pytest.mark.parametrize("kind", ["late", "fewer", "unbounded"])
+def test_the_short_gate_counts_only_draws_showing_seven_scrolls_within_the_bench(monkeypatch, capsys, kind):
+    """Draws that show all seven only after the bench, stay bounded with five, or leave: none
+    counts, so with the rest one short of the threshold the gate fails."""
+    miss = cli.SHORT_DRAWS - _short_threshold(cli.SHORT_DRAWS) + 1
+    rc, out, _ = _short(monkeypatch, capsys, **{kind: miss})
+    assert rc == 1 and out.startswith(f"MODEL-SHORT FAIL: {cli.SHORT_DRAWS - miss} of {cli.SHORT_DRAWS}")
+
+
+def test_the_short_gate_fails_the_as_built_errors(tmp_path, capsys):
+    """The design with its budget replaced by the as-built errors (belay.sizing.as_built: the worst
+    cell's for every cell) fails the gate: 20 fixed-seed draws of the real model (the command's
+    path, fewer draws), threshold row B1b's share of them."""
+    from belay.sizing import as_built
+    worst = as_built(dsg.load())["worst"]
+    path = _design(tmp_path, errors={k: worst[k] for k in dsg.BUDGET_KEYS})
+    need = _short_threshold(20)
+    rc = cli.main(["--design", str(path), "short", "--draws", "20", "--min", str(need)])
+    out = capsys.readouterr().out
+    assert rc == 1 and out.startswith("MODEL-SHORT FAIL: "), out
+    shown = int(out.split()[2])
+    assert shown < need and "unbounded 0" in out, out
+
+
+@pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")  # t90, t99: quantiles between two inf
+def test_wrong_count_is_the_bounded_draws_with_another_count():
+    case = study.Case("x", 7, Coefficients(), draws=5)
+    o = study.Outcome(case, 100.0, np.array([7, 5, 7, 7, 6]), np.array([10.0, np.inf, 20.0, 30.0, np.inf]),
+                      np.array([True, True, True, True, False]))
+    s = o.summary(100.0)
+    assert s["wrong_count"] == 1 and s["unbounded"] == 1 and s["p_all_end"] == pytest.approx(0.6)
+
+
 def _design(tmp_path, **change):
     """The design file with changes: a key "codes.3.b" reaches into the mappings; None drops the key."""
     d = yaml.safe_load(dsg.DESIGN.read_text())

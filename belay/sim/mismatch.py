@@ -167,6 +167,12 @@ def deck_seed(seed: int, dev: str, k: int) -> int:
     return seed * 100 + 50 * list(DEVICES).index(dev) + k
 
 
+def deck_dir(run_dir, dev: str, k: int) -> Path:
+    """The folder of the deck whose first size is the k-th of `dev`: its own under `run_dir`, so
+    decks running side by side share no file."""
+    return Path(run_dir) / f"{dev}_{k}"
+
+
 def chunks(n_sizes: int, pairs: int):
     """Index ranges of the sizes packed into one deck: consecutive sizes while the deck holds at
     most DECK_INSTANCES instances (4 a pair), at least one size a deck."""
@@ -271,7 +277,8 @@ def fits(rows) -> dict:
 
 def measure(run_dir, seed=1, pairs=100, sizes=SIZES, devices=tuple(DEVICES)) -> dict:
     """Measure the mismatch of `devices` at `sizes` ((W, L) um) with `pairs` pairs and mirrors a
-    size; decks of up to DECK_INSTANCES instances, two side by side; files go to `run_dir`.
+    size; decks of up to DECK_INSTANCES instances, two side by side, each in its own folder
+    under `run_dir` (deck_dir).
     Returns {dev: {sizes: [{w, l, sigma_vt, sigma_beta, sigma_mirror, sigma_vgs, gm_id, id,
     vt, beta, window}...], a_vt, a_beta, a_*_rms, a_*_worst, seeds}, corner, temp, seed,
     pairs, vds, i_mirror, vov}."""
@@ -282,9 +289,10 @@ def measure(run_dir, seed=1, pairs=100, sizes=SIZES, devices=tuple(DEVICES)) -> 
         def go():
             szs = [sizes[k] for k in ks]
             name = f"{dev}_{ks[0]}"
-            cir = write_text(run_dir / f"{name}.cir", netlist(dev, szs, pairs))
-            out = ngspice.run(deck(dev, szs, pairs, deck_seed(seed, dev, ks[0]), cir), run_dir, name)
-            return [analyse(dev, w, l, pairs, run_dir / f"{_tag(dev, w, l)}.txt", _gmid(out, i, run_dir / name))
+            where = deck_dir(run_dir, dev, ks[0])
+            cir = write_text(where / f"{name}.cir", netlist(dev, szs, pairs))
+            out = ngspice.run(deck(dev, szs, pairs, deck_seed(seed, dev, ks[0]), cir), where, name)
+            return [analyse(dev, w, l, pairs, where / f"{_tag(dev, w, l)}.txt", _gmid(out, i, where / name))
                     for i, (w, l) in enumerate(szs)]
         return go
 
