@@ -1,5 +1,6 @@
 """Mismatch bench: bad input refused before any file; the pure extraction and Pelgrom fit on
-inputs whose answer is known; one short real run (40 pairs, three sizes, both types, about
+inputs whose answer is known; the sweep file's columns and one folder a deck, on files written
+by hand (ngspice stood in for); one short real run (40 pairs, three sizes, both types, about
 15 s) checked against the hand formula of a mirror and against Pelgrom's area law."""
 import json
 import math
@@ -28,6 +29,10 @@ def test_bad_input_is_refused_before_any_file(tmp_path, bad, word):
     with pytest.raises(BelayError, match=word):
         mm.measure(run, **bad)
     assert not run.exists()
+
+
+def test_the_fewest_pairs_allowed_are_accepted():
+    assert mm.check(pairs=mm.MIN_PAIRS, sizes=((1, 1),))[0] == ((1.0, 1.0),)
 
 
 @pytest.mark.parametrize("argv, word", [(["--sizes", "0.3/1"], "W=0.3"), (["--sizes", "1/0.1"], "L=0.1"),
@@ -134,8 +139,13 @@ def test_the_sweep_columns_are_read_as_pairs_mirror_outputs_and_diodes(tmp_path)
     db = (beta[0::2] - beta[1::2]) / ((beta[0::2] + beta[1::2]) / 2)
     assert r["sigma_beta"] == pytest.approx(np.std(db, ddof=1), rel=1e-6)
     assert r["vt"] == pytest.approx(np.median(vt), abs=1e-9) and r["gm_id"] == 9.5
-    with pytest.raises(BelayError, match="columns, expected"):
-        mm.analyse("nfet", 1.0, 1.0, pairs + 1, data, 9.5)
+    assert r["beta"] == pytest.approx(np.median(beta), rel=1e-9)
+    # the fit window: VOV above the extrapolated Vt of the median device (near the median Vt here)
+    assert r["window"][0] == pytest.approx(np.median(vt) + mm.VOV[0], abs=0.006)
+    assert r["window"][1] - r["window"][0] == pytest.approx(mm.VOV[1] - mm.VOV[0], abs=1e-9)
+    for wrong in (pairs + 1, pairs - 1):
+        with pytest.raises(BelayError, match=f"{1 + 4 * pairs} columns, expected {1 + 4 * wrong}"):
+            mm.analyse("nfet", 1.0, 1.0, wrong, data, 9.5)
 
 
 def test_each_deck_runs_in_its_own_folder(tmp_path, monkeypatch):

@@ -1,6 +1,8 @@
-"""The model's commands and reports: the CI gate on the chosen set at its edge, bad input refused
-with the value named and nothing written, the study's P(all scrolls) against the exact criterion
-(a second route), and docs/model.md equal to what its committed results give."""
+"""The model's commands and reports: the CI gate on the chosen set at its edge, its case, bench
+and threshold read from spec/design.yaml and spec/spec.yaml, the draws it counts, and a set it
+must fail; bad input refused with the value named and nothing written, the study's summary and
+P(all scrolls) against the exact criterion (a second route), and docs/model.md equal to what its
+committed results give."""
 import json
 from pathlib import Path
 
@@ -11,7 +13,7 @@ import yaml
 from belay import design as dsg
 from belay.model import __main__ as cli
 from belay.model import doc, scrolls, study
-from belay.model.system import Batch, Coefficients, equilibria, initial_conditions, simulate
+from belay.model.system import Batch, Coefficients, Speed, equilibria, initial_conditions, simulate
 
 ROOT = Path(__file__).parents[1]
 
@@ -41,11 +43,12 @@ def _short_bench() -> float:
     return _b1b()["bench"] / _yaml("design.yaml")["tau_s"]
 
 
-def _short(monkeypatch, capsys, late=0, fewer=0, unbounded=0, shown=None, argv=()):
+def _short(monkeypatch, capsys, late=0, fewer=0, unbounded=0, shown=None, at_end=0, argv=()):
     """`python -m belay.model short` (cli.main) with the simulation replaced by hand-made draws: of
     the case's draws, `late` show all seven scrolls only after the bench (1.5 x row B1b's), `fewer`
     stay bounded but show five, `unbounded` leave, and the rest (or `shown`) show all seven at half
-    the bench. Returns the exit code, the printed line and the (Case, t_end) the command ran."""
+    the bench, `at_end` of them at the very end of the run. Returns the exit code, the printed line and the
+    (Case, t_end) the command ran."""
     ran = []
     tb = _short_bench()
 
@@ -53,7 +56,7 @@ def _short(monkeypatch, capsys, late=0, fewer=0, unbounded=0, shown=None, argv=(
         ran.append((case, t_end))
         n = case.draws
         k = n - late - fewer - unbounded if shown is None else shown
-        t_all = np.array([0.5 * tb] * k + [1.5 * tb] * late + [np.inf] * (n - k - late))
+        t_all = np.array([0.5 * tb] * (k - at_end) + [t_end] * at_end + [1.5 * tb] * late + [np.inf] * (n - k - late))
         counts = np.array([7] * (k + late) + [5] * (n - k - late))
         bounded = np.array([True] * (n - unbounded) + [False] * unbounded)
         return study.Outcome(case, t_end, counts, t_all, bounded, counts_other=counts, t_all_other=t_all)
@@ -87,6 +90,8 @@ def test_the_short_gates_default_threshold_is_row_b1bs_share(monkeypatch, capsys
     assert rc == 0 and f"PASS: {need} of {cli.SHORT_DRAWS}" in out and f"need >= {need}" in out
     rc, out, _ = _short(monkeypatch, capsys, shown=need - 1)
     assert rc == 1 and out.startswith(f"MODEL-SHORT FAIL: {need - 1} of {cli.SHORT_DRAWS}")
+    rc, out, _ = _short(monkeypatch, capsys, shown=need, at_end=1)  # the bench's last instant is within it
+    assert rc == 0 and f"PASS: {need} of {cli.SHORT_DRAWS}" in out
 
 
 @pytest.mark.parametrize("kind", ["late", "fewer", "unbounded"])
@@ -111,6 +116,18 @@ def test_the_short_gate_fails_the_as_built_errors(tmp_path, capsys):
     assert rc == 1 and out.startswith("MODEL-SHORT FAIL: "), out
     shown = int(out.split()[2])
     assert shown < need and "unbounded 0" in out, out
+
+
+@pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")  # t50..t99: quantiles between two inf
+def test_a_diverging_draw_is_unbounded_and_never_counts():
+    """Code 7 with an integrator pole of one tau (Speed te = 1): every draw leaves within 120 tau
+    (the simulation holds it near system.DIVERGED): none is bounded, none shows its scrolls."""
+    d = dsg.load()
+    o = study.run(study.Case("diverging", 7, dsg.coefficients(d, 7), draws=4, seed=3, speed=Speed(0.0, 1.0),
+                             counter="exact"), 120.0)
+    assert not o.bounded.any() and np.all(o.x1_peak > study.BOUND)
+    s = o.summary(120.0)
+    assert s["unbounded"] == 4 and s["wrong_count"] == 0 and s["p_all_end"] == 0.0
 
 
 @pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")  # t90, t99: quantiles between two inf

@@ -38,13 +38,14 @@ def _write(path, cols):
 def write_run(run_dir, dc=None, rise=None, fall=None, off=None, comply=None):
     """The files and output of one corner's deck (extras on). dc/rise/fall: {code: keyword
     arguments of `curve`} for the DC sweep and the transient triangle's two edges (each edge the
-    DC sweep's unless given); off: {word: IOUT(v) of an off code}; comply: IOUT(V(IOUT) - VREF)
-    of both compliance sweeps. Returns ngspice's echoed output."""
-    dc, rise, fall, off = dc or {}, rise or {}, fall or {}, off or {}
+    DC sweep's unless given); off: {word: IOUT(v) of an off code}; comply: {side: IOUT(V(IOUT) -
+    VREF)} of the compliance sweeps at the low and the high outer plateau ("lo", "hi"). The supply
+    current follows the hand sum (isup_hand) over every sweep. Returns ngspice's echoed output."""
+    dc, rise, fall, off, comply = dc or {}, rise or {}, fall or {}, off or {}, comply or {}
     for n in pb.CODES:
         lo, hi = pb.sweep(SZ, n)
         vx = np.arange(lo, hi + pb.STEP / 2, pb.STEP)
-        ivdd = -np.full_like(vx, pb.isup_hand(SZ, pb.code_word(n)))
+        ivdd = -np.array([pb.isup_hand(SZ, pb.code_word(n), x) for x in (vx - SZ.vref) / SZ.x1_scale])
         _write(run_dir / f"dc_w{pb.code_word(n)}.txt", [vx, curve(vx - SZ.vref, n, **dc.get(n, {})), ivdd])
         up = curve(vx - SZ.vref, n, **rise.get(n, dc.get(n, {})))
         down = curve(vx - SZ.vref, n, **fall.get(n, dc.get(n, {})))
@@ -58,7 +59,7 @@ def write_run(run_dir, dc=None, rise=None, fall=None, off=None, comply=None):
         _write(run_dir / f"dc_w{word}.txt", [vx, i, np.full_like(vx, -1e-4)])
     v = np.arange(SZ.vref - pb.COMPLY, SZ.vref + pb.COMPLY + pb.STEP, pb.STEP * 4)
     for side, sign in (("lo", -1), ("hi", 1)):
-        i = (comply or (lambda d: np.zeros_like(d)))(v - SZ.vref) + sign * 6 * SZ.isat
+        i = comply.get(side, np.zeros_like)(v - SZ.vref) + sign * 6 * SZ.isat
         _write(run_dir / f"comply_{side}.txt", [v, i])
     vdd = 1.8
     out = [f"RESULT dec {w} {k} {vdd * table7(w)[f'EN{k}']}" for w in range(8) for k in range(CELLS)]
@@ -79,6 +80,8 @@ def test_an_ideal_run_folder_gives_no_error_and_agreeing_routes(tmp_path):
     assert f["xc_cells"] == 0
     assert f["xc_scale"] == pytest.approx(1.0, abs=0.02)
     assert f["xc_isup"] == pytest.approx(1.0) and f["iout_range"] == pb.COMPLY
+    assert f["xc_isup_max"] == pytest.approx(1.0, rel=2e-3)  # the hand sum at the sweep's most negative x1
+    assert f["isup_max"] == pytest.approx(pb.isup_hand(SZ, 6, (pb.sweep(SZ, 7)[0] - SZ.vref) / SZ.x1_scale))
     assert f["iout_off"] == pytest.approx(1e-10)
 
 
@@ -133,11 +136,35 @@ def test_px6_holds_positions_at_another_scale_against_ramps_at_the_design_slope(
     f = analyse(tmp_path, dc=wide)
     assert f["x1_scale"] == pytest.approx(0.036, rel=2e-3)
     assert f["xc_scale"] == pytest.approx(1.2, rel=0.02)
+    # B2 in the block's own scale sees no error; at the design's 33 mV the outer breakpoints of code 7
+    # (c = +-5) sit 5 (36/33 - 1) units out: (36/33 - 1) 5 / 2 of the spacing
+    at_design = (0.036 / SZ.x1_scale - 1) * 5 / 2
+    assert f["bp_error"] < 2e-3 and f["pl_error"] < 2e-3
+    assert f["bp_error_design"] == pytest.approx(at_design, rel=0.01)
+    assert f["pwl_error_design"] == pytest.approx(at_design, rel=0.01)
+
+
+def test_a_code_without_ramps_fails_px6_and_px3_rather_than_passing(tmp_path):
+    """Code 7 flat (every cell gone): no ramp widths, so xc_scale is 0 (outside PX6's 0.9..1.1),
+    the code counts as wrong in PX3 and its breakpoints are missing (a whole spacing of error)."""
+    f = analyse(tmp_path, dc={7: dict(height={j: -1.0 for j in range(6)})})
+    assert f["xc_scale"] == 0.0 and f["xc_cells"] == 1
+    assert f["bp_err_n7"] == pb.MISSING and f["pwl_error"] == pb.MISSING
 
 
 @pytest.mark.parametrize("drop, at, want", [(0.02, 0.2, 0.2), (0.005, 0.2, pb.COMPLY), (0.011, 0.1, 0.1)])
 def test_compliance_ends_where_the_plateau_has_moved_one_percent_of_a_step(tmp_path, drop, at, want):
-    """IOUT of the outer plateaus drops by `drop` x the step (2 Isat) beyond |V(IOUT) - VREF| = at:
+    """IOUT of both outer plateaus drops by `drop` x the step (2 Isat) beyond |V(IOUT) - VREF| = at:
     past 1 % the compliance ends there; within it the whole sweep counts."""
-    f = analyse(tmp_path, comply=lambda d: np.where(np.abs(d) > at, -drop * 2 * SZ.isat, 0.0))
+    moved = lambda d: np.where(np.abs(d) > at, -drop * 2 * SZ.isat, 0.0)
+    f = analyse(tmp_path, comply={"lo": moved, "hi": moved})
     assert f["iout_range"] == pytest.approx(want, abs=pb.STEP * 4 + 1e-9)
+
+
+@pytest.mark.parametrize("side", ["lo", "hi"])
+def test_compliance_is_the_narrower_of_the_two_plateaus(tmp_path, side):
+    """One outer plateau moves 2 % of a step beyond 0.15 V, the other beyond 0.3 V: 0.15 V."""
+    moved = lambda at: lambda d: np.where(d > at, -0.02 * 2 * SZ.isat, 0.0)
+    other = "hi" if side == "lo" else "lo"
+    f = analyse(tmp_path, comply={side: moved(0.15), other: moved(0.3)})
+    assert f["iout_range"] == pytest.approx(0.15, abs=pb.STEP * 4 + 1e-9)

@@ -78,6 +78,21 @@ def test_a_plateau_offset_is_a_plateau_error_not_a_breakpoint_error(frac):
     assert f["bp_err_n7"] < 2e-3
 
 
+def test_the_outer_plateaus_are_read_one_unit_beyond_the_last_breakpoint():
+    """IOUT of code 7 tilted by g only beyond its outer ramps (x1 > 5 + 1/s units, and the mirror image
+    below): the outer plateau read one unit beyond the breakpoint at 5 is off by g (1 - 1/s) units,
+    the inner ones not at all."""
+    v, i = transfer(7)
+    x = v / X
+    g = 0.11 * ISAT  # A per unit of x1
+    edge = 5 + 1 / S
+    i = i + g * (np.clip(x - edge, 0, None) + np.clip(x + edge, None, 0))
+    f, _ = figures({7: pb.staircase(v, i, 7, ISAT, X)}, x1_scale=X)
+    want = g * (1 - 1 / S) / (2 * ISAT)
+    assert f["pl7_6"] == pytest.approx(want, abs=1e-3) and f["pl7_0"] == pytest.approx(-want, abs=1e-3)
+    assert max(abs(f[f"pl7_{k}"]) for k in range(1, 6)) < 1e-3
+
+
 def test_a_cell_height_and_slope_come_back_as_the_models_errors():
     f, _ = figures(stairs_of({7: dict(height={3: 0.1}, slope={1: 1.0})}))
     assert f["ht7_3"] == pytest.approx(0.1, abs=2e-3)

@@ -53,12 +53,13 @@ def test_offset_and_gain_do_not_change_the_count(trajectories, gain, offset):
         assert b.t_all == pytest.approx(a.t_all, abs=5.0)
 
 
-def _synthetic(levels, turns=4, amp=0.8, period=9.0, dt=0.05):
-    """x1 spiralling `turns` turns around each of `levels` in turn (a jump between them)."""
+def _synthetic(levels, turns=4, amp=0.8, period=9.0, dt=0.05, amps=None):
+    """x1 spiralling `turns` turns around each of `levels` in turn (a jump between them), growing
+    from half to all of `amp` (or of amps[i] around levels[i])."""
     seg = []
-    for lv in levels:
+    for lv, a in zip(levels, amps or [amp] * len(levels)):
         tt = np.arange(0, turns * period, dt)
-        seg.append(lv + amp * (0.5 + 0.5 * tt / tt[-1]) * np.sin(2 * np.pi * tt / period))
+        seg.append(lv + a * (0.5 + 0.5 * tt / tt[-1]) * np.sin(2 * np.pi * tt / period))
     x = np.concatenate(seg)
     return np.arange(len(x)) * dt, x
 
@@ -70,6 +71,16 @@ def test_synthetic_waveforms(levels, want):
     r = scrolls.count(t, x)
     assert r.count == want
     assert np.allclose(r.centres, sorted(set(levels)), atol=0.2)
+
+
+@pytest.mark.parametrize("share, want", [(0.25, 4), (0.1, 3)])
+def test_small_turns_are_turns_and_ripple_is_not(share, want):
+    """The scroll at 2 circled at `share` of the others' amplitude: at a quarter its half-turns (0.1 to
+    0.2 against the others' 0.4 to 0.8) are turns and it is visited; at a tenth they are ripple."""
+    t, x = _synthetic([0, 2, 4, -2], amps=[0.8, 0.8 * share, 0.8, 0.8])
+    r = scrolls.count(t, x)
+    assert r.count == want
+    assert (2 in np.round(r.centres)) is (want == 4)
 
 
 def test_a_trajectory_that_misses_one_scroll_reads_n_minus_1(trajectories):
