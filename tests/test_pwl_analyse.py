@@ -35,6 +35,9 @@ def _write(path, cols):
     np.savetxt(path, np.column_stack(cols), header=names, comments="")
 
 
+RAIL = 0.7  # V from VREF: beyond it the hand-made compliance sweeps lose a whole step (inside the 0.9 V sweep)
+
+
 def write_run(run_dir, dc=None, rise=None, fall=None, off=None, comply=None):
     """The files and output of one corner's deck (extras on). dc/rise/fall: {code: keyword
     arguments of `curve`} for the DC sweep and the transient triangle's two edges (each edge the
@@ -58,8 +61,9 @@ def write_run(run_dir, dc=None, rise=None, fall=None, off=None, comply=None):
         i = off.get(word, lambda v: np.full_like(v, 1e-10))(vx - SZ.vref)
         _write(run_dir / f"dc_w{word}.txt", [vx, i, np.full_like(vx, -1e-4)])
     v = np.arange(SZ.vref - pb.COMPLY, SZ.vref + pb.COMPLY + pb.STEP, pb.STEP * 4)
+    rails = np.where(np.abs(v - SZ.vref) > RAIL, -2 * SZ.isat, 0.0)  # the output leaves saturation
     for side, sign in (("lo", -1), ("hi", 1)):
-        i = comply.get(side, np.zeros_like)(v - SZ.vref) + sign * 6 * SZ.isat
+        i = comply.get(side, np.zeros_like)(v - SZ.vref) + rails + sign * 6 * SZ.isat
         _write(run_dir / f"comply_{side}.txt", [v, i])
     vdd = 1.8
     out = [f"RESULT dec {w} {k} {vdd * table7(w)[f'EN{k}']}" for w in range(8) for k in range(CELLS)]
@@ -79,7 +83,7 @@ def test_an_ideal_run_folder_gives_no_error_and_agreeing_routes(tmp_path):
     assert f["lag_bp_fall"] < 1e-3 and f["lag_pl_fall"] < 1e-3
     assert f["xc_cells"] == 0
     assert f["xc_scale"] == pytest.approx(1.0, abs=0.02)
-    assert f["xc_isup"] == pytest.approx(1.0) and f["iout_range"] == pb.COMPLY
+    assert f["xc_isup"] == pytest.approx(1.0) and f["iout_range"] == pytest.approx(RAIL, abs=pb.STEP * 4 + 1e-9)
     assert f["xc_isup_max"] == pytest.approx(1.0, rel=2e-3)  # the hand sum at the sweep's most negative x1
     assert f["isup_max"] == pytest.approx(pb.isup_hand(SZ, 6, (pb.sweep(SZ, 7)[0] - SZ.vref) / SZ.x1_scale))
     assert f["iout_off"] == pytest.approx(1e-10)
@@ -152,10 +156,10 @@ def test_a_code_without_ramps_fails_px6_and_px3_rather_than_passing(tmp_path):
     assert f["bp_err_n7"] == pb.MISSING and f["pwl_error"] == pb.MISSING
 
 
-@pytest.mark.parametrize("drop, at, want", [(0.02, 0.2, 0.2), (0.005, 0.2, pb.COMPLY), (0.011, 0.1, 0.1)])
+@pytest.mark.parametrize("drop, at, want", [(0.02, 0.2, 0.2), (0.005, 0.2, RAIL), (0.011, 0.1, 0.1)])
 def test_compliance_ends_where_the_plateau_has_moved_one_percent_of_a_step(tmp_path, drop, at, want):
     """IOUT of both outer plateaus drops by `drop` x the step (2 Isat) beyond |V(IOUT) - VREF| = at:
-    past 1 % the compliance ends there; within it the whole sweep counts."""
+    past 1 % the compliance ends there; within it the range ends where the output leaves saturation."""
     moved = lambda d: np.where(np.abs(d) > at, -drop * 2 * SZ.isat, 0.0)
     f = analyse(tmp_path, comply={"lo": moved, "hi": moved})
     assert f["iout_range"] == pytest.approx(want, abs=pb.STEP * 4 + 1e-9)
