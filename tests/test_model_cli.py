@@ -256,3 +256,13 @@ STUDY_KEYS = {"p7_budget_servo": "code n=7 budget servo", "p7_budget_no_servo": 
 ])
 def test_per_code_pick_rule(rows, pick):
     assert cli.pick_set(rows, 400) == pick
+
+
+@pytest.mark.parametrize("draws, need, ok", [(20, 0, False), (20, 21, False), (20, 1, True), (20, 20, True)])
+def test_a_short_threshold_outside_one_to_the_draws_is_refused(monkeypatch, capsys, draws, need, ok):
+    """--min 0 would pass anything and --min above --draws fail anything: both exit 2 naming --min
+    before any draw runs; 1 and --draws themselves are accepted (the run replaced by a stub)."""
+    monkeypatch.setattr(cli, "cmd_short", lambda a: 0)
+    rc = cli.main(["short", "--draws", str(draws), "--min", str(need)])
+    err = capsys.readouterr().err
+    assert (rc == 0) if ok else (rc == 2 and f"--min={need}" in err), err

@@ -323,6 +323,8 @@ def main(argv=None) -> int:
             v = getattr(a, k, None)
             if v is not None and v < 1:
                 raise BelayError(f"--{k}={v} must be at least 1")
+        if a.cmd == "short" and not 1 <= a.min <= a.draws:
+            raise BelayError(f"--min={a.min} must lie in 1..--draws ({a.draws}): the gate could not pass or could not fail")
         if a.cmd == "doc":
             from .doc import write
             write(Path(a.build), Path(a.out), dsg.load(a.design))
