@@ -162,7 +162,7 @@ rows:
      basis: "row B2 (within 10% of ideal at the corners)"}
   - {id: PW3, kind: binding, block: belay_pwl, figure: iout_range, min: 0.2, unit: V,
      scope: {corners: all, views: [pre]},
-     text: "IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this (0.4 V is the sweep's edge: at least that)",
+     text: "IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this",
      basis: "the x3 node swings within the integrators' +/-0.2 V linear range (rows LI4)"}
   - {id: PW4, kind: binding, block: belay_pwl, figure: isup_max, max: 0.5e-3, unit: A,
      scope: {corners: all, views: [pre]},

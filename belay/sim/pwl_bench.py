@@ -25,6 +25,7 @@ VDD. Figures (SI units; errors are fractions of the breakpoint spacing or the pl
   iout_off     the largest |IOUT| over the sweep with code 000 or 111 (the PWL off) [A]
   iout_range   output compliance: the largest d such that both outer plateaus of the 7-scroll
                code stay within 1 % of a step while V(IOUT) moves over VREF +/- d [V]
+  iout_sweep   the half-width of that sweep of V(IOUT) [V]
 Speed (corners only; belay.sim.pwl_speed): t10_worst, wrong_worst, t10_limit, the steps' t10_, wrong_,
   area_ figures, ac_f3db, ac_delay (rows PS1, PS2) and xc_lag (row PX7).
 Second routes (corners only), held by the spec's cross-check rows:
@@ -347,6 +348,7 @@ def analyse(run_dir, out: str, sz, corner: Corner, sfx: str = "", extras: bool =
     fig.update(iout_off=off, xc_cells=cells_bad, xc_isup=fig["isup"] / isup_hand(sz, code_word(7)))
     fig["iout_range"] = min(compliance(*(lambda v, y: (v, y[:, 0]))(*_load(run_dir / f"comply{sfx}_{side}.txt")),
                                        sz.vref, COMPLY_TOL * 2 * sz.isat) for side in ("lo", "hi"))
+    fig["iout_sweep"] = COMPLY
     diff = {"rise": [0.0, 0.0], "fall": [0.0, 0.0]}  # largest |bp|, |pl| difference to the DC sweep
     for n in CODES:
         t, y = _load(run_dir / f"tran{sfx}_w{code_word(n)}.txt", 3)
@@ -769,6 +771,12 @@ def datasheet_extra(res: dict, sz) -> str:
     out += ["", f"The slow transient triangle's falling edge (0.5 mV/us) differs from the DC sweep by up to "
             f"{100 * pl[2]:.2f} % of a step ({pl[0]}) and {100 * bp[1]:.2f} % of a spacing ({bp[0]}): the cells that "
             "leave their high plateau settle slowly (the speed section above).", ""]
+    sweep = max(f.get("iout_sweep", 0.4) for f in pre.values()) if pre else None  # runs stored before the
+    if sweep:                                                                      # sweep was recorded: 0.4 V
+        edge = sorted(k for k, f in pre.items() if f["iout_range"] >= sweep - 1e-9)
+        out += [f"The IOUT compliance (row PW3) is read on a sweep of V(IOUT) over VREF +/- {sweep:g} V"
+                + (f"; at {len(edge)} of {len(pre)} corners ({', '.join(edge)}) the range reached the sweep's edge, so "
+                   "there the figure is a lower bound (the bench now refuses such a range)" if edge else "") + ".", ""]
     return "\n".join(out)
 
 
