@@ -24,7 +24,10 @@ make test    # CI: the model's short gate, the short flow (CI corners, 40 Monte 
 
 Both create the project's own venv (`.venv`, Python 3.11, `requirements.txt`: hdl21, sky130-hdl21,
 klayout, numpy, scipy, matplotlib, pyyaml, pytest) on first use. They need, on PATH: ngspice, magic,
-netgen, klayout (`.ci/run` stops with a message naming a missing one); and the kit in
+netgen, klayout, git and a `python3` of version 3.11 or 3.12 (numpy 2.4 needs at least 3.11, hdl21 7.0.0
+installs below 3.13): `.ci/check_tools`, run first by `.ci/run`, `make test` and the venv's creation,
+stops with one line naming a missing tool or the wrong python3 (tests/test_check_tools.py takes each
+away in turn); and the kit in
 `$PDK_ROOT/sky130A` (default `PDK_ROOT=/opt/pdk`). A missing or unknown kit stops every tool with an
 error that starts `nokit`. Other targets: `make corners` (the full corner list, 40 seeds), `make mc`
 (CI corners, 500 seeds), `make fixtures` (copy the statement of work and the paper's extracts again).
@@ -184,7 +187,25 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   by 0.5 times passes; two ports exchanged in the top subckt line fail. LVS compares the two subckt
   lines' pins in order, and the extraction lists the layout's ports in the block's declared order.
 - `tests/test_lvs_rules.py` gives each strict-LVS rule a fault only it catches; `tests/test_drc_rules.py`
-  plants faults only Magic's full deck, KLayout's FEOL part, its BEOL part and its offgrid check catch.
+  plants faults only Magic's full deck, KLayout's FEOL part, its BEOL part, its offgrid check and its
+  floating_met check catch (the KLayout deck runs with feol, beol, offgrid and floating_met on).
+- A check that cannot run fails. `tests/test_garbled_*.py` feed every reader a broken input and
+  expect an error naming it: the ngspice runner (a non-zero exit, no completion marker, a singular
+  matrix, an `Error` line inside `.control`, a time step too small, ngspice not on PATH), the bench
+  readers (a missing or garbled RESULT line, a missing, empty or unparsable wrdata file), Magic DRC
+  and extraction, the KLayout report, Netgen's report and JSON, the spec CLIs (exit 2), the PWL CLI
+  (a missing breakpoint exits 2), a compliance range clipped by its sweep, and Monte Carlo
+  statistics of fewer than 2 samples.
+- Worst values in both orders: `tests/test_worst_both_orders.py` gives every worst, least and
+  greatest value two unequal inputs in both orders (each was checked to fail with min and max
+  exchanged in the code); `tests/test_spec_one_place_fails.py` plants one value just past every
+  binding row's limit at one place (pre or post, the typical or a second corner, one Monte Carlo
+  sample, a count's view) while the rest pass, and the limit itself and just inside pass.
+- Code changes a mutation audit found passing CI are caught: `tests/test_pwl_analyse.py` builds a
+  PWL run folder by hand with planted errors (the second routes PX1, PX2, PX3, PX6 and the
+  compliance tolerance), `tests/test_mismatch.py` reads a hand-made sweep file column by column, and
+  `tests/test_model_cli.py` holds the model's short gate to the design's case, the specification's
+  bench and row B1b's share, and makes it fail on the as-built errors.
 - `tests/test_datasheet.py` rewrites the committed datasheet from `tests/cases/<block>_results.json`
   and compares; it checks that the datasheet names its run at the top and under every picture, and
   the datasheet's columns against each other and hand numbers.
@@ -200,7 +221,7 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   `pwl.py` (the PWL series) and `decoder.py` (static CMOS, after PVT-Robust CMOS Programmable
   Chaotic Oscillator (Electronics 2018), Section 4, Table 7).
 - `belay/signoff/`: Magic drc(full) and extraction (with Magic's junction double count on
-  drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid), Netgen LVS with a
+  drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met), Netgen LVS with a
   strict pass rule (`judge`: unique match, no property errors, equal device/net counts and the two subckt lines' pins in the same order).
 - `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator
   bench, the PWL bench (`python -m belay.sim.pwl_bench --code N --out DIR`: one code's transfer as CSV),
@@ -224,8 +245,8 @@ res_xhigh_po_0p35 L=50 degeneration resistor between its sources, two nMOS tail 
 23x23 um cap_mim_m3_1 in parallel (4.30 pF by hand): C/gm_in ~ 0.11 us. IBIAS = 2 uA, VREF = 0.975 V.
 
 The datasheet `docs/lossy_integrator.md` holds every figure. The figures below come from the run
-`python -m belay.flow full --block lossy_integrator --jobs 8` at commit 0f4e6de295 on 2026-12-17
-09:49 UTC (25 corners pre and post layout, Monte Carlo seeds 1..500 at tt_mm 27 C 1.62 V); worst
+`python -m belay.flow full --block lossy_integrator --jobs 1` at commit ff7022df81 on 2026-12-18
+00:50 UTC (25 corners pre and post layout, Monte Carlo seeds 1..500 at tt_mm 27 C 1.62 V); worst
 cases over all of them:
 
 | row | limit | worst, where | margin |
