@@ -94,7 +94,7 @@ rows:
   - {id: LI5a, kind: binding, block: lossy_integrator, figure: drc_magic, max: 0, unit: errors,
      scope: {count: true}, text: "Magic drc(full) errors", basis: "the statement of work: zero errors on the kit's full DRC deck"}
   - {id: LI5b, kind: binding, block: lossy_integrator, figure: drc_klayout, max: 0, unit: errors,
-     scope: {count: true}, text: "KLayout sky130A_mr.drc (feol, beol, offgrid) errors", basis: "the statement of work: zero errors on the kit's full DRC deck"}
+     scope: {count: true}, text: "KLayout sky130A_mr.drc (feol, beol, offgrid, floating_met) errors", basis: "the statement of work: zero errors on the kit's full DRC deck"}
   - {id: LI6, kind: binding, block: lossy_integrator, figure: lvs_ok, min: 1, unit: "",
      scope: {count: true}, text: "Netgen LVS: unique match, no property errors, equal counts and pins",
      basis: "the statement of work: matches its schematic in LVS with pins and device sizes"}
@@ -162,7 +162,7 @@ rows:
      basis: "row B2 (within 10% of ideal at the corners)"}
   - {id: PW3, kind: binding, block: belay_pwl, figure: iout_range, min: 0.2, unit: V,
      scope: {corners: all, views: [pre]},
-     text: "IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this (0.4 V is the sweep's edge: at least that)",
+     text: "IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this",
      basis: "the x3 node swings within the integrators' +/-0.2 V linear range (rows LI4)"}
   - {id: PW4, kind: binding, block: belay_pwl, figure: isup_max, max: 0.5e-3, unit: A,
      scope: {corners: all, views: [pre]},

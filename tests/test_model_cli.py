@@ -1,6 +1,8 @@
-"""The model's commands and reports: the CI gate on the chosen set at its edge, bad input refused
-with the value named and nothing written, the study's P(all scrolls) against the exact criterion
-(a second route), and docs/model.md equal to what its committed results give."""
+"""The model's commands and reports: the CI gate on the chosen set at its edge, its case, bench
+and threshold read from spec/design.yaml and spec/spec.yaml, the draws it counts, and a set it
+must fail; bad input refused with the value named and nothing written, the study's summary and
+P(all scrolls) against the exact criterion (a second route), and docs/model.md equal to what its
+committed results give."""
 import json
 from pathlib import Path
 
@@ -11,7 +13,7 @@ import yaml
 from belay import design as dsg
 from belay.model import __main__ as cli
 from belay.model import doc, scrolls, study
-from belay.model.system import Batch, Coefficients, equilibria, initial_conditions, simulate
+from belay.model.system import Batch, Coefficients, Speed, equilibria, initial_conditions, simulate
 
 ROOT = Path(__file__).parents[1]
 
@@ -20,6 +22,121 @@ ROOT = Path(__file__).parents[1]
 def test_short_gate_edges(shown, ok):
     assert cli.SHORT_DRAWS == 100 and cli.SHORT_MIN == 95  # the model's CI gate: 95 of 100 draws
     assert cli.short_gate(shown) is ok
+
+
+def _yaml(name: str) -> dict:
+    return yaml.safe_load((ROOT / "spec" / name).read_text())
+
+
+def _b1b() -> dict:
+    return next(r for r in _yaml("spec.yaml")["rows"] if r["id"] == "B1b")
+
+
+def _short_threshold(draws: int) -> int:
+    """The least count of `draws` that meets row B1b's share (38 of 40), from spec/spec.yaml."""
+    r = _b1b()
+    return -(-draws * r["min"] // r["of"])
+
+
+def _short_bench() -> float:
+    """Row B1b's bench (spec/spec.yaml, s) in tau of spec/design.yaml."""
+    return _b1b()["bench"] / _yaml("design.yaml")["tau_s"]
+
+
+def _short(monkeypatch, capsys, late=0, fewer=0, unbounded=0, shown=None, at_end=0, argv=()):
+    """`python -m belay.model short` (cli.main) with the simulation replaced by hand-made draws: of
+    the case's draws, `late` show all seven scrolls only after the bench (1.5 x row B1b's), `fewer`
+    stay bounded but show five, `unbounded` leave, and the rest (or `shown`) show all seven at half
+    the bench, `at_end` of them at the very end of the run. Returns the exit code, the printed line and the
+    (Case, t_end) the command ran."""
+    ran = []
+    tb = _short_bench()
+
+    def fake_run(case, t_end, **kw):
+        ran.append((case, t_end))
+        n = case.draws
+        k = n - late - fewer - unbounded if shown is None else shown
+        t_all = np.array([0.5 * tb] * (k - at_end) + [t_end] * at_end + [1.5 * tb] * late + [np.inf] * (n - k - late))
+        counts = np.array([7] * (k + late) + [5] * (n - k - late))
+        bounded = np.array([True] * (n - unbounded) + [False] * unbounded)
+        return study.Outcome(case, t_end, counts, t_all, bounded, counts_other=counts, t_all_other=t_all)
+
+    monkeypatch.setattr(cli.study, "run", fake_run)
+    rc = cli.main(["short", *argv])
+    return rc, capsys.readouterr().out, ran
+
+
+def test_the_short_gate_runs_the_designs_case_over_the_specifications_bench(monkeypatch, capsys):
+    """The case the CI gate simulates: code 7's set, the error budget, the servo and the lags as
+    spec/design.yaml holds them, over row B1b's bench (spec/spec.yaml) in the design's tau."""
+    rc, out, ran = _short(monkeypatch, capsys)
+    d = _yaml("design.yaml")
+    [(case, t_end)] = ran
+    assert t_end == pytest.approx(_short_bench(), rel=1e-9)
+    assert case.n == 7 and case.coef.as_dict() == d["codes"][7]
+    assert case.sigma == d["errors"] and case.sigma  # the whole budget, not nominal draws
+    sv = d["servo"]
+    assert (case.servo.T, case.servo.k, case.servo.limit) == (sv["T_tau"], sv["k"], sv["x4_limit"])
+    assert (case.speed.tp, case.speed.te) == (d["speed"]["pwl_lag_tau"], d["speed"]["integrator_pole_tau"])
+    assert case.counter == "exact" and case.draws == cli.SHORT_DRAWS
+    assert rc == 0 and out.startswith(f"MODEL-SHORT PASS: {cli.SHORT_DRAWS} of {cli.SHORT_DRAWS} draws")
+
+
+def test_the_short_gates_default_threshold_is_row_b1bs_share(monkeypatch, capsys):
+    """With the command's own defaults: the least count meeting row B1b's share passes, one fewer fails."""
+    need = _short_threshold(cli.SHORT_DRAWS)
+    assert 0 < need <= cli.SHORT_DRAWS
+    rc, out, _ = _short(monkeypatch, capsys, shown=need)
+    assert rc == 0 and f"PASS: {need} of {cli.SHORT_DRAWS}" in out and f"need >= {need}" in out
+    rc, out, _ = _short(monkeypatch, capsys, shown=need - 1)
+    assert rc == 1 and out.startswith(f"MODEL-SHORT FAIL: {need - 1} of {cli.SHORT_DRAWS}")
+    rc, out, _ = _short(monkeypatch, capsys, shown=need, at_end=1)  # the bench's last instant is within it
+    assert rc == 0 and f"PASS: {need} of {cli.SHORT_DRAWS}" in out
+
+
+@pytest.mark.parametrize("kind", ["late", "fewer", "unbounded"])
+def test_the_short_gate_counts_only_draws_showing_seven_scrolls_within_the_bench(monkeypatch, capsys, kind):
+    """Draws that show all seven only after the bench, stay bounded with five, or leave: none
+    counts, so with the rest one short of the threshold the gate fails."""
+    miss = cli.SHORT_DRAWS - _short_threshold(cli.SHORT_DRAWS) + 1
+    rc, out, _ = _short(monkeypatch, capsys, **{kind: miss})
+    assert rc == 1 and out.startswith(f"MODEL-SHORT FAIL: {cli.SHORT_DRAWS - miss} of {cli.SHORT_DRAWS}")
+
+
+def test_the_short_gate_fails_the_as_built_errors(tmp_path, capsys):
+    """The design with its budget replaced by the as-built errors (belay.sizing.as_built: the worst
+    cell's for every cell) fails the gate: 20 fixed-seed draws of the real model (the command's
+    path, fewer draws), threshold row B1b's share of them."""
+    from belay.sizing import as_built
+    worst = as_built(dsg.load())["worst"]
+    path = _design(tmp_path, errors={k: worst[k] for k in dsg.BUDGET_KEYS})
+    need = _short_threshold(20)
+    rc = cli.main(["--design", str(path), "short", "--draws", "20", "--min", str(need)])
+    out = capsys.readouterr().out
+    assert rc == 1 and out.startswith("MODEL-SHORT FAIL: "), out
+    shown = int(out.split()[2])
+    assert shown < need and "unbounded 0" in out, out
+
+
+@pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")  # t50..t99: quantiles between two inf
+def test_a_diverging_draw_is_unbounded_and_never_counts():
+    """Code 7 with an integrator pole of one tau (Speed te = 1): every draw leaves within 120 tau
+    (the simulation holds it near system.DIVERGED): none is bounded, none shows its scrolls."""
+    d = dsg.load()
+    o = study.run(study.Case("diverging", 7, dsg.coefficients(d, 7), draws=4, seed=3, speed=Speed(0.0, 1.0),
+                             counter="exact"), 120.0)
+    assert not o.bounded.any() and np.all(o.x1_peak > study.BOUND)
+    s = o.summary(120.0)
+    assert s["unbounded"] == 4 and s["wrong_count"] == 0 and s["p_all_end"] == 0.0
+
+
+@pytest.mark.filterwarnings("ignore:invalid value encountered:RuntimeWarning")  # t90, t99: quantiles between two inf
+def test_wrong_count_is_the_bounded_draws_with_another_count():
+    case = study.Case("x", 7, Coefficients(), draws=5)
+    o = study.Outcome(case, 100.0, np.array([7, 5, 7, 7, 6]), np.array([10.0, np.inf, 20.0, 30.0, np.inf]),
+                      np.array([True, True, True, True, False]))
+    s = o.summary(100.0)
+    assert s["wrong_count"] == 1 and s["unbounded"] == 1 and s["p_all_end"] == pytest.approx(0.6)
 
 
 def _design(tmp_path, **change):
@@ -139,3 +256,13 @@ STUDY_KEYS = {"p7_budget_servo": "code n=7 budget servo", "p7_budget_no_servo": 
 ])
 def test_per_code_pick_rule(rows, pick):
     assert cli.pick_set(rows, 400) == pick
+
+
+@pytest.mark.parametrize("draws, need, ok", [(20, 0, False), (20, 21, False), (20, 1, True), (20, 20, True)])
+def test_a_short_threshold_outside_one_to_the_draws_is_refused(monkeypatch, capsys, draws, need, ok):
+    """--min 0 would pass anything and --min above --draws fail anything: both exit 2 naming --min
+    before any draw runs; 1 and --draws themselves are accepted (the run replaced by a stub)."""
+    monkeypatch.setattr(cli, "cmd_short", lambda a: 0)
+    rc = cli.main(["short", "--draws", str(draws), "--min", str(need)])
+    err = capsys.readouterr().err
+    assert (rc == 0) if ok else (rc == 2 and f"--min={need}" in err), err
