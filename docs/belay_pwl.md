@@ -20,10 +20,10 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 | row | status | limit | worst value (where) | margin | statement of work / basis |
 |---|---|---|---|---|---|
 | COV:belay_pwl results cover the corners, Monte Carlo seeds and scoped figures of their mode | pass | - | - | - |  |
-| B2 PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step | unmet (measured on the schematic of belay_pwl only: worst 100.00 % at tt_100C_1.62V over the 25 corners of the full list (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); there code 2 lost its breakpoint at ll_100C_1.62V, tt_100C_1.62V (the switched OTA unit's idle load pulled the replication node to VDD; fixed at commit 28af378, tests/test_pwl_codes.py, the full run not repeated), codes 3..7 stay within 4.88 %, plateaus within 0.17 %; the row holds only when it also holds after extraction of the oscillator's layout, which does not exist yet) | <= 0.1 | 0.04883 (pre sf_m20C_1.62V; 25 values) | +51.2% | PWL breakpoints and plateaus are within 10% of ideal at the corners. |
+| B2 PWL breakpoint and plateau error, relative to breakpoint spacing and plateau step | unmet (measured on the schematic of belay_pwl only: worst 4.88 % at sf_m20C_1.62V over the 25 corners of the full list (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners), every code 2..7, plateaus within 0.17 %; the row holds only when it also holds after extraction of the oscillator's layout, which does not exist yet) | <= 0.1 | 0.04883 (pre sf_m20C_1.62V; 25 values) | +51.2% | PWL breakpoints and plateaus are within 10% of ideal at the corners. |
 | PW1 worst breakpoint error of any code on the schematic: B2's 10 % less 2.5 % kept for the layout's DC effects (IR drops on rails, IOUT and R) | pass | <= 0.075 | 0.04883 (pre sf_m20C_1.62V; 25 values) | +34.9% | row B2 (within 10% of ideal at the corners) |
 | PW2 worst plateau error of any code: the design target, a fifth of B2 (plateaus are ratios of one mirror) | pass | <= 0.02 | 0.001662 (pre ff_m20C_1.8V; 25 values) | +91.7% | row B2 (within 10% of ideal at the corners) |
-| PW3 IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this (0.4 V is the sweep's edge: at least that) | pass | >= 0.2 V | 0.288 V (pre ss_100C_1.62V; 25 values) | +44.0% | the x3 node swings within the integrators' +/-0.2 V linear range (rows LI4) |
+| PW3 IOUT compliance: the outer plateaus of 7 scrolls move by < 1 % of a step while V(IOUT) moves over VREF +/- this | pass | >= 0.2 V | 0.288 V (pre ss_100C_1.62V; 25 values) | +44.0% | the x3 node swings within the integrators' +/-0.2 V linear range (rows LI4) |
 | PW4 largest supply current over the 7-scroll sweep, IBIAS included | pass | <= 500 uA | 459.1 uA (pre ll_100C_1.8V; 25 values) | +8.2% | row B4: 1 mA in all; the sizing gives the PWL half of it (docs/sizing.md) |
 | PW5 decoder enables EN0..EN5 of all 8 code words against Table 7 (111 off), each within 10 % of its rail | pass | <= 0 errors | 0 errors (pre tt_27C_1.8V; 525 values) | +0.0% | the 3-to-8 decoder selects 2..7 scrolls (PVT-Robust CMOS Programmable Chaotic Oscillator (Electronics 2018), Section 4, Table 7) |
 | PW6 largest |IOUT| with code 000 or 111 (the series off): 1 % of Isat | pass | <= 5.7 nA | 275.7 pA (pre sf_100C_1.62V; 25 values) | +95.2% | codes 000 and 111 switch the PWL series off |
@@ -34,16 +34,16 @@ x1 in the block's own scale (x1 scale column: least squares over every breakpoin
 | PX4 supply current at x1 = 0, 7 scrolls / the hand sum of its branches (belay.sim.pwl_bench.isup_hand) | pass | >= 0.95 <= 1.05 | 1.015 (pre ff_100C_1.8V; 25 values) | +3.3% | second route |
 | PX5 largest supply current over the 7-scroll sweep / the hand sum of its branches at the sweep's most negative x1 | pass | >= 0.95 <= 1.05 | 0.9903 (pre sf_m20C_1.62V; 25 values) | +4.2% | second route |
 | PX6 x1 scale from the breakpoints' positions / from the 7-scroll ramps' widths (s x step / (2 x slope), median) | pass | >= 0.9 <= 1.1 | 0.9821 (pre sf_100C_1.62V; 25 values) | +9.1% | second route |
-| PM1 Monte Carlo: one-sigma breakpoint error of the worst cell (7 scrolls, each cell's own sigma, common offset removed) / spacing | unmet (worst cell 2.83 % of the spacing against the design's 0.5 % (cells at -5..+5: 2.45 %, 2.83 %, 2.51 %, 1.78 %, 1.03 %, 1.13 %; pooled 2.24 %; 500 seeds; docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners). The outer cells at -5 and -3 carry the most: their breakpoint moves by (2k + 1)/2 times the copy's and M1:M2's relative error. Attempts (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17)): copies four times larger bring the worst cell to 2.31 % and the lag to more than 3 us; small signal devices give 9.89 % at a 73 ns lag. The budget needs about 4300 um2 of pMOS gate on the replication node (docs/sizing.md), 24 pF that the lag row PS1 cannot carry) | <= 0.005 | 0.02652 (pre; 1 values) | -430.3% | the design's error budget (spec/design.yaml errors.breakpoint), not a limit of the specification: what the model needs for all seven scrolls within the specification's 100 us with the offset servo (docs/model.md) |
-| PM2 Monte Carlo: one-sigma relative height error of the worst cell (7 scrolls, each cell's own sigma, common height removed: row PM6) | unmet (worst cell 0.99 % against 0.4 % (cells 0.97 %, 0.96 %, 0.97 %, 0.94 %, 0.99 %, 0.94 %; 500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); the Isat sources at 60 um2 (pMOS 6/10) took it from the previous design's 3.05 % (that figure with the common part in); the budget needs about four times that area again, or a per-cell trim (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | <= 0.004 | 0.009494 (pre; 1 values) | -137.4% | the design's error budget (spec/design.yaml errors.height), not a limit of the specification (docs/model.md) |
-| PM3 Monte Carlo: one-sigma relative slope error of the worst cell (7 scrolls, each cell's own sigma) | unmet (worst cell 1.70 % against 1.5 % (cells 1.44 %, 1.53 %, 1.57 %, 1.70 %, 1.65 %, 1.64 %; 500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); M1:M2 at 16/4 and M3:M4 larger took it from 4.12 %; copies four times larger give 1.43 % at more than 3 us of lag (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | <= 0.015 | 0.0171 (pre; 1 values) | -14.0% | the design's error budget (spec/design.yaml errors.slope), not a limit of the specification (docs/model.md) |
-| PM4 the model's P(all seven scrolls within the specification's 100 us) with the block's measured Monte Carlo errors (per-cell breakpoint, height and slope, the common height and the common offset) and the oscillator unit's measured offsets, the design's servo and lags | unmet (0.84 against 0.99: the model's P(all seven scrolls within 100 us) with this block's per-cell errors cell by cell, its common height (0.90 %) and common offset (0.142 x1 units), the oscillator OTA unit's offsets and gains, the design's servo and lags (400 draws, seed 700; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners); the previous design gave 0.5425. With the block's measured lag in place of the design's (PS1) the attempts give 0 to 0.14 (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | >= 0.99 | 0.8575 (pre; 1 values) | -13.4% | the design's forecast of rows B1a and B1b from this block's mismatch (docs/model.md); the draws: 100 in CI, 400 in make mc and the full run |
-| PM5 Monte Carlo: one-sigma common offset of the seven breakpoints (their mean, 7 scrolls), in x1 units | unmet (0.142 x1 units against 0.1 (500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): the input OTA's own offset (8 half-scale units, about 3.7 mV one sigma from the OTA unit's Monte Carlo, 0.11 x1 units) is most of it; the offset servo reads x1 through the same input and absorbs it within its limit (docs/model.md), so the row holds the PWL input to the loop's budget, which the OTA unit's area sets, not this block's sizing) | <= 0.1 x1 units | 0.141 x1 units (pre; 1 values) | -41.0% | the design's error budget for the loop's offset against the PWL input (spec/design.yaml errors.offset_a), not a limit of the specification: the PWL input's own share held to it |
-| PM6 Monte Carlo: one-sigma common height error (the mean of the six cells' height errors: d1's spread, 7 scrolls) | unmet (0.90 % against 0.3 % (500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): the Isat feed (8 nMOS sinks of 6/20) against the IBIAS diode (28 of them) in weak inversion; from 2.76 % in the previous design. The budget needs about five times the feed's area again) | <= 0.003 | 0.008901 (pre; 1 values) | -196.7% | the design's error budget (spec/design.yaml errors.gain_d1), not a limit of the specification (docs/model.md) |
+| PM1 Monte Carlo: one-sigma breakpoint error of the worst cell (7 scrolls, each cell's own sigma, common offset removed) / spacing | unmet (worst cell 2.65 % of the spacing against the design's 0.5 % (cells at -5..+5: 2.24 %, 2.65 %, 2.61 %, 1.89 %, 1.12 %, 1.05 %; pooled 2.18 %; 500 seeds; docs/belay_pwl.md, run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners). The outer cells at -5 and -3 carry the most: their breakpoint moves by (2k + 1)/2 times the copy's and M1:M2's relative error. Attempts (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18)): copies four times larger bring the worst cell to 2.26 % and the small-step lag to more than 3 us; small signal devices give 9.31 % at a 74 ns lag. The budget needs about 4300 um2 of pMOS gate on the replication node (docs/sizing.md), 24 pF that the lag row PS1 cannot carry) | <= 0.005 | 0.02652 (pre; 1 values) | -430.3% | the design's error budget (spec/design.yaml errors.breakpoint), not a limit of the specification: what the model needs for all seven scrolls within the specification's 100 us with the offset servo (docs/model.md) |
+| PM2 Monte Carlo: one-sigma relative height error of the worst cell (7 scrolls, each cell's own sigma, common height removed: row PM6) | unmet (worst cell 0.95 % against 0.4 % (cells 0.93 %, 0.91 %, 0.91 %, 0.95 %, 0.90 %, 0.94 %; 500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners); the Isat sources at 60 um2 (pMOS 6/10) took it from the previous design's 3.05 %; the budget needs about four times that area again, or a per-cell trim (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18))) | <= 0.004 | 0.009494 (pre; 1 values) | -137.4% | the design's error budget (spec/design.yaml errors.height), not a limit of the specification (docs/model.md) |
+| PM3 Monte Carlo: one-sigma relative slope error of the worst cell (7 scrolls, each cell's own sigma) | unmet (worst cell 1.71 % against 1.5 % (cells 1.56 %, 1.52 %, 1.57 %, 1.71 %, 1.64 %, 1.66 %; 500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners); M1:M2 at 16/4 and M3:M4 larger took it from 4.12 %; copies four times larger give 1.80 % in the attempts' 20 seeds (the design there 1.88 %) at more than 3 us of lag (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18))) | <= 0.015 | 0.0171 (pre; 1 values) | -14.0% | the design's error budget (spec/design.yaml errors.slope), not a limit of the specification (docs/model.md) |
+| PM4 the model's P(all seven scrolls within the specification's 100 us) with the block's measured Monte Carlo errors (per-cell breakpoint, height and slope, the common height and the common offset) and the oscillator unit's measured offsets, the design's servo and lags | unmet (0.8575 against 0.99: the model's P(all seven scrolls within 100 us) with this block's per-cell errors cell by cell, its common height (0.89 %) and common offset (0.141 x1 units), the oscillator OTA unit's offsets and gains, the design's servo and lags (400 draws, seed 700; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners); the previous design gave 0.5425. With the block's measured lag in place of the design's (PS1) the attempts give 0.00 to 0.16 (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18))) | >= 0.99 | 0.8575 (pre; 1 values) | -13.4% | the design's forecast of rows B1a and B1b from this block's mismatch (docs/model.md); the draws: 100 in CI, 400 in make mc and the full run |
+| PM5 Monte Carlo: one-sigma common offset of the seven breakpoints (their mean, 7 scrolls), in x1 units | unmet (0.141 x1 units against 0.1 (500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners): the input OTA's own offset (8 half-scale units, about 3.7 mV one sigma from the OTA unit's Monte Carlo, 0.11 x1 units) is most of it; the offset servo reads x1 through the same input and absorbs it within its limit (docs/model.md), so the row holds the PWL input to the loop's budget, which the OTA unit's area sets, not this block's sizing) | <= 0.1 x1 units | 0.141 x1 units (pre; 1 values) | -41.0% | the design's error budget for the loop's offset against the PWL input (spec/design.yaml errors.offset_a), not a limit of the specification: the PWL input's own share held to it |
+| PM6 Monte Carlo: one-sigma common height error (the mean of the six cells' height errors: d1's spread, 7 scrolls) | unmet (0.89 % against 0.3 % (500 seeds; run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners): the Isat feed (8 nMOS sinks of 6/20) against the IBIAS diode (28 of them) in weak inversion; from 2.76 % in the previous design. The budget needs about five times the feed's area again) | <= 0.003 | 0.008901 (pre; 1 values) | -196.7% | the design's error budget (spec/design.yaml errors.gain_d1), not a limit of the specification (docs/model.md) |
 | PF1 codes 2..7 whose model forecast at this corner (the corner's own breakpoint, height and slope errors in every cell, the design's set, servo and lags, 40 starts) shows all n scrolls within 100 us in fewer than 95 % of the starts | pass | <= 0 codes | 0 codes (pre tt_27C_1.8V; 25 values) | +0.0% | the schematic's forecast of row B1a (the 2- to 7-scroll codes each show their scrolls in a 100 us transient at all corners) |
-| PS1 IOUT's settling to within 10 % of a step of X1 (across a breakpoint both ways, on a ramp, out of and into the cut-off beyond the outer breakpoints; 7 scrolls): the slowest step, against ln(10) x the allowed lag (0.05 tau = 2.5 ns) | unmet (the slowest step does not settle within its 3 us hold at 22 of 25 corners (at tt 27 C 1.8 V: small-step lag 537 ns, AC -3 dB 0.6 MHz) against 5.76 ns (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners). Out of reach by sizing: docs/sizing.md computes that the budget's matching on the replication node alone needs 24 pF of gate, whose pole at 1.6 ns asks 7.7 mA against the block's 0.5 mA; the attempts (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17)) trade one for the other (73 ns at a 9.9 % breakpoint sigma, more than 3 us at 2.3 %). The step out of the cut-off beyond the outer breakpoint (the replication node at zero current) does not settle in 3 us at 22 of 25 corners. The budget's tau = 50 ns needs a different signal path (a class-AB replication with a quiescent current, or a voltage-mode comparator per cell)) | <= 5.756 ns | 2.999 us (pre tt_27C_1.8V; 25 values) | -52010.8% | the design's speed budget (spec/design.yaml speed.pwl_lag_tau), not a limit of the specification: the lag the model allows the PWL series |
-| PS2 the largest excursion of IOUT against a step's direction, as a share of the step (the settling band of row PS1) | unmet (worst 54.59 % of a step at ll_m20C_1.8V against 10 % (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): IOUT first moves the wrong way by up to about half a step while a cell switches (its cause not analysed yet); the small-signal-path attempt still shows about a third of a step (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit 2e68da9d6d on 2026-12-17))) | <= 0.1 | 0.5461 (pre ll_m20C_1.8V; 25 values) | -446.1% | the model's lag is first order: IOUT never moves the wrong way (spec/design.yaml speed.pwl_lag_tau) |
-| PX7 the small step's effective lag (the integral of its shortfall) / the group delay of an AC analysis at the same point | unmet (1.53 at ll_m20C_1.62V against 0.8..1.25 (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit f24e9676e0 on 2026-12-17, seeds 1..500, 25 corners): at -20 C the small step's response is not linear (it waits about 300 ns, dips a few per cent the wrong way, then rises), so its effective lag exceeds the AC group delay at the ramp's centre; at 27 and 100 C it lies within 1..1.26. The step is plus or minus half the ramp's half-width) | >= 0.8 <= 1.25 | 1.534 (pre ll_m20C_1.62V; 25 values) | -22.7% | second route |
+| PS1 IOUT's settling to within 10 % of a step of X1 (across a breakpoint both ways, on a ramp, out of and into the cut-off beyond the outer breakpoints; 7 scrolls): the slowest step, against ln(10) x the allowed lag (0.05 tau = 2.5 ns) | unmet (the slowest step does not settle within its 3 us hold at 22 of 25 corners (at tt 27 C 1.8 V: small-step lag 537 ns, AC -3 dB 0.6 MHz) against 5.76 ns (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners). Out of reach by sizing: docs/sizing.md computes that the budget's matching on the replication node alone needs 24 pF of gate, whose pole at 1.6 ns asks 7.7 mA against the block's 0.5 mA; the attempts (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18)) trade one for the other (74 ns at a 9.31 % breakpoint sigma, more than 3 us at 2.26 %). The step out of the cut-off beyond the outer breakpoint (the replication node at zero current) does not settle in 3 us at 22 of 25 corners. The budget's tau = 50 ns needs a different signal path (a class-AB replication with a quiescent current, or a voltage-mode comparator per cell)) | <= 5.756 ns | 2.999 us (pre tt_27C_1.8V; 25 values) | -52010.8% | the design's speed budget (spec/design.yaml speed.pwl_lag_tau), not a limit of the specification: the lag the model allows the PWL series |
+| PS2 the largest excursion of IOUT against a step's direction, as a share of the step (the settling band of row PS1) | unmet (worst 54.61 % of a step at ll_m20C_1.8V against 10 % (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners): IOUT first moves the wrong way by up to about half a step while a cell switches (its cause not analysed yet); the small-signal-path attempt still shows about a third of a step (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18))) | <= 0.1 | 0.5461 (pre ll_m20C_1.8V; 25 values) | -446.1% | the model's lag is first order: IOUT never moves the wrong way (spec/design.yaml speed.pwl_lag_tau) |
+| PX7 the small step's effective lag (the integral of its shortfall) / the group delay of an AC analysis at the same point | unmet (1.53 at ll_m20C_1.62V against 0.8..1.25 (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners): at -20 C the small step's response is not linear (it waits about 300 ns, dips a few per cent the wrong way, then rises), so its effective lag exceeds the AC group delay at the ramp's centre; at 27 and 100 C it lies within 1..1.26. The step is plus or minus half the ramp's half-width) | >= 0.8 <= 1.25 | 1.534 (pre ll_m20C_1.62V; 25 values) | -22.7% | second route |
 
 ## Figures at each corner (pre = schematic (no layout yet: the oscillator's layout will give the post view))
 | view | corner | B2 worst (%) | bp 2 (%) | bp 3 (%) | bp 4 (%) | bp 5 (%) | bp 6 (%) | bp 7 (%) | pl 2 (%) | pl 3 (%) | pl 4 (%) | pl 5 (%) | pl 6 (%) | pl 7 (%) | x1 scale (mV) | I supply x1=0 (uA) | I supply max (uA) | IOUT compliance (V) | IOUT off (nA) | decoder errors | B2 at design scale (%) | settle 10 % (ns) | wrong way (%) | AC -3 dB (MHz) | forecast codes missed |
@@ -194,7 +194,9 @@ Steps of X1 (model units of the design's scale): cross_up +0 -> +2, cross_dn +2 
 | 110 | 7 | 111111 | none |
 | 111 | off | 000000 | none |
 
-The slow transient triangle's falling edge (0.5 mV/us) differs from the DC sweep by up to 10.52 % of a step and 1.16 % of a spacing (pre sf_m20C_1.62V): the cells that leave their high plateau settle slowly (the speed section above).
+The slow transient triangle's falling edge (0.5 mV/us) differs from the DC sweep by up to 10.52 % of a step (pre sf_m20C_1.62V) and 1.24 % of a spacing (pre ll_m20C_1.8V): the cells that leave their high plateau settle slowly (the speed section above).
+
+The IOUT compliance (row PW3) is read on a sweep of V(IOUT) over VREF +/- 0.4 V; at 13 of 25 corners (ff_100C_1.8V, ff_m20C_1.8V, hh_100C_1.8V, hh_m20C_1.8V, ll_100C_1.8V, ll_m20C_1.8V, sf_100C_1.8V, sf_m20C_1.8V, ss_100C_1.8V, ss_m20C_1.8V, tt_100C_1.8V, tt_27C_1.8V, tt_m20C_1.8V) the range reached the sweep's edge, so there the figure is a lower bound (the bench now refuses such a range).
 
 ![IOUT(x1) per code](belay_pwl_transfer.png)
 
