@@ -158,7 +158,10 @@ def _data(path, header, *cols):
     np.savetxt(path, np.column_stack(cols), header=header, comments="")
 
 
-def _pwl_run(run, bumps=(), off=(0.0, 0.0), comply=(pb.COMPLY, pb.COMPLY), rise=None, fall=None) -> str:
+RAIL = 0.7  # V from VREF: where the hand-made outer plateaus leave saturation by default (inside the sweep)
+
+
+def _pwl_run(run, bumps=(), off=(0.0, 0.0), comply=(RAIL, RAIL), rise=None, fall=None) -> str:
     """Fill `run` with the files the PWL bench's deck writes, and return ngspice's output text: the
     model's transfer for every code; the supply current I_SUP plus `bumps` [(x1 - VREF in V, A)] on the
     7-scroll sweep; peaks of IOUT of off[0] and off[1] (A) with codes 000 and 111; outer plateaus that
@@ -197,7 +200,8 @@ def _analyse(tmp_path, **planted):
 def test_the_hand_made_run_is_the_ideal_transfer(tmp_path):
     f = _analyse(tmp_path)
     assert f["pwl_error"] < 1e-6 and f["x1_scale"] == pytest.approx(SZ.x1_scale, rel=1e-3)
-    assert f["isup_max"] == I_SUP and f["iout_off"] == 0 and f["iout_range"] == pb.COMPLY
+    assert f["isup_max"] == I_SUP and f["iout_off"] == 0
+    assert f["iout_range"] == pytest.approx(RAIL, abs=4 * pb.STEP + 1e-9)
     assert max(f["xc_bp_tran"], f["xc_pl_tran"], f["lag_bp_fall"], f["lag_pl_fall"]) < 1e-6
     assert f["dec_errors"] == 0 and f["xc_cells"] == 0
 

@@ -772,7 +772,7 @@ def datasheet_extra(res: dict, sz) -> str:
             f"{100 * pl[2]:.2f} % of a step ({pl[0]}) and {100 * bp[1]:.2f} % of a spacing ({bp[0]}): the cells that "
             "leave their high plateau settle slowly (the speed section above).", ""]
     sweep = max(f.get("iout_sweep", 0.4) for f in pre.values()) if pre else None  # runs stored before the
-    if sweep:                                                                      # sweep was recorded: 0.4 V
+    if sweep and all("iout_range" in f for f in pre.values()):                     # sweep was recorded: 0.4 V
         edge = sorted(k for k, f in pre.items() if f["iout_range"] >= sweep - 1e-9)
         out += [f"The IOUT compliance (row PW3) is read on a sweep of V(IOUT) over VREF +/- {sweep:g} V"
                 + (f"; at {len(edge)} of {len(pre)} corners ({', '.join(edge)}) the range reached the sweep's edge, so "
