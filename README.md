@@ -33,15 +33,10 @@ error that starts `nokit`. Other targets: `make corners` (the full corner list, 
 (CI corners, 500 seeds), `make fixtures` (copy the statement of work and the paper's extracts again).
 `JOBS=N` sets the number of parallel ngspice and sign-off jobs (default: `nproc`).
 
-CI time: 1858 s (31.0 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
-3b6e02e under `taskset -c 0,1` with an empty HOME, 2026-12-17: the short flow 991 s (Monte Carlo
-seeds 1..40; the PWL series' simulation 567 s), pytest 811 s (695 tests). That run was not green: 6
-tests failed. Five are mended since (the PWL datasheet rendered again, its pictures naming their run,
-the new rows held in tests/cases/spec_limits.yaml; checked by running those test files, not by a
-clean-clone CI). `tests/test_datasheet.py::test_stored_results_are_a_full_run_that_passes[belay_pwl]`
-still fails: the stored full run (commit f24e967) predates the 2-scroll switch's fix (section on the
-PWL series below), and a full run of the PWL block on today's generator (about 82 minutes on two
-cores) has not been made.
+CI time: 2149 s (35.8 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
+c6f7cad under `taskset -c 0,1` with an empty HOME, 2026-12-18, green: the model's short gate 22 s,
+the short flow 1211 s (Monte Carlo seeds 1..40), pytest 881 s (954 tests). Other work shared the two
+cores during the short flow (an unshared run of 3b6e02e took 991 s for it).
 
 Every package the statement of work names is served here: the netlists come from Hdl21 with
 sky130-hdl21 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The
