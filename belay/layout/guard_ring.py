@@ -2,7 +2,9 @@
 
 kind 'p': p+ tap (psdm) ring in the p-substrate (body of nfets).
 kind 'n': n+ tap (nsdm) ring in an nwell that covers the ring and everything inside it
-(body of pfets). The ring's inner edge is the given inner box; it is RING_W um wide.
+(body of pfets); with well_band=True the nwell is only a closed band under the ring (NWELL_BAND
+um wide: an n-well ring around p-substrate, e.g. outside a p-tap ring). The ring's inner edge is
+the given inner box; it is RING_W um wide.
 The caller keeps diff 0.27 um and poly 0.075 um away from the inner box edge and its own
 implant inside the box shrunk by 0.125 um (where this ring's implant begins).
 """
@@ -17,6 +19,9 @@ from .via_stack import fill_cuts
 
 RING_W = 0.29  # tap / li / met1 ring width: licon 0.17 + 2 x 0.06
 INNER_MIN = 0.63  # smallest inner box side: implant hole >= nsd/psd.1 0.38 + 2 x 0.125
+NWELL_BAND = tech.NWELL_WIDTH  # well_band: nwell from 0.18 outside the tap to 0.37 inside it (nwell.1)
+NWELL_SPACE = 1.27  # nwell.2a: across the band's hole, and from the band to any other nwell
+BAND_INNER_MIN = 2 * (NWELL_BAND - tech.NWELL_ENC_DIFF - RING_W) + NWELL_SPACE  # 2.01 um
 
 
 @dataclass
@@ -32,19 +37,23 @@ def _ring(outer: kdb.DBox, inner: kdb.DBox) -> kdb.Region:
     return kdb.Region(to(outer)) - kdb.Region(to(inner))
 
 
-def _check(inner_box: kdb.DBox, kind: str):
+def _check(inner_box: kdb.DBox, kind: str, well_band: bool = False):
     if kind not in ("p", "n"):
         raise BelayError(f"kind={kind!r} is not 'p' or 'n'")
+    if well_band not in (False, True) or (well_band and kind != "n"):
+        raise BelayError(f"well_band={well_band!r}: only an 'n' ring has a well band (True or False)")
     for what, v in (("inner_box.left", inner_box.left), ("inner_box.bottom", inner_box.bottom),
                     ("inner_box.right", inner_box.right), ("inner_box.top", inner_box.top)):
         on_grid(what, v)
-    at_least("inner_box width", inner_box.width(), INNER_MIN)
-    at_least("inner_box height", inner_box.height(), INNER_MIN)
+    least = BAND_INNER_MIN if well_band else INNER_MIN
+    at_least("inner_box width", inner_box.width(), least)
+    at_least("inner_box height", inner_box.height(), least)
 
 
-def add_guard_ring(ly: kdb.Layout, cell: kdb.Cell, inner_box: kdb.DBox, kind: str = "p") -> Ring:
-    """Draw a `kind` guard ring whose inner edge is `inner_box` (um) into `cell`."""
-    _check(inner_box, kind)
+def add_guard_ring(ly: kdb.Layout, cell: kdb.Cell, inner_box: kdb.DBox, kind: str = "p",
+                   well_band: bool = False) -> Ring:
+    """Draw a `kind` guard ring whose inner edge is `inner_box` (um) into `cell`; well_band: see above."""
+    _check(inner_box, kind, well_band)
     if abs(ly.dbu - tech.DBU) > 1e-12:
         raise BelayError(f"layout dbu={ly.dbu} must be {tech.DBU}")
     w = RING_W
@@ -59,7 +68,11 @@ def add_guard_ring(ly: kdb.Layout, cell: kdb.Cell, inner_box: kdb.DBox, kind: st
     extent = outer.enlarged(e, e)
     if kind == "n":
         nw = outer.enlarged(tech.NWELL_ENC_DIFF, tech.NWELL_ENC_DIFF)
-        cell.shapes(tech.layer(ly, tech.NWELL)).insert(nw)
+        if well_band:
+            inside = NWELL_BAND - tech.NWELL_ENC_DIFF - w
+            cell.shapes(tech.layer(ly, tech.NWELL)).insert(_ring(nw, inner_box.enlarged(-inside, -inside)))
+        else:
+            cell.shapes(tech.layer(ly, tech.NWELL)).insert(nw)
         extent = nw
     c, d = tech.LICON_DIFF_ENC_DIR, tech.LICON_TAP_ENC_DIR  # 0.06 across the ring, 0.12 at ends
     # licons: horizontal segments run the full width, vertical ones stop a licon space short
