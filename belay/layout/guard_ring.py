@@ -21,7 +21,7 @@ RING_W = 0.29  # tap / li / met1 ring width: licon 0.17 + 2 x 0.06
 INNER_MIN = 0.63  # smallest inner box side: implant hole >= nsd/psd.1 0.38 + 2 x 0.125
 NWELL_BAND = tech.NWELL_WIDTH  # well_band: nwell from 0.18 outside the tap to 0.37 inside it (nwell.1)
 NWELL_SPACE = 1.27  # nwell.2a: across the band's hole, and from the band to any other nwell
-BAND_INNER_MIN = 2 * (NWELL_BAND - tech.NWELL_ENC_DIFF - RING_W) + NWELL_SPACE  # 2.01 um
+BAND_INNER_MIN = round(2 * (NWELL_BAND - tech.NWELL_ENC_DIFF - RING_W) + NWELL_SPACE, 3)  # 2.01 um
 
 
 @dataclass
@@ -89,13 +89,13 @@ def add_guard_ring(ly: kdb.Layout, cell: kdb.Cell, inner_box: kdb.DBox, kind: st
     return Ring(inner_box, outer, kdb.DBox(x0 - w, y0 - w, x1 + w, y0), extent)
 
 
-def draw_guard_ring(ly: kdb.Layout, name: str, inner_box: kdb.DBox, kind: str = "p") -> Drawn:
+def draw_guard_ring(ly: kdb.Layout, name: str, inner_box: kdb.DBox, kind: str = "p", well_band: bool = False) -> Drawn:
     """New cell `name` holding a guard ring around `inner_box` (um); port 'b' on met1."""
-    _check(inner_box, kind)
+    _check(inner_box, kind, well_band)
     if ly.has_cell(name):
         raise BelayError(f"name={name!r}: the layout already has a cell of that name")
     d = Drawn(ly.create_cell(name))
-    r = add_guard_ring(ly, d.cell, inner_box, kind)
+    r = add_guard_ring(ly, d.cell, inner_box, kind, well_band)
     add_pin(ly, d, "b", tech.MET1, r.pin_box)
     return d
 

@@ -7,7 +7,8 @@ conductors form one array. The connectivity runs nwell - n-tap - licon - li - mc
 
 An array passes when one p-tap polygon (tap with psdm, outside every nwell) is a closed loop whose
 holes hold all its devices, the li over that loop is closed too with licons joining the two, and
-the ring's net carries a pin text (x/16; `pin`, when given, must be among them). Otherwise the
+the ring's net carries a pin text of the cell itself (x/16 on li or a metal, as Magic makes ports
+of the top cell's labels only; `pin`, when given, must be among them). Otherwise the
 reasons say what is missing: no ring, a ring with a gap (in its tap or its li), devices outside
 the ring, no licon, or a ring not connected to the pin.
 """
@@ -79,15 +80,10 @@ class _Nets:
         for r in (self.nwell, self.ptap, self.licon, *self.metal.values()):
             self.l2n.connect(r)
         self.l2n.extract_netlist()
-        self.texts = []  # (name, net or None) of every pin text
+        self.texts = []  # (name, net or None) of every pin text of the cell itself
         for n, _ld, pin in CONDUCTORS:
-            it = kdb.RecursiveShapeIterator(ly, cell, tech.layer(ly, pin))
-            while not it.at_end():
-                s = it.shape()
-                if s.is_text():
-                    p = it.trans() * s.text.trans.disp
-                    self.texts.append((s.text.string, self.net(self.metal[n], p)))
-                it.next()
+            for s in cell.shapes(tech.layer(ly, pin)).each(kdb.Shapes.STexts):
+                self.texts.append((s.text.string, self.net(self.metal[n], s.text.trans.disp)))
 
     def net(self, region: kdb.Region, point: kdb.Point):
         return self.l2n.probe_net(region, point)
@@ -123,24 +119,23 @@ def _check_array(nets: _Nets, devices: list, pin, dbu: float):
     if held < len(devices):
         around = [t for t in rings if t.bbox().contains(where.p1) and t.bbox().contains(where.p2)]
         if held:
-            return [f"{name}: {len(devices) - held} of its devices lie outside the closed p-tap ring at "
+            return [f"{name}: {len(devices) - held} of its {len(devices)} devices lie outside the closed p-tap ring at "
                     f"{_um(best.bbox(), dbu)}"], None, []
         if around:
             return [f"{name}: the p-tap ring around it has a gap (its tap is not a closed loop)"], None, []
         return [f"{name}: no p-tap guard ring around it"], None, []
-    reasons = []
     ring = kdb.Region(best)
     li = [p for p in nets.metal["li"].merged().interacting(ring).each() if _inside_holes(devices, p) == len(devices)]
     if not li:
-        reasons.append(f"{name}: the li over its p-tap ring has a gap (not a closed loop)")
-    elif (nets.licon & ring & kdb.Region(li[0])).is_empty():
-        reasons.append(f"{name}: no licon joins its p-tap ring to the li")
+        return [f"{name}: the li over its p-tap ring has a gap (not a closed loop)"], best.bbox(), []
+    if (nets.licon & ring & kdb.Region(li[0])).is_empty():
+        return [f"{name}: no licon joins its p-tap ring to the li"], best.bbox(), []
     on = nets.pins_on(nets.net(nets.ptap, _inner_point(best)))
     if not on:
-        reasons.append(f"{name}: its p-tap ring at {_um(best.bbox(), dbu)} is not connected to any pin")
-    elif pin is not None and pin not in on:
-        reasons.append(f"{name}: its p-tap ring is connected to pin {', '.join(on)}, not to pin {pin!r}")
-    return reasons, best.bbox(), on
+        return [f"{name}: its p-tap ring at {_um(best.bbox(), dbu)} is not connected to any pin"], best.bbox(), on
+    if pin is not None and pin not in on:
+        return [f"{name}: its p-tap ring is connected to pin {', '.join(on)}, not to pin {pin!r}"], best.bbox(), on
+    return [], best.bbox(), on
 
 
 def pnp_guard_ring_check(gds, top: str, pin: str | None = None) -> RingCheck:
