@@ -20,7 +20,8 @@ HERE = Path(__file__).resolve().parent
 COPIED = ("belay", "spec")   # what a fault's code needs: the generators and the design/spec files
 # The fixed list of planted faults: every design runs all of them (tests/test_faults.py holds the
 # folder to this list).
-FAULTS = ("fb_units", "met1_spacing", "out_short", "out_open", "m2_mult", "en_short", "mim_spacing")
+FAULTS = ("fb_units", "met1_spacing", "out_short", "out_open", "m2_mult", "en_short", "mim_spacing",
+          "pnp_guard_ring")
 
 
 class PatchError(Exception):
