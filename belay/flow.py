@@ -34,6 +34,7 @@ from .signoff import area_um2
 from .signoff.klayout_drc import klayout_drc
 from .signoff.lvs import lvs
 from .signoff.magic import magic_drc, magic_extract
+from .signoff.ring_check import signoff_checks
 from .sim import corners as cn
 from .sim.ngspice import parallel
 from .spec import check as spec
@@ -55,7 +56,8 @@ def stage(name: str):
 
 
 def signoff(b: bl.Block, gds: Path, schematic: Path, run_dir: Path, workers: int) -> dict:
-    """DRC with both decks (side by side), extraction (LVS and parasitic), LVS, layout figures."""
+    """DRC with both decks (side by side), extraction (LVS and parasitic), LVS, the layout checks a
+    cell of its kind needs (belay.signoff.ring_check: a pnp array's guard ring), layout figures."""
     top = b.cell
     dm, dk = parallel([("magic drc", lambda: magic_drc(gds, top, run_dir / "magic_drc")),
                        ("klayout drc", lambda: klayout_drc(gds, top, run_dir / "klayout_drc"))],
@@ -65,13 +67,19 @@ def signoff(b: bl.Block, gds: Path, schematic: Path, run_dir: Path, workers: int
                          ("extract pex", lambda: magic_extract(gds, top, run_dir / "pex", parasitics=True, pins=pins))],
                         min(2, workers), "extract")
     lv = lvs(ext, top, schematic, top, run_dir / "lvs")
+    checks = signoff_checks(gds, top)
     for r in (dm, dk, lv):
         print("  " + r.summary())
+    for name, ok, reasons in checks:
+        print(f"  layout check {name}: {'ok' if ok else 'FAIL: ' + '; '.join(reasons)}")
     counts = dict(drc_magic=dm.count, drc_klayout=dk.count, lvs_ok=int(lv.ok), area_um2=area_um2(gds, top))
+    if checks:  # a cell with no such check has no figure (its spec rows name none)
+        counts["layout_checks_ok"] = int(all(ok for _, ok, _ in checks))
     if b.layout_figures:
         counts.update(b.layout_figures(pex, run_dir / "figures"))
     info = dict(magic=dict(count=dm.count, categories=dm.categories),
-                klayout=dict(count=dk.count, categories=dk.categories, checks=list(dk.checks)), lvs=lv.summary())
+                klayout=dict(count=dk.count, categories=dk.categories, checks=list(dk.checks)), lvs=lv.summary(),
+                layout_checks=[dict(name=n, ok=o, reasons=r) for n, o, r in checks])
     return dict(pex=pex, counts=counts, info=info)
 
 
@@ -188,6 +196,11 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
             results[b.name] = run_block(b, mode, out, workers)
     with stage("spec check"):
         rr, code = spec.conclude(results, out, only=only)
+    for name, res in results.items():  # a failed layout check fails the run whether or not a row names it
+        for c in res.get("signoff", {}).get("layout_checks", []):
+            if not c["ok"]:
+                print(f"flow {mode}: {name}: layout check {c['name']} failed: {'; '.join(c['reasons'])}")
+                code = 1
     skipped = [n for n in bl.BLOCKS if n not in results]
     if mode == "short" and skipped:  # CI: every declared block runs, or the run fails
         print(f"flow short: blocks not run: {', '.join(skipped)} (CI runs every declared block)")

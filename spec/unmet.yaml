@@ -23,14 +23,12 @@ unmet:
   - {id: PS2, reason: "worst 54.61 % of a step at ll_m20C_1.8V against 10 % (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners): IOUT first moves the wrong way by up to about half a step while a cell switches (its cause not analysed yet); the small-signal-path attempt still shows about a third of a step (docs/pwl_attempts.md (four sizings, run `python -m belay.sim.pwl_attempts --seeds 20 --jobs 2` at commit c85557dd74 on 2026-12-18))"}
   - {id: PX7, reason: "1.53 at ll_m20C_1.62V against 0.8..1.25 (run `python -m belay.flow full --block belay_pwl --jobs 2` at commit 8ae117a9db on 2026-12-18, seeds 1..500, 25 corners): at -20 C the small step's response is not linear (it waits about 300 ns, dips a few per cent the wrong way, then rises), so its effective lag exceeds the AC group delay at the ramp's centre; at 27 and 100 C it lies within 1..1.26. The step is plus or minus half the ramp's half-width"}
   # --- cells ------------------------------------------------------------------------------------
-  - {id: pnp_array, reason: "the pnp_05v5 3x3 array has no generator yet (belay/layout/pnp_array.py)"}
   - {id: oscillator_layout, reason: "the oscillator is not assembled: only its lossy integrator (laid out) and its PWL series (schematic) exist"}
   - {id: bias_layout, reason: "the bias block exists neither as a schematic nor as a layout"}
   # --- faults -----------------------------------------------------------------------------------
   - {id: fault_m2_mult, reason: "M2 at multiplicity 4 is a patch (tests/faults/m2_mult.patch) applied to a copy of the PWL schematic's source, where rows PW1, B2's limit and the code-7 forecast of row PF1 catch it; the scroll row (no oscillator) and LVS (no PWL layout) the statement of work names cannot catch it yet"}
   - {id: fault_en_short, reason: "EN3 shorted to VDD is a patch (tests/faults/en_short.patch) applied to a copy of the PWL schematic's source, where row PW5 (and B2 for codes 2..4) catches it; the statement of work asks for the short in the layout, caught by the scroll row and LVS, and neither the oscillator nor its layout exists yet"}
   - {id: fault_rref_half, reason: "the bias block and its reference resistor do not exist yet"}
-  - {id: fault_pnp_guard_ring, reason: "the pnp_05v5 3x3 array and its guard ring do not exist yet"}
   # --- views (Milestone 4) ----------------------------------------------------------------------
   - {id: view_symbol, reason: "the oscillator is not built: no xschem symbol"}
   - {id: view_lef, reason: "the oscillator is not laid out: no LEF"}
@@ -38,7 +36,7 @@ unmet:
   - {id: view_datasheet, reason: "the oscillator is not built: no datasheet (the integrator's and the PWL series' exist)"}
   # --- milestones -------------------------------------------------------------------------------
   - {id: matching_after_extraction, reason: "no bench yet checks the extracted mirror and pair layouts for Monte Carlo matching"}
-  - {id: milestone_2, reason: "five primitives pass DRC and LVS at three sizes; the pnp_05v5 array and the matching after extraction are missing (listed above)"}
+  - {id: milestone_2, reason: "the six primitives are drawn (the pnp_05v5 3x3 array among them); the Monte Carlo matching of the mirror and pair layouts after extraction is missing (listed above)"}
   - {id: milestone_3, reason: "the oscillator and the bias block are not laid out (listed above)"}
   - {id: milestone_4, reason: "none of the hand-over views exists (listed above)"}
   - {id: phase_2, reason: "master-slave synchronisation of two cores is not started"}

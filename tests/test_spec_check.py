@@ -359,19 +359,19 @@ def test_a_deliverable_built_and_still_listed_fails(tmp_path):
 
 
 def test_a_deliverable_not_built_and_not_listed_fails(tmp_path):
-    rr = judge({}, tmp_path, unmet=[i for i in LISTED if i != "pnp_array"])
-    r = next(x for x in rr if x.row["id"] == "pnp_array")
+    rr = judge({}, tmp_path, unmet=[i for i in LISTED if i != "view_symbol"])
+    r = next(x for x in rr if x.row["id"] == "view_symbol")
     assert r.status == "FAIL" and "not built" in r.note and not spec.passed(rr)
 
 
 def test_a_deliverable_once_built_must_come_off(tmp_path):
-    """A copy of the repository where the pnp array's generator exists: its listed entry fails."""
+    """A copy of the repository where the oscillator's symbol exists: its listed entry fails."""
     from belay.spec.deliverables import BY_ID
-    (tmp_path / "belay" / "layout").mkdir(parents=True)
-    (tmp_path / "belay" / "layout" / "pnp_array.py").write_text("")
-    assert BY_ID["pnp_array"].built(tmp_path) and not BY_ID["pnp_array"].built(tmp_path / "none")
+    (tmp_path / "xschem").mkdir(parents=True)
+    (tmp_path / "xschem" / "oscillator.sym").write_text("")
+    assert BY_ID["view_symbol"].built(tmp_path) and not BY_ID["view_symbol"].built(tmp_path / "none")
     rr = spec.check({}, root=tmp_path)
-    r = next(x for x in rr if x.row["id"] == "pnp_array")
+    r = next(x for x in rr if x.row["id"] == "view_symbol")
     assert r.status == "FAIL" and "take it off" in r.note
 
 
@@ -468,3 +468,19 @@ def test_worst_is_the_least_margin_in_either_order(order):
     vals = [("a", 0.70), ("b", 0.78), ("c", 0.62)][::order]  # b 1.3 % past max, c 1.6 % past min
     r = spec.RowResult(row, "FAIL", [(w, v, spec._margin(row, v)) for w, v in vals])
     assert spec.worst(r)[0] == "c"
+
+
+@pytest.mark.parametrize("ok", [True, False])
+def test_a_failed_layout_check_fails_the_flow(tmp_path, monkeypatch, capsys, ok):
+    """A block whose sign-off reports a layout check (the pnp guard ring) failed fails the run even
+    with every row passing; the same check passed leaves the verdict to the rows."""
+    def fake(b, mode, out, workers, command=None):
+        if b.name != "lossy_integrator":
+            return as_listed(good_results(b.name, views=("pre",)), b.name)
+        res = good_results()
+        res["signoff"] = {"layout_checks": [dict(name="pnp_guard_ring", ok=ok, reasons=[] if ok else ["no ring"])]}
+        return res
+    monkeypatch.setattr(flow, "run_block", fake)
+    monkeypatch.setattr(flow, "write_datasheets", lambda *a, **k: None)
+    assert flow.run("short", tmp_path, 1, None) == (0 if ok else 1)
+    assert ("layout check pnp_guard_ring failed: no ring" in capsys.readouterr().out) != ok

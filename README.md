@@ -52,7 +52,7 @@ One list, printed by CI (`make test`, at the end of the flow's spec check): ever
 `spec/spec.yaml` that does not pass, and every cell, fault, view and milestone of the statement of
 work not built yet (`belay/spec/deliverables.py` says what "built" means for each). An entry that is
 built or passes fails CI until it is taken off; a row or deliverable neither passing nor listed fails
-CI too. No release is cut while the list holds an entry. Today it holds 33 entries: 17 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1 to PM6, PS1, PS2, PX7), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), 4 of the 5 named faults (the cut MiM spacing is built), 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
+CI too. No release is cut while the list holds an entry. Today it holds 31 entries: 17 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1 to PM6, PS1, PS2, PX7), 2 cells (the oscillator and the bias block laid out), 3 of the 5 named faults (the cut MiM spacing and the removed PNP guard ring are built), 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
 
 ## The specification
 `spec/spec.yaml` holds the statement of work's rows B1a..B6 and S1, S2 with its own figures and its
@@ -178,9 +178,10 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   | m2_mult | every PWL cell's M2 at multiplicity 4 instead of 12 | rows PW1, B2's limit and PF1, the code-7 forecast (test_pwl_faults) |
   | en_short | EN3 shorted to VDD in the PWL schematic | row PW5 (5 wrong enables) and B2 (test_pwl_faults) |
   | mim_spacing | MiM units 0.5 um apart (capm.2a asks 0.84) | both DRC decks, capm.2a with its count (test_mim_cap) |
+  | pnp_guard_ring | the p-tap guard ring of the pnp_05v5 array not drawn | the guard-ring layout check (`belay/signoff/ring_check.py`, part of the sign-off of any cell with a pnp); both DRC decks pass the damaged copy (test_pnp_array) |
 
   The statement of work's M2 and enable faults in the layout (caught by the scroll row and LVS),
-  the reference resistor halved and the PNP guard ring removed stand on the unmet list.
+  and the reference resistor halved stand on the unmet list.
 - `tests/test_lvs_damage.py`: on every laid-out block, a copy of its schematic with one device's W
   or L (a MOSFET's W and L, a resistor's L, a MiM's W, each with its parallel group) moved by 1.5
   times the tolerance the kit's Netgen setup gives it (read from sky130A_setup.tcl: 1 %) fails LVS,
