@@ -33,16 +33,22 @@ def test_signoff_clean(tools, tmp_path, w, l, array):
 
 
 def test_cut_spacing_fails_both_decks(tools, tmp_path):
-    """tests/faults/mim_spacing.patch applied to a copy of the sources: a 2 x 1 array drawn there."""
-    gds = tmp_path / "cap.gds"
+    """tests/faults/mim_spacing.patch (units 0.83 um apart, capm.2a asks 0.84) applied to a copy
+    of the sources: a 2 x 1 draw_mim_cap and a 1:2 draw_mim_array (5 x 3 units with its dummy
+    ring: 4 gaps between columns in each of 3 rows) drawn there."""
     copy = patched_copy("mim_spacing", tmp_path / "repo")
-    run_in(copy, "import klayout.db as kdb\nfrom belay.layout import tech\nfrom belay.layout.mim_cap import draw_mim_cap\n"
-           f"ly = kdb.Layout(); ly.dbu = tech.DBU; draw_mim_cap(ly, 'cap', 2.0, 2.0, (2, 1)); ly.write({str(gds)!r})")
-    m = magic_drc(gds, "cap", tmp_path / "m")
-    k = klayout_drc(gds, "cap", tmp_path / "k")
-    # measured: Magic counts 1 error (4 error tiles), KLayout 1 edge pair, both capm.2a only
-    assert (m.count, m.categories) == (1, {"MiM cap spacing < 0.84um (capm.2a)": 4}), m.summary()
-    assert (k.count, k.categories) == (1, {"capm.2a : min. capm spacing : 0.84um": 1}), k.summary()
+    run_in(copy, "import klayout.db as kdb\nfrom belay.layout import tech\n"
+           "from belay.layout.mim_cap import draw_mim_array, draw_mim_cap\n"
+           "ly = kdb.Layout(); ly.dbu = tech.DBU; draw_mim_cap(ly, 'cap', 2.0, 2.0, (2, 1))\n"
+           f"ly.write({str(tmp_path / 'cap.gds')!r})\n"
+           "ly = kdb.Layout(); ly.dbu = tech.DBU; draw_mim_array(ly, 'arr', 2.0, 2.0, {'a': 1, 'b': 2})\n"
+           f"ly.write({str(tmp_path / 'arr.gds')!r})\n")
+    # measured: Magic counts 1 error (3 error tiles) and 12 (36 tiles), KLayout 1 and 12 edge pairs, capm.2a only
+    for top, n, tiles in (("cap", 1, 3), ("arr", 12, 36)):
+        m = magic_drc(tmp_path / f"{top}.gds", top, tmp_path / f"m_{top}")
+        k = klayout_drc(tmp_path / f"{top}.gds", top, tmp_path / f"k_{top}")
+        assert (m.count, m.categories) == (n, {"MiM cap spacing < 0.84um (capm.2a)": tiles}), m.summary()
+        assert (k.count, k.categories) == (n, {"capm.2a : min. capm spacing : 0.84um": n}), k.summary()
 
 
 @pytest.mark.parametrize("w,l,array,what", [(0.9, 2.0, (1, 1), "w=0.9"), (2.0, 31.0, (1, 1), "l=31.0"),
