@@ -21,6 +21,7 @@ from belay.layout.common import write_gds
 from belay.layout.mim_cap import (BOTTOM, DEVICE, centred_row, draw_mim_array, mim_array_plan,
                                   mim_array_spice)
 from belay.signoff.lvs import lvs, tolerance
+from belay.signoff.magic import magic_extract
 from belay.sim import ngspice
 from belay.sim.corners import TYPICAL
 from belay.spice import instances, subckt_pins
@@ -207,11 +208,13 @@ LVS_SIZE = {"w": 2.0, "l": 3.0, "groups": {"a": 3, "b": 6}}
 def test_lvs_damages(tools, tmp_path):
     """One unit's W moved by 1.5 x the kit's Netgen tolerance fails, by 0.5 x passes; two ports
     swapped in the schematic's subckt line fail."""
-    ly = new_layout()
-    draw_mim_array(ly, "cap", **LVS_SIZE)
+    assert LVS_SIZE in SIZES  # its DRC is clean in test_size_signs_off_and_its_capacitance_agrees
+    gds = write_gds(tmp_path / "cap.gds", draw_mim_array, "cap", **LVS_SIZE)
     sch = mim_array_spice("cap", **LVS_SIZE)
-    signoff(tmp_path, ly, "cap", sch)
-    ext = tmp_path / "extract" / "cap.spice"
+    (tmp_path / "sch.spice").write_text(sch)
+    ext = magic_extract(gds, "cap", tmp_path / "extract", pins=mim_array_plan(**LVS_SIZE).ports)
+    r = lvs(ext, "cap", tmp_path / "sch.spice", "cap", tmp_path / "lvs_clean")
+    assert r.ok, r.summary()
     tol = tolerance(DEVICE, "w")
     unit = re.search(r"^(x\S+)\n\+ a bot \n\+ \S+\n\+ w='([^']*)'", sch, re.M)  # a unit of group a (3 units)
     for times, passes in ((1.5, False), (0.5, True)):
