@@ -177,7 +177,7 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   | out_open | a 1 um gap in the OUT bus | LVS with the extra net named; both DRC decks clean (test_lossy_integrator_layout) |
   | m2_mult | every PWL cell's M2 at multiplicity 4 instead of 12 | rows PW1, B2's limit and PF1, the code-7 forecast (test_pwl_faults) |
   | en_short | EN3 shorted to VDD in the PWL schematic | row PW5 (5 wrong enables) and B2 (test_pwl_faults) |
-  | mim_spacing | MiM units 0.5 um apart (capm.2a asks 0.84) | both DRC decks, capm.2a with its count (test_mim_cap) |
+  | mim_spacing | MiM units 0.83 um apart (capm.2a asks 0.84), in the row placement draw_mim_cap and draw_mim_array share | both DRC decks, capm.2a only, with its counts: 1 and 1 on a 2 x 1 cap, 12 and 12 on a 1:2 array (test_mim_cap) |
   | pnp_guard_ring | the p-tap guard ring of the pnp_05v5 array not drawn | the guard-ring layout check (`belay/signoff/ring_check.py`, part of the sign-off of any cell with a pnp); both DRC decks pass the damaged copy (test_pnp_array) |
 
   The statement of work's M2 and enable faults in the layout (caught by the scroll row and LVS),
