@@ -1,26 +1,10 @@
-"""draw_diff_pair: Magic DRC, KLayout DRC and Netgen LVS at three sizes; bad input."""
+"""draw_diff_pair: the centroid and bad input (its sign-off at every size: tests/test_primitives.py)."""
 import pytest
-from conftest import new_layout, signoff
+from conftest import new_layout
 
 from belay.errors import BelayError
 from belay.layout.common import write_gds
-from belay.layout.diff_pair import _units, diff_pair_spice, draw_diff_pair
-
-CASES = {
-    "dp_min": dict(kind="n", w=0.42, l=0.15, units=2),
-    "dp_ota10": dict(kind="n", w=4, l=1, units=10),
-    "dp_ota7_sep": dict(kind="n", w=4, l=1, units=7, separate_sources=True),
-}
-
-
-@pytest.mark.parametrize("case", list(CASES))
-def test_diff_pair_signoff(tools, tmp_path, case):
-    p = CASES[case]
-    ly = new_layout()
-    d = draw_diff_pair(ly, case, **p)
-    srcs = {"sa", "sb"} if p.get("separate_sources") else {"s"}
-    assert set(d.ports) == {"da", "db", "ga", "gb", "b"} | srcs
-    signoff(tmp_path, ly, case, diff_pair_spice(case, **p))
+from belay.layout.diff_pair import _units, draw_diff_pair
 
 
 def test_diff_pair_centroid():

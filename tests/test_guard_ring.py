@@ -1,28 +1,11 @@
-"""draw_guard_ring: Magic and KLayout DRC clean at three sizes, LVS (port b, no devices); bad input."""
+"""draw_guard_ring: bad input (its sign-off at every size: tests/test_primitives.py)."""
 import klayout.db as kdb
 import pytest
-from conftest import new_layout, signoff
+from conftest import new_layout
 
 from belay.errors import BelayError
 from belay.layout.common import write_gds
-from belay.layout.guard_ring import draw_guard_ring, guard_ring_spice
-
-CASES = {
-    "gr_p_min": (kdb.DBox(0, 0, 0.63, 0.63), "p"),
-    "gr_n_mid": (kdb.DBox(0, 0, 5, 3.5), "n"),
-    "gr_p_big": (kdb.DBox(-10, -4, 30, 12.005), "p"),
-}
-
-
-@pytest.mark.parametrize("case", list(CASES))
-def test_guard_ring_signoff(tools, tmp_path, case):
-    inner, kind = CASES[case]
-    ly = new_layout()
-    d = draw_guard_ring(ly, case, inner, kind)
-    assert set(d.ports) == {"b"}
-    assert guard_ring_spice(case).split()[:3] == [".subckt", case, "b"]
-    r = signoff(tmp_path, ly, case, guard_ring_spice(case))
-    assert r.devices == (0, 0) and r.pins_layout == ["b"]
+from belay.layout.guard_ring import draw_guard_ring
 
 
 @pytest.mark.parametrize("inner, kind, word", [(kdb.DBox(0, 0, 0.6, 1), "p", "width"),

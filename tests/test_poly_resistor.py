@@ -1,9 +1,10 @@
-"""xhigh_po_0p35 resistor: Magic DRC, KLayout DRC and LVS clean at three sizes; extracted L and R; bad input."""
+"""xhigh_po_0p35 resistor: Magic's reading of each strip, LVS of a wrong length, bad input (its sign-off at
+every size: tests/test_primitives.py)."""
 import re
 
 import klayout.db as kdb
 import pytest
-from conftest import new_layout, ring_top, signoff
+from conftest import ring_top
 
 from belay.errors import BelayError
 from belay.fileio import atomic_path
@@ -11,9 +12,6 @@ from belay.layout import tech
 from belay.layout.poly_resistor import draw_poly_resistor, poly_resistor_spice
 from belay.signoff.lvs import lvs
 from belay.signoff.magic import magic_extract
-
-# (total L um, strips in series, resistors side by side); the last is the target degeneration array
-SIZES = [(5.0, 1, 1), (50.0, 2, 1), (50.0, 2, 17)]
 
 
 def _gds(path, l, n_series=1, n_units=1):
@@ -26,16 +24,17 @@ def _gds(path, l, n_series=1, n_units=1):
     return path
 
 
-@pytest.mark.parametrize("l,n_series,n_units", SIZES)
-def test_signoff_clean(tools, tmp_path, l, n_series, n_units):
-    ly = new_layout()
-    ring_top(ly, draw_poly_resistor(ly, "res", l, n_series, n_units), "top")
-    signoff(tmp_path, ly, "top", poly_resistor_spice("top", l, n_series, n_units))
+def test_magic_reads_each_strip(tools, tmp_path):
+    """The integrator's degeneration row as 2 strips in series: Magic extracts every strip (and both
+    dummies) at L = l / n_series, and its own body resistance (node R in the .ext, ohms) is 2 kOhm/sq
+    over (marker length - 0.16) / 0.35."""
+    l, n_series, n_units = 50.0, 2, 17
+    _gds(tmp_path / "top.gds", l, n_series, n_units)
+    magic_extract(tmp_path / "top.gds", "top", tmp_path / "extract")
     ls = l / n_series
     devs = [x for x in (tmp_path / "extract" / "top.spice").read_text().splitlines() if x.startswith("X")]
     assert len(devs) == n_units * n_series + 2
     assert all("sky130_fd_pr__res_xhigh_po_0p35" in x and f"l={ls:g}" in x for x in devs)
-    # Magic's body resistance (node R in the .ext, ohms): 2 kOhm/sq over (marker length - 0.16) / 0.35
     ext = (tmp_path / "extract" / "top.ext").read_text()
     bodies = [float(r) for r in re.findall(r'^node "\S+" (\d+) \S+ \S+ \S+ xres ', ext, re.M)]
     assert len(bodies) == len(devs)

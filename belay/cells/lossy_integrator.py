@@ -32,6 +32,7 @@ from ..errors import BelayError
 from ..fileio import write_text
 from ..layout.current_mirror import _rows as mirror_rows
 from ..layout.mosfet import DUMMY, junctions as row_junctions
+from ..layout.schematic import clean_spice
 from .ota import MIRROR_ROWS, OtaUnit, check_dummies, mos, ota, ota_junctions
 
 CELL = "belay_lossy_integrator"
@@ -134,14 +135,3 @@ def write_netlist(path, sz: IntegratorSizing = IntegratorSizing(), junctions: bo
     buf = io.StringIO()
     h.netlist(lossy_integrator(sz, junctions), buf, fmt="spice")
     return write_text(path, clean_spice(buf.getvalue()))
-
-
-def clean_spice(text: str) -> str:
-    """Drop Hdl21's default expressions for ad, as, pd, ps, nrd, nrs (written on every MOS
-    unless given; plain numbers, from layout_junctions, stay), its sa, sb, sd, and the MiM's
-    `mf` (the kit model ignores it)."""
-    import re
-
-    text = re.sub(r"\s(ad|As|pd|ps|nrd|nrs)='[^']*[^\d.'][^']*'", "", text)
-    text = re.sub(r"\s(sa|sb|sd|mf)='[^']*'", "", text)
-    return text

@@ -28,6 +28,7 @@ from ..errors import BelayError
 from ..layout.current_mirror import _rows as mirror_rows
 from ..layout.diff_pair import _units as pair_units
 from ..layout.mosfet import DUMMY, junctions as row_junctions, plan_rows
+from ..layout.schematic import mos
 
 # Kit minimums for the devices the OTA uses (um)
 MIN_W = {"nfet": 0.42, "pfet": 0.42}
@@ -70,16 +71,6 @@ class OtaUnit:
         if self.r_deg_l < RES_MIN_L:
             raise BelayError(f"degeneration resistor length r_deg_l={self.r_deg_l} um is below {RES_MIN_L} um")
         return self
-
-
-JUNCTION_PARAMS = ("ad", "pd", "As", "ps")  # Hdl21's spelling of the junction parameters
-
-
-def mos(kind: str, w: float, l: float, nf: int, m: int, j=None):
-    """Kit MOS of nf fingers, m instances; j: (ad, pd, as, ps) totals over the m instances or None."""
-    jp = {} if j is None else {k: float(f"{v / m:.6g}") for k, v in zip(JUNCTION_PARAMS, j)}
-    params = sky.Sky130MosParams(w=w, l=l, nf=nf, mult=m, m=m, **jp)
-    return (sky.primitives.NMOS_1p8V_STD if kind == "n" else sky.primitives.PMOS_1p8V_STD)(params)
 
 
 def check_dummies(dummies):

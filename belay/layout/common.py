@@ -6,6 +6,7 @@ Conventions for every primitive generator in belay/layout/:
 - ports are drawn on the pin purpose (x/16) with a text, so Magic extracts them as ports;
 - the returned Drawn carries the cell and each port's layer and box (um), for routing.
 """
+import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -55,8 +56,10 @@ def add_pin(ly: kdb.Layout, drawn: Drawn, name: str, ld, b: kdb.DBox):
 
 
 def at_least(what: str, value: float, minimum: float):
-    """Raise BelayError unless value >= minimum (um or count)."""
-    if value is None or value < minimum - 1e-9:
+    """Raise BelayError unless value is a number >= minimum (um or count)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise BelayError(f"{what}={value!r} is not a number")
+    if value < minimum - 1e-9:
         raise BelayError(f"{what}={value} is below the rule minimum {minimum}")
 
 

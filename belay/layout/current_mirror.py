@@ -11,7 +11,8 @@ import klayout.db as kdb
 
 from ..errors import BelayError
 from .common import Drawn, at_least
-from .mosfet import DEVICE, check_size, draw_array, dummy_lines, spice_line
+from .mosfet import DEVICE, add_dummies, add_mos, check_size, draw_array
+from .schematic import spice_text, subckt
 
 RESERVED = ("g", "s", "b")
 
@@ -69,13 +70,13 @@ def draw_current_mirror(ly: kdb.Layout, name: str, kind: str = "n", w: float = 1
 
 def current_mirror_spice(name: str, kind: str = "n", w: float = 1.0, l: float = 0.5, counts: dict | None = None,
                          diode: str | None = None, dummies: bool = True) -> str:
-    """Expected schematic of draw_current_mirror with the same arguments."""
+    """Expected schematic of draw_current_mirror with the same arguments: Hdl21 netlist text, one
+    device per drain net (W = w x its unit count, nf = the count) and each dummy finger."""
     check_size(w, l)
     counts = dict(counts or {})
     _check(counts, diode)
-    drains = [n for n in counts if n != diode]
-    txt = f".subckt {name} {' '.join(drains)} g s b\n"
+    mod = subckt(name, [n for n in counts if n != diode] + ["g", "s", "b"])
     for k, (net, c) in enumerate(counts.items()):
-        txt += spice_line(f"M{k + 1}", "g" if net == diode else net, "g", "s", "b", kind, w, l, c)
-    txt += dummy_lines(_rows(counts, diode), dummies, kind, w, l)
-    return txt + f".ends {name}\n"
+        add_mos(mod, f"M{k + 1}", "g" if net == diode else net, "g", "s", "b", kind, w, l, c)
+    add_dummies(mod, _rows(counts, diode), dummies, kind, w, l)
+    return spice_text(mod)

@@ -12,7 +12,8 @@ import klayout.db as kdb
 
 from ..errors import BelayError
 from .common import Drawn, at_least
-from .mosfet import DEVICE, check_size, draw_array, dummy_lines, spice_line
+from .mosfet import DEVICE, add_dummies, add_mos, check_size, draw_array
+from .schematic import spice_text, subckt
 
 
 def _units(units: int, pattern: str, separate_sources: bool) -> list:
@@ -48,12 +49,13 @@ def draw_diff_pair(ly: kdb.Layout, name: str, kind: str = "n", w: float = 1.0, l
 
 def diff_pair_spice(name: str, kind: str = "n", w: float = 1.0, l: float = 0.15, units: int = 2,
                     pattern: str = "ABBA", separate_sources: bool = False, dummies: bool = True) -> str:
-    """Expected schematic of draw_diff_pair with the same arguments."""
+    """Expected schematic of draw_diff_pair with the same arguments: Hdl21 netlist text, one device
+    per side (W = w x units, nf = units) and each dummy finger."""
     check_size(w, l)
     seq = _units(units, pattern, separate_sources)
     sa, sb = ("sa", "sb") if separate_sources else ("s", "s")
-    txt = f".subckt {name} {' '.join(_ports(separate_sources))} b\n"
-    txt += spice_line("MA", "da", "ga", sa, "b", kind, w, l, units)
-    txt += spice_line("MB", "db", "gb", sb, "b", kind, w, l, units)
-    txt += dummy_lines([seq], dummies, kind, w, l)
-    return txt + f".ends {name}\n"
+    mod = subckt(name, _ports(separate_sources) + ["b"])
+    add_mos(mod, "MA", "da", "ga", sa, "b", kind, w, l, units)
+    add_mos(mod, "MB", "db", "gb", sb, "b", kind, w, l, units)
+    add_dummies(mod, [seq], dummies, kind, w, l)
+    return spice_text(mod)

@@ -13,6 +13,7 @@ import klayout.db as kdb
 from ..errors import BelayError
 from . import tech
 from .common import Drawn, add_pin, at_least, on_grid
+from .schematic import spice_text, subckt
 from .via_stack import fill_cuts
 
 RING_W = 0.29  # tap / li / met1 ring width: licon 0.17 + 2 x 0.06
@@ -30,6 +31,17 @@ class Ring:
 def _ring(outer: kdb.DBox, inner: kdb.DBox) -> kdb.Region:
     to = lambda b: kdb.Box(tech.um(b.left), tech.um(b.bottom), tech.um(b.right), tech.um(b.top))
     return kdb.Region(to(outer)) - kdb.Region(to(inner))
+
+
+def as_box(inner_box) -> kdb.DBox:
+    """inner_box as a DBox: a DBox, or a sequence (x0, y0, x1, y1) in um."""
+    if isinstance(inner_box, kdb.DBox):
+        return inner_box
+    try:
+        x0, y0, x1, y1 = (float(v) for v in inner_box)
+    except (TypeError, ValueError):
+        raise BelayError(f"inner_box={inner_box!r} is not a box (x0, y0, x1, y1) in um") from None
+    return kdb.DBox(x0, y0, x1, y1)
 
 
 def _check(inner_box: kdb.DBox, kind: str):
@@ -76,8 +88,9 @@ def add_guard_ring(ly: kdb.Layout, cell: kdb.Cell, inner_box: kdb.DBox, kind: st
     return Ring(inner_box, outer, kdb.DBox(x0 - w, y0 - w, x1 + w, y0), extent)
 
 
-def draw_guard_ring(ly: kdb.Layout, name: str, inner_box: kdb.DBox, kind: str = "p") -> Drawn:
-    """New cell `name` holding a guard ring around `inner_box` (um); port 'b' on met1."""
+def draw_guard_ring(ly: kdb.Layout, name: str, inner_box, kind: str = "p") -> Drawn:
+    """New cell `name` holding a guard ring around `inner_box` (a DBox or (x0, y0, x1, y1), um); port 'b' on met1."""
+    inner_box = as_box(inner_box)
     _check(inner_box, kind)
     if ly.has_cell(name):
         raise BelayError(f"name={name!r}: the layout already has a cell of that name")
@@ -87,6 +100,9 @@ def draw_guard_ring(ly: kdb.Layout, name: str, inner_box: kdb.DBox, kind: str = 
     return d
 
 
-def guard_ring_spice(name: str) -> str:
-    """Schematic of a lone ring: no devices, one port b."""
-    return f".subckt {name} b\n.ends {name}\n"
+def guard_ring_spice(name: str, inner_box=None, kind: str = "p") -> str:
+    """Schematic of a lone ring (Hdl21 netlist text): no devices, one port b. With inner_box
+    given, the size is checked as draw_guard_ring checks it."""
+    if inner_box is not None:
+        _check(as_box(inner_box), kind)
+    return spice_text(subckt(name, ["b"]))

@@ -8,7 +8,9 @@ Each strip's met1 column runs to a horizontal met2 track of its net: drain nets 
 the row, source nets below. Gates of one net are joined by a contacted poly bar above
 (or below) the row whose li runs left to a met1 gate pad. Dummy fingers (gate tied to the
 body through li to the guard ring) sit at both ends of each row. Rows after the first
-are mirrored and stacked downwards; nets on several rows are joined by met1 verticals
+are mirrored and stacked downwards, a contacted tap strip joined to the guard ring between
+neighbouring rows (latch-up LU.2/LU.3: every diffusion within 15 um of a tap, so a finger's
+w may reach about 25 um on any number of rows); nets on several rows are joined by met1 verticals
 at the right, gates of one net by a met1 vertical at the left. A guard ring (p tap
 for nfets, n tap in nwell for pfets) encloses all and is the body port b.
 """
@@ -20,6 +22,7 @@ from ..errors import BelayError
 from . import tech
 from .common import Drawn, add_pin, at_least, on_grid
 from .guard_ring import add_guard_ring
+from .schematic import mos, net, spice_text, subckt
 from .via_stack import fill_cuts
 
 DEVICE = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
@@ -37,7 +40,8 @@ TRACK_GAP = 100  # diff edge to first track
 CONN_W = COL_W  # met1 vertical connector width
 CONN_PITCH = CONN_W + N(tech.M1_SPACE)
 PAD = MC + 2 * N(tech.M1_MCON_ENC_DIR)  # 0.29 met1 gate pad (area 0.0841 >= m1.6)
-ROW_GAP = 300  # between the bounding boxes of stacked rows (>= npc.2, poly.2, li.3, met2)
+ROW_GAP = 300  # between the bounding box of a row and the tap strip below it (>= npc.2, poly.2, li.3, met2)
+STRIP_TAP = 290  # tap strip between stacked rows: licon 0.17 + 2 x 0.06, like the guard ring
 
 
 def nm_box(x0, y0, x1, y1) -> kdb.Box:
@@ -265,15 +269,14 @@ def junctions(units: list, dummies: bool, w: float) -> dict:
     return out
 
 
-def dummy_lines(rows: list, dummies: bool, kind: str, w: float, l: float, b: str = "b") -> str:
-    """Schematic lines of the dummy fingers draw_array adds (gate and bulk on b)."""
-    txt, k = "", 0
+def add_dummies(mod, rows: list, dummies: bool, kind: str, w: float, l: float, b: str = "b"):
+    """Add to Hdl21 module `mod` the dummy fingers draw_array adds (gate and bulk on b), as MD1, MD2, ..."""
+    k = 0
     for f in plan_rows(rows, dummies):
         for x in f:
             if x.gate == DUMMY:
                 k += 1
-                txt += spice_line(f"MD{k}", x.left, b, x.right, b, kind, w, l)
-    return txt
+                add_mos(mod, f"MD{k}", x.left, b, x.right, b, kind, w, l)
 
 
 def _pitch_len(fingers: list, l: int) -> int:
@@ -334,7 +337,7 @@ def draw_array(ly: kdb.Layout, name: str, kind: str, w: float, l: float, rows: l
 
 def _fill(ly, cell, kind, W, L, pairs, x_off, x_pad1, top_nets, diode, ports) -> Drawn:
     """draw_array's drawing, into the fresh `cell`."""
-    drawn_rows = []
+    drawn_rows, strips_y = [], []
     y_next = 0
     for k, ((f, (gt, gb)), xo) in enumerate(zip(pairs, x_off)):
         # draw once at identity to learn the local bbox, then place
@@ -351,6 +354,9 @@ def _fill(ly, cell, kind, W, L, pairs, x_off, x_pad1, top_nets, diode, ports) ->
         r.cols_right = r.cols_right + xo
         drawn_rows.append(r)
         y_next = r.bbox.bottom - ROW_GAP
+        if k < len(pairs) - 1:  # room for a tap strip below this row
+            strips_y.append((y_next - STRIP_TAP, y_next))
+            y_next -= STRIP_TAP + ROW_GAP
 
     top_pen = _Pen(ly, cell, kdb.Trans())
     # nets on several rows: met1 verticals at the right
@@ -399,8 +405,18 @@ def _fill(ly, cell, kind, W, L, pairs, x_off, x_pad1, top_nets, diode, ports) ->
     inner = kdb.DBox(content.left / 1000, content.bottom / 1000, content.right / 1000, content.top / 1000)
     ring = add_guard_ring(ly, cell, inner, "p" if kind == "n" else "n")
     e = N(tech.IMPLANT_ENC)
-    imp = tech.NSDM if kind == "n" else tech.PSDM
-    top_pen.put(imp, content.enlarged(-e, -e))
+    imp, ring_imp = (tech.NSDM, tech.PSDM) if kind == "n" else (tech.PSDM, tech.NSDM)
+    device_imp = kdb.Region(content.enlarged(-e, -e))
+    for y0, y1 in strips_y:  # tap strips between rows, joined to the ring (LU.2/LU.3: a tap within 15 um)
+        strip = nm_box(content.left, y0, content.right, y1)
+        top_pen.put(tech.TAP, strip)
+        top_pen.put(tech.LI, strip)
+        top_pen.put(ring_imp, strip.enlarged(0, e))
+        device_imp -= kdb.Region(strip.enlarged(0, e))
+        c, d = N(tech.LICON_DIFF_ENC_DIR), N(tech.LICON_TAP_ENC_DIR)
+        top_pen.cuts(tech.LICON, nm_box(strip.left + d, y0 + c, strip.right - d, y1 - c), tech.LICON_SIZE, tech.LICON_SPACE)
+    for poly in device_imp.each():
+        cell.shapes(tech.layer(ly, imp)).insert(poly)
     for r in drawn_rows:
         for lic, side in r.dummy_licons:
             enc = N(tech.LI_LICON_ENC_DIR)
@@ -423,9 +439,13 @@ def _fill(ly, cell, kind, W, L, pairs, x_off, x_pad1, top_nets, diode, ports) ->
     return d
 
 
-def spice_line(inst: str, d: str, g: str, s: str, b: str, kind: str, w: float, l: float, nf: int = 1) -> str:
-    """One kit device line: W is the total width over nf fingers (um)."""
-    return f"X{inst} {d} {g} {s} {b} {DEVICE[kind]} W={w * nf:.6g} L={l:.6g} nf={nf} m=1\n"
+def add_mos(mod, inst: str, d: str, g: str, s: str, b: str, kind: str, w: float, l: float, nf: int = 1):
+    """Add to Hdl21 module `mod` one kit device `inst` of nf fingers, each w x l um (W = w * nf in
+    total), on the named nets (signals created as needed)."""
+    if kind not in DEVICE:
+        raise BelayError(f"kind={kind!r} is not 'n' or 'p'")
+    dev = mos(kind, float(f"{w * nf:.6g}"), l, int(nf), 1)
+    mod.add(dev(d=net(mod, d), g=net(mod, g), s=net(mod, s), b=net(mod, b)), name=inst)
 
 
 def draw_mosfet(ly: kdb.Layout, name: str, kind: str = "n", w: float = 1.0, l: float = 0.15, nf: int = 1,
@@ -446,7 +466,8 @@ def draw_mosfet(ly: kdb.Layout, name: str, kind: str = "n", w: float = 1.0, l: f
 
 
 def mosfet_spice(name: str, kind: str = "n", w: float = 1.0, l: float = 0.15, nf: int = 1, dummies: bool = False) -> str:
-    """Expected schematic of draw_mosfet (ports d g s b)."""
-    txt = f".subckt {name} d g s b\n" + spice_line("M1", "d", "g", "s", "b", kind, w, l, nf)
-    txt += dummy_lines([[("g", "d", "s")] * int(nf)], dummies, kind, w, l)
-    return txt + f".ends {name}\n"
+    """Expected schematic of draw_mosfet (ports d g s b): Hdl21 netlist text."""
+    mod = subckt(name, ["d", "g", "s", "b"])
+    add_mos(mod, "M1", "d", "g", "s", "b", kind, w, l, nf)
+    add_dummies(mod, [[("g", "d", "s")] * int(nf)], dummies, kind, w, l)
+    return spice_text(mod)

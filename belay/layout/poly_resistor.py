@@ -19,6 +19,7 @@ import klayout.db as kdb
 from ..errors import BelayError
 from . import tech
 from .common import Drawn, add_pin, at_least, box, on_grid
+from .schematic import net, spice_text, subckt, xhigh_po
 
 DEVICE = "sky130_fd_pr__res_xhigh_po_0p35"
 W = 0.35  # strip width (um); the device exists only at 0.34 < w < 0.36
@@ -26,7 +27,7 @@ HEAD = 2.08  # poly beyond the marker at each end (um)
 LICON_W, LICON_L = 0.19, 2.0  # poly-resistor contact (licon.1b, licon.1c)
 ENC = 0.08  # poly and li enclosure of the licon (um)
 MIN_SPACE = 0.21  # precision-resistor spacing (Magic poly.2, xpc-xpc)
-MIN_STRIP_L = 0.5  # um; no DRC minimum, but the model's fit needs leff >= ~0.5
+MIN_STRIP_L = 0.51  # um: Magic takes the body as the marker less 0.08 at each end (xpc), >= 0.35 (P+ poly.1a)
 NPC_ENC, PSDM_ENC, URPM_ENC, URPM_MIN = 0.095, 0.11, 0.2, 1.27
 LOOP_GAP, LOOP_W = 0.2, 0.23  # dummy li loop: gap to heads (li.3 0.17) and width (li.1 0.17)
 
@@ -110,21 +111,23 @@ def _dummy_loop(ly, cell, d: Drawn, heads: list, port: str):
     add_pin(ly, d, port, tech.LI, track)
 
 
-def poly_resistor_spice(name: str, l: float, n_series: int = 1, n_units: int = 1,
-                        dummies: bool = True, dummy_port: str = "sub", sub: str = "sub") -> str:
-    """Schematic subckt matching draw_poly_resistor: one device per strip (L in um), body on `sub`."""
-    ls = _check(l, n_series, n_units, MIN_SPACE)
-    ports, lines = [], []
-    for k in range(n_units):
-        p0, p1 = _unit_ports(n_units, k)
-        ports += [p0, p1]
-        nodes = [p0] + [f"n{k}_{j}" for j in range(1, n_series)] + [p1]
-        for j in range(n_series):
-            lines.append(f"XR{k}_{j} {nodes[j]} {nodes[j + 1]} {sub} {DEVICE} L={ls:g} mult=1 m=1")
-    if dummies:
-        for side in ("a", "b"):
-            lines.append(f"XRD{side} {dummy_port} {dummy_port} {sub} {DEVICE} L={ls:g} mult=1 m=1")
+def poly_resistor_spice(name: str, l: float, n_series: int = 1, n_units: int = 1, dummies: bool = True,
+                        dummy_port: str = "sub", sub: str = "sub", space: float = 0.5) -> str:
+    """Schematic matching draw_poly_resistor (Hdl21 netlist text): one res_xhigh_po_0p35 per strip
+    (L = l / n_series um), body on `sub`; ports r0 r1 of each unit, then the dummies' port and `sub`."""
+    ls = _check(l, n_series, n_units, space)
+    ports = [p for k in range(n_units) for p in _unit_ports(n_units, k)]
     for p in (dummy_port if dummies else None, sub):
         if p and p not in ports:
             ports.append(p)
-    return f".subckt {name} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {name}\n"
+    mod = subckt(name, ports)
+    res = xhigh_po(float(f"{ls:.6g}"))
+    for k in range(n_units):
+        p0, p1 = _unit_ports(n_units, k)
+        nodes = [p0] + [f"n{k}_{j}" for j in range(1, n_series)] + [p1]
+        for j in range(n_series):
+            mod.add(res(p=net(mod, nodes[j]), n=net(mod, nodes[j + 1]), b=net(mod, sub)), name=f"R{k}_{j}")
+    if dummies:
+        for side in ("a", "b"):
+            mod.add(res(p=net(mod, dummy_port), n=net(mod, dummy_port), b=net(mod, sub)), name=f"RD{side}")
+    return spice_text(mod)
