@@ -1,4 +1,4 @@
-"""draw_guard_ring: Magic and KLayout DRC clean at three sizes and on an n-well band, LVS (port b, no devices); bad input."""
+"""draw_guard_ring: an n ring on an n-well band signed off (the other sizes: tests/test_primitives.py); bad input."""
 import klayout.db as kdb
 import pytest
 from conftest import new_layout, signoff
@@ -7,22 +7,13 @@ from belay.errors import BelayError
 from belay.layout.common import write_gds
 from belay.layout.guard_ring import draw_guard_ring, guard_ring_spice
 
-CASES = {
-    "gr_p_min": (kdb.DBox(0, 0, 0.63, 0.63), "p"),
-    "gr_n_mid": (kdb.DBox(0, 0, 5, 3.5), "n"),
-    "gr_p_big": (kdb.DBox(-10, -4, 30, 12.005), "p"),
-    "gr_n_band": (kdb.DBox(0, 0, 2.01, 3), "n", True),  # nwell only under the ring: its hole at nwell.2a
-}
 
-
-@pytest.mark.parametrize("case", list(CASES))
-def test_guard_ring_signoff(tools, tmp_path, case):
-    inner, kind, *band = CASES[case]
+def test_guard_ring_on_a_well_band_signs_off(tools, tmp_path):
+    """An n ring whose nwell is a band under the ring only (the pnp array's option): its hole at nwell.2a."""
     ly = new_layout()
-    d = draw_guard_ring(ly, case, inner, kind, *band)
+    d = draw_guard_ring(ly, "gr_n_band", kdb.DBox(0, 0, 2.01, 3), "n", True)
     assert set(d.ports) == {"b"}
-    assert guard_ring_spice(case).split()[:3] == [".subckt", case, "b"]
-    r = signoff(tmp_path, ly, case, guard_ring_spice(case))
+    r = signoff(tmp_path, ly, "gr_n_band", guard_ring_spice("gr_n_band"))
     assert r.devices == (0, 0) and r.pins_layout == ["b"]
 
 

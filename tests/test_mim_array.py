@@ -1,5 +1,5 @@
 """The MiM capacitor array (belay.layout.mim_cap.draw_mim_array) at every size of
-tests/cases/primitive_sizes_mim.yaml: Magic drc(full) and the KLayout deck clean, strict LVS
+tests/cases/primitive_sizes.yaml (key mim_cap): Magic drc(full) and the KLayout deck clean, strict LVS
 against its Hdl21 schematic, and each group's capacitance by two routes: Magic's extraction
 simulated in ngspice (AC at the typical corner) against a hand sum over the capm boxes read back
 from the GDS with klayout.db, each box given to the group its own top-plate connectivity
@@ -12,12 +12,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-import yaml
 from conftest import need_ngspice, new_layout, signoff
 
 from belay.errors import BelayError
 from belay.kit import kit
 from belay.layout.common import write_gds
+from belay.layout.primitives import load_sizes
 from belay.layout.mim_cap import (BOTTOM, DEVICE, centred_row, draw_mim_array, mim_array_plan,
                                   mim_array_spice)
 from belay.signoff.lvs import lvs, tolerance
@@ -26,7 +26,7 @@ from belay.sim import ngspice
 from belay.sim.corners import TYPICAL
 from belay.spice import instances, subckt_pins
 
-SIZES = yaml.safe_load((Path(__file__).parent / "cases" / "primitive_sizes_mim.yaml").read_text())["mim_cap"]
+SIZES = load_sizes(Path(__file__).parent / "cases" / "primitive_sizes.yaml")["mim_cap"]
 TOL = 0.01  # two routes to a group's capacitance, and its ratio to the request: 1 % (a factor of 2 is 100 %)
 F = 1e6  # Hz, the AC measurement
 

@@ -1,5 +1,5 @@
 """pnp_05v5 array (belay/layout/pnp_array.py): both DRC decks and strict LVS at every size of
-tests/cases/primitive_sizes_pnp.yaml, each device extracted as the kit's W3p40L3p40 pnp; its figures
+tests/cases/primitive_sizes.yaml (key pnp_array), each device extracted as the kit's W3p40L3p40 pnp; its figures
 against hand numbers; the guard-ring layout check (belay/signoff/ring_check.py) on the clean array,
 on rings damaged by hand and on the planted fault tests/faults/pnp_guard_ring.patch; LVS damages; bad input."""
 import re
@@ -7,13 +7,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 import pytest
-import yaml
 from conftest import new_layout, signoff
 
 from belay.errors import BelayError
 from belay.fileio import atomic_path, write_text
 from belay.layout import tech
 from belay.layout.common import add_pin, write_gds
+from belay.layout.primitives import load_sizes
 from belay.layout.pnp_array import draw_pnp_array, pins, pnp_array_spice
 from belay.layout.via_stack import add_via_stack
 from belay.signoff.klayout_drc import klayout_drc
@@ -22,7 +22,7 @@ from belay.signoff.magic import magic_drc, magic_extract
 from belay.signoff.ring_check import pnp_guard_ring_check, signoff_checks
 from faults.apply import patched_copy, run_in
 
-SIZES = yaml.safe_load((Path(__file__).parent / "cases" / "primitive_sizes_pnp.yaml").read_text())["pnp_array"]
+SIZES = load_sizes(Path(__file__).parent / "cases" / "primitive_sizes.yaml")["pnp_array"]
 MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PIN_LAYERS = [tech.LI_PIN, tech.MET1_PIN, tech.MET2_PIN]
 LABEL_LAYERS = [tech.LI_LABEL, tech.MET1_LABEL, tech.MET2_LABEL]
