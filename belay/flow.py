@@ -173,15 +173,44 @@ def write_datasheets(results: dict, rr, out_dir: Path, gds_dir: Path | None):
         print("  wrote", datasheet.write(res, rr, out_dir, gds if gds and gds.is_file() else None))
 
 
+def primitives(mode: str, out: Path, workers: int) -> tuple:
+    """The block `primitives` (belay/primitive_signoff.py): its results and why they fail (empty: pass).
+    check judges build/primitives/results.json again; every other mode signs every size off."""
+    from . import primitive_signoff as ps
+
+    d = out / ps.NAME
+    if mode == "check":
+        p = d / "results.json"
+        if not p.is_file():
+            raise BelayError(f"results file {p} not found: run the flow first")
+        res = spec.read_results(p)
+    else:
+        with stage(f"{ps.NAME}: sign-off of every size"):
+            res = ps.run(d, workers, record(seeds=[]))
+    res["mode"] = res.get("mode", mode)
+    why = ps.failures(res)
+    for w in why:
+        print(f"  {ps.NAME}: {w}")
+    print(f"  {ps.NAME}: {len(res['sizes'])} sizes, {'all pass' if not why else f'{len(why)} failures'}")
+    return res, why
+
+
 def run(mode: str, out: Path, workers: int, names=None) -> int:
     if mode not in MODES:
         raise BelayError(f"unknown flow mode {mode!r} (known: {', '.join(MODES)})")
     kit()
-    chosen = bl.blocks(names)
+    from .primitive_signoff import NAME as PRIMS
+
+    every = names is None
+    with_prims = every or PRIMS in names
+    block_names = None if every else [n for n in names if n != PRIMS]
+    chosen = bl.blocks(block_names) if every or block_names else []
     out = Path(out).resolve()
-    only = [b.name for b in chosen] if names else None
+    only = None if every else [b.name for b in chosen]
     t0 = time.monotonic()
-    results = {}
+    results, prims = {}, None
+    if with_prims and mode != "rederive":
+        prims, why = primitives(mode, out, workers)
     if mode == "check":
         for b in chosen:
             p = out / b.name / "results.json"
@@ -201,7 +230,9 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
             if not c["ok"]:
                 print(f"flow {mode}: {name}: layout check {c['name']} failed: {'; '.join(c['reasons'])}")
                 code = 1
-    skipped = [n for n in bl.BLOCKS if n not in results]
+    if prims is not None and why:
+        code = 1
+    skipped = [n for n in bl.BLOCKS if n not in results] + ([] if with_prims else [PRIMS])
     if mode == "short" and skipped:  # CI: every declared block runs, or the run fails
         print(f"flow short: blocks not run: {', '.join(skipped)} (CI runs every declared block)")
         code = 1
@@ -212,6 +243,11 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
                     write_text(ROOT / "tests" / "cases" / f"{name}_results.json", json.dumps(res, separators=(",", ":")))
             write_datasheets(results, rr, ROOT / "docs" if mode != "short" else out / "datasheet",
                              out if mode != "rederive" else None)
+            if prims is not None:
+                from . import primitive_signoff as ps
+                if mode == "full":
+                    write_text(ROOT / "tests" / "cases" / f"{ps.NAME}_results.json", json.dumps(prims, indent=1))
+                print("  wrote", ps.write(prims, ROOT / "docs" if mode == "full" else out / "datasheet", out / ps.NAME))
     print("stage times: " + ", ".join(f"{n} {t:.1f} s" for n, t in TIMES))
     print(f"flow {mode}: {'PASS' if code == 0 else 'FAIL'} in {time.monotonic() - t0:.1f} s")
     return code

@@ -6,9 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from belay.fileio import atomic_path, write_text
-from belay.layout import tech
-from belay.layout.common import Drawn, add_pin, box
-from belay.layout.guard_ring import RING_W, add_guard_ring
+from belay.layout.guard_ring import ring_top  # noqa: F401 (the tests import it from here)
 from belay.signoff.klayout_drc import klayout_drc
 from belay.signoff.lvs import lvs
 from belay.spice import subckt_pins
@@ -34,25 +32,6 @@ def _need_tools():
 def tools():
     """Fail unless ngspice/magic/netgen/klayout exist; default PDK_ROOT to /opt/pdk."""
     _need_tools()
-
-
-def ring_top(ly: kdb.Layout, drawn: Drawn, top: str, gap: float = 1.0, sub: str = "sub") -> kdb.Cell:
-    """Top cell: `drawn` at the origin, its ports re-declared, a p guard ring `gap` um around it
-    (met1 pin `sub`). A port named `sub` is strapped in li straight down to the ring."""
-    cell = ly.create_cell(top)
-    cell.insert(kdb.DCellInstArray(drawn.cell.cell_index(), kdb.DTrans()))
-    wrapped = Drawn(cell)
-    for name, ports in drawn.ports.items():
-        if name != sub:
-            for p in ports:
-                add_pin(ly, wrapped, name, p.layer, p.box)
-    inner = drawn.bbox().enlarged(gap, gap)
-    inner = kdb.DBox(*(round(v / 0.005) * 0.005 for v in (inner.left, inner.bottom, inner.right, inner.top)))
-    ring = add_guard_ring(ly, cell, inner, "p")
-    add_pin(ly, wrapped, sub, tech.MET1, ring.pin_box)
-    for p in drawn.ports.get(sub, []):
-        box(ly, cell, tech.LI, kdb.DBox(p.box.left, inner.bottom - RING_W, p.box.left + 0.5, p.box.bottom))
-    return cell
 
 
 def new_layout() -> kdb.Layout:

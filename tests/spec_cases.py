@@ -104,3 +104,15 @@ def plant(res: dict, row: dict, value, view: str, corner: str | None = None) -> 
         return f"{view} mc seed {sample['seed']}"
     res["corners"][view][corner][fig] = value
     return f"{view} {corner}"
+
+
+def good_primitive_results(mode="short") -> dict:
+    """Results of the block `primitives` (belay/primitive_signoff.py) in which every size of the
+    committed sizes file passes: DRC 0 on both decks, LVS ok, every layout check ok."""
+    from belay import primitive_signoff as ps
+    from belay.signoff.klayout_drc import CHECKS
+
+    rows = [dict(primitive=p, index=i, size=s, top=ps.cell_name(p, i), drc_magic=0, drc_klayout=0, drc_categories={},
+                 lvs_ok=1, lvs="LVS ok", layout_checks=[dict(name="pnp_guard_ring", ok=True, reasons=[])]
+                 if p == "pnp_array" else [], area_um2=100.0 + i) for p, i, s in ps.plan()]
+    return dict(block=ps.NAME, mode=mode, run=None, klayout_checks=list(CHECKS), sizes=rows)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 import yaml
-from spec_cases import as_listed, good_results, judge, status
+from spec_cases import as_listed, good_primitive_results, good_results, judge, status
 
 from belay import flow
 from belay.errors import BelayError
@@ -209,6 +209,7 @@ def test_flow_check_exit_code(tmp_path, ratio, code):
     res["mc"]["pre"][11]["ratio"] = ratio
     _write(tmp_path, res)
     _write(tmp_path, as_listed(good_results("belay_pwl", views=("pre",)), "belay_pwl"), "belay_pwl")  # every declared block
+    _write(tmp_path, good_primitive_results(), "primitives")
     p = subprocess.run([sys.executable, "-m", "belay.flow", "check", "--out", str(tmp_path)],
                        capture_output=True, text=True, env=_env())
     assert p.returncode == code, (f"python -m belay.flow check exited {p.returncode} on results whose verdict is "
@@ -331,6 +332,8 @@ def _fake_flow(monkeypatch):
     monkeypatch.setattr(flow, "run_block", lambda b, mode, out, workers, command=None: (
         good_results() if b.name == "lossy_integrator" else as_listed(good_results(b.name, views=("pre",)), b.name)))
     monkeypatch.setattr(flow, "write_datasheets", lambda *a, **k: None)
+    monkeypatch.setattr(flow, "primitives", lambda mode, out, workers: (good_primitive_results(mode), []))
+    monkeypatch.setattr("belay.primitive_signoff.write", lambda *a, **k: "(not written)")
 
 
 def test_flow_short_fails_when_a_block_is_not_run(tmp_path, monkeypatch, capsys):
@@ -480,7 +483,7 @@ def test_a_failed_layout_check_fails_the_flow(tmp_path, monkeypatch, capsys, ok)
         res = good_results()
         res["signoff"] = {"layout_checks": [dict(name="pnp_guard_ring", ok=ok, reasons=[] if ok else ["no ring"])]}
         return res
+    _fake_flow(monkeypatch)
     monkeypatch.setattr(flow, "run_block", fake)
-    monkeypatch.setattr(flow, "write_datasheets", lambda *a, **k: None)
     assert flow.run("short", tmp_path, 1, None) == (0 if ok else 1)
     assert ("layout check pnp_guard_ring failed: no ring" in capsys.readouterr().out) != ok

@@ -52,7 +52,7 @@ class OtaUnit:
     w_tail: float = 32.0  # wide tail: stays saturated with ~0.1 V across it
     l_tail: float = 2.0
     nf_tail: int = 2
-    r_deg_l: float = 50.0  # res_xhigh_po_0p35 body length, ~2 kOhm/sq -> ~285 kOhm
+    r_deg_l: float = 50.0  # res_xhigh_po_0p35 body length (um): 368.6 kOhm at TT by the model ngspice runs (tests/test_primitives.py)
     i_tail: float = 2e-6  # per tail sink; a unit draws 2 * i_tail
 
     def check(self):

@@ -14,7 +14,7 @@ import klayout.db as kdb
 
 from ..errors import BelayError
 from . import tech
-from .common import Drawn, add_pin, at_least, on_grid
+from .common import Drawn, add_pin, at_least, box, on_grid
 from .schematic import spice_text, subckt
 from .via_stack import fill_cuts
 
@@ -120,3 +120,22 @@ def guard_ring_spice(name: str, inner_box=None, kind: str = "p") -> str:
     if inner_box is not None:
         _check(as_box(inner_box), kind)
     return spice_text(subckt(name, ["b"]))
+
+
+def ring_top(ly: kdb.Layout, drawn: Drawn, top: str, gap: float = 1.0, sub: str = "sub") -> kdb.Cell:
+    """Top cell: `drawn` at the origin, its ports re-declared, a p guard ring `gap` um around it
+    (met1 pin `sub`); used where a primitive without a substrate tap of its own is signed off alone. A port named `sub` is strapped in li straight down to the ring."""
+    cell = ly.create_cell(top)
+    cell.insert(kdb.DCellInstArray(drawn.cell.cell_index(), kdb.DTrans()))
+    wrapped = Drawn(cell)
+    for name, ports in drawn.ports.items():
+        if name != sub:
+            for p in ports:
+                add_pin(ly, wrapped, name, p.layer, p.box)
+    inner = drawn.bbox().enlarged(gap, gap)
+    inner = kdb.DBox(*(round(v / 0.005) * 0.005 for v in (inner.left, inner.bottom, inner.right, inner.top)))
+    ring = add_guard_ring(ly, cell, inner, "p")
+    add_pin(ly, wrapped, sub, tech.MET1, ring.pin_box)
+    for p in drawn.ports.get(sub, []):
+        box(ly, cell, tech.LI, kdb.DBox(p.box.left, inner.bottom - RING_W, p.box.left + 0.5, p.box.bottom))
+    return cell

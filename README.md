@@ -212,17 +212,23 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   the datasheet's columns against each other and hand numbers.
 
 ## Layout of the repository
-- `belay/layout/`: one module per primitive: `via_stack`, `mosfet` (multi-finger, contacts, and the
-  junction areas of a finger plan), `guard_ring`, `diff_pair` (interdigitated, optional separate
-  sources), `current_mirror` (two-row common centroid with dummies), `mim_cap` (cap_mim_m3_1,
-  arrays), `poly_resistor` (res_xhigh_po_0p35 strips with end dummies). `tech.py` holds layers and
-  rules; `common.write_gds` writes a primitive's cell whole or not at all.
+- `belay/layout/`: one module per primitive: `via_stack`, `mosfet` (multi-finger, contacts, the
+  junction areas of a finger plan, a contacted tap strip between stacked rows), `guard_ring` (p tap
+  and n-well rings, any size), `diff_pair` (interdigitated with dummies, optional separate sources),
+  `current_mirror` (two-row common centroid with dummies, 1:1, 1:N, several outputs), `mim_cap`
+  (cap_mim_m3_1 arrays: common-centroid ratioed groups in one mirrored row, a ring of dummy units),
+  `poly_resistor` (res_xhigh_po_0p35 strips in series and parallel with end dummies), `pnp_array`
+  (the pnp_05v5 W3p40L3p40 drawn from the rules, 3x3 with one in the centre, in a p tap guard ring).
+  Each primitive's schematic comes from Hdl21 (`schematic.py`); `primitives.py` is the registry of
+  the six and reads `tests/cases/primitive_sizes.yaml`. `tech.py` holds layers and rules;
+  `common.write_gds` writes a primitive's cell whole or not at all.
 - `belay/cells/`: `ota.py` (the source-degenerated OTA unit, Hdl21), `lossy_integrator.py`
   (schematic, with ad/as/pd/ps as the layout draws them), `lossy_integrator_layout.py` (layout),
   `pwl.py` (the PWL series) and `decoder.py` (static CMOS, after PVT-Robust CMOS Programmable
   Chaotic Oscillator (Electronics 2018), Section 4, Table 7).
 - `belay/signoff/`: Magic drc(full) and extraction (with Magic's junction double count on
-  drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met), Netgen LVS with a
+  drain=source dummies mended), the pnp guard-ring layout check (`ring_check.py`: every pnp array
+  inside a closed p tap ring tied to a pin), KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met), Netgen LVS with a
   strict pass rule (`judge`: unique match, no property errors, equal device/net counts and the two subckt lines' pins in the same order).
 - `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator
   bench, the PWL bench (`python -m belay.sim.pwl_bench --code N --out DIR`: one code's transfer as CSV),
