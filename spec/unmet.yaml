@@ -36,7 +36,7 @@ unmet:
   - {id: view_datasheet, reason: "the oscillator is not built: no datasheet (the integrator's and the PWL series' exist)"}
   # --- milestones -------------------------------------------------------------------------------
   - {id: matching_after_extraction, reason: "no bench yet checks the extracted mirror and pair layouts for Monte Carlo matching"}
-  - {id: milestone_2, reason: "the six primitives are drawn (the pnp_05v5 3x3 array among them); the Monte Carlo matching of the mirror and pair layouts after extraction is missing (listed above)"}
+  - {id: milestone_2, reason: "the six primitives pass both DRC decks and strict LVS at five sizes each (docs/primitives.md: run `python -m belay.flow full --block primitives --jobs 1` at commit a5ae892745 on 2026-12-18); the Monte Carlo matching of the mirror and pair layouts after extraction is missing (listed above)"}
   - {id: milestone_3, reason: "the oscillator and the bias block are not laid out (listed above)"}
   - {id: milestone_4, reason: "none of the hand-over views exists (listed above)"}
   - {id: phase_2, reason: "master-slave synchronisation of two cores is not started"}

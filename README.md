@@ -18,6 +18,7 @@ Carlo benches and datasheet. What does not exist yet is listed, each item with i
 ```
 make all     # the model (make model: docs/model.md, docs/sizing.md), then every block: full corners and
              # 500 Monte Carlo seeds; writes docs/<block>.md and tests/cases/<block>_results.json
+             # (and docs/primitives.md: every primitive at every size signed off)
 make test    # CI: the model's short gate, the short flow (CI corners, 40 Monte Carlo seeds, DRC x2, LVS,
              # extracted re-simulation, spec check, the unmet list) + pytest
 ```
@@ -138,6 +139,12 @@ judges stored results again without simulating; `rederive` computes the derived 
 stored full runs (tests/cases/<block>_results.json) again with today's code, keeps the run's record
 and adds the record of this step (`derive_run`, printed by the datasheet). With `--block`, the other blocks' rows print as
 "not run"; `short` (CI) fails when a declared block was not run. Any FAIL exits 1, bad input 2.
+The block `primitives` (`belay/primitive_signoff.py`, `--block primitives`) signs off every size of
+every layout primitive in `tests/cases/primitive_sizes.yaml` side by side: both DRC decks, strict
+LVS against the primitive's Hdl21 schematic, the pnp guard-ring check, the area; a failing size
+fails the run. `full` writes `docs/primitives.md` and `tests/cases/primitives_results.json`. The
+sign-off of a laid-out block also runs the layout checks of its kind (the pnp guard ring), and a
+failed check fails the run.
 
 ## How the gates are held
 - `tests/test_spec_sow.py` reads the statement of work's limits, sample count, bench length, words,
@@ -244,6 +251,24 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   statement of work, and the published exponents and the decoder's Table 7 from PVT-Robust CMOS
   Programmable Chaotic Oscillator (Electronics 2018)), each with the command that copied it; the
   planted faults as patches in `tests/faults/` with their runner `apply.py`.
+
+## Layout primitives
+Six primitives, five sizes each (`tests/cases/primitive_sizes.yaml`: the smallest legal, the sizes
+the integrator, the PWL series and the bias use, the largest in reason, odd counts and ratios).
+The run `python -m belay.flow full --block primitives --jobs 1` at commit a5ae892745 on 2026-12-18 03:08 UTC
+signed off all 30 sizes: Magic drc(full) 0, KLayout (feol, beol, offgrid, floating_met) 0, strict
+LVS ok, the pnp guard-ring check ok at its five sizes (`docs/primitives.md`: the table and a
+picture of each primitive). CI runs the same in its short flow, and pytest signs off every size
+again with its second routes: `tests/test_primitives.py` (mirror, pair, resistor, ring: the
+extracted W, L and fingers against the size, the gate area from the GDS against the extraction, each
+resistor's ohms from the drawn shapes and the kit model's sheet and head resistance against ngspice
+on the schematic and on the extraction, within 2 %), `tests/test_mim_array.py` (each group's
+extracted capacitance, simulated at 1 MHz, against area and perimeter of the drawn plates, within
+1 %; both use the kit's capacitance law, so they hold the drawn sizes and the grouping, not the
+model) and `tests/test_pnp_array.py` (nine devices extracted as the kit's W3p40L3p40, the emitter
+area, the 1:8 split). Each primitive's two LVS damages (W or L 1.5 times the Netgen setup's
+tolerance fails, 0.5 times passes; two ports swapped fails) are in the same files; the pnp's W and
+L are in its model name, so there the damage is the other pnp size, and the ring has no device.
 
 ## The lossy integrator
 C dx/dt = gm_in (VINP - VINN) - gm_fb x, x = OUT - VREF. OTA unit: nMOS pair W=8 L=1 with a
