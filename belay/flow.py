@@ -34,6 +34,7 @@ from .signoff import area_um2
 from .signoff.klayout_drc import klayout_drc
 from .signoff.lvs import lvs
 from .signoff.magic import magic_drc, magic_extract
+from .signoff.ring_check import signoff_checks
 from .sim import corners as cn
 from .sim.ngspice import parallel
 from .spec import check as spec
@@ -55,7 +56,8 @@ def stage(name: str):
 
 
 def signoff(b: bl.Block, gds: Path, schematic: Path, run_dir: Path, workers: int) -> dict:
-    """DRC with both decks (side by side), extraction (LVS and parasitic), LVS, layout figures."""
+    """DRC with both decks (side by side), extraction (LVS and parasitic), LVS, the layout checks a
+    cell of its kind needs (belay.signoff.ring_check: a pnp array's guard ring), layout figures."""
     top = b.cell
     dm, dk = parallel([("magic drc", lambda: magic_drc(gds, top, run_dir / "magic_drc")),
                        ("klayout drc", lambda: klayout_drc(gds, top, run_dir / "klayout_drc"))],
@@ -65,13 +67,19 @@ def signoff(b: bl.Block, gds: Path, schematic: Path, run_dir: Path, workers: int
                          ("extract pex", lambda: magic_extract(gds, top, run_dir / "pex", parasitics=True, pins=pins))],
                         min(2, workers), "extract")
     lv = lvs(ext, top, schematic, top, run_dir / "lvs")
+    checks = signoff_checks(gds, top)
     for r in (dm, dk, lv):
         print("  " + r.summary())
+    for name, ok, reasons in checks:
+        print(f"  layout check {name}: {'ok' if ok else 'FAIL: ' + '; '.join(reasons)}")
     counts = dict(drc_magic=dm.count, drc_klayout=dk.count, lvs_ok=int(lv.ok), area_um2=area_um2(gds, top))
+    if checks:  # a cell with no such check has no figure (its spec rows name none)
+        counts["layout_checks_ok"] = int(all(ok for _, ok, _ in checks))
     if b.layout_figures:
         counts.update(b.layout_figures(pex, run_dir / "figures"))
     info = dict(magic=dict(count=dm.count, categories=dm.categories),
-                klayout=dict(count=dk.count, categories=dk.categories, checks=list(dk.checks)), lvs=lv.summary())
+                klayout=dict(count=dk.count, categories=dk.categories, checks=list(dk.checks)), lvs=lv.summary(),
+                layout_checks=[dict(name=n, ok=o, reasons=r) for n, o, r in checks])
     return dict(pex=pex, counts=counts, info=info)
 
 
@@ -165,15 +173,44 @@ def write_datasheets(results: dict, rr, out_dir: Path, gds_dir: Path | None):
         print("  wrote", datasheet.write(res, rr, out_dir, gds if gds and gds.is_file() else None))
 
 
+def primitives(mode: str, out: Path, workers: int) -> tuple:
+    """The block `primitives` (belay/primitive_signoff.py): its results and why they fail (empty: pass).
+    check judges build/primitives/results.json again; every other mode signs every size off."""
+    from . import primitive_signoff as ps
+
+    d = out / ps.NAME
+    if mode == "check":
+        p = d / "results.json"
+        if not p.is_file():
+            raise BelayError(f"results file {p} not found: run the flow first")
+        res = spec.read_results(p)
+    else:
+        with stage(f"{ps.NAME}: sign-off of every size"):
+            res = ps.run(d, workers, record(seeds=[]))
+    res["mode"] = res.get("mode", mode)
+    why = ps.failures(res)
+    for w in why:
+        print(f"  {ps.NAME}: {w}")
+    print(f"  {ps.NAME}: {len(res['sizes'])} sizes, {'all pass' if not why else f'{len(why)} failures'}")
+    return res, why
+
+
 def run(mode: str, out: Path, workers: int, names=None) -> int:
     if mode not in MODES:
         raise BelayError(f"unknown flow mode {mode!r} (known: {', '.join(MODES)})")
     kit()
-    chosen = bl.blocks(names)
+    from .primitive_signoff import NAME as PRIMS
+
+    every = names is None
+    with_prims = every or PRIMS in names
+    block_names = None if every else [n for n in names if n != PRIMS]
+    chosen = bl.blocks(block_names) if every or block_names else []
     out = Path(out).resolve()
-    only = [b.name for b in chosen] if names else None
+    only = None if every else [b.name for b in chosen]
     t0 = time.monotonic()
-    results = {}
+    results, prims = {}, None
+    if with_prims and mode != "rederive":
+        prims, why = primitives(mode, out, workers)
     if mode == "check":
         for b in chosen:
             p = out / b.name / "results.json"
@@ -188,7 +225,14 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
             results[b.name] = run_block(b, mode, out, workers)
     with stage("spec check"):
         rr, code = spec.conclude(results, out, only=only)
-    skipped = [n for n in bl.BLOCKS if n not in results]
+    for name, res in results.items():  # a failed layout check fails the run whether or not a row names it
+        for c in res.get("signoff", {}).get("layout_checks", []):
+            if not c["ok"]:
+                print(f"flow {mode}: {name}: layout check {c['name']} failed: {'; '.join(c['reasons'])}")
+                code = 1
+    if prims is not None and why:
+        code = 1
+    skipped = [n for n in bl.BLOCKS if n not in results] + ([] if with_prims else [PRIMS])
     if mode == "short" and skipped:  # CI: every declared block runs, or the run fails
         print(f"flow short: blocks not run: {', '.join(skipped)} (CI runs every declared block)")
         code = 1
@@ -199,6 +243,11 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
                     write_text(ROOT / "tests" / "cases" / f"{name}_results.json", json.dumps(res, separators=(",", ":")))
             write_datasheets(results, rr, ROOT / "docs" if mode != "short" else out / "datasheet",
                              out if mode != "rederive" else None)
+            if prims is not None:
+                from . import primitive_signoff as ps
+                if mode == "full":
+                    write_text(ROOT / "tests" / "cases" / f"{ps.NAME}_results.json", json.dumps(prims, indent=1))
+                print("  wrote", ps.write(prims, ROOT / "docs" if mode == "full" else out / "datasheet", out / ps.NAME))
     print("stage times: " + ", ".join(f"{n} {t:.1f} s" for n, t in TIMES))
     print(f"flow {mode}: {'PASS' if code == 0 else 'FAIL'} in {time.monotonic() - t0:.1f} s")
     return code

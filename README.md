@@ -18,6 +18,7 @@ Carlo benches and datasheet. What does not exist yet is listed, each item with i
 ```
 make all     # the model (make model: docs/model.md, docs/sizing.md), then every block: full corners and
              # 500 Monte Carlo seeds; writes docs/<block>.md and tests/cases/<block>_results.json
+             # (and docs/primitives.md: every primitive at every size signed off)
 make test    # CI: the model's short gate, the short flow (CI corners, 40 Monte Carlo seeds, DRC x2, LVS,
              # extracted re-simulation, spec check, the unmet list) + pytest
 ```
@@ -47,7 +48,7 @@ One list, printed by CI (`make test`, at the end of the flow's spec check): ever
 `spec/spec.yaml` that does not pass, and every cell, fault, view and milestone of the statement of
 work not built yet (`belay/spec/deliverables.py` says what "built" means for each). An entry that is
 built or passes fails CI until it is taken off; a row or deliverable neither passing nor listed fails
-CI too. No release is cut while the list holds an entry. Today it holds 33 entries: 17 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1 to PM6, PS1, PS2, PX7), 3 cells (the pnp_05v5 array, the oscillator and the bias block laid out), 4 of the 5 named faults (the cut MiM spacing is built), 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
+CI too. No release is cut while the list holds an entry. Today it holds 31 entries: 17 rows (B1a, B1b, B2, B3, B4, B5a, B5b, B6, PM1 to PM6, PS1, PS2, PX7), 2 cells (the oscillator and the bias block laid out), 3 of the 5 named faults (the cut MiM spacing and the removed PNP guard ring are built), 4 views (symbol, LEF, Verilog-A model, the oscillator's datasheet) and 5 milestones (matching after extraction, Milestones 2, 3 and 4, Phase 2).
 
 ## The specification
 `spec/spec.yaml` holds the statement of work's rows B1a..B6 and S1, S2 with its own figures and its
@@ -133,6 +134,12 @@ judges stored results again without simulating; `rederive` computes the derived 
 stored full runs (tests/cases/<block>_results.json) again with today's code, keeps the run's record
 and adds the record of this step (`derive_run`, printed by the datasheet). With `--block`, the other blocks' rows print as
 "not run"; `short` (CI) fails when a declared block was not run. Any FAIL exits 1, bad input 2.
+The block `primitives` (`belay/primitive_signoff.py`, `--block primitives`) signs off every size of
+every layout primitive in `tests/cases/primitive_sizes.yaml` side by side: both DRC decks, strict
+LVS against the primitive's Hdl21 schematic, the pnp guard-ring check, the area; a failing size
+fails the run. `full` writes `docs/primitives.md` and `tests/cases/primitives_results.json`. The
+sign-off of a laid-out block also runs the layout checks of its kind (the pnp guard ring), and a
+failed check fails the run.
 
 ## How the gates are held
 - `tests/test_spec_sow.py` reads the statement of work's limits, sample count, bench length, words,
@@ -172,10 +179,11 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   | out_open | a 1 um gap in the OUT bus | LVS with the extra net named; both DRC decks clean (test_lossy_integrator_layout) |
   | m2_mult | every PWL cell's M2 at multiplicity 4 instead of 12 | rows PW1, B2's limit and PF1, the code-7 forecast (test_pwl_faults) |
   | en_short | EN3 shorted to VDD in the PWL schematic | row PW5 (5 wrong enables) and B2 (test_pwl_faults) |
-  | mim_spacing | MiM units 0.5 um apart (capm.2a asks 0.84) | both DRC decks, capm.2a with its count (test_mim_cap) |
+  | mim_spacing | MiM units 0.83 um apart (capm.2a asks 0.84), in the row placement draw_mim_cap and draw_mim_array share | both DRC decks, capm.2a only, with its counts: 1 and 1 on a 2 x 1 cap, 12 and 12 on a 1:2 array (test_mim_cap) |
+  | pnp_guard_ring | the p-tap guard ring of the pnp_05v5 array not drawn | the guard-ring layout check (`belay/signoff/ring_check.py`, part of the sign-off of any cell with a pnp); both DRC decks pass the damaged copy (test_pnp_array) |
 
   The statement of work's M2 and enable faults in the layout (caught by the scroll row and LVS),
-  the reference resistor halved and the PNP guard ring removed stand on the unmet list.
+  and the reference resistor halved stand on the unmet list.
 - `tests/test_lvs_damage.py`: on every laid-out block, a copy of its schematic with one device's W
   or L (a MOSFET's W and L, a resistor's L, a MiM's W, each with its parallel group) moved by 1.5
   times the tolerance the kit's Netgen setup gives it (read from sky130A_setup.tcl: 1 %) fails LVS,
@@ -206,17 +214,23 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   the datasheet's columns against each other and hand numbers.
 
 ## Layout of the repository
-- `belay/layout/`: one module per primitive: `via_stack`, `mosfet` (multi-finger, contacts, and the
-  junction areas of a finger plan), `guard_ring`, `diff_pair` (interdigitated, optional separate
-  sources), `current_mirror` (two-row common centroid with dummies), `mim_cap` (cap_mim_m3_1,
-  arrays), `poly_resistor` (res_xhigh_po_0p35 strips with end dummies). `tech.py` holds layers and
-  rules; `common.write_gds` writes a primitive's cell whole or not at all.
+- `belay/layout/`: one module per primitive: `via_stack`, `mosfet` (multi-finger, contacts, the
+  junction areas of a finger plan, a contacted tap strip between stacked rows), `guard_ring` (p tap
+  and n-well rings, any size), `diff_pair` (interdigitated with dummies, optional separate sources),
+  `current_mirror` (two-row common centroid with dummies, 1:1, 1:N, several outputs), `mim_cap`
+  (cap_mim_m3_1 arrays: common-centroid ratioed groups in one mirrored row, a ring of dummy units),
+  `poly_resistor` (res_xhigh_po_0p35 strips in series and parallel with end dummies), `pnp_array`
+  (the pnp_05v5 W3p40L3p40 drawn from the rules, 3x3 with one in the centre, in a p tap guard ring).
+  Each primitive's schematic comes from Hdl21 (`schematic.py`); `primitives.py` is the registry of
+  the six and reads `tests/cases/primitive_sizes.yaml`. `tech.py` holds layers and rules;
+  `common.write_gds` writes a primitive's cell whole or not at all.
 - `belay/cells/`: `ota.py` (the source-degenerated OTA unit, Hdl21), `lossy_integrator.py`
   (schematic, with ad/as/pd/ps as the layout draws them), `lossy_integrator_layout.py` (layout),
   `pwl.py` (the PWL series) and `decoder.py` (static CMOS, after PVT-Robust CMOS Programmable
   Chaotic Oscillator (Electronics 2018), Section 4, Table 7).
 - `belay/signoff/`: Magic drc(full) and extraction (with Magic's junction double count on
-  drain=source dummies mended), KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met), Netgen LVS with a
+  drain=source dummies mended), the pnp guard-ring layout check (`ring_check.py`: every pnp array
+  inside a closed p tap ring tied to a pin), KLayout `sky130A_mr.drc` (feol, beol, offgrid, floating_met), Netgen LVS with a
   strict pass rule (`judge`: unique match, no property errors, equal device/net counts and the two subckt lines' pins in the same order).
 - `belay/sim/`: corners (from the spec), the ngspice runner (one thread a run, runs side by side), the integrator
   bench, the PWL bench (`python -m belay.sim.pwl_bench --code N --out DIR`: one code's transfer as CSV),
@@ -232,6 +246,24 @@ and adds the record of this step (`derive_run`, printed by the datasheet). With 
   statement of work, and the published exponents and the decoder's Table 7 from PVT-Robust CMOS
   Programmable Chaotic Oscillator (Electronics 2018)), each with the command that copied it; the
   planted faults as patches in `tests/faults/` with their runner `apply.py`.
+
+## Layout primitives
+Six primitives, five sizes each (`tests/cases/primitive_sizes.yaml`: the smallest legal, the sizes
+the integrator, the PWL series and the bias use, the largest in reason, odd counts and ratios).
+The run `python -m belay.flow full --block primitives --jobs 1` at commit a5ae892745 on 2026-12-18 03:08 UTC
+signed off all 30 sizes: Magic drc(full) 0, KLayout (feol, beol, offgrid, floating_met) 0, strict
+LVS ok, the pnp guard-ring check ok at its five sizes (`docs/primitives.md`: the table and a
+picture of each primitive). CI runs the same in its short flow, and pytest signs off every size
+again with its second routes: `tests/test_primitives.py` (mirror, pair, resistor, ring: the
+extracted W, L and fingers against the size, the gate area from the GDS against the extraction, each
+resistor's ohms from the drawn shapes and the kit model's sheet and head resistance against ngspice
+on the schematic and on the extraction, within 2 %), `tests/test_mim_array.py` (each group's
+extracted capacitance, simulated at 1 MHz, against area and perimeter of the drawn plates, within
+1 %; both use the kit's capacitance law, so they hold the drawn sizes and the grouping, not the
+model) and `tests/test_pnp_array.py` (nine devices extracted as the kit's W3p40L3p40, the emitter
+area, the 1:8 split). Each primitive's two LVS damages (W or L 1.5 times the Netgen setup's
+tolerance fails, 0.5 times passes; two ports swapped fails) are in the same files; the pnp's W and
+L are in its model name, so there the damage is the other pnp size, and the ring has no device.
 
 ## The lossy integrator
 C dx/dt = gm_in (VINP - VINN) - gm_fb x, x = OUT - VREF. OTA unit: nMOS pair W=8 L=1 with a
