@@ -34,10 +34,11 @@ error that starts `nokit`. Other targets: `make corners` (the full corner list, 
 (CI corners, 500 seeds), `make fixtures` (copy the statement of work and the paper's extracts again).
 `JOBS=N` sets the number of parallel ngspice and sign-off jobs (default: `nproc`).
 
-CI time: 2149 s (35.8 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
-c6f7cad under `taskset -c 0,1` with an empty HOME, 2026-12-18, green: the model's short gate 22 s,
-the short flow 1211 s (Monte Carlo seeds 1..40), pytest 881 s (954 tests). Other work shared the two
-cores during the short flow (an unshared run of 3b6e02e took 991 s for it).
+CI time: 2236 s (37.3 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
+b5145b0 under `taskset -c 0,1` with an empty HOME, 2026-12-18, green, nothing else running: the
+model's short gate 22 s, the short flow 1097 s (the primitives' 30 sizes 79 s, the PWL series'
+simulation 573 s, Monte Carlo seeds 1..40), pytest 1082 s (1078 tests; the slowest, the PWL's
+derived figures computed again from the stored full run, 363 s).
 
 Every package the statement of work names is served here: the netlists come from Hdl21 with
 sky130-hdl21 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The
