@@ -26,6 +26,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import blocks as bl
+from . import primitive_signoff as ps
 from .errors import BelayError
 from .fileio import write_text
 from .kit import kit
@@ -176,8 +177,6 @@ def write_datasheets(results: dict, rr, out_dir: Path, gds_dir: Path | None):
 def primitives(mode: str, out: Path, workers: int) -> tuple:
     """The block `primitives` (belay/primitive_signoff.py): its results and why they fail (empty: pass).
     check judges build/primitives/results.json again; every other mode signs every size off."""
-    from . import primitive_signoff as ps
-
     d = out / ps.NAME
     if mode == "check":
         p = d / "results.json"
@@ -199,8 +198,7 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
     if mode not in MODES:
         raise BelayError(f"unknown flow mode {mode!r} (known: {', '.join(MODES)})")
     kit()
-    from .primitive_signoff import NAME as PRIMS
-
+    PRIMS = ps.NAME
     every = names is None
     with_prims = every or PRIMS in names
     block_names = None if every else [n for n in names if n != PRIMS]
@@ -244,7 +242,6 @@ def run(mode: str, out: Path, workers: int, names=None) -> int:
             write_datasheets(results, rr, ROOT / "docs" if mode != "short" else out / "datasheet",
                              out if mode != "rederive" else None)
             if prims is not None:
-                from . import primitive_signoff as ps
                 if mode == "full":
                     write_text(ROOT / "tests" / "cases" / f"{ps.NAME}_results.json", json.dumps(prims, indent=1))
                 print("  wrote", ps.write(prims, ROOT / "docs" if mode == "full" else out / "datasheet", out / ps.NAME))

@@ -109,3 +109,17 @@ def test_the_committed_page_is_written_from_the_stored_run_and_names_it():
     assert page.count(run) == 1 + len(ps.PICTURE), "the run is named at the top and under every picture"
     for prim in ps.PICTURE:
         assert (ROOT / "docs" / f"{ps.NAME}_{prim}.png").is_file(), prim
+
+
+@pytest.mark.parametrize("broken", ["missing", "not JSON", "no sizes"])
+def test_the_flow_check_of_broken_primitive_results_is_an_error(tmp_path, broken):
+    """`flow check` judges build/primitives/results.json again: missing, unreadable or without sizes,
+    it stops with an error naming the file or the lack, never a pass."""
+    d = tmp_path / ps.NAME
+    d.mkdir()
+    if broken == "not JSON":
+        (d / "results.json").write_text("{ not json")
+    elif broken == "no sizes":
+        (d / "results.json").write_text(json.dumps({"block": ps.NAME, "mode": "short"}))
+    with pytest.raises(BelayError, match="results" if broken != "no sizes" else "no signed-off sizes"):
+        flow.run("check", tmp_path, 1, ["primitives"])
