@@ -34,11 +34,10 @@ error that starts `nokit`. Other targets: `make corners` (the full corner list, 
 (CI corners, 500 seeds), `make fixtures` (copy the statement of work and the paper's extracts again).
 `JOBS=N` sets the number of parallel ngspice and sign-off jobs (default: `nproc`).
 
-CI time: 2236 s (37.3 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
-b5145b0 under `taskset -c 0,1` with an empty HOME, 2026-12-18, green, nothing else running: the
-model's short gate 22 s, the short flow 1097 s (the primitives' 30 sizes 79 s, the PWL series'
-simulation 573 s, Monte Carlo seeds 1..40), pytest 1082 s (1078 tests; the slowest, the PWL's
-derived figures computed again from the stored full run, 363 s).
+CI time: 2384 s (39.7 min) for `bash .ci/run` (that is `make test`) on a clean clone of commit
+5dfaee6 under `taskset -c 0,1` with an empty HOME, 2026-12-18, green, nothing else running: the
+model's short gate 22 s, the short flow 1135 s (Monte Carlo seeds 1..40), pytest 1191 s (1081
+tests; the slowest, the PWL's derived figures computed again from the stored full run, about 6 min).
 
 Every package the statement of work names is served here: the netlists come from Hdl21 with
 sky130-hdl21 (7.0.0, in the project venv); the plain-Python fallback writer was not needed. The
